@@ -1,0 +1,18 @@
+* napix capis pixel
+.subckt napix_pixel VDDA VSS VRST SLA PD RSTL RSTH SHL SHH
+XMRST S RSTL VRST VDDA sg13_hv_pmos w=0.5u l=0.4u $ reset switch, settles 50 fF well inside the 10-clock isolate phase
+XMRSTD S RSTH S VDDA sg13_hv_pmos w=0.3u l=0.4u $ dummy, turned on late; 0.3u gives the least pedestal over corners
+XMSH PD SHL S VDDA sg13_hv_pmos w=0.5u l=0.4u $ global shutter, same size as the reset switch
+XMSHD S SHH S VDDA sg13_hv_pmos w=0.3u l=0.4u $ dummy on the storage side, same reason
+XCS S VDDA cap_cmim w=5.8u l=5.8u $ 50 fF storage, referred to VDDA like the output gate's source
+XM4 SLA S VDDA VDDA sg13_hv_pmos w=0.5u l=2u $ square-law output, weak inversion at 3.9 nA reset current
+XM2A VRST VRST VDDA VDDA sg13_hv_pmos w=0.5u l=2u $ reference unit, same size as M4
+XM2B VRST VRST VDDA VDDA sg13_hv_pmos w=0.5u l=2u $ reference unit
+XM2C VRST VRST VDDA VDDA sg13_hv_pmos w=0.5u l=2u $ reference unit
+XM2D VRST VRST VDDA VDDA sg13_hv_pmos w=0.5u l=2u $ reference unit
+* estimated wire loads
+XCWS S VSS cparasitic c=0.6f $ storage node, gate and switch wiring
+XCWL SLA VSS cparasitic c=2f $ summing line, one pixel pitch of Metal2
+XCWR VRST VSS cparasitic c=2f $ reference line, one pixel pitch
+XCWP PD VSS cparasitic c=1f $ photodiode strap
+.ends napix_pixel
