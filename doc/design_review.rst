@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and again later from the plan alone. Each finding below names the case that fails, how serious it is, what was changed, and the bench or test that covers it. A second review's cases (S1 to S5) are listed after the first review's (R1 to R11).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Resetting the pixels at the start of de-integration passes reset charge through the M4 devices into SUM; at fast_hot the 90% point reaches 5.3 LSB against the 4 LSB linearity limit.
+     - serious
+     - Pixels stay frozen through de-integration and are reset only in Idle; the window is closed by steering the array line off SUM.
+     - linearity bench, every corner
+   * - R2
+     - With the signal current flowing through the auto-zero switch during Hold, C_INT starts the window holding I_SUM R_on, up to 24 LSB at 90% of full scale at slow_cold.
+     - serious
+     - Outside Integrate the array line flows into OUT, which the follower holds at VCM, so the auto-zero switch opens with no current; both window edges come from the INT line through one shifter.
+     - linearity bench at slow_cold
+   * - R3
+     - Positive switch pedestals make a dark frame integrate a negative current; OUT ends above VCM, no crossing occurs, and a dark or dim frame reads 255.
+     - serious
+     - The FSM gives code 0 when CMP already reads high at the start of de-integration and clamps count less latency at 0; the pixel dummies hold the total pedestal under 3 mV.
+     - dark frame of the linearity bench (dark_code); pixel bench prints the pedestal; FSM bench cases (not built yet, listed in signoff/pending)
+   * - R4
+     - With the focused spot at 50% of full scale the uniform spot reads 4 to 10 codes, so one code is 10 to 25% of the ratio against the 10% model-agreement limit.
+     - serious
+     - Focused sum near 65% of full scale at tt (I_DEINT 1.75 uA, full scale 7 uA); the model is to compute integer codes through the measured pedestal, offset, comparator delay and latency.
+     - focus bench prints both codes at every corner; model bench (not built yet)
+   * - R5
+     - During Reset the photocurrent loads VRST, so every storage node starts low by up to 2.7 mV for 64 nA and by 10 LSB worth for 64 pixels at 20 nA.
+     - serious
+     - An Isolate phase of 10 clocks (SH low, RST high) ends every reset; the exposure runs from that SH edge and still lasts exactly EXP clocks.
+     - linearity bench, 90% point at the shortest exposure
+   * - R6
+     - About 46 whole-macro frames would take 56 to 100 minutes of CI on 2 cores.
+     - serious
+     - Frame budget a bench (focus 3, linearity 4, wake-up 2); every transient stops at the last code it needs; faults aim at the short benches; the CPU time of one frame is recorded in the README.
+     - README, CPU time and CI wall time
+   * - R7
+     - A crossing reaches the FSM three clocks late, so codes from 254 up all read 255.
+     - minor
+     - De-integration runs 256 clocks plus the latency.
+     - FSM bench at codes 253 to 255 (not built yet, listed)
+   * - R8
+     - VRST slews 6 pF by 0.9 V on 1 uA, 4.4 to 5.7 us at slow_cold.
+     - minor
+     - SH low in power-down; VRST has until the end of the first Isolate phase; the benches load VRST with the array.
+     - wakeup bench, every corner
+   * - R9
+     - An opened IREF input floats with a resistive bench source.
+     - minor
+     - IREF is clamped to VSS in power-down; the bench reference is a separate source.
+     - wakeup bench, power-down current
+   * - R10
+     - Photocurrent flows from VDDA through VRST in power-down, 1.28 uA at 20 nA a pixel.
+     - minor
+     - SH low in power-down.
+     - wakeup bench, every pixel at 20 nA during power-down
+   * - R11
+     - The comparator delay is an unbudgeted 1 LSB.
+     - minor
+     - Its nominal value is subtracted with the synchroniser latency, and its spread is in the linearity budget.
+     - linearity bench, every corner

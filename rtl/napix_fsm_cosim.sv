@@ -1,0 +1,28 @@
+// napix frame controller, co-simulation wrapper
+
+`timescale 1ns / 1ps
+
+// Keep one input and one output vector because Verilator's wrapper reorders ports.
+module napix_fsm_cosim (
+    input  logic [12:0] inputs,
+    output logic [15:0] outputs
+);
+
+    napix_fsm fsm (
+        .CLK   (inputs[12]),
+        .RST_N (inputs[11]),
+        .PDN   (inputs[10]),
+        .CMP   (inputs[9]),
+        .EXP   (inputs[8:0]),
+        .RST   (outputs[15]),
+        .SH    (outputs[14]),
+        .AZ    (outputs[13]),
+        .INT   (outputs[12]),
+        .DEINT (outputs[11]),
+        .PDA   (outputs[10]),
+        .READY (outputs[9]),
+        .VALID (outputs[8]),
+        .CODE  (outputs[7:0])
+    );
+
+endmodule

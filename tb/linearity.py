@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Napix linearity bench: a pixel run sets the photocurrents, then four whole-macro frames."""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import napix_measure as measure  # noqa: E402
+
+CLOCK = 50e-9
+DEINT_NOMINAL = 1.75e-6
+FULL_SCALE_CURRENT = 4 * DEINT_NOMINAL
+POINTS = (0.1, 0.5, 0.9)
+PHOTO_MAX_NA = 20.0
+SENSE_CAPACITANCE = 73e-15
+EXP_MIN, EXP_MAX = 11, 400
+FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|^error:|simulation\(s\) aborted|Timestep too small|measure .* failed|no such vector")
+
+PIXEL_DECK = """napix pixel transfer for the linearity bench
+.include {header}
+.include {netlist}
+VVDDA vdda 0 {{vdd}}
+* one tile at the array's current density: 64 reference units on 0.25 uA
+IVRST vrst 0 0.25u
+* every storage node forced to VRST less the drop through the open shutters
+EDROP pdref 0 vrst 0 1
+VDROP pdref pd 0
+VPROBE sla 0 {{0.6*vdd}}
+XTILE vdda 0 vrst sla vdda 0 {pads} napix_tile
+.dc VDROP 0 0.8 0.005
+.control
+run
+wrdata {out} i(vprobe)
+.endc
+.end
+"""
+
+
+def inline(path, root, skip, seen=None):
+    """A deck file with its .include lines read in, less the files whose cells the sign-off netlist brings."""
+    seen = set() if seen is None else seen
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(root)).splitlines():
+        match = re.match(r"\s*\.include\s+['\"]?([^@'\"\s][^'\"\s]*)", line, re.I)
+        if not match:
+            lines.append(line)
+            continue
+        name = pathlib.Path(match[1])
+        other = next((place for place in (path.parent / name, root / name, name) if place.exists()), None)
+        if other is None:
+            raise measure.MeasureError(f"{path} includes {name}, which is not there")
+        cells = re.findall(r"(?im)^\.subckt\s+(\S+)", other.read_text())
+        if other.resolve() in seen or cells and cells[0].lower() in skip:
+            continue
+        seen.add(other.resolve())
+        lines += inline(other, root, skip, seen)
+    return lines
+
+
+def run(deck, name, folder):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    print(f"linearity: running {name}", file=sys.stderr)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0 or FAILED.search(text):
+        raise measure.MeasureError(f"ngspice failed on {name}; see {log}")
+    return text
+
+
+def pixel_transfer(folder, header, netlist):
+    """Drop in volts against one pixel's current above its reset current, from a tile of 16 driven alike."""
+    out = folder / "pixel_transfer.txt"
+    pads = " ".join(["pd"] * 16)
+    run(PIXEL_DECK.format(header=header, netlist=netlist, pads=pads, out=out), "pixel_transfer", folder)
+    rows = [line.split() for line in out.read_text().splitlines() if line.strip()]
+    drops = [float(row[0]) for row in rows]
+    currents = [float(row[1]) for row in rows]
+    if len(drops) < 100:
+        raise measure.MeasureError("the pixel transfer run is short")
+    return [(drop, (current - currents[0]) / 16) for drop, current in zip(drops, currents)]
+
+
+def drop_for(transfer, current):
+    for (drop0, current0), (drop1, current1) in zip(transfer, transfer[1:]):
+        if current0 <= current <= current1:
+            return drop0 + (drop1 - drop0) * (current - current0) / (current1 - current0)
+    raise measure.MeasureError(f"no drop up to {transfer[-1][0]} V gives {current * 1e9:.1f} nA a pixel")
+
+
+def plan(transfer):
+    """The shortest exposure that reaches the top point, and each point's photocurrent in nA."""
+    drops = [drop_for(transfer, fraction * FULL_SCALE_CURRENT / 64) for fraction in POINTS]
+    for clocks in range(EXP_MIN, EXP_MAX + 1):
+        photo = [drop * SENSE_CAPACITANCE / (clocks * CLOCK) * 1e9 for drop in drops]
+        if max(photo) <= PHOTO_MAX_NA:
+            return clocks, photo
+    raise measure.MeasureError("no exposure reaches full scale within the photocurrent range")
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    root = pathlib.Path(__file__).resolve().parent.parent
+    try:
+        clocks, photo = plan(pixel_transfer(folder, header, netlist))
+        print(f"exposure_clocks = {clocks}")
+        for fraction, level in zip(POINTS, photo):
+            print(f"photo{round(fraction * 100)}_na = {level:.4f}")
+        skip = {cell.lower() for cell in re.findall(r"(?im)^\.subckt\s+(\S+)", pathlib.Path(netlist).read_text())}
+        cosim = folder / "napix_fsm_cosim.vvp"
+        cosim.unlink(missing_ok=True)
+        cosim.symlink_to(root / "build" / "rtl" / "napix_fsm_cosim.vvp")
+        template = "\n".join(inline(root / "tb" / "linearity_frames.sp", root, skip))
+        template = template.replace(str(root / "build" / "rtl" / "napix_fsm_cosim.vvp"), "./napix_fsm_cosim.vvp")
+        bits = "\n".join(f"VEXP{bit} exps{bit} 0 " + ("{vddd}" if clocks >> bit & 1 else "0") for bit in range(9))
+        deck = template.replace("@HEADER@", header).replace("@NETLIST@", netlist)
+        deck = deck.replace("@EXPBITS@", bits).replace("@EXPCLOCKS@", str(clocks))
+        for fraction, level in zip(POINTS, photo):
+            deck = deck.replace(f"@PHOTO{round(fraction * 100)}@", f"{level:.4f}")
+        text = run(deck, "linearity_frames", folder)
+        values = measure.figures(text)
+        for name in sorted(values):
+            if name.startswith("frame"):
+                print(f"{name} = {values[name]}")
+        for name, value in measure.linearity(values).items():
+            print(f"{name} = {value:.6g}")
+    except measure.MeasureError as error:
+        print(f"Error: linearity bench failed: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+"""Napix bench figures from ngspice logs."""
+import argparse
+import math
+import re
+import sys
+
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+FULL_SCALE = 256
+WINDOW_CLOCKS = 64
+
+
+class MeasureError(Exception):
+    pass
+
+
+def figures(text):
+    """Every 'name = value' line of a log, as text; the last one of a name wins."""
+    values = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match:
+            values[match[1].lower()] = match[2]
+    return values
+
+
+def number(values, key):
+    if key not in values:
+        raise MeasureError(f"{key} is missing")
+    try:
+        value = float(values[key])
+    except ValueError:
+        raise MeasureError(f"{key} = {values[key]} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{key} = {values[key]} is not finite")
+    return value
+
+
+def frames(values, fields):
+    """Records frame1_*, frame2_*, ... in frame order; every field must be present."""
+    found = []
+    index = 1
+    while f"frame{index}_code" in values:
+        record = {}
+        for field in fields:
+            record[field] = number(values, f"frame{index}_{field}")
+        found.append(record)
+        index += 1
+    if not found:
+        raise MeasureError("no frame records in the log")
+    for record in found:
+        code = record["code"]
+        if code != int(code) or not 0 <= code <= 255:
+            raise MeasureError(f"code {code} is not an 8-bit integer")
+    return found
+
+
+def focus(values):
+    """Ratio of the 4-pixel spot to the 64-pixel spot, and the smallest code step as the spot sharpens."""
+    records = frames(values, ("code", "lit"))
+    by_lit = {}
+    for record in records:
+        lit = int(record["lit"])
+        if lit in by_lit:
+            raise MeasureError(f"two frames light {lit} pixels")
+        by_lit[lit] = record["code"]
+    for lit in (64, 16, 4):
+        if lit not in by_lit:
+            raise MeasureError(f"no frame lights {lit} pixels")
+    if by_lit[64] <= 0:
+        raise MeasureError("the uniform spot reads code 0, so the ratio is undefined")
+    sweep = [by_lit[lit] for lit in sorted(by_lit, reverse=True)]
+    return {
+        "ratio": by_lit[4] / by_lit[64],
+        "min_step_lsb": min(later - earlier for earlier, later in zip(sweep, sweep[1:])),
+        "code_uniform": by_lit[64],
+        "code_focused": by_lit[4],
+    }
+
+
+def ideal_code(i_sum, i_deint):
+    if i_deint <= 0:
+        raise MeasureError(f"de-integration current {i_deint} is not positive")
+    return WINDOW_CLOCKS * i_sum / i_deint
+
+
+def linearity(values):
+    """Largest distance of the lit frames' codes from the line through zero and full scale."""
+    records = frames(values, ("code", "isum", "ideint"))
+    lit = [record for record in records if ideal_code(record["isum"], record["ideint"]) >= 1]
+    if len(lit) < 3:
+        raise MeasureError(f"only {len(lit)} frames above one LSB; the 10, 50 and 90% points are needed")
+    errors = [abs(record["code"] - ideal_code(record["isum"], record["ideint"])) for record in lit]
+    worst = max(range(len(lit)), key=lambda index: errors[index])
+    return {
+        "error_lsb": errors[worst],
+        "worst_fraction": ideal_code(lit[worst]["isum"], lit[worst]["ideint"]) / FULL_SCALE,
+        "dark_code": min(record["code"] for record in records),
+    }
+
+
+def wakeup(values):
+    """Code of the first conversion after release against the settled one; both must be on scale."""
+    records = frames(values, ("code",))
+    if len(records) < 2:
+        raise MeasureError("the wake-up bench needs the first and a settled conversion")
+    first, settled = records[0]["code"], records[-1]["code"]
+    for code in (first, settled):
+        if not 1 <= code <= 254:
+            raise MeasureError(f"code {code:g} is clipped, so the wake-up error is not measured")
+    return {"error_lsb": abs(first - settled), "code_first": first, "code_settled": settled}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("focus", "linearity", "wakeup"))
+    parser.add_argument("log")
+    arguments = parser.parse_args(argv)
+    try:
+        with open(arguments.log, errors="replace") as handle:
+            values = figures(handle.read())
+        result = {"focus": focus, "linearity": linearity, "wakeup": wakeup}[arguments.bench](values)
+    except (OSError, MeasureError) as error:
+        print(f"Error: {arguments.bench} measurement failed: {error}", file=sys.stderr)
+        print(f"Error: {arguments.bench} measurement failed: {error}")
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
