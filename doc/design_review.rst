@@ -67,3 +67,28 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - minor
      - Its nominal value is subtracted with the synchroniser latency, and its spread is in the linearity budget.
      - linearity bench, every corner
+   * - S1
+     - 64 pixels at 20 nA with EXP 40 drive about 62 uA on the array line; steered into OUT during de-integration, that current exceeds the integrator's class-A sink, lifts OUT past VCM, and the over-range spot reads near 0 instead of 255.
+     - serious
+     - During De-integrate the steering block sends the array line to a dump clamp of its own (a PMOS in its own well), so OUT only sees the de-integration ramp.
+     - overrange bench (own row, code_min at least 255), every corner
+   * - S2
+     - With CLK running in power-down, about 45 flip-flops and their clock tree switch more than 190 fF at 20 MHz, so VDDD alone can exceed the 5 uA power-down limit; the co-simulated FSM draws no supply current, so the wakeup bench cannot see it.
+     - serious
+     - In power-down the FSM holds every register, so only the clock tree switches; gating CLK at its root and adding the routed FSM's VDDD current to the figure wait for the flow.
+     - not built yet (fsm_powerdown_clock in signoff/pending)
+   * - S3
+     - A wake-up bench with every pixel at 20 nA after release would compare two clipped codes, so any settling error passes.
+     - serious
+     - Every pixel is at 20 nA only during power-down; after release a 4-pixel spot at 15 nA and EXP 55 sets an on-scale code, and the measurement fails when either code is outside 1 to 254.
+     - wakeup bench; test_wakeup_clipped_codes_fail
+   * - S4
+     - No whole-macro mismatch run, so the start and end levels of a conversion (integrator against comparator offset, about 4 mV sigma together) are never checked against 1 LSB.
+     - serious
+     - A short fixed-seed mismatch run of the whole macro and an offset run are to be added.
+     - not built yet (macro_mismatch in signoff/pending)
+   * - S5
+     - A pixel bench with one tile on the bias block runs the reference units at four times the array's current density and reads the mismatch about 10% low.
+     - minor
+     - The pixel bench loads VRST with the whole array, so every reference unit carries 3.9 nA as in the macro.
+     - pixel bench

@@ -2,14 +2,14 @@ napix focus sweep at constant flux
 * 64 nA of photocurrent on 64, then 16, then 4 pixels; EXP 55 gives a 0.6 V focused drop at tt
 .include spice/napix_top.spice
 .include tb/photodiode.spice
-.param tclk=50n trelease=0.2u
+.param tclk=50n trelease=2u
 .param tframe1='trelease+201*tclk' tframe='1000*tclk'
 .param expclocks=55
 
-* supplies and reference
-VVDDA vdda 0 {vdd}
-VVDDD vddd 0 {vddd}
-IREF 0 iref 10u
+* supplies and reference, ramped from zero so that no operating point is needed
+VVDDA vdda 0 PWL(0 0 1u {vdd})
+VVDDD vddd 0 PWL(0 0 1u {vddd})
+IREF 0 iref PWL(0 0 1u 10u)
 RIREF iref 0 100meg
 
 * clock as from a crystal oscillator, and the digital inputs, through a real source impedance
@@ -112,7 +112,7 @@ XTOP vdda vddd 0 iref clk rst_n pdn exp0 exp1 exp2 exp3 exp4 exp5 exp6 exp7 exp8
 + pd48 pd49 pd50 pd51 pd52 pd53 pd54 pd55 pd56 pd57 pd58 pd59 pd60 pd61 pd62 pd63 napix_top
 
 * stop at the third code, its longest de-integration allowed for
-.tran 50n {tframe1+2*tframe+(30+expclocks+5+64+262)*tclk}
+.tran 50n {tframe1+2*tframe+(30+expclocks+5+64+262)*tclk} uic
 
 .control
 save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vdda) v(vddd) i(vvdda) i(vvddd)

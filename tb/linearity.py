@@ -14,7 +14,6 @@ DEINT_NOMINAL = 1.75e-6
 FULL_SCALE_CURRENT = 4 * DEINT_NOMINAL
 POINTS = (0.1, 0.5, 0.9)
 PHOTO_MAX_NA = 20.0
-SENSE_CAPACITANCE = 73e-15
 EXP_MIN, EXP_MAX = 11, 400
 FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|^error:|simulation\(s\) aborted|Timestep too small|measure .* failed|no such vector")
 
@@ -59,6 +58,31 @@ def inline(path, root, skip, seen=None):
     return lines
 
 
+CAPACITANCE_DECK = """napix sense-node capacitance for the linearity bench
+.include {header}
+.include {netlist}
+.include {root}/tb/photodiode.spice
+VVDDA vdda 0 {{vdd}}
+IVRST vrst 0 0.25u
+VPROBE sla 0 {{0.6*vdd}}
+* reset until 0.5 us, then 10 nA on every pixel with the shutter open
+VRSTL rstl 0 PWL(0 0 0.5u 0 0.502u {{vdd}})
+VSHL shl 0 0
+VLEVEL level 0 10
+{photodiodes}
+XTILE vdda 0 vrst sla rstl shl {pads} napix_tile
+.tran 5n 1.5u
+.control
+run
+meas tran vstart find v(xtile.xp0.s) at=0.6u
+meas tran vend find v(xtile.xp0.s) at=1.4u
+let farads = 10e-9 * 0.8e-6 / (vstart - vend)
+echo "sense_farads = $&farads"
+.endc
+.end
+"""
+
+
 def run(deck, name, folder):
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -85,6 +109,18 @@ def pixel_transfer(folder, header, netlist):
     return [(drop, (current - currents[0]) / 16) for drop, current in zip(drops, currents)]
 
 
+def sense_capacitance(folder, header, netlist, root):
+    """Charge over drop of one pixel's storage node and photodiode, integrating together."""
+    pads = " ".join(f"pd{index}" for index in range(16))
+    photodiodes = "\n".join(f"XPD{index} pd{index} 0 level napix_photodiode" for index in range(16))
+    text = run(CAPACITANCE_DECK.format(header=header, netlist=netlist, root=root, pads=pads, photodiodes=photodiodes),
+               "sense_capacitance", folder)
+    farads = measure.number(measure.figures(text), "sense_farads")
+    if not 30e-15 < farads < 200e-15:
+        raise measure.MeasureError(f"sense capacitance {farads:g} F is out of any reasonable range")
+    return farads
+
+
 def drop_for(transfer, current):
     for (drop0, current0), (drop1, current1) in zip(transfer, transfer[1:]):
         if current0 <= current <= current1:
@@ -92,11 +128,11 @@ def drop_for(transfer, current):
     raise measure.MeasureError(f"no drop up to {transfer[-1][0]} V gives {current * 1e9:.1f} nA a pixel")
 
 
-def plan(transfer):
+def plan(transfer, capacitance):
     """The shortest exposure that reaches the top point, and each point's photocurrent in nA."""
     drops = [drop_for(transfer, fraction * FULL_SCALE_CURRENT / 64) for fraction in POINTS]
     for clocks in range(EXP_MIN, EXP_MAX + 1):
-        photo = [drop * SENSE_CAPACITANCE / (clocks * CLOCK) * 1e9 for drop in drops]
+        photo = [drop * capacitance / (clocks * CLOCK) * 1e9 for drop in drops]
         if max(photo) <= PHOTO_MAX_NA:
             return clocks, photo
     raise measure.MeasureError("no exposure reaches full scale within the photocurrent range")
@@ -107,7 +143,9 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     root = pathlib.Path(__file__).resolve().parent.parent
     try:
-        clocks, photo = plan(pixel_transfer(folder, header, netlist))
+        capacitance = sense_capacitance(folder, header, netlist, root)
+        clocks, photo = plan(pixel_transfer(folder, header, netlist), capacitance)
+        print(f"sense_ff = {capacitance * 1e15:.2f}")
         print(f"exposure_clocks = {clocks}")
         for fraction, level in zip(POINTS, photo):
             print(f"photo{round(fraction * 100)}_na = {level:.4f}")

@@ -7,17 +7,17 @@ napix wake-up from power-down
 .param tframe1='trelease+201*tclk' tframe='1000*tclk'
 .param expclocks=55
 
-* supplies and reference
-VVDDA vdda 0 {vdd}
-VVDDD vddd 0 {vddd}
-IREF 0 iref 10u
+* supplies and reference, ramped from zero so that no operating point is needed
+VVDDA vdda 0 PWL(0 0 1u {vdd})
+VVDDD vddd 0 PWL(0 0 1u {vddd})
+IREF 0 iref PWL(0 0 1u 10u)
 RIREF iref 0 100meg
 
 * clock as from a crystal oscillator, and the digital inputs, through a real source impedance
 VCLK clks 0 SIN({vddd/2} {vddd/2} 20meg 25n)
 RCLK clks clk 1k
 CCLK clk 0 50f
-VRSTN rstns 0 PWL(0 0 0.2u 0 {0.2u+2n} {vddd})
+VRSTN rstns 0 PWL(0 0 2u 0 {2u+2n} {vddd})
 RRSTN rstns rst_n 1k
 VPDN pdns 0 PWL(0 {vddd} {trelease} {vddd} {trelease+2n} 0)
 RPDN pdns pdn 1k
@@ -112,7 +112,7 @@ XTOP vdda vddd 0 iref clk rst_n pdn exp0 exp1 exp2 exp3 exp4 exp5 exp6 exp7 exp8
 + pd48 pd49 pd50 pd51 pd52 pd53 pd54 pd55 pd56 pd57 pd58 pd59 pd60 pd61 pd62 pd63 napix_top
 
 * stop at the second code, its longest de-integration allowed for
-.tran 50n {tframe1+tframe+(30+expclocks+5+64+262)*tclk}
+.tran 50n {tframe1+tframe+(30+expclocks+5+64+262)*tclk} uic
 
 .control
 save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vvdda) i(vvddd)

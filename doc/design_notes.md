@@ -26,6 +26,8 @@ Each note is a design failure met while building Napix, with its cause and the f
 
 ## Simulation
 
-**Whole-macro operating point did not converge.** Every gmin and source stepping failed, and the transient fallback stopped with 'timestep too small'. A shunt of 1e13 ohm on every node (`rshunt`) lets dynamic gmin stepping converge. It leaks 0.2 pA from a 2 V storage node, which is 0.1 mV over a frame.
+**Whole-macro operating point did not converge.** Every gmin and source stepping failed, and the transient fallback stopped with 'timestep too small'. A shunt of 1e13 ohm on every node (`rshunt`) let dynamic gmin stepping converge at tt, but the operating point still failed at fast_hot. The whole-macro benches now ramp VDDA, VDDD and the reference from zero over 1 us and start the transient with `uic`, so no operating point is solved, and the FSM's reset is released at 2 us. The shunt stays: it leaks 0.2 pA from a 2 V storage node, about 0.1 mV over a frame.
 
-**Mirror copies made with m= share one mismatch draw.** The bias and amplifier mirrors use m= on kit devices, so a mismatch run understates their ratio spread. The pixel devices and every subcircuit of the project are repeated instances.
+**A whole-macro frame took over 20 minutes.** With a pulse clock every edge is a breakpoint, after which ngspice restarts with tiny steps, so a frame took about 70 timepoints a clock, and XSPICE lowers trtol to 1 for the whole circuit. The benches now feed the logic a 20 MHz sine through 1 kOhm, as from a crystal oscillator, which has no breakpoints; `set xtrtol=7` keeps the usual truncation tolerance and KLU solves the matrix. The four reference units of a pixel are one kit device with m=4 (256 fewer PSP instances). A frame now takes about 6 minutes of one core at tt.
+
+**Copies made with m= share one mismatch draw.** The bias and amplifier mirrors and the four reference units of each pixel use m= on kit devices, so a mismatch run understates the spread of the mirror ratios and of VRST. Every subcircuit of the project is a repeated instance, and each pixel's output device, switches and dummies are devices of their own.

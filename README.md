@@ -1,0 +1,68 @@
+# Napix
+
+Napix is a hard macro for IHP SG13G2 that measures how sharply a laser spot is focused. An 8 by 8 array of CAPIS active pixels turns the received spot into one 8-bit sum-of-squares metric at 20 kS/s, which a free-space optical terminal's model-free wavefront loop maximises. Each pixel freezes its sense-node drop on a global shutter, a square-law PMOS turns the drop into a current, and the 64 currents add on one summing line. A dual-slope converter integrates the sum for 64 clocks and de-integrates it with a fixed current, so the code is 64 I_SUM / I_DEINT. A focused spot therefore reads many times the code of the same light spread over the array.
+
+The analog part runs from VDDA (3.0 to 3.6 V) on sg13_hv devices and cap_cmim. The frame controller is a SystemVerilog FSM on VDDD (1.2 V), co-simulated in ngspice, and drives the analog switches through level shifters.
+
+```
+ PD[63:0] (photodiodes)
+    |
+ +--v--------------------+  SLA  +-------+  SUM  +------------+  OUT  +------------+  CMP
+ | array: 2 x 2 tiles of |------>| steer |------>| integrator |------>| comparator |---> shift down --+
+ | 4 x 4 CAPIS pixels    |       |       |<--OUT-| C_INT, AZ  |       +------------+                  |
+ +--^----------^---------+       | dump  |       +--^---------+                                       v
+    | VRST     | RST, SH         +---^---+          | VCM                                       +-------------+
+ +--+------+   |                     | I_DEINT      |                                           | FSM (1.2 V) |
+ | bias    |---+---------------------+--------------+------- shift up <-------------------------| exposure,   |
+ | vref    |        RST, SH, AZ, INT, DEINT, PDA                                                 | conversion, |
+ +---------+                                                                                    | power-down  |
+                                                                                                +-------------+
+```
+
+## Results
+
+Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout yet), simulated by `signoff sim signoff/napix.toml BENCH --corner CORNER` on this repository. The limits are the specification's.
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| Focused-to-uniform code ratio | at least 6 | 13.6 | | | focus |
+| Smallest code step of the focus sweep (LSB) | at least 1 | 20 | | | focus |
+| Active power (mW) | at most 2 | 0.27 | | | focus |
+| Linearity error at 10, 50, 90% (LSB) | at most 4 | | | | linearity |
+| Wake-up error at 10 us (LSB) | at most 2 | | | | wakeup |
+| Power-down current (uA) | at most 5 | | | | wakeup |
+| Pixel current sigma/mean, 30 seeds | at most 0.05 | 0.013 | | | pixel |
+| Integrator phase margin (deg) | at least 55 | 87.3 | 96.4 | 78.3 | integrator |
+| Start-up settling (us) | at most 10 | 0.23 | 0.58 | 0.14 | startup |
+
+The focus bench read codes 12, 32 and 163 for 64 nA on 64, 16 and 4 pixels at tt.
+
+## Getting started
+
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its OSDI models, Icarus Verilog, Python 3 with pytest, and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list of open rows in `signoff/pending`.
+
+Run the main job, the focus sweep of the whole macro at typical, which prints the three codes, the ratio and the power:
+
+```
+make focus
+```
+
+Run the tests of the measurement code and then the whole sign-off:
+
+```
+make test
+```
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| spice/ | one subcircuit a file: pixel, tile, array, bias, vref, integrator, comparator, steering, shifters, converter, logic wrapper and top |
+| rtl/ | the frame controller and its co-simulation wrapper |
+| tb/ | ngspice benches, the photodiode bench model, the linearity bench script and the measurement module |
+| tests/ | tests of the measurement module, their cases, and the planted faults |
+| signoff/ | the sign-off configuration, the locked limits and the open rows |
+| doc/ | design review table and design notes |
+
+## Simulation time
+
