@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Napix linearity bench: a pixel run sets the photocurrents, then four whole-macro frames."""
+import math
 import os
 import pathlib
 import re
@@ -83,6 +84,46 @@ echo "sense_farads = $&farads"
 """
 
 
+ARRAY_DECK = """napix uniform exposure of the whole array for the linearity bench
+.include {header}
+.include {netlist}
+.include {root}/tb/photodiode.spice
+{array}
+.param tclk=50n tisolate='30*tclk' tstart='tisolate+10*tclk' tfreeze='tisolate+{clocks}*tclk'
+VVDDA vdda 0 {{vdd}}
+VVDDD vddd 0 {{vddd}}
+IREF 0 iref 10u
+RIREF iref 0 100meg
+* reset, isolate, exposure and hold as in a frame
+VRST rsts 0 PWL(0 {{vddd}} {{tstart-tclk}} {{vddd}} {{tstart-tclk+1n}} 0)
+RRST rsts rst 1k
+VSH shs 0 PWL(0 {{vddd}} {{tisolate}} {{vddd}} {{tisolate+1n}} 0 {{tstart}} 0 {{tstart+1n}} {{vddd}} {{tfreeze}} {{vddd}} {{tfreeze+1n}} 0)
+RSH shs sh 1k
+XUPRST vdda vddd 0 rst rsth rstl napix_shift_up
+XUPSH vdda vddd 0 sh shh shl napix_shift_up
+* bias, VCM and the integrator in auto-zero holding the line
+XBIAS vdda 0 iref 0 vdda vrst sla_arr ideint ibint ibcmp napix_bias
+XVREF vdda 0 0 vdda vcm napix_vref
+VPSLA sla_arr sum 0
+XINT vdda 0 vcm sum out vdda 0 ibint 0 vdda napix_integrator
+VDEINT ideint out 0
+XCMPLOAD ibcmp ibcmp 0 0 sg13_hv_nmos w=2u l=1u
+VLEVEL level 0 {photo}
+{photodiodes}
+XARRAY vdda 0 vrst sla_arr rstl shl {pads} napix_array
+.tran 5n {{tfreeze+0.5u}}
+.control
+run
+let tclk = 50e-9
+let tfrom = {frozen}
+let tto = tfrom + 0.2e-6
+meas tran isum avg i(vpsla) from=$&tfrom to=$&tto
+echo "array_isum = $&isum"
+.endc
+.end
+"""
+
+
 def run(deck, name, folder):
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -121,6 +162,36 @@ def sense_capacitance(folder, header, netlist, root):
     return farads
 
 
+def array_current(folder, header, netlist, root, clocks, photo):
+    """Summing-line current after a uniform exposure of the whole array, in A."""
+    pads = " ".join(f"pd{index}" for index in range(64))
+    photodiodes = "\n".join(f"XPD{index} pd{index} 0 level napix_photodiode" for index in range(64))
+    frozen = (30 + clocks) * CLOCK + 0.3e-6
+    skip = {cell.lower() for cell in re.findall(r"(?im)^\.subckt\s+(\S+)", pathlib.Path(netlist).read_text())}
+    array = "\n".join(inline(root / "spice" / "napix_array.spice", root, skip))
+    deck = ARRAY_DECK.format(header=header, netlist=netlist, root=root, clocks=clocks, photo=f"{photo:.4f}", array=array,
+                             photodiodes=photodiodes, pads=pads, frozen=f"{frozen:.4e}")
+    return measure.number(measure.figures(run(deck, "array_exposure", folder)), "array_isum")
+
+
+def refine(photo, target, current_at, tries=3, tolerance=0.015):
+    """Photocurrent in nA that gives the target summing-line current, by secant steps in log-log."""
+    points = []
+    for _ in range(tries):
+        current = current_at(photo)
+        if current <= 0:
+            raise measure.MeasureError(f"{photo:.3f} nA gives no summing-line current")
+        points.append((photo, current))
+        if abs(current / target - 1) < tolerance:
+            break
+        if len(points) > 1 and points[-1][1] != points[-2][1] and points[-1][0] != points[-2][0]:
+            slope = math.log(points[-1][1] / points[-2][1]) / math.log(points[-1][0] / points[-2][0])
+        else:
+            slope = 2.0
+        photo = min(photo * (target / current) ** (1 / max(slope, 0.5)), PHOTO_MAX_NA)
+    return points[-1]
+
+
 def drop_for(transfer, current):
     for (drop0, current0), (drop1, current1) in zip(transfer, transfer[1:]):
         if current0 <= current <= current1:
@@ -145,6 +216,13 @@ def main():
     try:
         capacitance = sense_capacitance(folder, header, netlist, root)
         clocks, photo = plan(pixel_transfer(folder, header, netlist), capacitance)
+        refined = []
+        for fraction, level in zip(POINTS, photo):
+            level, current = refine(level, fraction * FULL_SCALE_CURRENT,
+                                    lambda trial: array_current(folder, header, netlist, root, clocks, trial))
+            print(f"array{round(fraction * 100)}_fraction = {current / FULL_SCALE_CURRENT:.4f}")
+            refined.append(level)
+        photo = refined
         print(f"sense_ff = {capacitance * 1e15:.2f}")
         print(f"exposure_clocks = {clocks}")
         for fraction, level in zip(POINTS, photo):
