@@ -24,6 +24,10 @@ Each note is a design failure met while building Napix, with its cause and the f
 
 **VCM divider drew 12.9 uA at fast_hot.** rhigh loses about a quarter of its resistance at bcs and 105 C. 100 kOhm units bring it to 11.1 uA, and slow_cold still settles in 3.6 us.
 
+## Benches
+
+**The linearity bench's top point clipped at 255.** The photocurrents were first set from a DC sweep of one tile, whose storage nodes were forced through the open shutters. In the whole macro the three points then landed at 11, 56 and 100 to 102% of full scale, so the top code read 255 and the error reached 3.4 LSB at tt and 5.5 LSB at fast_hot (sign-off run on a clean clone). A short exposure of the whole array with the bias block, the shifters and the integrator holding the line gave 7.01 uA where the frame gave 7.05 uA, so the bench now refines each photocurrent on that exposure by secant steps until the summing-line current is within 1.5% of its target, before it runs the frames.
+
 ## Simulation
 
 **Whole-macro operating point did not converge.** Every gmin and source stepping failed, and the transient fallback stopped with 'timestep too small'. A shunt of 1e13 ohm on every node (`rshunt`) let dynamic gmin stepping converge at tt, but the operating point still failed at fast_hot. The whole-macro benches now ramp VDDA, VDDD and the reference from zero over 1 us and start the transient with `uic`, so no operating point is solved, and the FSM's reset is released at 2 us. The shunt stays: it leaks 0.2 pA from a 2 V storage node, about 0.1 mV over a frame.
