@@ -21,21 +21,22 @@ The analog part runs from VDDA (3.0 to 3.6 V) on sg13_hv devices and cap_cmim. T
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout yet), simulated by `signoff sim signoff/napix.toml BENCH --corner CORNER` on this repository. The limits are the specification's.
+Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout yet), in the sign-off run `make test` of 2026-12-24 on a clean clone, which simulated every bench at each corner. The limits are the specification's.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Focused-to-uniform code ratio | at least 6 | 13.6 | | | focus |
-| Smallest code step of the focus sweep (LSB) | at least 1 | 20 | | | focus |
+| Focused-to-uniform code ratio | at least 6 | 13.6 | 12.3 | 13.2 | focus |
+| Smallest code step of the focus sweep (LSB) | at least 1 | 20 | 25 | 14 | focus |
 | Active power (mW) | at most 2 | 0.27 | | | focus |
-| Linearity error at 10, 50, 90% (LSB) | at most 4 | | | | linearity |
-| Wake-up error at 10 us (LSB) | at most 2 | | | | wakeup |
-| Power-down current (uA) | at most 5 | | | | wakeup |
+| Linearity error at 10, 50, 90% (LSB) | at most 4 | 0.26 | 0.74 | 0.89 | linearity |
+| Wake-up error at 10 us (LSB) | at most 2 | 0 | 0 | 1 | wakeup |
+| Power-down current (uA) | at most 5 | 0.008 | 0.009 | 0.023 | wakeup |
+| Over-range spot, lower of two codes | at least 255 | 255 | 255 | 255 | overrange |
 | Pixel current sigma/mean, 30 seeds | at most 0.05 | 0.013 | | | pixel |
 | Integrator phase margin (deg) | at least 55 | 87.3 | 96.4 | 78.3 | integrator |
-| Start-up settling (us) | at most 10 | 0.23 | 0.58 | 0.14 | startup |
+| Start-up settling (us) | at most 10 | 0.23 | 0.58 | 0.15 | startup |
 
-The focus bench read codes 12, 32 and 163 for 64 nA on 64, 16 and 4 pixels at tt.
+The focus bench read codes 12, 32 and 163 at tt, 16, 41 and 197 at slow_cold, and 10, 24 and 132 at fast_hot for 64 nA on 64, 16 and 4 pixels. The over-range row is the project's own: 64 pixels at 20 nA must read 255 at EXP 40 and at EXP 400. The model, the logic bench and the flow are not built yet, so their rows stand open in `signoff/pending`, and the sign-off ends in SIGNOFF OPEN at best.
 
 ## Getting started
 
@@ -66,3 +67,4 @@ make test
 
 ## Simulation time
 
+A whole-macro frame (1000 clocks, 50 us) takes about 8 minutes of one core at tt. In the CI run of 2026-12-24 the focus bench at tt simulated 128 us (power-up, the 200-clock wake-up and two and a half frames) in 22 minutes on one core, with every core of the 8-core machine busy. The whole-macro benches stop at the last code they need, and the sign-off runs them in parallel, so its spec check took 38 minutes and the whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 39 minutes. On a 2-core machine the same run would need about two hours.
