@@ -10,6 +10,8 @@ Each note is a design failure met while building Napix, with its cause and the f
 
 ## Converter
 
+The figures in this section and the next come from runs of each block alone at the three corners, in scratch decks that are not kept in the repository, except where a bench is named.
+
 **C_INT raised from 15 to 20 pF.** With 7 uA full scale, 15 pF would swing OUT by 1.49 V and take it to 0.3 V at slow_cold, below the de-integration sink's compliance. At 20 pF the swing is 1.12 V and one LSB is 4.4 mV.
 
 **Comparator drew 50 to 240 uA while idling.** During auto-zero and Idle the comparator's input sits within a fraction of a millivolt of its threshold, so its output inverters stayed half switched. A latching second stage with about 0.65 mV of hysteresis and a current-limited level-restore stage bound it to 27 uA.
