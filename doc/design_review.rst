@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and again later from the plan alone. Each finding below names the case that fails, how serious it is, what was changed, and the bench or test that covers it. A second review's cases (S1 to S5) are listed after the first review's (R1 to R11).
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and again later from the plan alone. Each finding below names the case that fails, how serious it is, what was changed, and the bench or test that covers it. A second review's cases (S1 to S5) are listed after the first review's (R1 to R11). The figures in the failing cases are the reviewers' hand estimates, not simulations.
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,7 @@ Each note is a design failure met while building Napix, with its cause and the f
 
 **Dummy switches made the pedestal worse with real drivers.** With ideal complementary edges the half-size dummies held the pedestal near 1 mV, but driven by the level shifters the storage node rose by 7 to 11 mV over reset and freeze (pixel bench, tt to fast_hot). The shifter's complementary output turns the dummy on a fraction of a nanosecond before the switch turns off, so the dummy takes its charge from VRST or the photodiode instead of from the storage node. Each tile now drives its dummies from the switch line through three inverters, so a dummy turns on only after its switch is off, and the dummies were resized to 0.3 um. The total pedestal is now 0.96, -0.10 and 2.2 mV at tt, slow_cold and fast_hot.
 
-**M4 sized by simulation, not by the inversion-coefficient estimate.** A DC sweep of one M4 against its reference units at the three corners gave a focused-to-uniform current ratio of 13.6 to 14.7 for W/L = 0.5/2 um, with the focused sum between 3.2 and 6.4 uA. Narrower or longer devices lowered the ratio to 7 (0.3/4 um), wider ones overflowed the code at slow_cold. The de-integration current was raised from the plan's 1.5 uA to 1.75 uA (full scale 7 uA), so the focused sum stays under 91% of full scale at slow_cold.
+**M4 sized by simulation, not by the inversion-coefficient estimate.** A DC sweep of one M4 against its reference units at the three corners (a scratch deck, not kept) gave a focused-to-uniform current ratio of 13.6 to 14.7 for W/L = 0.5/2 um, with the focused sum between 3.2 and 6.4 uA. Narrower or longer devices lowered the ratio to 7 (0.3/4 um), wider ones gave a focused sum above full scale at slow_cold. The de-integration current was raised from the plan's 1.5 uA to 1.75 uA (full scale 7 uA), so the focused sum stays under 91% of full scale at slow_cold.
 
 ## Converter
 
@@ -34,6 +34,6 @@ The figures in this section and the next come from runs of each block alone at t
 
 **Whole-macro operating point did not converge.** Every gmin and source stepping failed, and the transient fallback stopped with 'timestep too small'. A shunt of 1e13 ohm on every node (`rshunt`) let dynamic gmin stepping converge at tt, but the operating point still failed at fast_hot. The whole-macro benches now ramp VDDA, VDDD and the reference from zero over 1 us and start the transient with `uic`, so no operating point is solved, and the FSM's reset is released at 2 us. The shunt stays: it leaks 0.2 pA from a 2 V storage node, about 0.1 mV over a frame.
 
-**A whole-macro frame took over 20 minutes.** With a pulse clock every edge is a breakpoint, after which ngspice restarts with tiny steps, so a frame took about 70 timepoints a clock, and XSPICE lowers trtol to 1 for the whole circuit. The benches now feed the logic a 20 MHz sine through 1 kOhm, as from a crystal oscillator, which has no breakpoints; `set xtrtol=7` keeps the usual truncation tolerance and KLU solves the matrix. The four reference units of a pixel are one kit device with m=4 (256 fewer PSP instances). A frame now takes about 6 minutes of one core at tt.
+**A whole-macro frame took over 20 minutes.** With a pulse clock every edge is a breakpoint, after which ngspice restarts with tiny steps, so a frame took about 70 timepoints a clock, and XSPICE lowers trtol to 1 for the whole circuit. The benches now feed the logic a 20 MHz sine through 1 kOhm, as from a crystal oscillator, which has no breakpoints; `set xtrtol=7` keeps the usual truncation tolerance and KLU solves the matrix. The four reference units of a pixel are one kit device with m=4 (192 fewer PSP instances). A frame now takes about 8 minutes of one core at tt (focus bench at tt in the CI run, see the README).
 
 **Copies made with m= share one mismatch draw.** The bias and amplifier mirrors and the four reference units of each pixel use m= on kit devices, so a mismatch run understates the spread of the mirror ratios and of VRST. Every subcircuit of the project is a repeated instance, and each pixel's output device, switches and dummies are devices of their own.
