@@ -25,15 +25,13 @@ XUPDEINT VDDA VDDD VSS DEINT DEINTH DEINTL napix_shift_up
 XUPPD VDDA VDDD VSS PDA PDH PDL napix_shift_up
 XDNCMP VDDA VDDD VSS CMPA CMP napix_shift_down
 * references
-XBIAS VDDA VSS IREF PDH PDL VRST SLA_ARR IDEINT_B IBINT IBCMP napix_bias
+XBIAS VDDA VSS IREF PDH PDL VRST SLA IDEINT IBINT IBCMP napix_bias
 XVREF VDDA VSS PDH PDL VCM napix_vref
 * pixels and converter
-XARRAY VDDA VSS VRST SLA_ARR RSTL SHL
+XARRAY VDDA VSS VRST SLA RSTL SHL
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + PD16 PD17 PD18 PD19 PD20 PD21 PD22 PD23 PD24 PD25 PD26 PD27 PD28 PD29 PD30 PD31
 + PD32 PD33 PD34 PD35 PD36 PD37 PD38 PD39 PD40 PD41 PD42 PD43 PD44 PD45 PD46 PD47
 + PD48 PD49 PD50 PD51 PD52 PD53 PD54 PD55 PD56 PD57 PD58 PD59 PD60 PD61 PD62 PD63 napix_array
-VPSLA SLA_ARR SLA 0 $ probe: the summing line's net current, array less pedestal sink
-VPDEINT IDEINT_B IDEINT 0 $ probe: the de-integration current
 XCONV VDDA VSS VCM SLA IDEINT IBINT IBCMP AZH AZL INTH INTL DEINTH DEINTL PDH PDL CMPA napix_converter
 .ends napix_top

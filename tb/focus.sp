@@ -120,25 +120,18 @@ run
 let tclk = 50e-9
 let tframe = 1000*tclk
 
-* codes in sweep order
-let lit = vector(3)
-let lit[0] = 64
-let lit[1] = 16
-let lit[2] = 4
-foreach n 1 2 3
-  meas tran tvalid when v(valid)=0.6 rise=$n
-  let tsample = tvalid + 0.5*tclk
-  let code = 0
-  foreach b 0 1 2 3 4 5 6 7
-    meas tran bit find v(code$b) at=$&tsample
-    let code = code + (bit gt 0.6) * 2^$b
-  end
-  let pixels = lit[$n - 1]
-  echo "frame{$n}_lit = $&pixels"
-  echo "frame{$n}_code = $&code"
-end
+* write VALID and the code bits for the post script to decode
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+
+* spot of each frame in sweep order
+echo "frame1_lit = 64"
+echo "frame2_lit = 16"
+echo "frame3_lit = 4"
 
 * one frame period ending at the focused code
+meas tran tvalid when v(valid)=0.6 rise=3
 let tfrom = tvalid - tframe
 let supply = -(v(vdda)*i(vvdda) + v(vddd)*i(vvddd))
 meas tran psupply avg supply from=$&tfrom to=$&tvalid

@@ -124,6 +124,14 @@ echo "array_isum = $&isum"
 """
 
 
+def probed(text):
+    """The frames deck with 0 V probes between the converter and the summing line and de-integration sink."""
+    pattern = re.compile(r"(?im)^(XCONV(?:\s+\S+){3}\s+)SLA(\s+)IDEINT(\s)")
+    if len(pattern.findall(text)) != 1:
+        raise measure.MeasureError("napix_top has no single converter instance on SLA and IDEINT to probe")
+    return pattern.sub(r"VPSLA SLA SLA_PROBE 0\nVPDEINT IDEINT IDEINT_PROBE 0\n\1SLA_PROBE\2IDEINT_PROBE\3", text)
+
+
 def run(deck, name, folder):
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -231,7 +239,7 @@ def main():
         cosim = folder / "napix_fsm_cosim.vvp"
         cosim.unlink(missing_ok=True)
         cosim.symlink_to(root / "build" / "rtl" / "napix_fsm_cosim.vvp")
-        template = "\n".join(inline(root / "tb" / "linearity_frames.sp", root, skip))
+        template = probed("\n".join(inline(root / "tb" / "linearity_frames.sp", root, skip)))
         template = template.replace(str(root / "build" / "rtl" / "napix_fsm_cosim.vvp"), "./napix_fsm_cosim.vvp")
         bits = "\n".join(f"VEXP{bit} exps{bit} 0 " + ("{vddd}" if clocks >> bit & 1 else "0") for bit in range(9))
         deck = template.replace("@HEADER@", header).replace("@NETLIST@", netlist)
@@ -239,13 +247,14 @@ def main():
         for fraction, level in zip(POINTS, photo):
             deck = deck.replace(f"@PHOTO{round(fraction * 100)}@", f"{level:.4f}")
         text = run(deck, "linearity_frames", folder)
-        values = measure.figures(text)
+        codes = measure.decode(measure.table((folder / "codes.txt").read_text()))
+        values = measure.with_codes(measure.figures(text), codes)
         for name in sorted(values):
             if name.startswith("frame"):
                 print(f"{name} = {values[name]}")
         for name, value in measure.linearity(values).items():
             print(f"{name} = {value:.6g}")
-    except measure.MeasureError as error:
+    except (OSError, measure.MeasureError) as error:
         print(f"Error: linearity bench failed: {error}")
         return 1
     return 0

@@ -118,20 +118,17 @@ XTOP vdda vddd 0 iref clk rst_n pdn exp0 exp1 exp2 exp3 exp4 exp5 exp6 exp7 exp8
 save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(xtop.int) v(xtop.deint) i(v.xtop.vpsla) i(v.xtop.vpdeint)
 run
+
+* write VALID and the code bits for the bench script to decode
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+
 let tclk = 50e-9
 let isla = i(v.xtop.vpsla)
 let isink = -i(v.xtop.vpdeint)
 
 foreach n 1 2 3 4
-  meas tran tvalid when v(valid)=0.6 rise=$n
-  let tsample = tvalid + 0.5*tclk
-  let code = 0
-  foreach b 0 1 2 3 4 5 6 7
-    meas tran bit find v(code$b) at=$&tsample
-    let code = code + (bit gt 0.6) * 2^$b
-  end
-  echo "frame{$n}_code = $&code"
-
   * summing-line current inside the integration window
   meas tran tint when v(xtop.int)=0.6 rise=$n
   let tfrom = tint + 2*tclk

@@ -8,6 +8,8 @@ import sys
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FULL_SCALE = 256
 WINDOW_CLOCKS = 64
+CLOCK = 50e-9
+CODE_BITS = 8
 
 
 class MeasureError(Exception):
@@ -34,6 +36,64 @@ def number(values, key):
     if not math.isfinite(value):
         raise MeasureError(f"{key} = {values[key]} is not finite")
     return value
+
+
+def table(text):
+    """Columns of a wrdata table written with wr_singlescale and wr_vecnames, by plain node name."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError("the waveform table is empty")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0]]
+    columns = {name: [] for name in names}
+    for row in lines[1:]:
+        if len(row) != len(names):
+            raise MeasureError(f"a waveform row has {len(row)} fields, not {len(names)}")
+        try:
+            for name, field in zip(names, row):
+                columns[name].append(float(field))
+        except ValueError:
+            raise MeasureError(f"a waveform row is not numeric: {' '.join(row)}") from None
+    return columns
+
+
+def level_at(times, levels, moment):
+    for index in range(1, len(times)):
+        if times[index] >= moment:
+            span = times[index] - times[index - 1]
+            share = (moment - times[index - 1]) / span if span > 0 else 1.0
+            return levels[index - 1] + share * (levels[index] - levels[index - 1])
+    raise MeasureError(f"the waveform ends before {moment:g} s")
+
+
+def decode(columns, clock=CLOCK):
+    """Codes read half a clock after each rising edge of VALID, at half the VALID high level."""
+    needed = ["time", "valid"] + [f"code{bit}" for bit in range(CODE_BITS)]
+    for name in needed:
+        if name not in columns:
+            raise MeasureError(f"the waveform table has no {name}")
+    times, valid = columns["time"], columns["valid"]
+    high = max(valid)
+    if high < 0.3:
+        raise MeasureError("VALID never rises")
+    threshold = high / 2
+    codes = []
+    for index in range(1, len(times)):
+        if valid[index - 1] < threshold <= valid[index]:
+            share = (threshold - valid[index - 1]) / (valid[index] - valid[index - 1])
+            sample = times[index - 1] + share * (times[index] - times[index - 1]) + clock / 2
+            bits = [level_at(times, columns[f"code{bit}"], sample) > threshold for bit in range(CODE_BITS)]
+            codes.append(sum(1 << bit for bit, on in enumerate(bits) if on))
+    if not codes:
+        raise MeasureError("no VALID strobe in the waveform")
+    return codes
+
+
+def with_codes(values, codes):
+    """Figures of a log with the decoded codes added as frame1_code, frame2_code, ..."""
+    merged = {name: value for name, value in values.items() if not re.fullmatch(r"frame\d+_code", name)}
+    for index, code in enumerate(codes, 1):
+        merged[f"frame{index}_code"] = str(code)
+    return merged
 
 
 def frames(values, fields):
@@ -111,15 +171,33 @@ def wakeup(values):
     return {"error_lsb": abs(first - settled), "code_first": first, "code_settled": settled}
 
 
+def overrange(values):
+    """Lowest code of the over-range frames; every frame must have one."""
+    records = frames(values, ("code",))
+    if len(records) < 2:
+        raise MeasureError("the over-range bench needs both exposures")
+    return {"code_min": min(record["code"] for record in records)}
+
+
+BENCHES = {"focus": focus, "linearity": linearity, "wakeup": wakeup, "overrange": overrange}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("focus", "linearity", "wakeup"))
+    parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("log")
+    parser.add_argument("waveform", nargs="?", help="wrdata table of VALID and CODE0 to CODE7")
     arguments = parser.parse_args(argv)
     try:
         with open(arguments.log, errors="replace") as handle:
             values = figures(handle.read())
-        result = {"focus": focus, "linearity": linearity, "wakeup": wakeup}[arguments.bench](values)
+        if arguments.waveform:
+            with open(arguments.waveform, errors="replace") as handle:
+                codes = decode(table(handle.read()))
+            values = with_codes(values, codes)
+            for index, code in enumerate(codes, 1):
+                print(f"frame{index}_code = {code}")
+        result = BENCHES[arguments.bench](values)
     except (OSError, MeasureError) as error:
         print(f"Error: {arguments.bench} measurement failed: {error}", file=sys.stderr)
         print(f"Error: {arguments.bench} measurement failed: {error}")

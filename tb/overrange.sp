@@ -116,26 +116,10 @@ XTOP vdda vddd 0 iref clk rst_n pdn exp0 exp1 exp2 exp3 exp4 exp5 exp6 exp7 exp8
 .control
 save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 run
-let tclk = 50e-9
 
-* both codes
-foreach n 1 2
-  meas tran tvalid when v(valid)=0.6 rise=$n
-  let tsample = tvalid + 0.5*tclk
-  let code = 0
-  foreach b 0 1 2 3 4 5 6 7
-    meas tran bit find v(code$b) at=$&tsample
-    let code = code + (bit gt 0.6) * 2^$b
-  end
-  echo "frame{$n}_code = $&code"
-  if $n = 1
-    let first = code
-  end
-end
-let lowest = first
-if code lt first
-  let lowest = code
-end
-echo "code_min = $&lowest"
+* write VALID and the code bits for the post script to decode
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 .endc
 .end

@@ -117,7 +117,6 @@ XTOP vdda vddd 0 iref clk rst_n pdn exp0 exp1 exp2 exp3 exp4 exp5 exp6 exp7 exp8
 .control
 save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vvdda) i(vvddd)
 run
-let tclk = 50e-9
 
 * power-down current after the array has discharged
 let supply = -(i(vvdda) + i(vvddd))
@@ -125,16 +124,9 @@ meas tran ipd avg supply from=3u to=4.9u
 let pd_current = ipd * 1e6
 echo "pd_current_ua = $&pd_current"
 
-* first and settled codes
-foreach n 1 2
-  meas tran tvalid when v(valid)=0.6 rise=$n
-  let tsample = tvalid + 0.5*tclk
-  let code = 0
-  foreach b 0 1 2 3 4 5 6 7
-    meas tran bit find v(code$b) at=$&tsample
-    let code = code + (bit gt 0.6) * 2^$b
-  end
-  echo "frame{$n}_code = $&code"
-end
+* write VALID and the code bits for the post script to decode
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 .endc
 .end
