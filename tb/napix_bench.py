@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Napix whole-macro runs for the command benches."""
+import concurrent.futures
+import pathlib
+import re
+import subprocess
+import sys
+
+import napix_measure as measure
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+COSIM = ROOT / "build" / "rtl" / "napix_fsm_cosim.vvp"
+FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|^error:|simulation\(s\) aborted|Timestep too small|measure .* failed|no such vector")
+
+
+def inline(path, root, skip, seen=None):
+    """A deck file with its .include lines read in, less the files whose cells the sign-off netlist brings."""
+    seen = set() if seen is None else seen
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(root)).splitlines():
+        match = re.match(r"\s*\.include\s+['\"]?([^@'\"\s][^'\"\s]*)", line, re.I)
+        if not match:
+            lines.append(line)
+            continue
+        name = pathlib.Path(match[1])
+        other = next((place for place in (path.parent / name, root / name, name) if place.exists()), None)
+        if other is None:
+            raise measure.MeasureError(f"{path} includes {name}, which is not there")
+        cells = re.findall(r"(?im)^\.subckt\s+(\S+)", other.read_text())
+        if other.resolve() in seen or cells and cells[0].lower() in skip:
+            continue
+        seen.add(other.resolve())
+        lines += inline(other, root, skip, seen)
+    return lines
+
+
+def template(name, header, netlist):
+    """A deck of tb/ with the sign-off header and netlist in, the project's own levels read in."""
+    skip = {cell.lower() for cell in re.findall(r"(?im)^\.subckt\s+(\S+)", pathlib.Path(netlist).read_text())}
+    text = "\n".join(inline(ROOT / "tb" / name, ROOT, skip))
+    text = text.replace(str(COSIM), "./napix_fsm_cosim.vvp")
+    return text.replace("@HEADER@", header).replace("@NETLIST@", netlist)
+
+
+def exposure_bits(clocks):
+    return "\n".join(f"VEXP{bit} exps{bit} 0 " + ("{vddd}" if clocks >> bit & 1 else "0") for bit in range(9))
+
+
+def run(deck, name, folder):
+    """One ngspice run in a folder of its own; its log text, or an error if it failed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    cosim = folder / COSIM.name
+    if not cosim.exists():
+        cosim.symlink_to(COSIM)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    print(f"bench: running {name}", file=sys.stderr, flush=True)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0 or FAILED.search(text):
+        raise measure.MeasureError(f"ngspice failed on {name}; see {log}")
+    print(f"bench: {name} done", file=sys.stderr, flush=True)
+    return text
+
+
+def run_all(decks, folder):
+    """Independent runs side by side, one thread each; the logs and decoded codes by name."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        jobs = {name: pool.submit(run, deck, name, folder / name) for name, deck in decks.items()}
+        logs = {name: job.result() for name, job in jobs.items()}
+    codes = {name: measure.decode(measure.table((folder / name / "codes.txt").read_text())) for name in decks}
+    return logs, codes
