@@ -2,6 +2,7 @@ napix focus sweep at constant flux
 * 64 nA of photocurrent on 64, then 16, then 4 pixels; EXP 55 gives a 0.6 V focused drop at tt
 .include spice/napix_top.spice
 .include tb/photodiode.spice
+.include tb/reference.spice
 .param tclk=50n trelease=2u
 .param tframe1='trelease+201*tclk' tframe='1000*tclk'
 .param expclocks=55
@@ -9,8 +10,8 @@ napix focus sweep at constant flux
 * supplies and reference, ramped from zero so that no operating point is needed
 VVDDA vdda 0 PWL(0 0 1u {vdd})
 VVDDD vddd 0 PWL(0 0 1u {vddd})
-IREF 0 iref PWL(0 0 1u 10u)
-RIREF iref 0 100meg
+XREF vdda irefd iref napix_reference
+IREF irefd 0 PWL(0 0 1u 10u)
 
 * clock as from a crystal oscillator, and the digital inputs, through a real source impedance
 VCLK clks 0 SIN({vddd/2} {vddd/2} 20meg 25n)

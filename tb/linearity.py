@@ -88,12 +88,13 @@ ARRAY_DECK = """napix uniform exposure of the whole array for the linearity benc
 .include {header}
 .include {netlist}
 .include {root}/tb/photodiode.spice
+.include {root}/tb/reference.spice
 {array}
 .param tclk=50n tisolate='30*tclk' tstart='tisolate+10*tclk' tfreeze='tisolate+{clocks}*tclk'
 VVDDA vdda 0 {{vdd}}
 VVDDD vddd 0 {{vddd}}
-IREF 0 iref 10u
-RIREF iref 0 100meg
+XREF vdda irefd iref napix_reference
+IREF irefd 0 10u
 * reset, isolate, exposure and hold as in a frame
 VRST rsts 0 PWL(0 {{vddd}} {{tstart-tclk}} {{vddd}} {{tstart-tclk+1n}} 0)
 RRST rsts rst 1k

@@ -4,6 +4,7 @@ napix linearity frames
 .include @NETLIST@
 .include $ROOT/spice/napix_top.spice
 .include $ROOT/tb/photodiode.spice
+.include $ROOT/tb/reference.spice
 .param tclk=50n trelease=2u
 .param tframe1='trelease+201*tclk' tframe='1000*tclk'
 .param expclocks=@EXPCLOCKS@
@@ -11,8 +12,8 @@ napix linearity frames
 * supplies and reference, ramped from zero so that no operating point is needed
 VVDDA vdda 0 PWL(0 0 1u {vdd})
 VVDDD vddd 0 PWL(0 0 1u {vddd})
-IREF 0 iref PWL(0 0 1u 10u)
-RIREF iref 0 100meg
+XREF vdda irefd iref napix_reference
+IREF irefd 0 PWL(0 0 1u 10u)
 
 * clock as from a crystal oscillator, and the digital inputs, through a real source impedance
 VCLK clks 0 SIN({vddd/2} {vddd/2} 20meg 25n)

@@ -6,14 +6,15 @@ napix pixel current at a 0.6 V drop
 .include spice/napix_integrator.spice
 .include spice/napix_shift_up.spice
 .include tb/photodiode.spice
+.include tb/reference.spice
 .param tclk=50n
 .param tisolate=1.5u tstart='tisolate+10*tclk' tfreeze='tisolate+55*tclk'
 
 * supplies and reference
 VVDDA vdda 0 {vdd}
 VVDDD vddd 0 {vddd}
-IREF 0 iref 10u
-RIREF iref 0 100meg
+XREF vdda irefd iref napix_reference
+IREF irefd 0 10u
 
 * reset and shutter at logic level: reset, isolate, exposure, hold
 VRST rsts 0 PWL(0 {vddd} {tstart-tclk} {vddd} {tstart-tclk+1n} 0)

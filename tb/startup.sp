@@ -3,15 +3,16 @@
 .include spice/napix_vref.spice
 .include spice/napix_integrator.spice
 .include spice/napix_comparator.spice
+.include tb/reference.spice
 
 * ramp the supplies from zero
 VDDA VDDA 0 PWL(0 0 10u {vdd})
 VDDD VDDD 0 PWL(0 0 10u {vddd})
 VSS VSS 0 0
 
-* feed the 10 uA reference with its output resistance
-IREF VSS IREF 10u
-RREF IREF VSS 100meg
+* feed the 10 uA reference from a host mirror on VDDA
+XREF VDDA IREFD IREF napix_reference
+IREF IREFD VSS 10u
 
 * release power-down from the start
 VPDH PDHS VSS 0

@@ -1,17 +1,22 @@
 napix wake-up from power-down
-* 5 us of power-down with every pixel at 20 nA, then a 4-pixel spot at 15 nA; the first conversion
+* 18 us of power-down with every pixel at 20 nA, then a 4-pixel spot at 15 nA; the first conversion
 * after release against the next one
 .include spice/napix_top.spice
 .include tb/photodiode.spice
-.param tclk=50n trelease=5u
+.include tb/reference.spice
+.param tclk=50n trelease=20u
 .param tframe1='trelease+201*tclk' tframe='1000*tclk'
 .param expclocks=55
 
 * supplies and reference, ramped from zero so that no operating point is needed
 VVDDA vdda 0 PWL(0 0 1u {vdd})
 VVDDD vddd 0 PWL(0 0 1u {vddd})
-IREF 0 iref PWL(0 0 1u 10u)
-RIREF iref 0 100meg
+* host reference on VDDA through a probe, with 47 pF of cable on IREF
+VPHOST vdda vhost 0
+XREF vhost irefd irefh napix_reference
+IREF irefd 0 PWL(0 0 1u 10u)
+CCABLE irefh 0 47p
+VPIREF irefh iref 0
 
 * clock as from a crystal oscillator, and the digital inputs, through a real source impedance
 VCLK clks 0 SIN({vddd/2} {vddd/2} 20meg 25n)
@@ -115,14 +120,21 @@ XTOP vdda vddd 0 iref clk rst_n pdn exp0 exp1 exp2 exp3 exp4 exp5 exp6 exp7 exp8
 .tran 50n {tframe1+tframe+(30+expclocks+5+64+262)*tclk} uic
 
 .control
-save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vvdda) i(vvddd)
+save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vvdda) i(vvddd) i(vphost) i(vpiref) v(iref)
 run
 
-* power-down current after the array has discharged
-let supply = -(i(vvdda) + i(vvddd))
-meas tran ipd avg supply from=3u to=4.9u
+* power-down current after the array has discharged and the cable has come to rest
+* VDDA also feeds the host reference, so the host's whole draw is taken out and the current into
+* IREF put back: the figure counts VDDA, VDDD and IREF each once, and not the host's own diode.
+let supply = -(i(vvdda) + i(vvddd)) - i(vphost) + i(vpiref)
+meas tran ipd avg supply from=18u to=19.9u
 let pd_current = ipd * 1e6
 echo "pd_current_ua = $&pd_current"
+meas tran iref_pd avg i(vpiref) from=18u to=19.9u
+meas tran iref_rest find v(iref) at=19.9u
+let pd_iref = iref_pd * 1e6
+echo "pd_iref_ua = $&pd_iref"
+echo "pd_iref_v = $&iref_rest"
 
 * write VALID and the code bits for the post script to decode
 set wr_singlescale

@@ -24,11 +24,15 @@ The figures in this section and the next come from runs of each block alone at t
 
 ## References and shifters
 
+**IREF took the host's whole reference in power-down.** The bias block clamped IREF to VSS while PDN was high, so a host reference from VDDA kept delivering its 10 uA through the macro. With the bench reference made a PMOS mirror on VDDA and the current into IREF counted, the power-down current was 10.02 uA at tt and slow_cold against the 5 uA limit (wakeup deck stopped at the end of power-down, old bias, schematic). The old bench fed IREF from an ideal source with 100 Mohm and counted VDDA and VDDD only, so it read 0.008 to 0.023 uA. IREF now enters through a series NMOS switch (XMSI) that opens in power-down, and the mirror gate, the cascode bias and the PMOS gates inside are clamped, so the pin takes only leakage and rests at the host's compliance. On release the host's cable capacitance must discharge into the mirror. The pin therefore drives the mirror gate directly, and the 0.31 V cascode bias comes from a branch of its own (XMK, XMPK, XMPKO, 248 kohm and XMKD) fed by an uncascoded copy, so the bias cannot rest at zero. With 47 pF on IREF, a bias-block run (scratch deck, not kept) had the de-integration current within 0.02, 0.01 and 0.06% of its final value 5 us after release at tt, slow_cold and fast_hot, where 0.5 LSB at full scale is 0.2%. The wakeup bench now reads 0.00098 and 0.00081 uA in power-down and a wake-up error of 1 and 0 LSB at tt and slow_cold (schematic), with the pin at rest within 0.02 V of VDDA before release.
+
 **VCM divider drew 12.9 uA at fast_hot.** rhigh loses about a quarter of its resistance at bcs and 105 C. 100 kOhm units bring it to 11.1 uA, and slow_cold still settles in 3.6 us.
 
 ## Benches
 
 **The linearity bench's top point clipped at 255.** The photocurrents were first set from a DC sweep of one tile, whose storage nodes were forced through the open shutters. In the whole macro the three points then landed at 11, 56 and 100 to 102% of full scale, so the top code read 255 and the error reached 3.4 LSB at tt and 5.5 LSB at fast_hot (sign-off run on a clean clone). A short exposure of the whole array with the bias block, the shifters and the integrator holding the line gave 7.01 uA where the frame gave 7.05 uA, so the bench now refines each photocurrent on that exposure by secant steps until the summing-line current is within 1.5% of its target, before it runs the frames.
+
+**The wakeup bench released PDN before IREF had come to rest.** A host mirror charges the 47 pF cable by only 0.21 V/us. In a first run that kept the bench's release at 5 us, IREF had reached only 1.67 V when the power-down current was taken, and the cable's charging current made the figure 10.01 uA at tt (schematic). The bench now holds power-down for 18 us and takes the current over its last 2 us. It subtracts the host's whole draw from VDDA and adds back the current into IREF, so neither the host's diode nor the cable is counted.
 
 ## Simulation
 
