@@ -47,3 +47,8 @@ test: rtl
 # the focus sweep at typical, printing its codes
 focus: rtl
 	signoff sim signoff/napix.toml focus --corner tt
+
+# each block's shortest bench at the corner crossings, outside CI
+.PHONY: crossings
+crossings:
+	python3 crossings/run.py
