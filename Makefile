@@ -46,6 +46,7 @@ test: rtl
 
 # the focus sweep at typical, printing its codes
 focus: rtl
+	@echo "focus: three whole-macro runs at tt side by side, 64 nA on 64, 16 and 4 pixels, about 2 minutes on 3 cores"
 	signoff sim signoff/napix.toml focus --corner tt
 
 # each block's shortest bench at the corner crossings, outside CI

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and again later from the plan alone. Each finding below names the case that fails, how serious it is, what was changed, and the bench or test that covers it. A second review's cases (S1 to S5) are listed after the first review's (R1 to R11). The figures in the failing cases are the reviewers' hand estimates, not simulations.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and again later from the plan alone. Each finding below names the case that fails, how serious it is, what was changed, and the bench or test that covers it. A second review's cases (S1 to S5) follow the first review's (R1 to R11), and the review of the first landing (D1 to D6) comes last. The figures in the failing cases are the reviewers' hand estimates, not simulations.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - R9
      - An opened IREF input floats with a resistive bench source.
      - minor
-     - IREF is clamped to VSS in power-down; the bench reference is a separate source.
+     - IREF is opened by a series switch in power-down and the mirror gates are clamped; the bench reference is a host PMOS mirror that cannot rise above VDDA.
      - wakeup bench, power-down current
    * - R10
      - Photocurrent flows from VDDA through VRST in power-down, 1.28 uA at 20 nA a pixel.
@@ -92,3 +92,33 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - minor
      - The pixel bench loads VRST with the whole array, so every reference unit carries 3.9 nA as in the macro.
      - pixel bench
+   * - D1
+     - A whole-macro frame cost about 8 CPU-minutes at tt against a budget of 2, so the sign-off took 39 minutes on 8 cores and would need about two hours on 2 cores.
+     - serious
+     - The step is capped at a tenth of the clock and reltol is 1e-3, and the focus and over-range spots run as single-frame runs side by side. A 1000-clock frame still costs about 2.5 to 3 CPU-minutes, so the frame target is missed after the attempts listed in the design notes.
+     - design notes, frame cost table; focus codes unchanged at tt
+   * - D2
+     - With PDN high, IREF was clamped to VSS, so a host reference delivered 10.02 uA in power-down against the 5 uA limit.
+     - serious
+     - A series switch opens IREF, the mirror gates are clamped, the pin drives the mirror gate and the cascode bias has a branch of its own.
+     - wakeup bench at every corner, host PMOS mirror with 47 pF on IREF, IREF current counted
+   * - D3
+     - At sf and fs, VDDA 3.6 V with VDDD 1.08 V and -40 C, the level shifter's latch might not flip.
+     - estimated serious, holds
+     - None needed. The shifter toggles down to VDDD 0.90 V at sf and 0.84 V at fs, in 2.2 and 2.3 ns.
+     - shifter bench in make crossings
+   * - D4
+     - At ff, 3.6 V and -40 C a pixel dummy might turn on before its switch.
+     - minor, holds
+     - None needed. The total pedestal is 1.27 mV there.
+     - pixel bench in make crossings
+   * - D5
+     - Two 0 V probes sat inside napix_top.
+     - minor
+     - The probes moved into the linearity bench, which inserts them into its own copy of the top level.
+     - no voltage source in spice/; tests of the probe insertion
+   * - D6
+     - The integrator-to-comparator offset may exceed its 1 LSB budget.
+     - minor
+     - Not built yet.
+     - offset block run, listed in signoff/pending (macro_mismatch)

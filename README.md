@@ -21,7 +21,7 @@ The analog part runs from VDDA (3.0 to 3.6 V) on sg13_hv devices and cap_cmim. T
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout yet), in the sign-off run `make test` of 2026-12-24 on a clean clone, which simulated every bench at each corner. The limits are the specification's.
+Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout yet), in the sign-off run `make test` of 2026-12-24 on a clean clone, which simulated every bench at each corner. The wake-up and power-down rows come from `signoff sim` runs at tt and slow_cold after IREF was made to take no current in power-down (fast_hot not rerun yet), with a host PMOS mirror and 47 pF on IREF counted in the figure. The limits are the specification's.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -29,8 +29,8 @@ Every figure below comes from the schematic (transistor netlists with estimated 
 | Smallest code step of the focus sweep (LSB) | at least 1 | 20 | 25 | 14 | focus |
 | Active power (mW) | at most 2 | 0.27 | | | focus |
 | Linearity error at 10, 50, 90% (LSB) | at most 4 | 0.26 | 0.74 | 0.89 | linearity |
-| Wake-up error at 10 us (LSB) | at most 2 | 0 | 0 | 1 | wakeup |
-| Power-down current (uA) | at most 5 | 0.008 | 0.009 | 0.023 | wakeup |
+| Wake-up error at 10 us (LSB) | at most 2 | 1 | 0 | | wakeup |
+| Power-down current (uA) | at most 5 | 0.001 | 0.0008 | | wakeup |
 | Over-range spot, lower of two codes | at least 255 | 255 | 255 | 255 | overrange |
 | Pixel current sigma/mean, 30 seeds | at most 0.05 | 0.013 | | | pixel |
 | Integrator phase margin (deg) | at least 55 | 87.3 | 96.4 | 78.3 | integrator |
@@ -67,4 +67,4 @@ make test
 
 ## Simulation time
 
-A whole-macro frame (1000 clocks, 50 us) takes about 8 minutes of one core at tt. In the CI run of 2026-12-24 the focus bench at tt simulated 128 us (power-up, the 200-clock wake-up and two and a half frames) in 22 minutes on one core, with every core of the 8-core machine busy. The whole-macro benches stop at the last code they need, and the sign-off runs them in parallel, so its spec check took 38 minutes and the whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 39 minutes. On a 2-core machine the same run would need about two hours.
+Every whole-macro run caps its step at 5 ns, a tenth of the clock, with reltol 1e-3 (doc/design_notes.md, Simulation). The focus and over-range benches run each spot as a single-frame run from power-up to its first code, side by side. `make focus` took 2 minutes of wall time and 297 CPU-seconds at tt on 8 cores (`signoff sim`, schematic, 2026-12-24), with the codes 12, 32 and 163 and 0.268 mW of the landed three-frame run. A 1000-clock frame costs about 2.5 to 3 CPU-minutes at tt (about 39 Newton iterations a clock), so the frame budget of 2 CPU-minutes is still missed. The total CPU and wall time of the whole sign-off after these changes have not been measured yet; the previous landing's sign-off took 39 minutes on 8 cores.

@@ -40,4 +40,18 @@ The figures in this section and the next come from runs of each block alone at t
 
 **A whole-macro frame took over 20 minutes.** With a pulse clock every edge is a breakpoint, after which ngspice restarts with tiny steps, so a frame took about 70 timepoints a clock, and XSPICE lowers trtol to 1 for the whole circuit. The benches now feed the logic a 20 MHz sine through 1 kOhm, as from a crystal oscillator, which has no breakpoints; `set xtrtol=7` keeps the usual truncation tolerance and KLU solves the matrix. The four reference units of a pixel are one kit device with m=4 (192 fewer PSP instances). A frame now takes about 8 minutes of one core at tt (focus bench at tt in the CI run, see the README).
 
+**A frame still cost 3 to 4 CPU-minutes with the sine clock.** Runs of the focused spot from power-up to its first code (29 us, 580 clocks, tt, scratch decks of the focus bench, ngspice `rusage all`, one thread) showed 97 Newton iterations a clock, 25 accepted and 11 rejected time points a clock in every phase, wake-up included, with steps near 2 ns. The truncation error of the sine on the clock pin set that step, not the macro. Each attempt is listed with its iterations for the 580 clocks and its code (163 as landed):
+
+| Attempt | Iterations | CPU s | Code |
+|---|---|---|---|
+| as landed (gear, reltol 1e-4) | 56,437 | 227 | 163 |
+| step capped at 5 ns | 27,666 | 139 | 164 |
+| step capped at 5 ns, reltol 1e-3 | 22,544 | 107 | 163 |
+| step capped at 5 ns, reltol 1e-3, trap | 22,266 | 83 | 163 |
+| step capped at 6.25 ns, reltol 1e-3 | 20,512 | 79 | 164 |
+| step capped at 10 ns, reltol 1e-3 | 17,725 | 82 | 165 |
+| 5 ns, reltol 1e-3, two CMOS inverters ahead of the clock bridge (wake-up only) | 15,640 against 8,774 | 80 against 46 | |
+
+The cap at a tenth of the clock keeps every step at exactly 5 ns, in phase with the clock, so each edge reaches the logic with the same delay. With the cap and reltol 1e-3 about 3.4 iterations a time point remain: a clock held still gave 2.4, a clock that moved without crossing the threshold 2.9, so each clock edge costs the event bridge about 2 iterations. The bridges' delays, the co-simulator's delay and the device bypass option changed nothing. The benches keep gear, reltol 1e-3 and the 5 ns cap, which gives about 39 iterations and 2.5 to 3 CPU-minutes for a 1000-clock frame, so the frame target of 2 CPU-minutes is missed. The focus and over-range benches were therefore cut into single-frame runs side by side that each stop two clocks after their strobe, which removes the idle rest of every frame but the first. Comparison at tt (signoff sim, schematic): focus codes 12, 32 and 163 and 0.268 mW as landed and after, wakeup codes 142 and 142 before and after the cap. The focus bench took 615 CPU-s and 10 minutes with the cap as one three-frame run, and 297 CPU-s and 2 minutes as three single-frame runs.
+
 **Copies made with m= share one mismatch draw.** The bias and amplifier mirrors and the four reference units of each pixel use m= on kit devices, so a mismatch run understates the spread of the mirror ratios and of VRST. Every subcircuit of the project is a repeated instance, and each pixel's output device, switches and dummies are devices of their own.
