@@ -9,6 +9,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import napix_measure as measure  # noqa: E402
+from napix_bench import inline  # noqa: E402
 
 CLOCK = 50e-9
 DEINT_NOMINAL = 1.75e-6
@@ -36,27 +37,6 @@ wrdata {out} i(vprobe)
 .endc
 .end
 """
-
-
-def inline(path, root, skip, seen=None):
-    """A deck file with its .include lines read in, less the files whose cells the sign-off netlist brings."""
-    seen = set() if seen is None else seen
-    lines = []
-    for line in path.read_text().replace("$ROOT", str(root)).splitlines():
-        match = re.match(r"\s*\.include\s+['\"]?([^@'\"\s][^'\"\s]*)", line, re.I)
-        if not match:
-            lines.append(line)
-            continue
-        name = pathlib.Path(match[1])
-        other = next((place for place in (path.parent / name, root / name, name) if place.exists()), None)
-        if other is None:
-            raise measure.MeasureError(f"{path} includes {name}, which is not there")
-        cells = re.findall(r"(?im)^\.subckt\s+(\S+)", other.read_text())
-        if other.resolve() in seen or cells and cells[0].lower() in skip:
-            continue
-        seen.add(other.resolve())
-        lines += inline(other, root, skip, seen)
-    return lines
 
 
 CAPACITANCE_DECK = """napix sense-node capacitance for the linearity bench
