@@ -21,18 +21,18 @@ The analog part runs from VDDA (3.0 to 3.6 V) on sg13_hv devices and cap_cmim. T
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout yet), in the sign-off run `make test` of 2026-12-24 on a clean clone, which simulated every bench at each corner. The wake-up and power-down rows come from `signoff sim` runs at tt and slow_cold after IREF was made to take no current in power-down (fast_hot not rerun yet), with a host PMOS mirror and 47 pF on IREF counted in the figure. The limits are the specification's.
+Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout yet), in the sign-off run `make test` of 2026-12-24 on a clean clone, which simulated every bench at each corner. The wake-up, power-down, linearity, power and pixel rows below come from the later CI run of commit 9b2e6f6 (`.ci/run` on a clean clone with an empty HOME, SIGNOFF OPEN), after IREF was made to take no current in power-down; the other rows did not change from the earlier run. Active power now includes the 20 uA that the bench's host PMOS mirror draws from VDDA, about 0.07 mW, which belongs to the host and is to be taken out of the figure. The limits are the specification's.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Focused-to-uniform code ratio | at least 6 | 13.6 | 12.3 | 13.2 | focus |
 | Smallest code step of the focus sweep (LSB) | at least 1 | 20 | 25 | 14 | focus |
-| Active power (mW) | at most 2 | 0.27 | | | focus |
+| Active power (mW) | at most 2 | 0.34 | | | focus |
 | Linearity error at 10, 50, 90% (LSB) | at most 4 | 0.26 | 0.74 | 0.89 | linearity |
-| Wake-up error at 10 us (LSB) | at most 2 | 1 | 0 | | wakeup |
-| Power-down current (uA) | at most 5 | 0.001 | 0.0008 | | wakeup |
+| Wake-up error at 10 us (LSB) | at most 2 | 0 | 0 | 0 | wakeup |
+| Power-down current (uA) | at most 5 | 0.001 | 0.0008 | 0.020 | wakeup |
 | Over-range spot, lower of two codes | at least 255 | 255 | 255 | 255 | overrange |
-| Pixel current sigma/mean, 30 seeds | at most 0.05 | 0.013 | | | pixel |
+| Pixel current sigma/mean, 30 seeds | at most 0.05 | 0.016 | | | pixel |
 | Integrator phase margin (deg) | at least 55 | 87.3 | 96.4 | 78.3 | integrator |
 | Start-up settling (us) | at most 10 | 0.23 | 0.58 | 0.15 | startup |
 
@@ -67,4 +67,4 @@ make test
 
 ## Simulation time
 
-Every whole-macro run caps its step at 5 ns, a tenth of the clock, with reltol 1e-3 (doc/design_notes.md, Simulation). The focus and over-range benches run each spot as a single-frame run from power-up to its first code, side by side. `make focus` took 2 minutes of wall time and 297 CPU-seconds at tt on 8 cores (`signoff sim`, schematic, 2026-12-24), with the codes 12, 32 and 163 and 0.268 mW of the landed three-frame run. A 1000-clock frame costs about 2.5 to 3 CPU-minutes at tt (about 39 Newton iterations a clock), so the frame budget of 2 CPU-minutes is still missed. The total CPU and wall time of the whole sign-off after these changes have not been measured yet; the previous landing's sign-off took 39 minutes on 8 cores.
+Every whole-macro run caps its step at 5 ns, a tenth of the clock, with reltol 1e-3 (doc/design_notes.md, Simulation). The focus and over-range benches run each spot as a single-frame run from power-up to its first code, side by side. `make focus` took 2 minutes of wall time and 297 CPU-seconds at tt on 8 cores (`signoff sim`, schematic, 2026-12-24), with the codes 12, 32 and 163 and 0.268 mW of the landed three-frame run. A 1000-clock frame costs about 2.5 to 3 CPU-minutes at tt (about 39 Newton iterations a clock), so the frame budget of 2 CPU-minutes is still missed. The CI run of commit 9b2e6f6 (`.ci/run` on a clean clone, 8 cores) took 18.5 minutes of wall time and 107 CPU-minutes (user time of the whole run, as `time` gave it, with one other bench running beside it), against 39 minutes for the previous landing. Its spec check took 1103 s, so it is still above the aim of 100 CPU-minutes.
