@@ -28,7 +28,7 @@ Every figure below comes from the schematic (transistor netlists with estimated 
 | Focused-to-uniform code ratio | at least 6 | 13.6 | 12.3 | 13.2 | focus |
 | Smallest code step of the focus sweep (LSB) | at least 1 | 20 | 25 | 14 | focus |
 | Active power (mW) | at most 2 | 0.34 | | | focus |
-| Linearity error at 10, 50, 90% (LSB) | at most 4 | 0.26 | 0.74 | 0.89 | linearity |
+| Linearity error at 10, 50, 90% (LSB) | at most 4 | 0.56 | 0.51 | 0.46 | linearity |
 | Wake-up error at 10 us (LSB) | at most 2 | 0 | 0 | 0 | wakeup |
 | Power-down current (uA) | at most 5 | 0.001 | 0.0008 | 0.020 | wakeup |
 | Over-range spot, lower of two codes | at least 255 | 255 | 255 | 255 | overrange |
