@@ -12,8 +12,11 @@ napix one frame of one spot
 * supplies and reference, ramped from zero so that no operating point is needed
 VVDDA vdda 0 PWL(0 0 1u {vdd})
 VVDDD vddd 0 PWL(0 0 1u {vddd})
-XREF vdda irefd iref napix_reference
+* host reference on VDDA, with probes on its supply and on IREF
+VPHOST vdda vhost 0
+XREF vhost irefd irefh napix_reference
 IREF irefd 0 PWL(0 0 1u 10u)
+VPIREF irefh iref 0
 
 * clock as from a crystal oscillator, and the digital inputs, through a real source impedance
 VCLK clks 0 SIN({vddd/2} {vddd/2} 20meg 25n)
@@ -50,7 +53,8 @@ XTOP vdda vddd 0 iref clk rst_n pdn exp0 exp1 exp2 exp3 exp4 exp5 exp6 exp7 exp8
 .tran 50n {tframe1+(30+expclocks+5+64+262+2)*tclk} 0 5n uic
 
 .control
-save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(ready) v(vdda) v(vddd) i(vvdda) i(vvddd)
+save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(ready) v(vdda) v(vddd) v(iref)
++ i(vvdda) i(vvddd) i(vphost) i(vpiref)
 
 * stop two clocks after the strobe rises
 stop when v(valid) > 0.8
@@ -70,7 +74,8 @@ wrdata codes.txt v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) 
 * as in Reset, whose last ten clocks give that power.
 let tclk = 50e-9
 let tframe = 1000*tclk
-let supply = -(v(vdda)*i(vvdda) + v(vddd)*i(vvddd))
+* The host's own draw from VDDA is taken out and the power it delivers into IREF put back.
+let supply = -v(vdda)*(i(vvdda) + i(vphost)) - v(vddd)*i(vvddd) + v(iref)*i(vpiref)
 meas tran tstart when v(ready)=0.6 rise=1 td=2u
 meas tran tend when v(valid)=0.6 rise=1 td=2u
 let tidle = tstart + 20*tclk
