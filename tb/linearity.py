@@ -4,12 +4,11 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import napix_measure as measure  # noqa: E402
-from napix_bench import inline  # noqa: E402
+from napix_bench import exposure_bits, inline, run, template  # noqa: E402
 
 CLOCK = 50e-9
 DEINT_NOMINAL = 1.75e-6
@@ -17,7 +16,6 @@ FULL_SCALE_CURRENT = 4 * DEINT_NOMINAL
 POINTS = (0.1, 0.5, 0.9)
 PHOTO_MAX_NA = 20.0
 EXP_MIN, EXP_MAX = 11, 400
-FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|^error:|simulation\(s\) aborted|Timestep too small|measure .* failed|no such vector")
 
 PIXEL_DECK = """napix pixel transfer for the linearity bench
 .include {header}
@@ -113,19 +111,6 @@ def probed(text):
     return pattern.sub(r"VPSLA SLA SLA_PROBE 0\nVPDEINT IDEINT IDEINT_PROBE 0\n\1SLA_PROBE\2IDEINT_PROBE\3", text)
 
 
-def run(deck, name, folder):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    print(f"linearity: running {name}", file=sys.stderr)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0 or FAILED.search(text):
-        raise measure.MeasureError(f"ngspice failed on {name}; see {log}")
-    return text
-
-
 def pixel_transfer(folder, header, netlist):
     """Drop in volts against one pixel's current above its reset current, from a tile of 16 driven alike."""
     out = folder / "pixel_transfer.txt"
@@ -216,15 +201,8 @@ def main():
         print(f"exposure_clocks = {clocks}")
         for fraction, level in zip(POINTS, photo):
             print(f"photo{round(fraction * 100)}_na = {level:.4f}")
-        skip = {cell.lower() for cell in re.findall(r"(?im)^\.subckt\s+(\S+)", pathlib.Path(netlist).read_text())}
-        cosim = folder / "napix_fsm_cosim.vvp"
-        cosim.unlink(missing_ok=True)
-        cosim.symlink_to(root / "build" / "rtl" / "napix_fsm_cosim.vvp")
-        template = probed("\n".join(inline(root / "tb" / "linearity_frames.sp", root, skip)))
-        template = template.replace(str(root / "build" / "rtl" / "napix_fsm_cosim.vvp"), "./napix_fsm_cosim.vvp")
-        bits = "\n".join(f"VEXP{bit} exps{bit} 0 " + ("{vddd}" if clocks >> bit & 1 else "0") for bit in range(9))
-        deck = template.replace("@HEADER@", header).replace("@NETLIST@", netlist)
-        deck = deck.replace("@EXPBITS@", bits).replace("@EXPCLOCKS@", str(clocks))
+        deck = probed(template("linearity_frames.sp", header, netlist))
+        deck = deck.replace("@EXPBITS@", exposure_bits(clocks)).replace("@EXPCLOCKS@", str(clocks))
         for fraction, level in zip(POINTS, photo):
             deck = deck.replace(f"@PHOTO{round(fraction * 100)}@", f"{level:.4f}")
         text = run(deck, "linearity_frames", folder)

@@ -21,13 +21,13 @@ The analog part runs from VDDA (3.0 to 3.6 V) on sg13_hv devices and cap_cmim. T
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout yet), in the sign-off run `make test` of 2026-12-24 on a clean clone, which simulated every bench at each corner. The wake-up, power-down, linearity, power and pixel rows below come from the later CI run of commit 9b2e6f6 (`.ci/run` on a clean clone with an empty HOME, SIGNOFF OPEN), after IREF was made to take no current in power-down; the other rows did not change from the earlier run. Active power now includes the 20 uA that the bench's host PMOS mirror draws from VDDA, about 0.07 mW, which belongs to the host and is to be taken out of the figure. The limits are the specification's.
+Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout yet), in the sign-off run `make test` of 2026-12-24 on a clean clone, which simulated every bench at each corner. The wake-up, power-down, linearity, power and pixel rows below come from the later CI run of commit 9b2e6f6 (`.ci/run` on a clean clone with an empty HOME, SIGNOFF OPEN), after IREF was made to take no current in power-down; the other rows did not change from the earlier run. The CI run read 0.34 mW of active power because it counted the 20 uA that the bench's host PMOS mirror draws from VDDA; with the host's draw taken out, as the wake-up bench does, `signoff sim` of the focus bench at tt read 0.284 mW (schematic). The limits are the specification's.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Focused-to-uniform code ratio | at least 6 | 13.6 | 12.3 | 13.2 | focus |
 | Smallest code step of the focus sweep (LSB) | at least 1 | 20 | 25 | 14 | focus |
-| Active power (mW) | at most 2 | 0.34 | | | focus |
+| Active power (mW) | at most 2 | 0.28 | | | focus |
 | Linearity error at 10, 50, 90% (LSB) | at most 4 | 0.56 | 0.51 | 0.46 | linearity |
 | Wake-up error at 10 us (LSB) | at most 2 | 0 | 0 | 0 | wakeup |
 | Power-down current (uA) | at most 5 | 0.001 | 0.0008 | 0.020 | wakeup |
