@@ -138,6 +138,24 @@ def focus(values):
     }
 
 
+def macro(values):
+    """Uniform and focused codes of the mismatch bench: ratio and step of the focused over the uniform spot."""
+    records = frames(values, ("code", "lit"))
+    if len(records) != 2:
+        raise MeasureError(f"the mismatch bench needs exactly two frames, not {len(records)}")
+    by_lit = {int(record["lit"]): record["code"] for record in records}
+    if sorted(by_lit) != [4, 64]:
+        raise MeasureError(f"the frames light {sorted(by_lit)} pixels, not 64 and 4")
+    if by_lit[64] <= 0:
+        raise MeasureError("the uniform spot reads code 0, so the ratio is undefined")
+    return {
+        "ratio": by_lit[4] / by_lit[64],
+        "step_lsb": by_lit[4] - by_lit[64],
+        "code_uniform": by_lit[64],
+        "code_focused": by_lit[4],
+    }
+
+
 def ideal_code(i_sum, i_deint):
     if i_deint <= 0:
         raise MeasureError(f"de-integration current {i_deint} is not positive")
@@ -179,7 +197,7 @@ def overrange(values):
     return {"code_min": min(record["code"] for record in records)}
 
 
-BENCHES = {"focus": focus, "linearity": linearity, "wakeup": wakeup, "overrange": overrange}
+BENCHES = {"focus": focus, "macro": macro, "linearity": linearity, "wakeup": wakeup, "overrange": overrange}
 
 
 def main(argv=None):

@@ -65,6 +65,43 @@ def test_focus_fractional_code_fails():
         measure.focus(focus_values([(64, 12.5), (16, 48), (4, 150)]))
 
 
+# whole-macro mismatch frames
+
+def test_macro_known_answer():
+    result = measure.macro(load("macro_known.log"))
+    assert result["ratio"] == pytest.approx(12.5, rel=1e-9)
+    assert result["step_lsb"] == 138
+    assert (result["code_uniform"], result["code_focused"]) == (12, 150)
+
+
+def test_macro_focused_spot_first():
+    result = measure.macro(load("macro_focused_first.log"))
+    assert result["ratio"] == pytest.approx(12.5, rel=1e-9)
+    assert result["step_lsb"] == 138
+
+
+def test_macro_falling_code_gives_negative_step():
+    result = measure.macro(focus_values([(64, 40), (4, 30)]))
+    assert result["step_lsb"] == -10
+    assert result["ratio"] == pytest.approx(0.75, rel=1e-9)
+
+
+@pytest.mark.parametrize("codes", [
+    [(64, 0), (4, 40)],
+    [(64, 12)],
+    [(64, 12), (16, 48)],
+    [(64, 12), (4, 150), (4, 151)],
+])
+def test_macro_bad_frames_fail(codes):
+    with pytest.raises(measure.MeasureError):
+        measure.macro(focus_values(codes))
+
+
+def test_macro_cut_short_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.macro(load("macro_cut_short.log"))
+
+
 # linearity
 
 def test_linearity_known_answer():
