@@ -5,5 +5,5 @@
 .subckt napix_converter VDDA VSS VCM SLA IDEINT IBINT IBCMP AZH AZL INTH INTL DEINTH DEINTL PDH PDL CMPA
 XINT VDDA VSS VCM SUM OUT AZH AZL IBINT PDH PDL napix_integrator
 XSTEER VDDA VSS SLA SUM OUT IDEINT INTH INTL DEINTH DEINTL napix_steer
-XCMP VDDA VSS OUT VCM CMPA IBCMP PDH PDL napix_comparator
+XCMP VDDA VSS OUT CMPA IBCMP AZL PDH PDL napix_comparator
 .ends napix_converter

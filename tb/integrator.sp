@@ -9,7 +9,6 @@ vpdh pdh 0 0
 vpdl pdl 0 {vdd}
 vhigh high 0 {vdd}
 vlow low 0 0
-vcmdc vcmdc 0 {0.6*vdd}
 
 * The loop closes inside the block, so the AC source sits on VCM and the loop gain is taken
 * as V(SUM)/(V(VCM)-V(SUM)), the return ratio of the amplifier's differential input.
@@ -23,10 +22,10 @@ vpb_az ib_az ibp_az 0
 xint_az vdda 0 vcm_az sum_az out_az high low ibp_az pdh pdl napix_integrator
 lfb_az out_az sum_az 1g
 xcsum_az sum_az 0 cparasitic c=2.05p
-isink_az sum_az 0 1.75u
+isink_az sum_az 0 2.125u
 xcout_az out_az 0 cparasitic c=0.3p
 iib_caz 0 ibc_az 5u
-xcmp_az vdda 0 out_az vcmdc cmp_az ibc_az pdh pdl napix_comparator
+xcmp_az vdda 0 out_az cmp_az ibc_az low pdh pdl napix_comparator
 xcl_az cmp_az 0 cparasitic c=5f
 
 * load the integrating configuration
@@ -36,10 +35,10 @@ vpb_in ib_in ibp_in 0
 xint_in vdda 0 vcm_in sum_in out_in low high ibp_in pdh pdl napix_integrator
 lfb_in out_in sum_in 1g
 xcsum_in sum_in 0 cparasitic c=2.05p
-isink_in sum_in 0 1.75u
+isink_in sum_in 0 2.125u
 xcout_in out_in 0 cparasitic c=0.3p
 iib_cin 0 ibc_in 5u
-xcmp_in vdda 0 out_in vcmdc cmp_in ibc_in pdh pdl napix_comparator
+xcmp_in vdda 0 out_in cmp_in ibc_in high pdh pdl napix_comparator
 xcl_in cmp_in 0 cparasitic c=5f
 
 .control

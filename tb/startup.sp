@@ -43,7 +43,7 @@ VSDEINT NDEINT VSS 2.0
 VPBINT IBINT NBINT 0
 XINT VDDA VSS VCM SUM OUT AZH AZL NBINT PDH PDL napix_integrator
 VPBCMP IBCMP NBCMP 0
-XCMP VDDA VSS OUT VCM CMPOUT NBCMP PDH PDL napix_comparator
+XCMP VDDA VSS OUT CMPOUT NBCMP AZL PDH PDL napix_comparator
 XCOUT CMPOUT VSS cparasitic c=10f
 
 .control
