@@ -13,8 +13,11 @@ XMCP IPED IREF NP VSS sg13_hv_nmos w=2u l=2u m=1 $ cascode unit
 XMBP NP NBG VSS VSS sg13_hv_nmos w=2u l=8u m=1 $ 1 unit, 0.25 uA, a quarter of VRST
 
 * sink the de-integration current
-XMCD IDEINT IREF ND VSS sg13_hv_nmos w=2u l=2u m=7 $ cascode unit, keeps 0.5% down to 0.45 V
-XMBD ND NBG VSS VSS sg13_hv_nmos w=2u l=8u m=7 $ 7 units, 1.75 uA
+* A half-width unit takes the sink to 8.5 units, so the focused spot stays under full scale at fast and cold.
+XMCD IDEINT IREF ND VSS sg13_hv_nmos w=2u l=2u m=8 $ cascode unit, keeps 0.5% down to 0.45 V
+XMBD ND NBG VSS VSS sg13_hv_nmos w=2u l=8u m=8 $ 8 units, 2.0 uA
+XMCDH IDEINT IREF ND VSS sg13_hv_nmos w=1u l=2u $ half cascode unit
+XMBDH ND NBG VSS VSS sg13_hv_nmos w=1u l=8u $ half unit, 2.125 uA in all
 
 * source the amplifier tails
 XMCT PBG IREF NT VSS sg13_hv_nmos w=2u l=2u m=10 $ cascode unit

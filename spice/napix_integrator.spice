@@ -4,7 +4,7 @@
 * mirror the bias
 XMB IB IB VSS VSS sg13_hv_nmos w=4u l=2u $ reference diode for the 5 uA bias
 XMT TAIL IB VSS VSS sg13_hv_nmos w=4u l=2u m=2 $ tail, 10 uA
-XM7 OUT IB VSS VSS sg13_hv_nmos w=4u l=2u m=5 $ output sink, 25 uA covers the 7 uA line plus transients
+XM7 OUT IB VSS VSS sg13_hv_nmos w=4u l=2u m=5 $ output sink, 25 uA covers the 8.5 uA line plus transients
 
 * compare SUM with VCM
 XM1 X SUM TAIL VSS sg13_hv_nmos w=40u l=2u $ inverting input, 80 um2 for 0.8 mV threshold sigma
@@ -21,13 +21,13 @@ XCC CZ OUT cap_cmim w=36u l=36u $ 1.95 pF, unity gain near 7 MHz
 
 * integrate onto C_INT
 * The top plate faces SUM so that the larger bottom-plate parasitic loads the driven output, not the virtual ground.
-XCI1 SUM OUT cap_cmim w=57.7u l=57.7u $ 5 pF quarter of C_INT
-XCI2 SUM OUT cap_cmim w=57.7u l=57.7u $ 5 pF quarter of C_INT
-XCI3 SUM OUT cap_cmim w=57.7u l=57.7u $ 5 pF quarter of C_INT
-XCI4 SUM OUT cap_cmim w=57.7u l=57.7u $ 5 pF quarter of C_INT
+XCI1 SUM OUT cap_cmim w=63.2u l=63.2u $ 6 pF quarter of C_INT
+XCI2 SUM OUT cap_cmim w=63.2u l=63.2u $ 6 pF quarter of C_INT
+XCI3 SUM OUT cap_cmim w=63.2u l=63.2u $ 6 pF quarter of C_INT
+XCI4 SUM OUT cap_cmim w=63.2u l=63.2u $ 6 pF quarter of C_INT
 
 * short C_INT during auto-zero
-XMAZN OUT AZH SUM VSS sg13_hv_nmos w=1u l=0.45u $ small, charge on 20 pF stays under 0.1 mV
+XMAZN OUT AZH SUM VSS sg13_hv_nmos w=1u l=0.45u $ small, charge on 24 pF stays under 0.1 mV
 XMAZP OUT AZL SUM VDDA sg13_hv_pmos w=1u l=0.4u $ carries the conduction at VCM, where the NMOS is weak
 
 * cut every branch in power-down

@@ -11,7 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import napix_measure as measure  # noqa: E402
 
 CLOCK = 50e-9
-DEINT_NOMINAL = 1.75e-6
+DEINT_NOMINAL = 2.125e-6
 FULL_SCALE_CURRENT = 4 * DEINT_NOMINAL
 POINTS = (0.1, 0.5, 0.9)
 PHOTO_MAX_NA = 20.0

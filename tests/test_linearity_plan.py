@@ -25,9 +25,9 @@ def test_drop_for_out_of_range_fails():
 
 
 def test_plan_picks_shortest_exposure():
-    # 90% of 7 uA over 64 pixels is 98.4 nA, a drop of 0.0992 V at 10 uA/V^2
+    # 90% of 8.5 uA over 64 pixels is 119.5 nA, a drop of 0.1093 V at 10 uA/V^2
     clocks, photo = linearity.plan(square_law(10e-6), 70e-15)
-    top = 0.0992 * 70e-15 / (clocks * linearity.CLOCK) * 1e9
+    top = 0.1093 * 70e-15 / (clocks * linearity.CLOCK) * 1e9
     assert clocks == 11
     assert photo[2] == pytest.approx(top, rel=1e-2)
     assert photo[0] < photo[1] < photo[2] <= linearity.PHOTO_MAX_NA
