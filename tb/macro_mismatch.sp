@@ -126,17 +126,16 @@ wrdata codes.txt v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) 
 echo "frame1_lit = 64"
 echo "frame2_lit = 4"
 
-* measure each frame's integrator swing, an analog figure beside the codes
+* measure each frame's integrator swing half a clock before the window closes
+* Read it at a set time, because OUT dips by up to 0.5 V for a few clocks when de-integration ends.
 let tclk = 50e-9
 let tframe = 1000*tclk
 let tfirst = 2e-6 + 201*tclk
 let swing = v(xtop.vcm) - v(xtop.xconv.out)
-let from1 = tfirst
-let to1 = tfirst + 300*tclk
-let from2 = tfirst + tframe
-let to2 = tfirst + tframe + 300*tclk
-meas tran swing1 max swing from=$&from1 to=$&to1
-meas tran swing2 max swing from=$&from2 to=$&to2
+let at1 = tfirst + 153.5*tclk
+let at2 = tfirst + tframe + 153.5*tclk
+meas tran swing1 find swing at=$&at1
+meas tran swing2 find swing at=$&at2
 let frame1_swing = swing1*1e3
 let frame2_swing = swing2*1e3
 echo "frame1_swing_mv = $&frame1_swing"
