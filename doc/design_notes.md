@@ -36,4 +36,4 @@ The figures in this section and the next come from runs of each block alone at t
 
 **A whole-macro frame took over 20 minutes.** With a pulse clock every edge is a breakpoint, after which ngspice restarts with tiny steps, so a frame took about 70 timepoints a clock, and XSPICE lowers trtol to 1 for the whole circuit. The benches now feed the logic a 20 MHz sine through 1 kOhm, as from a crystal oscillator, which has no breakpoints; `set xtrtol=7` keeps the usual truncation tolerance and KLU solves the matrix. The four reference units of a pixel are one kit device with m=4 (192 fewer PSP instances). A frame now takes about 8 minutes of one core at tt (focus bench at tt in the CI run, see the README).
 
-**A device with m= keeps the mismatch of its copies in parallel.** The kit's mismatch wrappers sg13_hv_nmos and sg13_hv_pmos draw one threshold shift (delvto) and one mobility factor (factuo) for each instance, and the m copies of an instance share that draw. The sigma of both draws is divided by sqrt(m W L), with W and L in um (sg13g2_hv_nmos_delvto_mm is 7 mV um and sg13g2_hv_pmos_delvto_mm 4.5 mV um, and the factuo sigmas are 0.5% and 0.4% um), so an instance with m copies has the spread of m independent devices in parallel. The ratio of two mirror instances (the 7 de-integration units against the 40 reference units) and the spread of VRST from each pixel's m=4 reference units are therefore right in a mismatch run. What a run does not show is the spread between the copies of one instance, which no circuit here can see because the copies share every terminal. The wrappers also draw W and L once for each instance, with a sigma of 3 nm (sg13g2_hv_nmos_dw_mm and dl_mm), not divided by m, so an m= instance gets sqrt(m) times the W and L spread of its copies in parallel. That is at most 0.6% of current for a 0.5 um wide device and is pessimistic. The kit's mismatch is random and area-scaled only, so a run shows no gradient and gives no credit to the pixel pair's common-centroid placement. cap_cmim draws 1% over sqrt(W L) for each instance, and the rppd and rhigh wrappers draw their sheet resistance, W and L for each instance.
+**A device with m= keeps the mismatch of its copies in parallel.** The kit's mismatch wrappers sg13_hv_nmos and sg13_hv_pmos draw one threshold shift (delvto) and one mobility factor (factuo) for each instance, and the m copies of an instance share that draw. The sigma of both draws is divided by sqrt(m W L), with W and L in um (sg13g2_hv_nmos_delvto_mm is 7 mV um and sg13g2_hv_pmos_delvto_mm 4.5 mV um, and the factuo sigmas are 0.5% and 0.4% um), so an instance with m copies has the spread of m independent devices in parallel. A scratch deck (not kept) with 200 instances each of a 2/2 um NMOS at 1 V gate and drain, at tt with mismatch, gave a current sigma of 1.95% at m=1 and 0.95% at m=4. The ratio of two mirror instances (the 7 de-integration units against the 40 reference units) and the spread of VRST from each pixel's m=4 reference units are therefore right in a mismatch run. What a run does not show is the spread between the copies of one instance, which no circuit here can see because the copies share every terminal. The wrappers also draw W and L once for each instance, with a sigma of 3 nm (sg13g2_hv_nmos_dw_mm and dl_mm), not divided by m, so an m= instance gets sqrt(m) times the W and L spread of its copies in parallel. That is at most 0.6% of current for a 0.5 um wide device and is pessimistic. The kit's mismatch is random and area-scaled only, so a run shows no gradient and gives no credit to the pixel pair's common-centroid placement. cap_cmim draws 1% over sqrt(W L) for each instance, and the rppd and rhigh wrappers draw their sheet resistance, W and L for each instance.
