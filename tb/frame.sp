@@ -54,7 +54,7 @@ XTOP vdda vddd 0 iref clk rst_n pdn exp0 exp1 exp2 exp3 exp4 exp5 exp6 exp7 exp8
 
 .control
 save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(ready) v(vdda) v(vddd) v(iref)
-+ i(vvdda) i(vvddd) i(vphost) i(vpiref)
++ i(vvdda) i(vvddd) i(vphost) i(vpiref) v(xtop.vcm)
 
 * stop two clocks after the strobe rises
 stop when v(valid) > 0.8
@@ -84,5 +84,10 @@ meas tran energy integ supply from=$&tstart to=$&tend
 meas tran pidle avg supply from=$&tidle to=$&tidleend
 let power = (energy + pidle*(tframe - (tend - tstart))) / tframe * 1e3
 echo "power_mw = $&power"
+
+* common-mode level before the first exposure, which shows each run's mismatch draw
+meas tran vcm find v(xtop.vcm) at=$&tstart
+let vcm_mv = vcm*1e3
+echo "vcm_mv = $&vcm_mv"
 .endc
 .end

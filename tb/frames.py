@@ -60,6 +60,24 @@ def focus(logs, codes):
     return values, result
 
 
+def macro_runs():
+    """The uniform and the focused spot of the focus bench."""
+    runs = focus_runs()
+    return {"lit64": runs["lit64"], "lit4": runs["lit4"]}
+
+
+def macro(logs, codes):
+    """Ratio and step of one mismatch sample, whose two runs must hold the same draw."""
+    levels = {name: measure.number(measure.figures(logs[name]), "vcm_mv") for name in ("lit64", "lit4")}
+    if abs(levels["lit64"] - levels["lit4"]) > 0.01:
+        raise measure.MeasureError(f"the two runs hold different mismatch draws (VCM {levels['lit64']} and {levels['lit4']} mV)")
+    values = {}
+    for index, name in enumerate(("lit64", "lit4"), 1):
+        values[f"frame{index}_lit"] = name[3:]
+        values[f"frame{index}_code"] = str(single(codes, name))
+    return values, measure.macro(values)
+
+
 def overrange(logs, codes):
     values = {f"frame{index}_code": str(single(codes, name)) for index, name in enumerate(("exp40", "exp400"), 1)}
     return values, measure.overrange(values)
@@ -71,7 +89,7 @@ def single(codes, name):
     return codes[name][0]
 
 
-BENCHES = {"focus": (focus_runs, focus), "overrange": (overrange_runs, overrange)}
+BENCHES = {"focus": (focus_runs, focus), "macro": (macro_runs, macro), "overrange": (overrange_runs, overrange)}
 
 
 def main(argv=None):

@@ -11,7 +11,7 @@ import napix_measure as measure  # noqa: E402
 from napix_bench import exposure_bits, inline, run, template  # noqa: E402
 
 CLOCK = 50e-9
-DEINT_NOMINAL = 1.75e-6
+DEINT_NOMINAL = 2.125e-6
 FULL_SCALE_CURRENT = 4 * DEINT_NOMINAL
 POINTS = (0.1, 0.5, 0.9)
 PHOTO_MAX_NA = 20.0

@@ -54,4 +54,4 @@ The figures in this section and the next come from runs of each block alone at t
 
 The cap at a tenth of the clock keeps every step at exactly 5 ns, in phase with the clock, so each edge reaches the logic with the same delay. With the cap and reltol 1e-3 about 3.4 iterations a time point remain: a clock held still gave 2.4, a clock that moved without crossing the threshold 2.9, so each clock edge costs the event bridge about 2 iterations. The bridges' delays, the co-simulator's delay and the device bypass option changed nothing. The benches keep gear, reltol 1e-3 and the 5 ns cap, which gives about 39 iterations and 2.5 to 3 CPU-minutes for a 1000-clock frame, so the frame target of 2 CPU-minutes is missed. The focus and over-range benches were therefore cut into single-frame runs side by side that each stop two clocks after their strobe, which removes the idle rest of every frame but the first. Comparison at tt (signoff sim, schematic): focus codes 12, 32 and 163 and 0.268 mW as landed and after, wakeup codes 142 and 142 before and after the cap. The focus bench took 615 CPU-s and 10 minutes with the cap as one three-frame run, and 297 CPU-s and 2 minutes as three single-frame runs.
 
-**Copies made with m= share one mismatch draw.** The bias and amplifier mirrors and the four reference units of each pixel use m= on kit devices, so a mismatch run understates the spread of the mirror ratios and of VRST. Every subcircuit of the project is a repeated instance, and each pixel's output device, switches and dummies are devices of their own.
+**A device with m= keeps the mismatch of its copies in parallel.** The kit's mismatch wrappers sg13_hv_nmos and sg13_hv_pmos draw one threshold shift (delvto) and one mobility factor (factuo) for each instance, and the m copies of an instance share that draw. The sigma of both draws is divided by sqrt(m W L), with W and L in um (sg13g2_hv_nmos_delvto_mm is 7 mV um and sg13g2_hv_pmos_delvto_mm 4.5 mV um, and the factuo sigmas are 0.5% and 0.4% um), so an instance with m copies has the spread of m independent devices in parallel. A scratch deck (not kept) with 200 instances each of a 2/2 um NMOS at 1 V gate and drain, at tt with mismatch, gave a current sigma of 1.95% at m=1 and 0.95% at m=4. The ratio of two mirror instances (the 8.5 de-integration units against the reference units) and the spread of VRST from each pixel's m=4 reference units are therefore right in a mismatch run. What a run does not show is the spread between the copies of one instance, which no circuit here can see because the copies share every terminal. The wrappers also draw W and L once for each instance, with a sigma of 3 nm (sg13g2_hv_nmos_dw_mm and dl_mm), not divided by m, so an m= instance gets sqrt(m) times the W and L spread of its copies in parallel. That is at most 0.6% of current for a 0.5 um wide device and is pessimistic. The kit's mismatch is random and area-scaled only, so a run shows no gradient and gives no credit to the pixel pair's common-centroid placement. cap_cmim draws 1% over sqrt(W L) for each instance, and the rppd and rhigh wrappers draw their sheet resistance, W and L for each instance.
