@@ -2,7 +2,10 @@ IVERILOG ?= iverilog
 YOSYS ?= yosys
 NGSPICE ?= ngspice
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+KLAYOUT ?= klayout
 KIT := ihp-sg13g2
+KLAYOUT_TECH := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
 
 BUILD_DIR := build
 RTL_DIR := $(BUILD_DIR)/rtl
@@ -11,16 +14,26 @@ SMOKE_DIR := $(BUILD_DIR)/smoke
 FSM_SOURCES := rtl/napix_fsm.sv
 COSIM_SOURCES := rtl/napix_fsm_cosim.sv $(FSM_SOURCES)
 COSIM_VVP := $(RTL_DIR)/napix_fsm_cosim.vvp
+LAYOUT_DIR := $(BUILD_DIR)/layout
+TILE_GDS := $(LAYOUT_DIR)/napix_tile.gds
 
-.PHONY: all rtl lint smoke clean
+.PHONY: all rtl layout plot lint smoke clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(COSIM_VVP)
 
 $(COSIM_VVP): $(COSIM_SOURCES)
 	mkdir -p $(RTL_DIR)
 	$(IVERILOG) -g2012 -Wall -s napix_fsm_cosim -o $@ $(COSIM_SOURCES)
+
+# The tile is drawn on every call; the planted layout fault relies on it.
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/napix_tile.py $(TILE_GDS)
+
+# the committed plot of the tile
+plot: layout
+	$(KLAYOUT) -zz -rd gds=$(TILE_GDS) -rd png=doc/tile.png -rd size=700 -r layout/plot.py
 
 lint:
 	$(YOSYS) -q -p 'read_slang $(FSM_SOURCES); synth -top napix_fsm; check -assert'
@@ -34,7 +47,7 @@ smoke: rtl
 	cd $(SMOKE_DIR) && PDK=$(KIT) $(NGSPICE) -b tb/fsm_smoke.sp
 
 clean:
-	rm -rf $(RTL_DIR) $(SMOKE_DIR)
+	rm -rf $(RTL_DIR) $(SMOKE_DIR) $(LAYOUT_DIR)
 
 # tests of the measurement code, then the whole sign-off
 .PHONY: test focus
