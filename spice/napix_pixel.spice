@@ -7,9 +7,4 @@ XMSHD S SHH S VDDA sg13_hv_pmos w=0.3u l=0.4u $ dummy on the storage side, same 
 XCS S VDDA cap_cmim w=5.8u l=5.8u $ 50 fF storage, referred to VDDA like the output gate's source
 XM4 SLA S VDDA VDDA sg13_hv_pmos w=0.5u l=2u $ square-law output, weak inversion at 3.9 nA reset current
 XM2 VRST VRST VDDA VDDA sg13_hv_pmos w=0.5u l=2u m=4 $ four reference units, same size as M4; m= keeps the simulation fast
-* estimated wire loads
-XCWS S VSS cparasitic c=0.6f $ storage node, gate and switch wiring
-XCWL SLA VSS cparasitic c=2f $ summing line, one pixel pitch of Metal2
-XCWR VRST VSS cparasitic c=2f $ reference line, one pixel pitch
-XCWP PD VSS cparasitic c=1f $ photodiode strap
 .ends napix_pixel

@@ -36,9 +36,4 @@ XMNS2 S2 S1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XMPS2 S2 S1 VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 XMNS3 SHD S2 VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMPS3 SHD S2 VDDA VDDA sg13_hv_pmos w=2u l=0.4u
-* control line wiring
-XCWRSTL RSTL VSS cparasitic c=40f $ four rows of Metal1 gate lines and their strap
-XCWRSTD RSTD VSS cparasitic c=40f $ four rows of Metal1 gate lines and their strap
-XCWSHL SHL VSS cparasitic c=40f $ four rows of Metal1 gate lines and their strap
-XCWSHD SHD VSS cparasitic c=40f $ four rows of Metal1 gate lines and their strap
 .ends napix_tile
