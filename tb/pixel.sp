@@ -1,6 +1,6 @@
 napix pixel current at a 0.6 V drop
 * One pixel of the first tile lit at 16 nA for 55 clocks; the whole array loads the reference line
-.include spice/napix_array.spice
+.include spice/napix_tile.spice
 .include spice/napix_bias.spice
 .include spice/napix_vref.spice
 .include spice/napix_integrator.spice
@@ -100,11 +100,17 @@ XPD61 pd61 0 dark napix_photodiode
 XPD62 pd62 0 dark napix_photodiode
 XPD63 pd63 0 dark napix_photodiode
 
-XARRAY vdda 0 vrst sla_arr rstl shl
-+ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ pd16 pd17 pd18 pd19 pd20 pd21 pd22 pd23 pd24 pd25 pd26 pd27 pd28 pd29 pd30 pd31
-+ pd32 pd33 pd34 pd35 pd36 pd37 pd38 pd39 pd40 pd41 pd42 pd43 pd44 pd45 pd46 pd47
-+ pd48 pd49 pd50 pd51 pd52 pd53 pd54 pd55 pd56 pd57 pd58 pd59 pd60 pd61 pd62 pd63 napix_array
+* the array of napix_array, with its tiles placed here so that the probes below
+* reach the storage nodes of an extracted tile as well as of the schematic
+XT0 vdda 0 vrst sla_arr rstl shl pd0 pd1 pd2 pd3 pd8 pd9 pd10 pd11 pd16 pd17 pd18 pd19 pd24 pd25 pd26 pd27 napix_tile
+XT1 vdda 0 vrst sla_arr rstl shl pd4 pd5 pd6 pd7 pd12 pd13 pd14 pd15 pd20 pd21 pd22 pd23 pd28 pd29 pd30 pd31 napix_tile
+XT2 vdda 0 vrst sla_arr rstl shl pd32 pd33 pd34 pd35 pd40 pd41 pd42 pd43 pd48 pd49 pd50 pd51 pd56 pd57 pd58 pd59 napix_tile
+XT3 vdda 0 vrst sla_arr rstl shl pd36 pd37 pd38 pd39 pd44 pd45 pd46 pd47 pd52 pd53 pd54 pd55 pd60 pd61 pd62 pd63 napix_tile
+* spines between the tiles, as in napix_array
+XCWL sla_arr 0 cparasitic c=60f
+XCWR vrst 0 cparasitic c=60f
+XCWRSTL rstl 0 cparasitic c=60f
+XCWSHL shl 0 cparasitic c=60f
 
 .tran 5n {tfreeze+0.5u}
 * lit pixel: line current at reset and after the freeze
@@ -112,14 +118,14 @@ XARRAY vdda 0 vrst sla_arr rstl shl
 .meas tran ilit avg i(vpsla) from={tfreeze+0.3u} to={tfreeze+0.5u}
 .meas tran current_ua param='(ilit-ireset)*1e6'
 * dark pixel: storage node from before reset release to after the freeze
-.meas tran sreset find v(xarray.xt0.xp1.s) at={tstart-2*tclk}
-.meas tran sfrozen find v(xarray.xt0.xp1.s) at={tfreeze+0.4u}
-.meas tran sreleased find v(xarray.xt0.xp1.s) at={tstart-0.2*tclk}
-.meas tran sexposed find v(xarray.xt0.xp1.s) at={tfreeze-0.2*tclk}
+.meas tran sreset find v(xt0.xp1.s) at={tstart-2*tclk}
+.meas tran sfrozen find v(xt0.xp1.s) at={tfreeze+0.4u}
+.meas tran sreleased find v(xt0.xp1.s) at={tstart-0.2*tclk}
+.meas tran sexposed find v(xt0.xp1.s) at={tfreeze-0.2*tclk}
 .meas tran reset_pedestal_mv param='(sreleased-sreset)*1e3'
 .meas tran freeze_pedestal_mv param='(sfrozen-sexposed)*1e3'
 .meas tran pedestal_mv param='(sfrozen-sreset)*1e3'
 .meas tran vrst_v find v(vrst) at={tstart-2*tclk}
-.meas tran slit find v(xarray.xt0.xp0.s) at={tfreeze+0.4u}
+.meas tran slit find v(xt0.xp0.s) at={tfreeze+0.4u}
 .meas tran drop_lit_v param='sreset-slit'
 .end
