@@ -49,12 +49,13 @@ smoke: rtl
 clean:
 	rm -rf $(RTL_DIR) $(SMOKE_DIR) $(LAYOUT_DIR)
 
-# tests of the measurement code, then the whole sign-off
+# tests of the measurement code, then the tile's and the whole sign-off
 .PHONY: test focus
-test: rtl
+test: rtl layout
 	python3 -m pytest -q tests
 	@echo "Open rows (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/napix_tile.toml
 	signoff run signoff/napix.toml
 
 # the focus sweep at typical, printing its codes

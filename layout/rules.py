@@ -1,12 +1,17 @@
 #!/usr/bin/env python3
 """Napix measured layout rules"""
+import argparse
 import math
+import pathlib
+import re
 import sys
 
 import klayout.db as db
 
 # GDS numbers of the kit's layer table (drawing purpose)
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
+GATPOLY, MIM = (5, 0), (36, 0)
+MOS_MODEL = re.compile(r"sg13_(hv|lv)_[np]mos")
 METAL = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0)}
 
 LATCHUP_UM = 20.0
@@ -106,6 +111,67 @@ def wide_spacing_violations(layout, top):
     return found
 
 
+def drawn_devices(layout, top):
+    """MOS gates (GatPoly over Activ) and MIM plates in the layout."""
+    gates = region(layout, top, GATPOLY) & region(layout, top, ACTIV)
+    return {"mos": gates.count(), "mim": region(layout, top, MIM).count()}
+
+
+def read_netlist(path, depth=0):
+    """A netlist's text with continuations joined and its .include files read in."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RuleError(f"cannot read {path}: {error.strerror}") from None
+    lines = []
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        match = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
+        if not match:
+            lines.append(line.lower())
+            continue
+        name = pathlib.Path(match[1])
+        other = next((place for place in (path.parent / name, name) if place.exists()), None)
+        if other is None or depth > 10:
+            raise RuleError(f"{path} includes {name}, which is not there")
+        lines.append(read_netlist(other, depth + 1))
+    return "\n".join(lines)
+
+
+def netlist_devices(path, cell):
+    """MOS and cap_cmim devices of a cell in a SPICE netlist, through its subcircuits and m= factors."""
+    text = read_netlist(pathlib.Path(path))
+    bodies, current = {}, None
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            current = bodies.setdefault(words[1], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0][0] in "xmc":
+            current.append(words)
+
+    def count(name, depth=0):
+        if name not in bodies or depth > 20:
+            raise RuleError(f"{path} has no subcircuit {name}")
+        found = {"mos": 0, "mim": 0}
+        for words in bodies[name]:
+            plain = [word for word in words[1:] if "=" not in word]
+            factor = next((float(word[2:]) for word in words if word.startswith("m=")), 1.0)
+            model = plain[-1] if plain else ""
+            if MOS_MODEL.fullmatch(model):
+                found["mos"] += factor
+            elif model == "cap_cmim":
+                found["mim"] += factor
+            elif model in bodies:
+                for kind, number in count(model, depth + 1).items():
+                    found[kind] += factor * number
+        return found
+
+    return {kind: round(number) for kind, number in count(cell.lower()).items()}
+
+
 def beside(wide, edge):
     """Whether the metal just inside this edge belongs to a wide part."""
     length = math.hypot(edge.dx(), edge.dy())
@@ -116,10 +182,20 @@ def beside(wide, edge):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else "build/layout/napix_tile.gds"
+    parser = argparse.ArgumentParser(description="Measure LU.b and the wide-metal spacing on a GDS.")
+    parser.add_argument("gds", nargs="?", default="build/layout/napix_tile.gds")
+    parser.add_argument("--netlist", help="a netlist of the top cell, whose MOS and MIM devices the GDS must hold")
+    arguments = parser.parse_args(argv[1:])
+    path = arguments.gds
     try:
         print(f"rules: reading {path}")
         layout, top = read(path)
+        if arguments.netlist:
+            drawn, listed = drawn_devices(layout, top), netlist_devices(arguments.netlist, top.name)
+            if drawn != listed:
+                raise RuleError(f"{path} draws {drawn['mos']} MOS and {drawn['mim']} MIM devices, "
+                                f"but {arguments.netlist} lists {listed['mos']} and {listed['mim']}")
+            print(f"rules: the GDS holds the netlist's {drawn['mos']} MOS and {drawn['mim']} MIM devices")
         print(f"rules: measuring LU.b on {top.name}")
         distance = latchup_distance(layout, top)
         print(f"rules: measuring the wide-metal spacing on {top.name}")

@@ -10,7 +10,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "rules.py"
 LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-          "Metal3": (30, 0), "TopMetal2": (134, 0)}
+          "Metal3": (30, 0), "TopMetal2": (134, 0), "GatPoly": (5, 0), "MIM": (36, 0)}
 
 
 def draw(folder, shapes, name="case.gds", tops=1):
@@ -27,8 +27,8 @@ def draw(folder, shapes, name="case.gds", tops=1):
     return path
 
 
-def measure(path):
-    done = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
+def measure(path, *options):
+    done = subprocess.run([sys.executable, str(SCRIPT), str(path), *options], capture_output=True, text=True)
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
     return done.returncode, {key: float(value) for key, value in figures.items()}
 
@@ -146,6 +146,65 @@ def test_topmetal2_rule(tmp_path, gap, run, count):
 
 def test_violations_on_two_layers_add_up(tmp_path):
     assert spacing(tmp_path, line_pair("Metal1", 0.4, 0.2, 2.0) + line_pair("Metal2", 0.4, 0.2, 2.0)) == 2
+
+
+# the netlist that the GDS must hold
+TWO_GATES_ONE_MIM = [("Activ", 0, 0, 3, 1), ("GatPoly", 0.5, -0.2, 0.9, 1.2), ("GatPoly", 2.0, -0.2, 2.4, 1.2),
+                     ("MIM", 5, 0, 7, 2), *tie(0, -2, 1, -1)]
+
+
+def netlist(folder, text):
+    path = folder / "case.spice"
+    path.write_text(text)
+    return str(path)
+
+
+def test_netlist_with_the_drawn_devices_passes(tmp_path):
+    listed = netlist(tmp_path, """* flat
+.subckt case a b vss
+X0 a b vss vss sg13_hv_nmos w=1u l=0.45u
+X1 b a
++ vss vss sg13_hv_nmos w=1u l=0.45u
+XC a vss cap_cmim w=2u l=2u
+XW a vss cparasitic c=1f
+.ends case
+""")
+    code, figures = measure(draw(tmp_path, TWO_GATES_ONE_MIM), "--netlist", listed)
+    assert code == 0 and figures["lub_distance_um"] == pytest.approx(8 ** 0.5, abs=0.01)
+
+
+def test_hierarchical_netlist_counts_m_factors(tmp_path):
+    listed = netlist(tmp_path, """* hierarchy
+.subckt half a vss
+X0 a a vss vss sg13_hv_nmos w=1u l=0.45u m=2
+.ends half
+.subckt case a vss
+X1 a vss half
+XC a vss cap_cmim w=2u l=2u
+.ends case
+""")
+    code, _ = measure(draw(tmp_path, TWO_GATES_ONE_MIM), "--netlist", listed)
+    assert code == 0
+
+
+@pytest.mark.parametrize("devices", ["X0 a b vss vss sg13_hv_nmos w=1u l=0.45u\nXC a vss cap_cmim w=2u l=2u",
+                                     "X0 a b vss vss sg13_hv_nmos w=1u l=0.45u m=3\nXC a vss cap_cmim w=2u l=2u",
+                                     "X0 a b vss vss sg13_hv_nmos w=1u l=0.45u m=2"])
+def test_netlist_with_other_devices_fails(tmp_path, devices):
+    listed = netlist(tmp_path, f"* other\n.subckt case a b vss\n{devices}\n.ends case\n")
+    code, figures = measure(draw(tmp_path, TWO_GATES_ONE_MIM), "--netlist", listed)
+    assert code != 0 and not figures
+
+
+def test_netlist_of_another_cell_fails(tmp_path):
+    listed = netlist(tmp_path, "* other cell\n.subckt other a\nX0 a a a a sg13_hv_nmos w=1u l=0.45u\n.ends other\n")
+    code, figures = measure(draw(tmp_path, TWO_GATES_ONE_MIM), "--netlist", listed)
+    assert code != 0 and not figures
+
+
+def test_missing_netlist_fails(tmp_path):
+    code, figures = measure(draw(tmp_path, TWO_GATES_ONE_MIM), "--netlist", str(tmp_path / "absent.spice"))
+    assert code != 0 and not figures
 
 
 # broken input
