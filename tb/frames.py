@@ -71,7 +71,7 @@ def macro(logs, codes):
     levels = {name: measure.number(measure.figures(logs[name]), "vcm_mv") for name in ("lit64", "lit4")}
     if abs(levels["lit64"] - levels["lit4"]) > 0.01:
         raise measure.MeasureError(f"the two runs hold different mismatch draws (VCM {levels['lit64']} and {levels['lit4']} mV)")
-    values = {}
+    values = {"vcm_mv": str(levels["lit64"])}
     for index, name in enumerate(("lit64", "lit4"), 1):
         values[f"frame{index}_lit"] = name[3:]
         values[f"frame{index}_code"] = str(single(codes, name))

@@ -18,6 +18,7 @@ def test_macro_known_ratio_and_step():
     assert result["ratio"] == pytest.approx(12.5)
     assert result["step_lsb"] == 138
     assert result["code_focused"] == 150 and result["code_uniform"] == 12
+    assert float(values["vcm_mv"]) == 1650.0
 
 
 def test_macro_codes_not_swapped():
