@@ -11,6 +11,8 @@ import napix_measure as measure
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build" / "rtl" / "napix_fsm_cosim.vvp"
 FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|^error:|simulation\(s\) aborted|Timestep too small|measure .* failed|no such vector")
+REVERSAL = re.compile(r"(?m)^Error: time reversal \(([0-9.eE+-]+)->([0-9.eE+-]+)\) in Icarus Shim VPI!$")
+SLIP_LIMIT = 1e-9
 
 
 def inline(path, root, skip, seen=None):
@@ -46,6 +48,22 @@ def exposure_bits(clocks):
     return "\n".join(f"VEXP{bit} exps{bit} 0 " + ("{vddd}" if clocks >> bit & 1 else "0") for bit in range(9))
 
 
+def forgiven(text):
+    """The log less the co-simulator's reports of a step taken back by less than SLIP_LIMIT.
+
+    When ngspice rejects a time point after the logic has advanced to it, the Icarus shim reports a time
+    reversal and goes on with the logic that much ahead, which is harmless below a nanosecond of a 50 ns clock.
+    """
+    def judge(match):
+        try:
+            slip = float(match[1]) - float(match[2])
+        except ValueError:
+            return match[0]
+        return "" if 0 <= slip < SLIP_LIMIT else match[0]
+
+    return REVERSAL.sub(judge, text)
+
+
 def run(deck, name, folder):
     """One ngspice run in a folder of its own; its log text, or an error if it failed."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -59,7 +77,7 @@ def run(deck, name, folder):
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
-    if done.returncode != 0 or FAILED.search(text):
+    if done.returncode != 0 or FAILED.search(forgiven(text)):
         raise measure.MeasureError(f"ngspice failed on {name}; see {log}")
     print(f"bench: {name} done", file=sys.stderr, flush=True)
     return text

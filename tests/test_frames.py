@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tb"))
 import frames  # noqa: E402
+import napix_bench  # noqa: E402
 import napix_measure as measure  # noqa: E402
 
 
@@ -41,3 +42,23 @@ def test_macro_missing_level_fails():
 def test_macro_two_strobes_fail():
     with pytest.raises(measure.MeasureError, match="2 codes"):
         frames.macro(logs(1650.0, 1650.0), {"lit64": [12, 13], "lit4": [150]})
+
+
+# co-simulator time reversal
+REPORT = "Error: time reversal ({}->{}) in Icarus Shim VPI!\n"
+
+
+def test_small_reversal_is_forgiven():
+    text = "start\n" + REPORT.format("1.6525843e-05", "1.652582165e-05") + "done\n"
+    assert not napix_bench.FAILED.search(napix_bench.forgiven(text))
+
+
+@pytest.mark.parametrize("ahead, target", [("1.65e-05", "1.64e-05"), ("1.64e-05", "1.65e-05"), ("garbled", "1e-05")])
+def test_large_or_garbled_reversal_fails(ahead, target):
+    text = "start\n" + REPORT.format(ahead, target)
+    assert napix_bench.FAILED.search(napix_bench.forgiven(text))
+
+
+def test_other_errors_still_fail():
+    text = REPORT.format("1.6525843e-05", "1.652582165e-05") + "Error: no such vector v(out)\n"
+    assert napix_bench.FAILED.search(napix_bench.forgiven(text))
