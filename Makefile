@@ -49,13 +49,14 @@ smoke: rtl
 clean:
 	rm -rf $(RTL_DIR) $(SMOKE_DIR) $(LAYOUT_DIR)
 
-# tests of the measurement code, then the tile's and the whole sign-off
+# tests of the measurement code, then the tile's, the mismatch and the whole sign-off
 .PHONY: test focus
 test: rtl layout
 	python3 -m pytest -q tests
 	@echo "Open rows (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/napix_tile.toml
+	signoff run signoff/napix_macro.toml
 	signoff run signoff/napix.toml
 
 # the focus sweep at typical, printing its codes

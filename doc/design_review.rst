@@ -30,7 +30,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - R4
      - With the focused spot at 50% of full scale the uniform spot reads 4 to 10 codes, so one code is 10 to 25% of the ratio against the 10% model-agreement limit.
      - serious
-     - Focused sum near 65% of full scale at tt (I_DEINT 1.75 uA, full scale 7 uA); the model is to compute integer codes through the measured pedestal, offset, comparator delay and latency.
+     - Focused sum near 53% of full scale at tt (I_DEINT 2.125 uA, full scale 8.5 uA), so that fast and cold stays on scale; the model is to compute integer codes through the measured pedestal, offset, comparator delay and latency.
      - focus bench prints both codes at every corner; model bench (not built yet)
    * - R5
      - During Reset the photocurrent loads VRST, so every storage node starts low by up to 2.7 mV for 64 nA and by 10 LSB worth for 64 pixels at 20 nA.
@@ -85,8 +85,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - S4
      - No whole-macro mismatch run, so the start and end levels of a conversion (integrator against comparator offset, about 4 mV sigma together) are never checked against 1 LSB.
      - serious
-     - A short fixed-seed mismatch run of the whole macro and an offset run are to be added.
-     - not built yet (macro_mismatch in signoff/pending)
+     - The comparator stores the start level during auto-zero, so its threshold follows the start level whatever the offsets of both amplifiers.
+     - offset bench (converter_offset, 30 samples at tt); macro bench in the napix_macro configuration (3 samples at tt, 2 at fast and cold)
    * - S5
      - A pixel bench with one tile on the bias block runs the reference units at four times the array's current density and reads the mismatch about 10% low.
      - minor

@@ -53,8 +53,8 @@ XTILE vdda 0 vrst sla rstl shl {pads} napix_tile
 .tran 5n 1.5u
 .control
 run
-meas tran vstart find v(xtile.xp0.s) at=0.6u
-meas tran vend find v(xtile.xp0.s) at=1.4u
+meas tran vstart find v({storage}) at=0.6u
+meas tran vend find v({storage}) at=1.4u
 let farads = 10e-9 * 0.8e-6 / (vstart - vend)
 echo "sense_farads = $&farads"
 .endc
@@ -124,12 +124,22 @@ def pixel_transfer(folder, header, netlist):
     return [(drop, (current - currents[0]) / 16) for drop, current in zip(drops, currents)]
 
 
+def storage_node(netlist):
+    """The first pixel's storage node as ngspice names it: an extracted tile is flat, so xp0/s is xp0_s."""
+    text = pathlib.Path(netlist).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+napix_tile\b(.*?)^\.ends", text)
+    if body is None:
+        raise measure.MeasureError(f"{netlist} holds no napix_tile")
+    return "xtile.xp0_s" if re.search(r"(?i)(?<!\S)xp0_s(?!\S)", body[1]) else "xtile.xp0.s"
+
+
 def sense_capacitance(folder, header, netlist, root):
     """Charge over drop of one pixel's storage node and photodiode, integrating together."""
     pads = " ".join(f"pd{index}" for index in range(16))
     photodiodes = "\n".join(f"XPD{index} pd{index} 0 level napix_photodiode" for index in range(16))
-    text = run(CAPACITANCE_DECK.format(header=header, netlist=netlist, root=root, pads=pads, photodiodes=photodiodes),
-               "sense_capacitance", folder)
+    deck = CAPACITANCE_DECK.format(header=header, netlist=netlist, root=root, pads=pads, photodiodes=photodiodes,
+                                   storage=storage_node(netlist))
+    text = run(deck, "sense_capacitance", folder)
     farads = measure.number(measure.figures(text), "sense_farads")
     if not 30e-15 < farads < 200e-15:
         raise measure.MeasureError(f"sense capacitance {farads:g} F is out of any reasonable range")
