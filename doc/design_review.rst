@@ -108,10 +108,10 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - None needed. The shifter toggles down to VDDD 0.90 V at sf and 0.84 V at fs, in 2.2 and 2.3 ns.
      - shifter bench in make crossings
    * - D4
-     - At ff, 3.6 V and -40 C a pixel dummy might turn on before its switch.
+     - At ff, 3.6 V and -40 C a pixel dummy might turn on before its switch, and the pixel current is highest there, so the focused code came within 7 codes of full scale.
      - minor, holds
-     - None needed. The total pedestal is 1.27 mV there.
-     - pixel bench in make crossings
+     - None needed for the dummies (total pedestal 1.27 mV there). I_DEINT was raised to 2.125 uA and C_INT to 24 pF, so the focused code reads 237 to 239 in the fast and cold mismatch frames.
+     - pixel bench in make crossings; rows fast_cold_ratio, fast_cold_function and fast_cold_focused_code in the napix_macro configuration
    * - D5
      - Two 0 V probes sat inside napix_top.
      - minor
@@ -120,5 +120,5 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - D6
      - The integrator-to-comparator offset may exceed its 1 LSB budget.
      - minor
-     - Not built yet.
-     - offset block run, listed in signoff/pending (macro_mismatch)
+     - The comparator closes its gain stage during auto-zero and stores its trip level, so it flips where OUT returns to its own start level. The offset bench read -0.06 LSB mean and 0.011 LSB sigma over 30 samples at tt (signoff sim, schematic).
+     - offset bench, row converter_offset (30 samples at tt); fault comparator_store_cap; macro bench under mismatch
