@@ -55,6 +55,7 @@ XTOP vdda vddd 0 iref clk rst_n pdn exp0 exp1 exp2 exp3 exp4 exp5 exp6 exp7 exp8
 .control
 save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(ready) v(vdda) v(vddd) v(iref)
 + i(vvdda) i(vvddd) i(vphost) i(vpiref) v(xtop.vcm)
+@SAVE@
 
 * stop two clocks after the strobe rises
 stop when v(valid) > 0.8
@@ -89,5 +90,6 @@ echo "power_mw = $&power"
 meas tran vcm find v(xtop.vcm) at=$&tstart
 let vcm_mv = vcm*1e3
 echo "vcm_mv = $&vcm_mv"
+@MEASURE@
 .endc
 .end

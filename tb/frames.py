@@ -29,10 +29,12 @@ def lit(pixels, level):
     return [level if pixel in pixels else 0.0 for pixel in range(PIXELS)]
 
 
-def deck(text, clocks, levels):
+def deck(text, clocks, levels, save="", measures=""):
+    """The frame template for one spot, with a bench's own saved vectors and measures added."""
     if len(levels) != PIXELS:
         raise measure.MeasureError(f"a spot needs {PIXELS} levels, not {len(levels)}")
     text = text.replace("@EXPBITS@", bench.exposure_bits(clocks)).replace("@EXPCLOCKS@", str(clocks))
+    text = text.replace("@SAVE@", save).replace("@MEASURE@", measures)
     return text.replace("@SPOT@", spot(levels))
 
 

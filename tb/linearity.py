@@ -7,8 +7,9 @@ import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import frames  # noqa: E402
 import napix_measure as measure  # noqa: E402
-from napix_bench import exposure_bits, inline, run, template  # noqa: E402
+from napix_bench import inline, run, run_all, template  # noqa: E402
 
 CLOCK = 50e-9
 DEINT_NOMINAL = 2.125e-6
@@ -103,6 +104,23 @@ echo "array_isum = $&isum"
 """
 
 
+FRAME_SAVE = "save v(xtop.int) i(v.xtop.vpsla) i(v.xtop.vpdeint)"
+
+FRAME_MEASURES = """
+* summing-line current inside the integration window
+meas tran tint when v(xtop.int)=0.6 rise=1 td=2u
+let tfrom = tint + 2*tclk
+let tto = tint + 62*tclk
+meas tran isum avg i(v.xtop.vpsla) from=$&tfrom to=$&tto
+echo "frame_isum = $&isum"
+
+* de-integration current, taken in the integration window while it flows into OUT
+meas tran isink avg i(v.xtop.vpdeint) from=$&tfrom to=$&tto
+let ideint = -isink
+echo "frame_ideint = $&ideint"
+"""
+
+
 def probed(text):
     """The frames deck with 0 V probes between the converter and the summing line and de-integration sink."""
     pattern = re.compile(r"(?im)^(XCONV(?:\s+\S+){3}\s+)SLA(\s+)IDEINT(\s)")
@@ -193,6 +211,22 @@ def plan(transfer, capacitance):
     raise measure.MeasureError("no exposure reaches full scale within the photocurrent range")
 
 
+def uniform_frames(folder, text, clocks, photo):
+    """A dark frame and the three points, each a single-frame run side by side; codes and currents by frame."""
+    levels = {"dark": 0.0}
+    levels.update({f"point{round(fraction * 100)}": level for fraction, level in zip(POINTS, photo)})
+    decks = {name: frames.deck(text, clocks, [level] * frames.PIXELS, FRAME_SAVE, FRAME_MEASURES)
+             for name, level in levels.items()}
+    logs, codes = run_all(decks, folder)
+    values = {}
+    for index, name in enumerate(levels, 1):
+        figures = measure.figures(logs[name])
+        values[f"frame{index}_code"] = str(frames.single(codes, name))
+        for field in ("isum", "ideint"):
+            values[f"frame{index}_{field}"] = str(measure.number(figures, f"frame_{field}"))
+    return values
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -211,16 +245,9 @@ def main():
         print(f"exposure_clocks = {clocks}")
         for fraction, level in zip(POINTS, photo):
             print(f"photo{round(fraction * 100)}_na = {level:.4f}")
-        deck = probed(template("linearity_frames.sp", header, netlist))
-        deck = deck.replace("@EXPBITS@", exposure_bits(clocks)).replace("@EXPCLOCKS@", str(clocks))
-        for fraction, level in zip(POINTS, photo):
-            deck = deck.replace(f"@PHOTO{round(fraction * 100)}@", f"{level:.4f}")
-        text = run(deck, "linearity_frames", folder)
-        codes = measure.decode(measure.table((folder / "codes.txt").read_text()))
-        values = measure.with_codes(measure.figures(text), codes)
+        values = uniform_frames(folder, probed(template("frame.sp", header, netlist)), clocks, photo)
         for name in sorted(values):
-            if name.startswith("frame"):
-                print(f"{name} = {values[name]}")
+            print(f"{name} = {values[name]}")
         for name, value in measure.linearity(values).items():
             print(f"{name} = {value:.6g}")
     except (OSError, measure.MeasureError) as error:

@@ -62,3 +62,36 @@ def test_large_or_garbled_reversal_fails(ahead, target):
 def test_other_errors_still_fail():
     text = REPORT.format("1.6525843e-05", "1.652582165e-05") + "Error: no such vector v(out)\n"
     assert napix_bench.FAILED.search(napix_bench.forgiven(text))
+
+
+# linearity frames
+import linearity  # noqa: E402
+
+
+def fake_runs(isums, codes):
+    def run_all(decks, folder):
+        names = list(decks)
+        assert names == ["dark", "point10", "point50", "point90"]
+        for text in decks.values():
+            assert "frame_isum" in text and "i(v.xtop.vpsla)" in text
+            assert not any(mark in text for mark in ("@SPOT@", "@SAVE@", "@MEASURE@", "@EXPBITS@"))
+        logs = {name: f"frame_isum = {isum}\nframe_ideint = 2.1e-06\n" for name, isum in zip(names, isums)}
+        return logs, {name: [code] for name, code in zip(names, codes)}
+    return run_all
+
+
+def test_uniform_frames_in_order(monkeypatch, tmp_path):
+    monkeypatch.setattr(linearity, "run_all", fake_runs([0.0, 0.85e-6, 4.2e-6, 7.7e-6], [0, 26, 128, 232]))
+    template = (pathlib.Path(linearity.__file__).parent / "frame.sp").read_text()
+    values = linearity.uniform_frames(tmp_path, template, 40, [2.0, 5.0, 8.0])
+    assert [values[f"frame{index}_code"] for index in range(1, 5)] == ["0", "26", "128", "232"]
+    assert float(values["frame3_isum"]) == pytest.approx(4.2e-6)
+    assert measure.linearity(values)["dark_code"] == 0
+
+
+def test_uniform_frames_missing_current_fails(monkeypatch, tmp_path):
+    def run_all(decks, folder):
+        return {name: "frame_ideint = 2.1e-06\n" for name in decks}, {name: [1] for name in decks}
+    monkeypatch.setattr(linearity, "run_all", run_all)
+    with pytest.raises(measure.MeasureError, match="frame_isum"):
+        linearity.uniform_frames(tmp_path, "@SPOT@ @EXPBITS@", 40, [2.0, 5.0, 8.0])

@@ -52,3 +52,5 @@ The level shifters toggle down to 0.90 V of VDDD at skew_sf and 0.84 V at skew_f
 At fast_cold the pixel dummies still turn on after their switches, since the total pedestal is 1.27 mV (reset 2.46 mV, freeze -0.22 mV). The largest pedestal is at fast_wcs, 2.61 mV (reset 3.72 mV), 0.39 mV inside the 3 mV budget.
 
 The pixel bench lights one pixel at 16 nA for 55 clocks, as the focus bench lights its four focused pixels, so four times its current estimates the focused sum against the 7 uA full scale. That estimate is 112% of full scale at fast_cold and 103% at slow_bcs, where the smaller storage capacitance gives a drop of 0.63 to 0.64 V instead of 0.6 V. The focused code of the focus bench can therefore clip at 255 at these two crossings. The whole-macro focus bench at fast_cold is run separately, and slow_bcs was not run on the whole macro.
+
+Since that run, I_DEINT was raised to 2.125 uA and C_INT to 24 pF, so full scale is 8.5 uA and the same estimate falls to 92% at fast_cold and 85% at slow_bcs. Fast and cold is held in CI by the napix_macro configuration, whose mismatch frames of the whole macro read a focused code of 237 to 239 there (schematic tile, signoff sim). Slow_bcs was not rerun on the whole macro, and the crossing table was not rerun after the change.

@@ -22,6 +22,10 @@ The figures in this section and the next come from runs of each block alone at t
 
 **Phase margin fell to 60 degrees under a heavy sink.** With a 20 uA class-A sink and 7 uA coming into OUT, the output driver lost transconductance at fast_hot. A 25 uA sink gives 70.5 degrees in that state.
 
+**The focused code came within 7 codes of full scale at fast and cold.** At ff, 3.6 V and -40 C the pixel carries 1.68 uA at a 0.6 V drop against 1.10 uA at tt, and the focus bench read 248 for the focused spot with I_DEINT at 1.75 uA, so mismatch could clip it. I_DEINT is now 8.5 units of the bias mirror (2.125 uA, a half-width unit added to 8) and C_INT 24 pF, which keeps the swing at full scale near 1.4 V. The mismatch frames at fast and cold then read 237 to 239 (macro bench, three samples, signoff sim, schematic tile), and the focus bench at tt reads 10, 24 and 121 on the extracted tile.
+
+**The converter offset was the difference of two amplifiers' offsets.** The start level of a conversion is VCM plus the integrator's offset, and the comparator flipped at VCM plus its own, about 2 LSB at 3 sigma by estimate. The comparator now closes its gain stage during auto-zero and stores its trip level on REF, so it flips where OUT comes back to its own start level. Its input pair shrank to 5/1 um because the gain stage divides its offset. The offset bench reads -0.06 LSB mean and 0.011 LSB sigma over 30 samples at tt (signoff sim, schematic).
+
 ## References and shifters
 
 **IREF took the host's whole reference in power-down.** The bias block clamped IREF to VSS while PDN was high, so a host reference from VDDA kept delivering its 10 uA through the macro. With the bench reference made a PMOS mirror on VDDA and the current into IREF counted, the power-down current was 10.02 uA at tt and slow_cold against the 5 uA limit (wakeup deck stopped at the end of power-down, old bias, schematic). The old bench fed IREF from an ideal source with 100 Mohm and counted VDDA and VDDD only, so it read 0.008 to 0.023 uA. IREF now enters through a series NMOS switch (XMSI) that opens in power-down, and the mirror gate, the cascode bias and the PMOS gates inside are clamped, so the pin takes only leakage and rests at the host's compliance. On release the host's cable capacitance must discharge into the mirror. The pin therefore drives the mirror gate directly, and the 0.31 V cascode bias comes from a branch of its own (XMK, XMPK, XMPKO, 248 kohm and XMKD) fed by an uncascoded copy, so the bias cannot rest at zero. With 47 pF on IREF, a bias-block run (scratch deck, not kept) had the de-integration current within 0.02, 0.01 and 0.06% of its final value 5 us after release at tt, slow_cold and fast_hot, where 0.5 LSB at full scale is 0.2%. The wakeup bench now reads 0.00098 and 0.00081 uA in power-down and a wake-up error of 1 and 0 LSB at tt and slow_cold (schematic), with the pin at rest within 0.02 V of VDDA before release.
@@ -33,6 +37,8 @@ The figures in this section and the next come from runs of each block alone at t
 **The linearity bench's top point clipped at 255.** The photocurrents were first set from a DC sweep of one tile, whose storage nodes were forced through the open shutters. In the whole macro the three points then landed at 11, 56 and 100 to 102% of full scale, so the top code read 255 and the error reached 3.4 LSB at tt and 5.5 LSB at fast_hot (sign-off run on a clean clone). A short exposure of the whole array with the bias block, the shifters and the integrator holding the line gave 7.01 uA where the frame gave 7.05 uA, so the bench now refines each photocurrent on that exposure by secant steps until the summing-line current is within 1.5% of its target, before it runs the frames.
 
 **The wakeup bench released PDN before IREF had come to rest.** A host mirror charges the 47 pF cable by only 0.21 V/us. In a first run that kept the bench's release at 5 us, IREF had reached only 1.67 V when the power-down current was taken, and the cable's charging current made the figure 10.01 uA at tt (schematic). The bench now holds power-down for 18 us and takes the current over its last 2 us. It subtracts the host's whole draw from VDDA and adds back the current into IREF, so neither the host's diode nor the cable is counted.
+
+**The linearity frames took 15 minutes of wall time.** The dark frame and the three points ran as one four-frame deck of 4200 clocks. They now run as four single-frame runs side by side, each from power-up to two clocks after its strobe, as the focus spots do.
 
 ## Simulation
 
@@ -55,3 +61,5 @@ The figures in this section and the next come from runs of each block alone at t
 The cap at a tenth of the clock keeps every step at exactly 5 ns, in phase with the clock, so each edge reaches the logic with the same delay. With the cap and reltol 1e-3 about 3.4 iterations a time point remain: a clock held still gave 2.4, a clock that moved without crossing the threshold 2.9, so each clock edge costs the event bridge about 2 iterations. The bridges' delays, the co-simulator's delay and the device bypass option changed nothing. The benches keep gear, reltol 1e-3 and the 5 ns cap, which gives about 39 iterations and 2.5 to 3 CPU-minutes for a 1000-clock frame, so the frame target of 2 CPU-minutes is missed. The focus and over-range benches were therefore cut into single-frame runs side by side that each stop two clocks after their strobe, which removes the idle rest of every frame but the first. Comparison at tt (signoff sim, schematic): focus codes 12, 32 and 163 and 0.268 mW as landed and after, wakeup codes 142 and 142 before and after the cap. The focus bench took 615 CPU-s and 10 minutes with the cap as one three-frame run, and 297 CPU-s and 2 minutes as three single-frame runs.
 
 **A device with m= keeps the mismatch of its copies in parallel.** The kit's mismatch wrappers sg13_hv_nmos and sg13_hv_pmos draw one threshold shift (delvto) and one mobility factor (factuo) for each instance, and the m copies of an instance share that draw. The sigma of both draws is divided by sqrt(m W L), with W and L in um (sg13g2_hv_nmos_delvto_mm is 7 mV um and sg13g2_hv_pmos_delvto_mm 4.5 mV um, and the factuo sigmas are 0.5% and 0.4% um), so an instance with m copies has the spread of m independent devices in parallel. A scratch deck (not kept) with 200 instances each of a 2/2 um NMOS at 1 V gate and drain, at tt with mismatch, gave a current sigma of 1.95% at m=1 and 0.95% at m=4. The ratio of two mirror instances (the 8.5 de-integration units against the reference units) and the spread of VRST from each pixel's m=4 reference units are therefore right in a mismatch run. What a run does not show is the spread between the copies of one instance, which no circuit here can see because the copies share every terminal. The wrappers also draw W and L once for each instance, with a sigma of 3 nm (sg13g2_hv_nmos_dw_mm and dl_mm), not divided by m, so an m= instance gets sqrt(m) times the W and L spread of its copies in parallel. That is at most 0.6% of current for a 0.5 um wide device and is pessimistic. The kit's mismatch is random and area-scaled only, so a run shows no gradient and gives no credit to the pixel pair's common-centroid placement. cap_cmim draws 1% over sqrt(W L) for each instance, and the rppd and rhigh wrappers draw their sheet resistance, W and L for each instance.
+
+**A mismatch frame failed on a message from the co-simulator.** One of six runs at tt stopped with "Error: time reversal (1.6525843e-05->1.652582165e-05) in Icarus Shim VPI!". ngspice had rejected a time point after the logic had advanced to it, so the logic went on 22 ps ahead of the analog part. The shim only reports this and carries on, and the frame's code was complete. The bench runner now passes such a report where the logic is less than 1 ns ahead and fails every other error as before (tests in tests/test_frames.py).
