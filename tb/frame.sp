@@ -91,5 +91,9 @@ meas tran vcm find v(xtop.vcm) at=$&tstart
 let vcm_mv = vcm*1e3
 echo "vcm_mv = $&vcm_mv"
 @MEASURE@
+
+* report the simulation cost
+rusage time
+rusage totiter
 .endc
 .end

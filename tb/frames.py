@@ -105,6 +105,7 @@ def main(argv=None):
         decks = {name: deck(text, clocks, levels) for name, (clocks, levels) in runs().items()}
         logs, codes = bench.run_all(decks, folder)
         values, result = judge(logs, codes)
+        result["analysis_s"] = bench.analysis_seconds(logs)
     except (OSError, KeyError, measure.MeasureError) as error:
         print(f"Error: {arguments.bench} bench failed: {error}")
         return 1

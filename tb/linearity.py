@@ -9,7 +9,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import frames  # noqa: E402
 import napix_measure as measure  # noqa: E402
-from napix_bench import inline, run, run_all, template  # noqa: E402
+from napix_bench import analysis_seconds, inline, run, run_all, template  # noqa: E402
 
 CLOCK = 50e-9
 DEINT_NOMINAL = 2.125e-6
@@ -224,6 +224,7 @@ def uniform_frames(folder, text, clocks, photo):
         values[f"frame{index}_code"] = str(frames.single(codes, name))
         for field in ("isum", "ideint"):
             values[f"frame{index}_{field}"] = str(measure.number(figures, f"frame_{field}"))
+    values["analysis_s"] = str(analysis_seconds(logs))
     return values
 
 

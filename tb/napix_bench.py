@@ -83,6 +83,17 @@ def run(deck, name, folder):
     return text
 
 
+def analysis_seconds(logs):
+    """ngspice's own analysis time, summed over the runs of one bench."""
+    total = 0.0
+    for name, text in logs.items():
+        found = re.findall(r"(?m)^Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+        if len(found) != 1:
+            raise measure.MeasureError(f"the {name} run reports its analysis time {len(found)} times, not once")
+        total += float(found[0])
+    return total
+
+
 def run_all(decks, folder):
     """Independent runs side by side, one thread each; the logs and decoded codes by name."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:

@@ -75,7 +75,8 @@ def fake_runs(isums, codes):
         for text in decks.values():
             assert "frame_isum" in text and "i(v.xtop.vpsla)" in text
             assert not any(mark in text for mark in ("@SPOT@", "@SAVE@", "@MEASURE@", "@EXPBITS@"))
-        logs = {name: f"frame_isum = {isum}\nframe_ideint = 2.1e-06\n" for name, isum in zip(names, isums)}
+        logs = {name: f"frame_isum = {isum}\nframe_ideint = 2.1e-06\nTotal analysis time (seconds) = 90.5\n"
+                for name, isum in zip(names, isums)}
         return logs, {name: [code] for name, code in zip(names, codes)}
     return run_all
 
@@ -87,6 +88,7 @@ def test_uniform_frames_in_order(monkeypatch, tmp_path):
     assert [values[f"frame{index}_code"] for index in range(1, 5)] == ["0", "26", "128", "232"]
     assert float(values["frame3_isum"]) == pytest.approx(4.2e-6)
     assert measure.linearity(values)["dark_code"] == 0
+    assert float(values["analysis_s"]) == pytest.approx(362.0)
 
 
 def test_uniform_frames_missing_current_fails(monkeypatch, tmp_path):
@@ -95,3 +97,15 @@ def test_uniform_frames_missing_current_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(linearity, "run_all", run_all)
     with pytest.raises(measure.MeasureError, match="frame_isum"):
         linearity.uniform_frames(tmp_path, "@SPOT@ @EXPBITS@", 40, [2.0, 5.0, 8.0])
+
+
+# analysis time
+def test_analysis_seconds_sum():
+    logs = {"lit64": "Total analysis time (seconds) = 120.5\n", "lit4": "x\nTotal analysis time (seconds) = 99.5\n"}
+    assert napix_bench.analysis_seconds(logs) == pytest.approx(220.0)
+
+
+@pytest.mark.parametrize("text", ["no report\n", "Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 2\n"])
+def test_analysis_seconds_missing_or_twice_fails(text):
+    with pytest.raises(measure.MeasureError, match="analysis time"):
+        napix_bench.analysis_seconds({"lit64": "Total analysis time (seconds) = 1\n", "lit4": text})
