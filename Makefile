@@ -17,7 +17,7 @@ COSIM_VVP := $(RTL_DIR)/napix_fsm_cosim.vvp
 LAYOUT_DIR := $(BUILD_DIR)/layout
 TILE_GDS := $(LAYOUT_DIR)/napix_tile.gds
 
-.PHONY: all rtl layout plot lint smoke clean
+.PHONY: all rtl layout plot plots lint smoke clean
 
 all: rtl layout
 
@@ -34,6 +34,11 @@ layout:
 # the committed plot of the tile
 plot: layout
 	$(KLAYOUT) -zz -rd gds=$(TILE_GDS) -rd png=doc/tile.png -rd size=700 -r layout/plot.py
+
+# the datasheet's curves, drawn from the focus bench of a sign-off run
+FOCUS_RESULTS ?= $(BUILD_DIR)/signoff/napix/spec/focus
+plots:
+	python3 doc/plots.py --focus $(FOCUS_RESULTS) --output doc/focus_codes.png
 
 lint:
 	$(YOSYS) -q -p 'read_slang $(FSM_SOURCES); synth -top napix_fsm; check -assert'
