@@ -64,6 +64,8 @@ def draw_focus(results, output):
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(figsize=(5.2, 3.2), dpi=110)
+
+    # draw one bar a corner in each spot's group
     width = 0.8 / len(results)
     for index, (corner, result) in enumerate(results.items()):
         positions = [spot + (index - (len(results) - 1) / 2) * width for spot in range(len(SPOTS))]
@@ -76,6 +78,7 @@ def draw_focus(results, output):
     axes.axhline(255, color="grey", linewidth=0.8, linestyle="--")
     axes.text(0.99, 250, "full scale", fontsize=7, color="grey", ha="right", va="top", transform=axes.get_yaxis_transform())
 
+    # label the spots and the axes
     axes.set_xticks(range(len(SPOTS)), [f"{lit} pixels at {level:g} nA" for lit, level in SPOTS], fontsize=8)
     axes.set_ylabel("code")
     axes.set_ylim(0, 270)
