@@ -86,7 +86,7 @@ The code is
 
 CODE = 64 I_SUM / I_DEINT
 
-where I_DEINT is 2.125 uA (8.5 mirror units of a quarter of IREF). Full scale is therefore 4 I_DEINT = 8.5 uA of summed pixel current, and one code is 33.2 nA of I_SUM. The FSM subtracts the comparator's synchroniser latency and nominal delay (3 clocks) from the count and clamps the result to 0 to 255. I_SUM is the sum over the pixels of f(v), the square-law output current at the frozen drop v, less the current at zero drop. The drop of a pixel is its photocurrent times the exposure over the sense-node capacitance, about 78 fF in all with the 15 fF photodiode, the 50 fF storage capacitor and the switches (linearity bench, tt, extracted tile). 16 nA for EXP 55 (2.75 us) gives a drop of about 0.57 V at tt, at which one pixel carries 0.99 uA (pixel bench, tt, extracted tile).
+where I_DEINT is 2.125 uA (8.5 mirror units of a quarter of IREF, 2.12 uA measured at tt in the linearity bench). Full scale is therefore 4 I_DEINT = 8.5 uA of summed pixel current, and one code is 33.2 nA of I_SUM. The FSM subtracts the comparator's synchroniser latency and nominal delay (3 clocks) from the count and clamps the result to 0 to 255. I_SUM is the sum over the pixels of f(v), the square-law output current at the frozen drop v, less the current at zero drop. The drop of a pixel is its photocurrent times the exposure over the sense-node capacitance, about 78 fF in all with the 15 fF photodiode, the 50 fF storage capacitor and the switches (linearity bench, tt, extracted tile). 16 nA for EXP 55 (2.75 us) gives a drop of about 0.57 V at tt, at which one pixel carries 0.99 uA (pixel bench, tt, extracted tile).
 
 I_DEINT is a copy of IREF, so the code scales inversely with the reference current, and the tolerance of your reference becomes the gain error of the code. The ratio of the codes of two spots does not depend on it.
 
@@ -142,7 +142,7 @@ Every locked row of the specification and every own row of the sign-off configur
 | ratio_stretch: the same ratio, stretch | at least 10 | 12.1 (A) | 12.3 (G) | 13.2 (G) | | focus |
 | function_tt: smallest code step of the focus sweep (LSB) | at least 1 | 14 (A) | | | | focus |
 | function: smallest code step of the focus sweep (LSB) | at least 1 | 14 (A) | 25 (G) | 14 (G) | | focus |
-| linearity: error at 10, 50 and 90% of full scale (LSB) | at most 4 | 0.56 (G) | 0.51 (G) | 0.46 (G) | | linearity |
+| linearity: error at 10, 50 and 90% of full scale (LSB) | at most 4 | 1.14 (E) | 0.51 (G) | 0.46 (G) | | linearity |
 | integrator_pm: integrator phase margin (deg) | at least 55 | 87.3 (G) | 96.4 (G) | 78.3 (G) | | integrator |
 | pixel_mismatch: pixel current sigma/mean at 0.6 V, 30 samples | at most 0.05 | 0.0208 (B) | not run | not run | | pixel |
 | wakeup: first code after 10 us against a settled one (LSB) | at most 2 | 0 (G) | 0 (G) | 0 (G) | | wakeup |
@@ -177,7 +177,8 @@ The fast_cold column is ff devices, VDDA 3.6 V, VDDD 1.32 V, -40 C and best-case
 | B | signoff sim, pixel, tt, 30 fixed-seed mismatch samples, 2026-12-24: mean 0.989 uA | extracted tile, bias and integrator schematic |
 | C | signoff sim, offset, tt, 30 fixed-seed mismatch samples, 2026-12-24 | schematic (the bench holds no tile) |
 | D | signoff sim of the whole-macro mismatch configuration, macro, tt, 3 fixed-seed samples, 2026-12-24: uniform code 11, focused 141 to 142 | schematic, including the tile |
+| E | signoff sim, linearity, tt, 2026-12-24: a dark frame read 0, and uniform frames at 10, 50 and 90% of full scale read 27, 129 and 231 against 25.9, 128.8 and 230.8 from the measured I_SUM and I_DEINT, at EXP 17 | extracted tile, other blocks schematic |
 | F | signoff run of the tile configuration, 2026-12-24: DRC, LVS, extraction, tile and rules benches | drawn tile, extracted capacitance |
 | G | CI run of commit 9b2e6f6 (the README's results) | schematic with estimated wire loads, earlier design |
 
-Run G simulated the earlier design, with I_DEINT 1.75 uA (full scale 7 uA), C_INT 20 pF, a comparator without the stored start level, and the tile not yet drawn. Its codes read higher than the current design's for the same light (the focus bench read 12, 32 and 163 at tt), so its ratio, step and linearity figures are only a guide to the current design. Runs A, B and C simulated the current design. Run D was made before the mismatch frames took the extracted tile. None of the runs covers the model, the logic bench, the flow, or the mismatch rows at slow_cold, fast_hot and fast_cold.
+Run G simulated the earlier design, with I_DEINT 1.75 uA (full scale 7 uA), C_INT 20 pF, a comparator without the stored start level, and the tile not yet drawn. Its codes read higher than the current design's for the same light (the focus bench read 12, 32 and 163 at tt), so its ratio, step and linearity figures are only a guide to the current design. Runs A, B, C and E simulated the current design, with the worst linearity error at the 10% point in run E. Run D was made before the mismatch frames took the extracted tile. None of the runs covers the model, the logic bench, the flow, or the mismatch rows at slow_cold, fast_hot and fast_cold.
