@@ -11,8 +11,10 @@ SMOKE_DIR := $(BUILD_DIR)/smoke
 FSM_SOURCES := rtl/napix_fsm.sv
 COSIM_SOURCES := rtl/napix_fsm_cosim.sv $(FSM_SOURCES)
 COSIM_VVP := $(RTL_DIR)/napix_fsm_cosim.vvp
+FSM_DIR := $(BUILD_DIR)/fsm
+VVP ?= vvp
 
-.PHONY: all rtl lint smoke clean
+.PHONY: all rtl lint smoke fsm clean
 
 all: rtl
 
@@ -33,8 +35,16 @@ smoke: rtl
 	cp $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/.spiceinit $(SMOKE_DIR)/
 	cd $(SMOKE_DIR) && PDK=$(KIT) $(NGSPICE) -b tb/fsm_smoke.sp
 
+# Rebuild on every run so that a patched copy of the RTL is never judged by an old build.
+fsm:
+	mkdir -p $(FSM_DIR)
+	$(IVERILOG) -g2012 -Wall -s fsm_bench -o $(FSM_DIR)/fsm_bench.vvp tb/fsm_bench.sv tb/fsm_converter.sv $(FSM_SOURCES)
+	$(VVP) -n $(FSM_DIR)/fsm_bench.vvp
+	$(IVERILOG) -g2012 -Wall -s fsm_reset -o $(FSM_DIR)/fsm_reset.vvp tb/fsm_reset.sv $(FSM_SOURCES)
+	$(VVP) -n $(FSM_DIR)/fsm_reset.vvp
+
 clean:
-	rm -rf $(RTL_DIR) $(SMOKE_DIR)
+	rm -rf $(RTL_DIR) $(SMOKE_DIR) $(FSM_DIR)
 
 # tests of the measurement code, then the whole sign-off
 .PHONY: test focus
