@@ -54,6 +54,9 @@ module napix_fsm #(
     logic       cmp_meta, cmp_sync;
     logic [8:0] exposure_clamped;
     logic [8:0] deintegrate_clocks;
+    logic       clock_enable;
+    logic       clock_enable_latched;
+    logic       core_clock;
 
     // synchronise the asynchronous inputs
     always_ff @(posedge CLK or negedge RST_N) begin
@@ -66,8 +69,19 @@ module napix_fsm #(
         end
     end
 
+    // Stop the clock of every register but the PDN synchroniser once the outputs hold their power-down levels.
+    // The latch opens while CLK is low, so the enable never cuts a clock pulse short.
+    assign clock_enable = !(pdn_sync && PDA);
+
+    always_latch begin
+        if (!CLK)
+            clock_enable_latched <= clock_enable;
+    end
+
+    assign core_clock = CLK && clock_enable_latched;
+
     // Hold the comparator synchroniser in power-down so that nothing but the clock toggles.
-    always_ff @(posedge CLK or negedge RST_N) begin
+    always_ff @(posedge core_clock or negedge RST_N) begin
         if (!RST_N) begin
             cmp_meta <= 1'b0;
             cmp_sync <= 1'b0;
@@ -183,7 +197,7 @@ module napix_fsm #(
     end
 
     // state registers
-    always_ff @(posedge CLK or negedge RST_N) begin
+    always_ff @(posedge core_clock or negedge RST_N) begin
         if (!RST_N) begin
             phase       <= WAKE;
             phase_count <= '0;
@@ -202,7 +216,7 @@ module napix_fsm #(
     end
 
     // Register every control from the next phase so that each output is a flip-flop.
-    always_ff @(posedge CLK or negedge RST_N) begin
+    always_ff @(posedge core_clock or negedge RST_N) begin
         if (!RST_N) begin
             RST   <= 1'b1;
             SH    <= 1'b0;
