@@ -14,7 +14,7 @@ COSIM_VVP := $(RTL_DIR)/napix_fsm_cosim.vvp
 FSM_DIR := $(BUILD_DIR)/fsm
 VVP ?= vvp
 
-.PHONY: all rtl lint smoke fsm clean
+.PHONY: all rtl lint smoke fsm flow clean
 
 all: rtl
 
@@ -43,8 +43,12 @@ fsm:
 	$(IVERILOG) -g2012 -Wall -s fsm_reset -o $(FSM_DIR)/fsm_reset.vvp tb/fsm_reset.sv $(FSM_SOURCES)
 	$(VVP) -n $(FSM_DIR)/fsm_reset.vvp
 
+# the FSM through the stock OpenROAD flow, about 3 CPU-minutes
+flow:
+	python3 flow/napix_flow.py
+
 clean:
-	rm -rf $(RTL_DIR) $(SMOKE_DIR) $(FSM_DIR)
+	rm -rf $(RTL_DIR) $(SMOKE_DIR) $(FSM_DIR) $(BUILD_DIR)/flow
 
 # tests of the measurement code, then the whole sign-off
 .PHONY: test focus

@@ -58,8 +58,20 @@ module napix_fsm #(
     logic       clock_enable_latched;
     logic       core_clock;
 
+    // Stop the core clock once the outputs hold their power-down levels, and let a falling PDN open it again.
+    // The latch opens while CLK is low, so a synchronous enable never cuts a clock pulse short.
+    // PDN can cut the first pulse after release, when every register but pdn_meta already holds its next value.
+    assign clock_enable = !(PDN && pdn_sync && PDA);
+
+    always_latch begin
+        if (!CLK)
+            clock_enable_latched <= clock_enable;
+    end
+
+    assign core_clock = CLK && clock_enable_latched;
+
     // synchronise the asynchronous inputs
-    always_ff @(posedge CLK or negedge RST_N) begin
+    always_ff @(posedge core_clock or negedge RST_N) begin
         if (!RST_N) begin
             pdn_meta <= 1'b0;
             pdn_sync <= 1'b0;
@@ -68,17 +80,6 @@ module napix_fsm #(
             pdn_sync <= pdn_meta;
         end
     end
-
-    // Stop the clock of every register but the PDN synchroniser once the outputs hold their power-down levels.
-    // The latch opens while CLK is low, so the enable never cuts a clock pulse short.
-    assign clock_enable = !(pdn_sync && PDA);
-
-    always_latch begin
-        if (!CLK)
-            clock_enable_latched <= clock_enable;
-    end
-
-    assign core_clock = CLK && clock_enable_latched;
 
     // Hold the comparator synchroniser in power-down so that nothing but the clock toggles.
     always_ff @(posedge core_clock or negedge RST_N) begin

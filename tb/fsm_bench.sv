@@ -274,10 +274,11 @@ module fsm_bench;
         check(valid_count == count, $sformatf("power-down in %s: VALID came during power-down", phase));
     endtask
 
-    task automatic leave_power_down(input string phase);
+    // Release PDN at a given time after the clock edge, with CLK high or low.
+    task automatic leave_power_down(input string phase, input realtime delay);
         int released;
 
-        #10 PDN = 1'b0;
+        #(delay) PDN = 1'b0;
         released = cycle;
         wait_until(released + SAFE_CLOCKS);
         #2 check(!PDA && pda_fall_at == released + SAFE_CLOCKS,
@@ -305,6 +306,7 @@ module fsm_bench;
 
     int codes[6] = '{0, 1, 128, 253, 254, 255};
     int exposures[6] = '{0, 5, 11, 400, 401, 511};
+    realtime releases[3] = '{10.0, 30.0, 49.0};
     string phases[9] = '{"RESET", "ISOLATE", "EXPOSURE", "HOLD", "OPEN", "INTEGRATE", "DEINTEGRATE",
                          "IDLE", "WAKE"};
 
@@ -351,12 +353,12 @@ module fsm_bench;
             settle($sformatf("frame before power-down in %s", phases[i]));
             if (phases[i] == "WAKE") begin
                 enter_power_down("IDLE", aim("IDLE"));
-                leave_power_down("IDLE");
+                leave_power_down("IDLE", 10.0);
                 enter_power_down("WAKE", pda_fall_at + 100);
             end else begin
                 enter_power_down(phases[i], aim(phases[i]));
             end
-            leave_power_down(phases[i]);
+            leave_power_down(phases[i], releases[i % 3]);
             expect_frame(100, 100, $sformatf("first frame after power-down in %s", phases[i]));
         end
 
