@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Positive switch pedestals make a dark frame integrate a negative current; OUT ends above VCM, no crossing occurs, and a dark or dim frame reads 255.
      - serious
      - The FSM gives code 0 when CMP already reads high at the start of de-integration and clamps count less latency at 0; the pixel dummies hold the total pedestal under 3 mV.
-     - dark frame of the linearity bench (dark_code); pixel bench prints the pedestal; FSM bench cases (not built yet, listed in signoff/pending)
+     - dark frame of the linearity bench (dark_code); pixel bench prints the pedestal; fsm bench cases for a comparator high before de-integration and for no crossing
    * - R4
      - With the focused spot at 50% of full scale the uniform spot reads 4 to 10 codes, so one code is 10 to 25% of the ratio against the 10% model-agreement limit.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A crossing reaches the FSM three clocks late, so codes from 254 up all read 255.
      - minor
      - De-integration runs 256 clocks plus the latency.
-     - FSM bench at codes 253 to 255 (not built yet, listed)
+     - fsm bench at codes 253, 254 and 255
    * - R8
      - VRST slews 6 pF by 0.9 V on 1 uA, 4.4 to 5.7 us at slow_cold.
      - minor
@@ -75,8 +75,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - S2
      - With CLK running in power-down, about 45 flip-flops and their clock tree switch more than 190 fF at 20 MHz, so VDDD alone can exceed the 5 uA power-down limit; the co-simulated FSM draws no supply current, so the wakeup bench cannot see it.
      - serious
-     - In power-down the FSM holds every register, so only the clock tree switches; gating CLK at its root and adding the routed FSM's VDDD current to the figure wait for the flow.
-     - not built yet (fsm_powerdown_clock in signoff/pending)
+     - A latch and an AND gate at the root of the tree stop the FSM's clock one clock after the outputs reach their power-down levels, and PDN reopens them. The routed FSM then draws 0.81 to 1.07 uA in power-down with CLK running (kit Liberty, gate-level switching).
+     - flow bench, flow.pd_clock_current_ua; fsm bench checks that the core clock stops in power-down
    * - S3
      - A wake-up bench with every pixel at 20 nA after release would compare two clipped codes, so any settling error passes.
      - serious

@@ -1,0 +1,79 @@
+# Frame controller
+
+The only logic of Napix is the frame controller `napix_fsm` (rtl/napix_fsm.sv), a SystemVerilog FSM on VDDD that sequences exposure, conversion and power-down. In the whole-macro benches it is co-simulated in ngspice through `napix_fsm_cosim`, which packs its ports into one input and one output vector. This page covers the FSM's phases, its testbench and reset test, its run through the stock OpenROAD flow and its power-down current.
+
+## Phases
+
+A frame is 1000 clocks of the 20 MHz clock. EXP[8:0] is sampled when the Reset phase starts and clamped to 11 to 400 clocks.
+
+| Phase | Clocks | RST | SH | AZ | INT | DEINT |
+|---|---|---|---|---|---|---|
+| Wake | 200 after PDA falls or after reset, READY low | 1 | 0 | 0 | 0 | 0 |
+| Reset | 30 | 1 | 1 | 1 | 0 | 0 |
+| Isolate | 10, RST falls on the last clock | 1 | 0 | 1 | 0 | 0 |
+| Exposure | EXP - 10 | 0 | 1 | 1 | 0 | 0 |
+| Hold | 4 | 0 | 0 | 1 | 0 | 0 |
+| Open | 1 | 0 | 0 | 0 | 0 | 0 |
+| Integrate | 64 | 0 | 0 | 0 | 1 | 0 |
+| De-integrate | until CMP, at most 259 | 0 | 0 | 0 | 0 | 1 |
+| Idle | rest of the 1000 | 1 | 1 | 1 | 0 | 0 |
+
+The exposure runs from the SH edge that starts Isolate to the SH edge that starts Hold, so it lasts exactly the clamped EXP. CMP passes two flip-flops, and the comparator's nominal delay adds a third clock, so the code is the count of de-integration clocks less 3, clamped to 0 and 255. A CMP that is already high on the first de-integration clock gives 0, and a count that reaches 259 gives 255. VALID is a one-clock strobe that comes with the clock that ends DEINT, and CODE holds its value until the next strobe.
+
+PDN is synchronised in two flip-flops as well. Two clocks after PDN rises, the next clock sets PDA and drives RST high and SH, AZ, INT, DEINT and READY low, and the FSM returns to Wake. When PDN falls, PDA falls on the third rising edge, and READY rises with the first Reset phase 200 clocks later. RST_N resets every register at once; in reset, PDA, READY and CODE are low and RST is high.
+
+### Clock gate
+
+In power-down the core clock is stopped by a latch and an AND gate at the root of the tree. The latch is transparent while CLK is low, and its enable is low only while PDN, the synchronised PDN and PDA are all high, so the gate closes one clock after the outputs reach their power-down levels. PDN falling reopens the gate without a clock. A PDN edge close to a rising CLK edge can therefore shorten the first pulse after release. On that pulse every register except the synchroniser's first stage already holds its next value, so the pulse cannot corrupt the state.
+
+## Testbench
+
+`make fsm` builds and runs tb/fsm_bench.sv and tb/fsm_reset.sv in Icarus Verilog (iverilog -g2012). The testbench drives the FSM through a converter model (tb/fsm_converter.sv). The model integrates a summed current while INT is high and de-integrates a fixed current while DEINT is high, both in units of I_DEINT, and resets while AZ is high. CMP rises 36 ns after the integrator crosses zero, within the comparator's 35 to 37 ns on the schematic. A summed current of N/64 therefore crosses exactly N clocks after DEINT rises and must read code N.
+
+A monitor samples every output 1 ns after each rising edge. For every frame it checks the exposure against the clamped EXP, the Reset, Isolate, Hold, Open and Integrate lengths, RST falling one clock before SH rises, AZ falling one clock before INT rises, DEINT following INT, the strobe and the code. On every clock it checks that no output is unknown, that the frame period is 1000 clocks, that READY rises exactly 200 clocks after the wake-up starts together with the first Reset phase, that RST, SH and AZ hold their levels during a conversion, that the power-down levels hold while PDA is high, and that the core clock does not run in power-down. Each failed check adds 1 to the count. The testbench prints `failures = N` only when it has run every case, and stops with an error after 200,000 clocks, so a run that hangs gives no figure and fails.
+
+| Case | Expected | Read |
+|---|---|---|
+| Codes 0, 1, 128, 253, 254, 255 | the same codes | 0, 1, 128, 253, 254, 255 |
+| CMP high before de-integration (negative input) | 0, after 1 DEINT clock | 0 |
+| No crossing (no de-integration current) | 255, after 259 DEINT clocks | 255 |
+| Over-range input (code 300) | 255 | 255 |
+| EXP 0, 5, 11, 400, 401, 511 | exposures of 11, 11, 11, 400, 400, 400 clocks | as expected |
+| EXP changed during the exposure | this frame keeps EXP 100, the next one takes 300 | as expected |
+| Power-down in each of the 9 phases, released 10, 30 and 49 ns after a clock edge | safe levels 3 clocks after PDN, no VALID, PDA falls 3 clocks after release, READY 200 clocks later, code 100 in the first frame | as expected |
+| Reset in each of the 9 phases | reset levels at once, READY 200 clocks after release, code 100 in the first frame | as expected |
+
+Each power-down and reset case first checks that it was aimed at the intended phase. The run of `signoff sim signoff/napix.toml fsm --corner tt` made 12,733 checks over 61,999 clocks with 0 failures (RTL, Icarus Verilog 13, 3 CPU-seconds).
+
+The reset test holds RST_N low while CLK, PDN, CMP and EXP are unknown, first with CLK itself unknown and then for 50 clocks, and then releases reset with known inputs and runs 2500 clocks. It counts every unknown output bit at each of its 2555 samples and prints `reset_unknowns = N`. The same run read 0.
+
+The planted fault tests/faults/deint_latency.patch drops the latency from the code, so every code reads 3 high. Applied by hand to a copy of the project, the testbench counted 49 failures and `signoff sim` reported the fsm_bench row as missed. `signoff run signoff/napix.toml --only faults` was not used, because it first runs every row without faults, whole-macro benches included.
+
+## Flow
+
+`make flow` runs flow/napix_flow.py, which takes the FSM through the stock OpenROAD flow for ihp-sg13g2 ($FLOW_HOME) from the RTL, read by Yosys's read_slang. The flow repairs setup and hold at both the slow and fast corners with a hold margin of 0.1 ns. The tracks are put on the cells' grid, and the clock tree is built behind the clock gate only, so no buffer sits on the free-running clock. The SDC (flow/napix_fsm.sdc) sets the 20 MHz clock with 0.2 ns of setup and 0.05 ns of hold uncertainty, 0.1 to 2 ns of input delay on RST_N and EXP, 0 to 2 ns of output delay into 10 fF, and 5% early and late derates on cells and nets. PDN and CMP go straight into synchronisers, so they are bounded at 10 ns without clock latency and have no hold check.
+
+The script then times the routed database on its own. It extracts parasitics with the platform's OpenRCX rules, scales them by 1.11 for the slow corner (1.08 V, 125 C) and by 0.89 for the fast corner (1.32 V, -40 C), and reads each corner's Liberty. It prints these figures:
+
+| Figure | Limit | Value |
+|---|---|---|
+| flow.violations | at most 0 | 0 |
+| flow.setup_slack_ns | at least 0 | 9.532 (slow, the 10 ns bound on PDN and CMP) |
+| flow.hold_slack_ns | at least 0 | 0.111 (fast) |
+| flow.pd_clock_current_ua | none, at most 5 for the whole macro | 1.074 (slow Liberty) |
+
+The violations are the detailed router's DRC errors, OpenROAD's antenna check, the slew, capacitance and fanout violations at both corners, and the items of the platform's KLayout DRC deck. The KLayout deck also reports 15 items of its density rules (global and 800 um window density of Activ, GatPoly, Metal1 to Metal5 and the top metals). These are met by the chip's fill and are printed but not counted. The setup figure is set by the 10 ns bound on CMP and PDN. At the slow corner the recovery check of RST_N has 46.2 ns of slack and the clock gate's check 23.8 ns.
+
+The routed FSM has 481 cells (58 registers and 31 clock buffers) in a 167 um square. These figures come from `signoff sim signoff/napix.toml flow --corner tt` on the routed and extracted FSM, which took 191 CPU-seconds on 2 threads, 87 of them in detailed routing. The flow's own `make lvs` is not run, because it fails as installed.
+
+## Power-down current
+
+The flow simulates the routed netlist (6_final.v with the kit's cell models) in Icarus through reset, wake-up and into a frame, asserts PDN, and records 1000 clocks of power-down at 20 MHz into a VCD (flow/powerdown.sv). OpenSTA weighs that switching with the routed parasitics and each Liberty, and the current is the total power over the Liberty's supply voltage. Only the clock gate's latch and AND gate see the clock, so the current is the latch's internal power and the leakage of the cells.
+
+| Liberty | Supply (V) | Internal (uW) | Leakage (uW) | Current (uA) |
+|---|---|---|---|---|
+| typ, 25 C | 1.20 | 0.87 | 0.10 | 0.81 |
+| slow, 125 C | 1.08 | 0.69 | 0.47 | 1.07 |
+| fast, -40 C | 1.32 | 1.07 | 0.23 | 0.99 |
+
+The flow bench prints the largest of these as flow.pd_clock_current_ua. The power-down row itself (wakeup.pd_current_ua) is measured by the wakeup bench, in which the co-simulated FSM draws no current. The FSM's figure must therefore be added to it: at tt the wakeup bench read 0.001 uA, so the macro draws about 0.82 uA in power-down, against the 5 uA limit. The Liberty corners do not match the specification's corners (none is fast and hot), so the figure is an estimate from the routed layout and the kit's Liberty, not a transistor simulation.
