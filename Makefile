@@ -16,8 +16,10 @@ COSIM_SOURCES := rtl/napix_fsm_cosim.sv $(FSM_SOURCES)
 COSIM_VVP := $(RTL_DIR)/napix_fsm_cosim.vvp
 LAYOUT_DIR := $(BUILD_DIR)/layout
 TILE_GDS := $(LAYOUT_DIR)/napix_tile.gds
+FSM_DIR := $(BUILD_DIR)/fsm
+VVP ?= vvp
 
-.PHONY: all rtl layout plot plots lint smoke clean
+.PHONY: all rtl layout plot plots lint smoke fsm flow clean
 
 all: rtl layout
 
@@ -51,8 +53,20 @@ smoke: rtl
 	cp $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/.spiceinit $(SMOKE_DIR)/
 	cd $(SMOKE_DIR) && PDK=$(KIT) $(NGSPICE) -b tb/fsm_smoke.sp
 
+# Rebuild on every run so that a patched copy of the RTL is never judged by an old build.
+fsm:
+	mkdir -p $(FSM_DIR)
+	$(IVERILOG) -g2012 -Wall -s fsm_bench -o $(FSM_DIR)/fsm_bench.vvp tb/fsm_bench.sv tb/fsm_converter.sv $(FSM_SOURCES)
+	$(VVP) -n $(FSM_DIR)/fsm_bench.vvp
+	$(IVERILOG) -g2012 -Wall -s fsm_reset -o $(FSM_DIR)/fsm_reset.vvp tb/fsm_reset.sv $(FSM_SOURCES)
+	$(VVP) -n $(FSM_DIR)/fsm_reset.vvp
+
+# the FSM through the stock OpenROAD flow, about 3 CPU-minutes
+flow:
+	python3 flow/napix_flow.py
+
 clean:
-	rm -rf $(RTL_DIR) $(SMOKE_DIR) $(LAYOUT_DIR)
+	rm -rf $(RTL_DIR) $(SMOKE_DIR) $(LAYOUT_DIR) $(FSM_DIR) $(BUILD_DIR)/flow
 
 # tests of the measurement code, then the tile's, the mismatch and the whole sign-off
 .PHONY: test focus

@@ -54,9 +54,24 @@ module napix_fsm #(
     logic       cmp_meta, cmp_sync;
     logic [8:0] exposure_clamped;
     logic [8:0] deintegrate_clocks;
+    logic       clock_enable;
+    logic       clock_enable_latched;
+    logic       core_clock;
+
+    // Stop the core clock once the outputs hold their power-down levels, and let a falling PDN open it again.
+    // The latch opens while CLK is low, so a synchronous enable never cuts a clock pulse short.
+    // PDN can cut the first pulse after release, when every register but pdn_meta already holds its next value.
+    assign clock_enable = !(PDN && pdn_sync && PDA);
+
+    always_latch begin
+        if (!CLK)
+            clock_enable_latched <= clock_enable;
+    end
+
+    assign core_clock = CLK && clock_enable_latched;
 
     // synchronise the asynchronous inputs
-    always_ff @(posedge CLK or negedge RST_N) begin
+    always_ff @(posedge core_clock or negedge RST_N) begin
         if (!RST_N) begin
             pdn_meta <= 1'b0;
             pdn_sync <= 1'b0;
@@ -67,7 +82,7 @@ module napix_fsm #(
     end
 
     // Hold the comparator synchroniser in power-down so that nothing but the clock toggles.
-    always_ff @(posedge CLK or negedge RST_N) begin
+    always_ff @(posedge core_clock or negedge RST_N) begin
         if (!RST_N) begin
             cmp_meta <= 1'b0;
             cmp_sync <= 1'b0;
@@ -183,7 +198,7 @@ module napix_fsm #(
     end
 
     // state registers
-    always_ff @(posedge CLK or negedge RST_N) begin
+    always_ff @(posedge core_clock or negedge RST_N) begin
         if (!RST_N) begin
             phase       <= WAKE;
             phase_count <= '0;
@@ -202,7 +217,7 @@ module napix_fsm #(
     end
 
     // Register every control from the next phase so that each output is a flip-flop.
-    always_ff @(posedge CLK or negedge RST_N) begin
+    always_ff @(posedge core_clock or negedge RST_N) begin
         if (!RST_N) begin
             RST   <= 1'b1;
             SH    <= 1'b0;
