@@ -40,6 +40,12 @@ The figures in this section and the next come from runs of each block alone at t
 
 **The linearity frames took 15 minutes of wall time.** The dark frame and the three points ran as one four-frame deck of 4200 clocks. They now run as four single-frame runs side by side, each from power-up to two clocks after its strobe, as the focus spots do.
 
+## Logic
+
+**The FSM drew 9.7 uA in power-down.** The first clock gate stopped only the core registers, while the PDN synchroniser, the gate's latch and eight clock-tree buffers on the free-running clock kept toggling, 11.7 uW at typical (OpenSTA on a gate-level run of the routed netlist). The synchroniser now sits behind the gate, PDN falling reopens the gate without a clock, and the clock tree is built only behind the gate. The FSM then draws 0.81 uA at typical and 1.07 uA with the slow Liberty (flow bench).
+
+**The clock-tree root drove 16 buffers against a fanout limit of 8.** With a 100 um buffer distance on the 167 um block the tree builder placed no intermediate buffers. A 20 um distance gives 31 buffers and no fanout violation.
+
 ## Simulation
 
 **Whole-macro operating point did not converge.** Every gmin and source stepping failed, and the transient fallback stopped with 'timestep too small'. A shunt of 1e13 ohm on every node (`rshunt`) let dynamic gmin stepping converge at tt, but the operating point still failed at fast_hot. The whole-macro benches now ramp VDDA, VDDD and the reference from zero over 1 us and start the transient with `uic`, so no operating point is solved, and the FSM's reset is released at 2 us. The shunt stays: it leaks 0.2 pA from a 2 V storage node, about 0.1 mV over a frame.
