@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import napix_measure as measure  # noqa: E402
-from napix_bench import exposure_bits, inline, run, template  # noqa: E402
+from napix_bench import exposure_bits, inline, netlist_cells, run, template  # noqa: E402
 
 CLOCK = 50e-9
 DEINT_NOMINAL = 2.125e-6
@@ -141,8 +141,7 @@ def array_current(folder, header, netlist, root, clocks, photo):
     pads = " ".join(f"pd{index}" for index in range(64))
     photodiodes = "\n".join(f"XPD{index} pd{index} 0 level napix_photodiode" for index in range(64))
     frozen = (30 + clocks) * CLOCK + 0.3e-6
-    skip = {cell.lower() for cell in re.findall(r"(?im)^\.subckt\s+(\S+)", pathlib.Path(netlist).read_text())}
-    array = "\n".join(inline(root / "spice" / "napix_array.spice", root, skip))
+    array = "\n".join(inline(root / "spice" / "napix_array.spice", root, set(netlist_cells(netlist))))
     deck = ARRAY_DECK.format(header=header, netlist=netlist, root=root, clocks=clocks, photo=f"{photo:.4f}", array=array,
                              photodiodes=photodiodes, pads=pads, frozen=f"{frozen:.4e}")
     return measure.number(measure.figures(run(deck, "array_exposure", folder)), "array_isum")
@@ -188,6 +187,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     root = pathlib.Path(__file__).resolve().parent.parent
     try:
+        netlist_cells(netlist)
         capacitance = sense_capacitance(folder, header, netlist, root)
         clocks, photo = plan(pixel_transfer(folder, header, netlist), capacitance)
         refined = []

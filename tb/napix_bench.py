@@ -10,6 +10,8 @@ import napix_measure as measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build" / "rtl" / "napix_fsm_cosim.vvp"
+LEAF_CELLS = ("napix_tile", "napix_bias", "napix_vref", "napix_integrator", "napix_comparator",
+              "napix_steer", "napix_shift_up", "napix_shift_down")
 FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|^error:|simulation\(s\) aborted|Timestep too small|measure .* failed|no such vector")
 
 
@@ -34,10 +36,56 @@ def inline(path, root, skip, seen=None):
     return lines
 
 
-def template(name, header, netlist):
-    """A deck of tb/ with the sign-off header and netlist in, the project's own levels read in."""
-    skip = {cell.lower() for cell in re.findall(r"(?im)^\.subckt\s+(\S+)", pathlib.Path(netlist).read_text())}
-    text = "\n".join(inline(ROOT / "tb" / name, ROOT, skip))
+def subcircuits(text):
+    """Port names of every subcircuit of a netlist, by lower-case name; a cut or unbalanced netlist fails."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = {}
+    open_cell = None
+    for line in lines:
+        fields = line.split("$")[0].split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if open_cell is not None:
+                raise measure.MeasureError(f"subcircuit {open_cell} has no .ends before the next .subckt")
+            if len(fields) < 2:
+                raise measure.MeasureError("a .subckt line has no name")
+            open_cell = fields[1].lower()
+            found[open_cell] = [field for field in fields[2:] if "=" not in field]
+        elif keyword == ".ends":
+            if open_cell is None:
+                raise measure.MeasureError("a .ends line closes no subcircuit")
+            open_cell = None
+    if open_cell is not None:
+        raise measure.MeasureError(f"the netlist ends inside subcircuit {open_cell}")
+    return found
+
+
+def netlist_cells(netlist, cells=LEAF_CELLS):
+    """Subcircuits of a sign-off netlist; each leaf cell must be there with its schematic's port count."""
+    try:
+        found = subcircuits(pathlib.Path(netlist).read_text())
+    except OSError as error:
+        raise measure.MeasureError(f"the netlist {netlist} cannot be read: {error}") from None
+    for cell in cells:
+        if cell not in found:
+            raise measure.MeasureError(f"the netlist {netlist} has no subcircuit {cell}")
+        ports = subcircuits((ROOT / "spice" / f"{cell}.spice").read_text())[cell]
+        if len(found[cell]) != len(ports):
+            raise measure.MeasureError(f"{cell} has {len(found[cell])} ports in {netlist}, not {len(ports)}")
+    return found
+
+
+def template(name, header, netlist, folder="tb"):
+    """A deck with the sign-off header and netlist in, the project's own levels read in."""
+    skip = set(netlist_cells(netlist))
+    text = "\n".join(inline(ROOT / folder / name, ROOT, skip))
     text = text.replace(str(COSIM), "./napix_fsm_cosim.vvp")
     return text.replace("@HEADER@", header).replace("@NETLIST@", netlist)
 

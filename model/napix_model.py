@@ -1,0 +1,141 @@
+"""Napix behavioural model."""
+import dataclasses
+import math
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+CLOCK = 50e-9
+WINDOW_CLOCKS = 64
+PIXELS = 64
+FULL_CODE = 255
+SYNC_STAGES = 2
+LATENCY = 3
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Napix:
+    """Pixel transfer, sense node and converter of one corner, each from its block run."""
+
+    drops: tuple
+    currents: tuple
+    reset_current: float
+    capacitance: float
+    pedestal: float
+    i_deint: float
+    offset_lsb: float
+    delay: float
+    capacitance_slope: float = 0.0
+    mismatch: float = 0.0
+    latency: int = LATENCY
+
+    def __post_init__(self):
+        drops = np.asarray(self.drops, dtype=float)
+        currents = np.asarray(self.currents, dtype=float)
+        if drops.shape != currents.shape or drops.size < 4:
+            raise ModelError("the pixel transfer needs at least four drops with a current each")
+        if np.any(np.diff(drops) <= 0):
+            raise ModelError("the pixel transfer's drops must rise")
+        if np.any(np.diff(currents) < 0):
+            raise ModelError("the pixel current must not fall as the drop grows")
+        if self.capacitance <= 0 or self.i_deint <= 0:
+            raise ModelError("the sense capacitance and the de-integration current must be positive")
+        object.__setattr__(self, "_transfer", PchipInterpolator(drops, currents, extrapolate=False))
+
+    # pixel
+    def pixel_current(self, drop):
+        """Current of one pixel above its reset current, I(v), at a frozen drop in V."""
+        drop = np.asarray(drop, dtype=float)
+        if np.any(drop < self.drops[0]) or np.any(drop > self.drops[-1]):
+            raise ModelError(f"a drop of {np.max(drop):.3f} V is outside the fitted {self.drops[0]:.3f} to {self.drops[-1]:.3f} V")
+        return self._transfer(drop)
+
+    def drop(self, photocurrent, clocks):
+        """Frozen drop in V from a photocurrent in A over an exposure in clocks, less the pedestal.
+
+        The charge q = I EXP T_clk sits on a sense node of C0 + C1 v, so q = C0 v + C1 v^2 / 2.
+        """
+        charge = np.asarray(photocurrent, dtype=float) * clocks * CLOCK
+        slope, capacitance = self.capacitance_slope, self.capacitance
+        if abs(slope) < 1e-18:
+            signal = charge / capacitance
+        else:
+            signal = (np.sqrt(capacitance ** 2 + 2 * slope * charge) - capacitance) / slope
+        return signal - self.pedestal
+
+    def sum_current(self, photocurrents, clocks, gains=None):
+        """Summing-line current into the integrator: every pixel above reset, plus the array at reset less the sink."""
+        photocurrents = np.asarray(photocurrents, dtype=float)
+        if photocurrents.shape != (PIXELS,):
+            raise ModelError(f"a spot needs {PIXELS} photocurrents, not {photocurrents.size}")
+        currents = self.pixel_current(self.drop(photocurrents, clocks))
+        if gains is not None:
+            currents = currents * np.asarray(gains, dtype=float)
+        return float(np.sum(currents) + self.reset_current)
+
+    def gains(self, seed):
+        """Pixel current factors of one fixed-seed mismatch draw."""
+        return 1 + self.mismatch * np.random.default_rng(seed).standard_normal(PIXELS)
+
+    # converter
+    @property
+    def lsb_current(self):
+        return self.i_deint / WINDOW_CLOCKS
+
+    def crossing(self, i_sum):
+        """Clocks from the DEINT edge to CMP: the ramp back, the offset and the converter delay."""
+        return WINDOW_CLOCKS * i_sum / self.i_deint + self.offset_lsb + self.delay / CLOCK
+
+    def code(self, i_sum):
+        """Code of the FSM: CMP is sampled on each clock, passes two synchroniser stages, less the latency."""
+        crossing = self.crossing(i_sum)
+        if crossing <= 0:
+            return 0
+        count = math.ceil(crossing) + SYNC_STAGES
+        return int(min(max(count - self.latency, 0), FULL_CODE))
+
+    def frame_code(self, photocurrents, clocks, gains=None):
+        return self.code(self.sum_current(photocurrents, clocks, gains))
+
+    # linearity
+    def code_edges(self):
+        """Summing-line current at which each code from 1 to 255 is first reached, in A."""
+        shift = self.latency - SYNC_STAGES
+        # code k needs ceil(crossing) >= k + shift, so crossing above k + shift - 1
+        levels = np.arange(1, FULL_CODE + 1) + shift - 1
+        return (levels - self.offset_lsb - self.delay / CLOCK) * self.lsb_current
+
+    def linearity(self):
+        """INL and DNL in LSB of codes 1 to 254 against the line through zero and full scale.
+
+        Each code's centre current is compared with the ideal code 64 I_SUM / I_DEINT, so an ideal
+        converter that rounds reads 0 and one that truncates reads 0.5.
+        """
+        edges = self.code_edges() / self.lsb_current
+        codes = np.arange(1, FULL_CODE)
+        centres = (edges[:-1] + edges[1:]) / 2
+        inl = centres - codes
+        dnl = np.diff(edges) - 1
+        return codes, inl, dnl
+
+
+def ratio(records):
+    """Focused-to-uniform code ratio from (lit pixels, code) records in any order."""
+    by_lit = {}
+    for lit, code in records:
+        if lit in by_lit:
+            raise ModelError(f"two records light {lit} pixels")
+        by_lit[lit] = code
+    if sorted(by_lit) != [4, 64]:
+        raise ModelError(f"the records light {sorted(by_lit)} pixels, not 4 and 64")
+    if by_lit[64] <= 0:
+        raise ModelError("the uniform spot reads code 0, so the ratio is undefined")
+    return by_lit[4] / by_lit[64]
+
+
+def ratio_error_pct(model_records, transistor_records):
+    return 100 * abs(ratio(model_records) / ratio(transistor_records) - 1)
