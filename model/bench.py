@@ -3,6 +3,8 @@
 import concurrent.futures
 import os
 import pathlib
+import re
+import resource
 import sys
 
 import numpy as np
@@ -71,9 +73,11 @@ def sense_deck(header, netlist):
     photodiodes = "\n".join([f"V{name.upper()} {name} 0 {level:g}" for level, name in sources.items()] + lines)
     start = TISOLATE + 10 * model.CLOCK
     freeze = TISOLATE + EXPOSURE * model.CLOCK
+    text = bench.template("sense.sp", header, netlist, folder="model")
+    flat = storage_flattened(netlist)
     saves, measures = [], []
     for pixel, tile, place, _ in SENSE_PIXELS:
-        node = f"v(xt{tile}.xp{place}.s)"
+        node = f"v(xt{tile}.xp{place}_s)" if flat else f"v(xt{tile}.xp{place}.s)"
         saves.append(node)
         measures += [
             f"meas tran sreset{pixel} find {node} at={start - 2 * model.CLOCK:.4e}",
@@ -81,10 +85,19 @@ def sense_deck(header, netlist):
             f"let drop{pixel}_mv = (sreset{pixel} - sfrozen{pixel})*1e3",
             f'echo "drop{pixel}_mv = $&drop{pixel}_mv"',
         ]
-    text = bench.template("sense.sp", header, netlist, folder="model")
     return (text.replace("@PHOTODIODES@", photodiodes).replace("@EXPCLOCKS@", str(EXPOSURE))
             .replace("@SAVES@", " ".join(saves)).replace("@MEASURES@", "\n".join(measures))
             .replace("@TSTOP@", f"{freeze + 0.5e-6:.4e}"))
+
+
+def storage_flattened(netlist):
+    """Whether the tile's storage nodes are flat nets (xp0_s, as extracted) or pixel nodes (xp0.s)."""
+    tile = bench.subcircuit_text(pathlib.Path(netlist).read_text(), "napix_tile")
+    if re.search(r"(?i)\bxp0_s\b", tile):
+        return True
+    if re.search(r"(?im)^\s*xp0\s", tile):
+        return False
+    raise measure.MeasureError("the tile has neither a pixel instance xp0 nor a storage net xp0_s to probe")
 
 
 def sense(folder, header, netlist):
@@ -190,6 +203,12 @@ def mismatch_figure(columns):
     return float(np.std(currents, ddof=1) / np.mean(currents))
 
 
+def children_cpu():
+    """CPU seconds of every finished simulator run of this bench."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def read(path):
     try:
         return path.read_text()
@@ -232,6 +251,7 @@ def main():
             results = {name: job.result() for name, job in jobs.items()}
         napix = fit(results["transfer"], results["sense"], results["offset"], results["converter"])
         napix = model.dataclasses.replace(napix, mismatch=results["mismatch"])
+        block_cpu = children_cpu()
 
         print("model: two whole-macro frames side by side", file=sys.stderr, flush=True)
         runs = frames.macro_runs()
@@ -245,6 +265,7 @@ def main():
         error = model.ratio_error_pct([(lit[name], code) for name, code in predicted.items()],
                                       [(lit[name], code) for name, code in transistor.items()])
         _, inl, dnl = napix.linearity()
+        frame_cpu = children_cpu() - block_cpu
     except (OSError, KeyError, ValueError, measure.MeasureError, model.ModelError) as failure:
         print(f"Error: model bench failed: {failure}")
         return 1
@@ -274,6 +295,8 @@ def main():
         "pixel_ua_at_0v6": float(napix.pixel_current(MISMATCH_DROP)) * 1e6,
         "pixel_mismatch": napix.mismatch,
         "latency_clocks": napix.latency,
+        "block_cpu_s": block_cpu,
+        "frame_cpu_s": frame_cpu,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

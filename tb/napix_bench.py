@@ -67,6 +67,14 @@ def subcircuits(text):
     return found
 
 
+def subcircuit_text(text, cell):
+    """The lines of one subcircuit of a netlist."""
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b", text)
+    if match is None:
+        raise measure.MeasureError(f"the netlist has no subcircuit {cell}")
+    return match[0]
+
+
 def netlist_cells(netlist, cells=LEAF_CELLS):
     """Subcircuits of a sign-off netlist; each leaf cell must be there with its schematic's port count."""
     try:

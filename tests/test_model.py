@@ -255,6 +255,16 @@ def test_fit_delay_is_what_the_conversion_leaves():
 
 # netlists
 
+@pytest.mark.parametrize("name, flat", [("netlist_tile_flat.spice", True), ("netlist_tile_pixels.spice", False)])
+def test_storage_nodes_of_extracted_and_schematic_tiles(name, flat):
+    assert bench.storage_flattened(CASES / name) is flat
+
+
+def test_tile_without_storage_nodes_fails():
+    with pytest.raises(measure.MeasureError, match="xp0_s"):
+        bench.storage_flattened(CASES / "netlist_known.spice")
+
+
 def test_known_netlist_is_read():
     cells = napix_bench.netlist_cells(CASES / "netlist_known.spice")
     assert len(cells["napix_tile"]) == 22 and len(cells["napix_bias"]) == 10
