@@ -67,3 +67,18 @@ focus: rtl
 .PHONY: crossings
 crossings:
 	python3 crossings/run.py
+
+# the model's records at typical, outside CI, each fitted to a fresh run of the model bench
+.PHONY: model-run model-linearity model-noise model-spgd
+model-run: rtl layout
+	@echo "model-run: block runs and two whole-macro frames at tt, about 7 CPU-minutes on 2 cores"
+	signoff sim signoff/napix.toml model --corner tt
+
+model-linearity: model-run
+	python3 model/records.py linearity
+
+model-noise: model-run
+	python3 model/records.py noise
+
+model-spgd: model-noise
+	python3 model/records.py spgd

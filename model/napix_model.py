@@ -91,8 +91,10 @@ class Napix:
         return WINDOW_CLOCKS * i_sum / self.i_deint + self.offset_lsb + self.delay / CLOCK
 
     def code(self, i_sum):
+        return self.code_of_crossing(self.crossing(i_sum))
+
+    def code_of_crossing(self, crossing):
         """Code of the FSM: CMP is sampled on each clock, passes two synchroniser stages, less the latency."""
-        crossing = self.crossing(i_sum)
         if crossing <= 0:
             return 0
         count = math.ceil(crossing) + SYNC_STAGES

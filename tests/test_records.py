@@ -1,0 +1,61 @@
+"""Tests of the model records' noise weighting, synthetic spot and run readers."""
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tb"))
+import frames  # noqa: E402
+import napix_measure as measure  # noqa: E402
+import records  # noqa: E402
+
+
+def test_white_noise_over_a_window():
+    # a one-sided density S leaves S T / 2 of charge variance over a window T
+    frequencies = np.geomspace(1, 1e10, 200001)
+    density = np.full(frequencies.size, 1e-13)
+    variance = records.windowed(frequencies, density, 3.2e-6)
+    assert variance == pytest.approx(1e-26 * 3.2e-6 / 2, rel=0.01)
+
+
+def test_window_twice_as_long_doubles_white_noise():
+    frequencies = np.geomspace(1, 1e10, 200001)
+    density = np.full(frequencies.size, 1e-13)
+    short = records.windowed(frequencies, density, 1e-6)
+    assert records.windowed(frequencies, density, 2e-6) == pytest.approx(2 * short, rel=0.01)
+
+
+def test_spot_keeps_its_flux_and_focuses_on_the_centre():
+    spot = records.Spot()
+    focused = spot.photocurrents(np.zeros(3))
+    blurred = spot.photocurrents(np.array([0.9, 0.6, -0.5]))
+    assert np.sum(focused) == pytest.approx(64e-9, rel=0.05)
+    assert min(focused[pixel] for pixel in frames.CENTRE) == pytest.approx(max(focused), rel=1e-6)
+    assert np.sum(focused ** 2) > 2 * np.sum(blurred ** 2)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_defocus_sign_blurs_alike(sign):
+    spot = records.Spot()
+    plain = spot.photocurrents(np.zeros(3))
+    blurred = spot.photocurrents(np.array([sign * 0.8, 0.0, 0.0]))
+    assert np.sum(blurred ** 2) < 0.7 * np.sum(plain ** 2)
+
+
+def test_sparse_header_drops_klu(tmp_path):
+    (tmp_path / "header.spice").write_text(".lib models mos_tt\n.option seed=1 method=gear reltol=1e-3 rshunt=1e13 klu\n")
+    text = records.sparse_header(tmp_path, tmp_path).read_text()
+    assert "klu" not in text and "rshunt=1e13" in text and text.endswith(".option sparse\n")
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="make model-run"):
+        records.fitted(tmp_path)
+
+
+def test_record_of_a_missing_run_exits_non_zero(tmp_path, capsys):
+    assert records.main(["linearity", "--run", str(tmp_path)]) == 1
+    assert "Error: linearity record failed" in capsys.readouterr().out
