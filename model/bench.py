@@ -63,14 +63,10 @@ def transfer_figures(columns):
 
 
 def sense_deck(header, netlist):
-    levels = {pixel: 0.0 for pixel in range(model.PIXELS)}
+    levels = [0.0] * model.PIXELS
     for pixel, _, _, level in SENSE_PIXELS:
         levels[pixel] = level
-    sources, lines = {}, []
-    for pixel, level in levels.items():
-        name = sources.setdefault(level, f"lev{len(sources)}")
-        lines.append(f"XPD{pixel} pd{pixel} 0 {name} napix_photodiode")
-    photodiodes = "\n".join([f"V{name.upper()} {name} 0 {level:g}" for level, name in sources.items()] + lines)
+    photodiodes = frames.spot(levels)
     start = TISOLATE + 10 * model.CLOCK
     freeze = TISOLATE + EXPOSURE * model.CLOCK
     text = bench.template("sense.sp", header, netlist, folder="model")

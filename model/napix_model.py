@@ -120,8 +120,9 @@ class Napix:
         edges = self.code_edges() / self.lsb_current
         codes = np.arange(1, FULL_CODE)
         centres = (edges[:-1] + edges[1:]) / 2
-        inl = centres - codes
-        dnl = np.diff(edges) - 1
+        # Round off the float residue of the edges, which would otherwise show as a DNL of 1e-14.
+        inl = np.round(centres - codes, 9)
+        dnl = np.round(np.diff(edges) - 1, 9)
         return codes, inl, dnl
 
 

@@ -8,7 +8,7 @@ napix model sense-node reset noise
 VVDDA vdda 0 {vdd}
 IVRST vrst 0 0.25u
 VHOLD sla 0 {0.6*vdd}
-VDRIVE drive 0 0
+VDRIVE drive 0 0 ac 1
 @PHOTODIODES@
 XTILE vdda 0 vrst sla 0 0 @PADS@ napix_tile
 

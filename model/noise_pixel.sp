@@ -7,7 +7,7 @@ napix model pixel current noise
 
 VVDDA vdda 0 {vdd}
 IVRST vrst 0 0.25u
-VPD pd 0 @VPD@
+VPD pd 0 @VPD@ ac 1
 VHOLD hold 0 {0.6*vdd}
 VPSLA sla hold 0
 HSENSE sense 0 VPSLA 1

@@ -51,7 +51,7 @@ def fitted(run):
 
 def label(run):
     """Where the figures come from: the run, its corner, and the commit it was made from."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     corner = run.name
     return (f"model fitted to the block runs of `signoff sim signoff/napix.toml model --corner {corner}` "
             f"(extracted tile, other blocks schematic), commit {commit or 'unknown'}")
@@ -95,6 +95,8 @@ def linearity(napix, source):
     axes[1].step(edges[:-1] * 1e6, dnl, where="post")
     axes[1].set_ylabel("DNL (LSB)")
     axes[1].set_xlabel("summing-line current I_SUM (uA)")
+    axes[0].set_ylim(-1.5, 1.5)
+    axes[1].set_ylim(-1, 1)
     axes[0].set_title(f"Napix model, 256-code linearity: INL {np.max(np.abs(inl)):.2f} LSB, DNL {np.max(np.abs(dnl)):.2f} LSB")
     for axis in axes:
         axis.grid(alpha=0.3)
@@ -163,7 +165,7 @@ def noise_runs(run, vrst):
     steps = []
     for index, drop in enumerate(NOISE_DROPS):
         steps += [f"alter vpd dc = {vrst - drop:.5f}", "noise v(sense) vpd dec 10 1 1g",
-                  f"wrdata pixel_noise{index}.txt onoise_spectrum"]
+                  f"wrdata pixel_noise{index}.txt noise1.onoise_spectrum", "destroy all"]
     deck = napix_bench.template("noise_pixel.sp", str(header), str(netlist), folder="model")
     spice(deck.replace("@VPD@", f"{vrst:.5f}").replace("@DROPS@", "\n".join(steps)), "noise_pixel", folder, environment)
     pixel = [spectrum(folder / f"pixel_noise{index}.txt") for index in range(len(NOISE_DROPS))]
@@ -231,11 +233,11 @@ def noise(napix, source, run):
         chosen = [row for row in rows if row[0] == spot_name]
         flux = [row[1] * (64 if spot_name == "uniform" else 4) for row in chosen]
         axis.loglog(flux, [row[-1] for row in chosen], style, label=f"{spot_name}, total")
-        axis.loglog(flux, [row[3] for row in chosen], style[0] + ":", label=f"{spot_name}, photon shot")
+        axis.loglog(flux, [row[3] for row in chosen], style[0] + ":", label=f"{spot_name}, photon shot (analytic)")
     axis.axhline(1 / math.sqrt(12), color="grey", ls="--", label="quantisation, 1/sqrt(12)")
     axis.set_xlabel("total photocurrent on the array (nA), EXP 55")
     axis.set_ylabel("metric noise (LSB rms)")
-    axis.set_title("Napix metric noise against illumination (.noise estimate)")
+    axis.set_title("Napix metric noise against illumination (.noise estimate, shot noise analytic)")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
@@ -329,7 +331,7 @@ def spgd(napix, source, noise_rows=None):
     axis.axhline(0.9 * focused, color="grey", ls=":", lw=0.8, label="90%")
     axis.set_xlabel("iteration (two perturbed frames each, 0.1 ms at 20 kS/s)")
     axis.set_ylabel("metric (code)")
-    axis.set_title("SPGD correction of defocus and astigmatism with the Napix model's metric")
+    axis.set_title("SPGD on defocus and astigmatism, Napix model metric")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
