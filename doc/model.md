@@ -1,0 +1,124 @@
+# Napix behavioural model
+
+The model in `model/napix_model.py` turns the 64 photocurrents of a spot into the code that the macro reads. It follows the signal through the pixel, the summing line and the dual-slope converter, and every parameter comes from a short transistor run of one block at the corner being judged. The model bench (`model/bench.py`, bench `model` of `signoff/napix.toml`) makes those runs, fits the model, runs its own two whole-macro frames and compares the codes.
+
+## Equations
+
+A pixel lit by a photocurrent I_PH for an exposure of EXP clocks collects the charge q = I_PH EXP T_CLK, including the ten Isolate clocks that the photodiode spends alone before the shutter shares its charge with the storage node. The sense node is taken as a capacitance that grows slowly with the drop, C(v) = C0 + C1 v, so the frozen drop is the root of
+
+    q = C0 v + C1 v^2 / 2,    drop = v - V_PED
+
+where V_PED is the pedestal, the rise of a dark storage node between the release of reset and the freeze.
+
+Each pixel's output current above its reset current, I(drop), is interpolated monotonically (PCHIP) from a DC sweep of the drop from -30 mV to 0.7 V. The summing line carries
+
+    I_SUM = sum over the 64 pixels of I(drop_i) + I_RST - I_PED
+
+where I_RST is the current of the whole array at reset and I_PED the pedestal sink of the bias block.
+
+The converter integrates I_SUM for 64 clocks and de-integrates with I_DEINT. The comparator output reaches the FSM
+
+    t_CMP / T_CLK = 64 I_SUM / I_DEINT + V_OS / V_LSB + t_D / T_CLK
+
+clocks after the DEINT edge, where V_OS / V_LSB is the integrator-to-comparator offset in LSB and t_D the converter delay. The FSM samples CMP on each clock through two synchroniser stages and subtracts its latency of 3 clocks, so
+
+    code = min(255, max(0, ceil(t_CMP / T_CLK) + 2 - 3))
+
+which reads 0 for a negative input, as the FSM does when CMP is already high at the start of de-integration.
+
+## Parameters and the runs that give them
+
+Every model bench run makes these block runs at its corner, through the sign-off header and netlist, two at a time. Nothing is cached between runs.
+
+| Parameter | Block run | Deck |
+|---|---|---|
+| I(drop), I_RST, I_PED, I_DEINT | DC sweep of the drop on the whole array (four tiles) with the bias block, VCM and the lines held at VCM | model/transfer.sp |
+| C0, C1, V_PED | transient of the array with the bias block and the reset and shutter edges through the level shifters; six pixels lit at 0.5 to 16 nA for 55 clocks, two dark | model/sense.sp |
+| V_OS / V_LSB | the offset bench's own deck (start level against the threshold on a slow ramp) | tb/offset.sp |
+| t_D | one conversion of 0.33 uA at 2.125 uA through the converter, the shifters and the comparator; the time from the DEINT edge to CMP less the ramp and the offset | model/converter.sp |
+| pixel mismatch | DC of 16 tiles, each on its own reference current with one pixel at a 0.6 V drop, with the kit's MOS mismatch sections and seed 11 | model/mismatch.sp |
+| latency | 3 clocks, the FSM's LATENCY | rtl/napix_fsm.sv |
+
+The converter delay t_D therefore carries everything between the DEINT edge and the FSM input that the ramp does not explain: the comparator's delay on the 4.4 mV a clock ramp, the shifters on both sides, and the charge of the steering switches. The pixel mismatch is printed and can be applied as a fixed-seed gain on each pixel (`Napix.gains`), but the ratio comparison uses the nominal model, because the transistor frames are nominal.
+
+## Agreement with the transistors
+
+The model bench prints model.ratio_error_pct, 100 |model ratio / transistor ratio - 1|, for 64 nA on all 64 pixels against 64 nA on the centre 4 at EXP 55. Both ratios come from the same run. The figures below come from `signoff sim signoff/napix.toml model --corner CORNER` with the extracted tile and the other blocks as schematics, at commits 45fd11b to 7a8f64a of this branch, whose model equations are the same. The tt run was repeated three times with the same codes.
+
+| Corner | Model codes (uniform, focused) | Transistor codes | Model crossing (clocks) | Ratio error (%) | Model INL (LSB) |
+|---|---|---|---|---|---|
+| tt | 10, 121 | 10, 121 | 10.22, 121.04 | 0 | 0.78 |
+| slow_cold | 12, 148 | 12, 148 | 12.81, 148.03 | 0 | 0.86 |
+| fast_hot | 7, 96 | 7, 96 | 7.93, 96.50 | 0 | 0.66 |
+
+| Corner | I_DEINT (uA) | I_RST - I_PED (nA) | V_PED (mV) | C0 (fF) | V_OS (LSB) | t_D (ns) | Pixel sigma/mean |
+|---|---|---|---|---|---|---|---|
+| tt | 2.120 | 1.97 | -0.36 | 78.0 | -0.055 | 66.6 | 0.0143 |
+| slow_cold | 2.117 | 1.29 | -1.10 | 83.3 | -0.023 | 69.2 | 0.0138 |
+| fast_hot | 2.125 | 3.97 | 2.19 | 72.4 | -0.103 | 63.3 | 0.0148 |
+
+Equal codes do not show how close the model comes, so the two fast_hot frames were also run once with 0 V probes between the array and the converter (a scratch deck built from the frame deck and the linearity bench's probes, not kept), on the extracted tile. The table gives the summing-line current in the window and the time from the DEINT edge to CMP.
+
+| Spot | I_SUM, transistors (nA) | I_SUM, model (nA) | DEINT to CMP, transistors (clocks) | Model crossing (clocks) |
+|---|---|---|---|---|
+| 64 pixels at 1 nA | 225.96 | 224.66 | 7.96 | 7.93 |
+| 4 pixels at 16 nA | 3179.6 | 3164.6 | 96.76 | 96.50 |
+
+The model's summing-line current is 0.5 to 0.6% low, and its crossing is 0.04 and 0.26 clocks early. Note that at fast_hot the transistors' own uniform crossing sits 0.03 clocks below the edge between codes 7 and 8, so one code there moves the ratio by 12.5%. The row at fast_hot holds only while the model and the transistors stay on the same side of that edge.
+
+A negative V_PED means that a dark storage node fell slightly between reset and the freeze. The model's INL is the converter's constant shift: with no nonlinear term in the converter, every code's centre sits 0.5 - V_OS / V_LSB - t_D / T_CLK LSB from the line through zero and full scale, and the DNL is zero.
+
+## CPU
+
+The bench prints the CPU time of its own simulator runs as block_cpu_s and frame_cpu_s. The block runs take under a minute, so the two whole-macro frames set the cost. A `signoff sim` of the bench takes 3.4 to 3.9 minutes of wall time on two cores.
+
+| Corner | Block runs (CPU s) | Two frames (CPU s) |
+|---|---|---|
+| tt | 40, 48 (two runs) | 346, 328 |
+| slow_cold | 49 | 353 |
+| fast_hot | 52 | 300 |
+
+## Records
+
+The records are make targets outside CI. Each first runs the model bench at tt (`make model-run`, about 7 CPU-minutes), refits the model from that run's block outputs in `build/signoff/napix.sim.model/spec/model/tt`, and writes a CSV and a PNG under `doc/`. Each file names the run, the corner and the commit that made it.
+
+```
+make model-linearity model-noise model-spgd
+```
+
+| Target | Output | Contents |
+|---|---|---|
+| model-linearity | doc/model_linearity.csv, .png | INL and DNL of codes 1 to 254 against the summing-line current |
+| model-noise | doc/model_noise.csv, .png | metric noise in LSB rms against illumination, for the uniform and the focused spot |
+| model-spgd | doc/model_spgd.csv, .png | a stochastic parallel gradient descent loop on a defocused and astigmatic spot, five seeds |
+
+### Linearity
+
+The model's converter is linear, so its DNL is zero and its INL is the same for every code: -0.78 LSB at tt, the shift of 0.5 - V_OS / V_LSB - t_D / T_CLK described above. The linearity of the transistors at 10, 50 and 90% of full scale is the linearity bench's row, not this record's.
+
+### Metric noise
+
+This is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise decks run with the sparse solver (KLU is taken out of the run's header) on the same header and netlist as the model bench's tt run. Each term is referred to the code, with one LSB equal to I_DEINT T_CLK of charge:
+
+| Term | Source | How it reaches the code |
+|---|---|---|
+| M4 channel noise | `.noise` of one tile's line current with the storage nodes held at drops of 0 to 0.7 V (model/noise_pixel.sp) | the current density of one pixel, weighted by the 64-clock window, sin^2(pi f T_W) / (pi f)^2, from 1 Hz up |
+| Sense-node reset noise | `.noise` of a storage node with reset and shutter on, integrated over all frequencies (model/noise_node.sp) | counted twice (reset release and freeze), times the pixel's dI/dv over the window |
+| Integrator and comparator input | `.noise` of the integrator output in auto-zero with the line load (model/noise_integrator.sp), above 1 / (2 pi) of one conversion, which auto-zero removes | divided by the LSB voltage I_DEINT T_CLK / 24 pF |
+| Photon shot noise | analytic, q Q of each pixel's charge, because the bench photodiode is noiseless | as the reset noise |
+
+At tt the reset noise is 275 uV rms a sampling and the converter term 0.029 LSB. The total rises from 0.031 LSB rms for the dimmest spots to 0.27 LSB rms for the focused spot at 16 nA a pixel, where photon shot noise dominates. Every figure stays below the quantisation noise of 0.29 LSB. The comparator's own noise is not in the estimate.
+
+### Focusing loop
+
+A Gaussian beam (1/e^2 radius 0.8 of the pupil) through a circular pupil is imaged by an FFT onto the 8 by 8 pixels, with the optical axis on the corner of the four centre pixels and 64 nA in all. The wavefront carries 0.9 rad of defocus and 0.6 and -0.5 rad of the two astigmatisms (Zernike coefficients), and three actuator modes of the same shapes correct it. Each iteration measures the model's metric twice, with the modes perturbed by +-0.1 rad and then by the opposite signs, adds the worst metric noise of the noise record, and moves the modes by 0.02 times the metric difference times the perturbation. Two frames an iteration take 0.1 ms at 20 kS/s.
+
+| Seed | Iterations to 90% of the focused metric | Time at 20 kS/s (ms) |
+|---|---|---|
+| 1 | 43 | 4.3 |
+| 2 | 40 | 4.0 |
+| 3 | 45 | 4.5 |
+| 4 | 53 | 5.3 |
+| 5 | 38 | 3.8 |
+
+The focused metric of this spot is 103 and the aberrated start reads 42.
