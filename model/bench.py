@@ -25,11 +25,15 @@ CONVERTER_LINE = 0.33e-6
 CONVERTER_DEINT = 2.125e-6
 TISOLATE = 1.5e-6
 
-# sense-node pixels: global pixel, tile, place in the tile, photocurrent in nA
-SENSE_PIXELS = (
-    (0, 0, 0, 16.0), (1, 0, 1, 0.0), (2, 0, 2, 1.0), (3, 0, 3, 4.0),
-    (4, 1, 0, 0.5), (5, 1, 1, 2.0), (6, 1, 2, 8.0), (7, 1, 3, 0.0),
-)
+# Lit pixels of the sense run, photocurrent in nA. Tile 0 and tile 1 each hold four pixels with no lit
+# neighbour, tile 2 is lit evenly as by the uniform spot, and tile 3 stays dark for the pedestals.
+ISOLATED_LEVELS = {0: 16.0, 2: 4.0, 16: 1.0, 18: 0.5, 4: 8.0, 6: 2.0, 20: 12.0, 22: 0.25}
+UNIFORM_LEVEL = 1.0
+UNIFORM_TILE = 2
+DARK_TILE = 3
+SENSE_LEVELS = {**ISOLATED_LEVELS, **{pixel: UNIFORM_LEVEL for pixel in range(model.PIXELS)
+                                      if model.tile_place(pixel)[0] == UNIFORM_TILE}}
+place = model.tile_place
 
 
 def transfer(folder, header, netlist):
@@ -63,17 +67,16 @@ def transfer_figures(columns):
 
 
 def sense_deck(header, netlist):
-    levels = [0.0] * model.PIXELS
-    for pixel, _, _, level in SENSE_PIXELS:
-        levels[pixel] = level
+    levels = [SENSE_LEVELS.get(pixel, 0.0) for pixel in range(model.PIXELS)]
     photodiodes = frames.spot(levels)
     start = TISOLATE + 10 * model.CLOCK
     freeze = TISOLATE + EXPOSURE * model.CLOCK
     text = bench.template("sense.sp", header, netlist, folder="model")
     flat = storage_flattened(netlist)
     saves, measures = [], []
-    for pixel, tile, place, _ in SENSE_PIXELS:
-        node = f"v(xt{tile}.xp{place}_s)" if flat else f"v(xt{tile}.xp{place}.s)"
+    for pixel in range(model.PIXELS):
+        tile, spot = place(pixel)
+        node = f"v(xt{tile}.xp{spot}_s)" if flat else f"v(xt{tile}.xp{spot}.s)"
         saves.append(node)
         measures += [
             f"meas tran sreset{pixel} find {node} at={start - 2 * model.CLOCK:.4e}",
@@ -102,23 +105,39 @@ def sense(folder, header, netlist):
 
 
 def sense_figures(values):
-    points = []
-    for pixel, _, _, level in SENSE_PIXELS:
-        points.append((level * 1e-9, measure.number(values, f"drop{pixel}_mv") * 1e-3))
-    dark = [drop for level, drop in points if level == 0]
-    lit = sorted((level, drop) for level, drop in points if level > 0)
-    if len(dark) < 1 or len(lit) < 3:
-        raise measure.MeasureError("the sense run needs a dark pixel and three lit ones")
-    drops = [drop for _, drop in lit]
-    if any(later <= earlier for earlier, later in zip(drops, drops[1:])):
+    """Pedestal of each place in the tile, the isolated pixels' drops, and the evenly lit tile's drops.
+
+    The pedestals come from the dark tile, because a lit neighbour pulls a dark storage node down.
+    """
+    drops = [measure.number(values, f"drop{pixel}_mv") * 1e-3 for pixel in range(model.PIXELS)]
+    by_place = {place(pixel)[1]: -drop for pixel, drop in enumerate(drops) if place(pixel)[0] == DARK_TILE}
+    if len(by_place) != 16:
+        raise measure.MeasureError("the sense run needs the dark tile's 16 pedestals")
+    pedestals = np.array([by_place[place(pixel)[1]] for pixel in range(model.PIXELS)])
+    isolated = sorted((level * 1e-9, drops[pixel], pedestals[pixel]) for pixel, level in ISOLATED_LEVELS.items())
+    if any(later[1] <= earlier[1] for earlier, later in zip(isolated, isolated[1:])):
         raise measure.MeasureError("the frozen drop does not grow with the photocurrent")
-    return {"pedestal": -float(np.mean(dark)), "lit": lit}
+    uniform = [(pixel, drops[pixel]) for pixel in range(model.PIXELS) if place(pixel)[0] == UNIFORM_TILE]
+    return {"pedestals": pedestals, "lit": isolated, "uniform": uniform}
 
 
-def capacitance(lit, pedestal, clocks=EXPOSURE):
+def coupling(uniform, pedestals, signal):
+    """Share of each neighbour's signal on a storage node, fitted to the evenly lit tile by least squares.
+
+    A pixel of that tile with n neighbours in the tile reads drop = s (1 + k n) - pedestal.
+    """
+    counts = np.array([model.NEIGHBOURS[pixel].sum() for pixel, _ in uniform])
+    excess = np.array([drop + pedestals[pixel] - signal for pixel, drop in uniform])
+    share = float(np.dot(counts, excess) / (signal * np.dot(counts, counts)))
+    if not -0.05 < share < 0.05:
+        raise measure.MeasureError(f"a neighbour coupling of {share:g} is out of any reasonable range")
+    return share
+
+
+def capacitance(lit, clocks=EXPOSURE):
     """C0 and C1 of a sense node q = C0 v + C1 v^2 / 2, fitted to the lit pixels by least squares."""
-    signals = np.array([drop + pedestal for _, drop in lit])
-    charges = np.array([level * clocks * model.CLOCK for level, _ in lit])
+    signals = np.array([drop + pedestal for _, drop, pedestal in lit])
+    charges = np.array([level * clocks * model.CLOCK for level, _, _ in lit])
     if np.any(signals <= 0):
         raise measure.MeasureError("a lit pixel's drop is below the pedestal")
     basis = np.column_stack([signals, signals ** 2 / 2])
@@ -214,20 +233,21 @@ def read(path):
 
 def fit(transfer_result, sense_result, offset_lsb, conversion):
     """The model of this corner; the converter delay is what the known conversion left unexplained."""
-    first, slope = capacitance(sense_result["lit"], sense_result["pedestal"])
+    first, slope = capacitance(sense_result["lit"])
     ramp = model.WINDOW_CLOCKS * CONVERTER_LINE / CONVERTER_DEINT
-    delay = conversion - (ramp + offset_lsb) * model.CLOCK
-    return model.Napix(
+    napix = model.Napix(
         drops=tuple(transfer_result["drops"]),
         currents=tuple(np.maximum.accumulate(transfer_result["currents"])),
         reset_current=transfer_result["array_reset"] - transfer_result["i_pedestal"],
         capacitance=first,
         capacitance_slope=slope,
-        pedestal=sense_result["pedestal"],
+        pedestal=tuple(sense_result["pedestals"]),
         i_deint=transfer_result["i_deint"],
         offset_lsb=offset_lsb,
-        delay=delay,
+        delay=conversion - (ramp + offset_lsb) * model.CLOCK,
     )
+    signal = float(napix.signal(UNIFORM_LEVEL * 1e-9, EXPOSURE))
+    return model.dataclasses.replace(napix, coupling=coupling(sense_result["uniform"], sense_result["pedestals"], signal))
 
 
 def spot_codes(napix, runs):
@@ -239,6 +259,7 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
+        # fit the model to its block runs
         bench.netlist_cells(netlist)
         print("model: block runs, two at a time", file=sys.stderr, flush=True)
         blocks = {"transfer": transfer, "sense": sense, "offset": offset, "converter": converter, "mismatch": mismatch}
@@ -249,12 +270,15 @@ def main():
         napix = model.dataclasses.replace(napix, mismatch=results["mismatch"])
         block_cpu = children_cpu()
 
+        # run the uniform and focused frames
         print("model: two whole-macro frames side by side", file=sys.stderr, flush=True)
         runs = frames.macro_runs()
         text = bench.template("frame.sp", header, netlist)
         decks = {name: frames.deck(text, clocks, levels) for name, (clocks, levels) in runs.items()}
         _, codes = bench.run_all(decks, folder / "frames")
         transistor = {name: frames.single(codes, name) for name in runs}
+
+        # compare the ratios
         predicted = spot_codes(napix, runs)
         currents = {name: napix.sum_current(np.array(levels) * 1e-9, clocks) for name, (clocks, levels) in runs.items()}
         lit = {"lit64": 64, "lit4": 4}
@@ -283,9 +307,11 @@ def main():
         "i_deint_ua": napix.i_deint * 1e6,
         "i_pedestal_ua": results["transfer"]["i_pedestal"] * 1e6,
         "reset_current_na": napix.reset_current * 1e9,
-        "pedestal_mv": napix.pedestal * 1e3,
+        "pedestal_mv": float(np.mean(napix.pedestal)) * 1e3,
+        "pedestal_spread_mv": float(np.ptp(napix.pedestal)) * 1e3,
         "sense_ff": napix.capacitance * 1e15,
         "sense_slope_ff_per_v": napix.capacitance_slope * 1e15,
+        "neighbour_coupling": napix.coupling,
         "offset_lsb": napix.offset_lsb,
         "delay_ns": napix.delay * 1e9,
         "pixel_ua_at_0v6": float(napix.pixel_current(MISMATCH_DROP)) * 1e6,

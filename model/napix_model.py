@@ -17,6 +17,28 @@ class ModelError(Exception):
     pass
 
 
+def tile_place(pixel):
+    """Tile and place in the tile of an array pixel, as napix_array wires them."""
+    row, column = divmod(pixel, 8)
+    return (row // 4) * 2 + column // 4, (row % 4) * 4 + column % 4
+
+
+def neighbours():
+    """Pixels side by side or one above the other within a tile; the layout couples no others."""
+    matrix = np.zeros((PIXELS, PIXELS))
+    for pixel in range(PIXELS):
+        row, column = divmod(pixel, 8)
+        for other_row, other_column in ((row - 1, column), (row + 1, column), (row, column - 1), (row, column + 1)):
+            if 0 <= other_row < 8 and 0 <= other_column < 8:
+                other = other_row * 8 + other_column
+                if tile_place(other)[0] == tile_place(pixel)[0]:
+                    matrix[pixel, other] = 1
+    return matrix
+
+
+NEIGHBOURS = neighbours()
+
+
 @dataclasses.dataclass(frozen=True)
 class Napix:
     """Pixel transfer, sense node and converter of one corner, each from its block run."""
@@ -25,11 +47,12 @@ class Napix:
     currents: tuple
     reset_current: float
     capacitance: float
-    pedestal: float
+    pedestal: object
     i_deint: float
     offset_lsb: float
     delay: float
     capacitance_slope: float = 0.0
+    coupling: float = 0.0
     mismatch: float = 0.0
     latency: int = LATENCY
 
@@ -42,6 +65,8 @@ class Napix:
             raise ModelError("the pixel transfer's drops must rise")
         if np.any(np.diff(currents) < 0):
             raise ModelError("the pixel current must not fall as the drop grows")
+        if np.size(self.pedestal) not in (1, PIXELS):
+            raise ModelError(f"the pedestal needs one figure or {PIXELS}, not {np.size(self.pedestal)}")
         if self.capacitance <= 0 or self.i_deint <= 0:
             raise ModelError("the sense capacitance and the de-integration current must be positive")
         object.__setattr__(self, "_transfer", PchipInterpolator(drops, currents, extrapolate=False))
@@ -54,18 +79,24 @@ class Napix:
             raise ModelError(f"a drop of {np.max(drop):.3f} V is outside the fitted {self.drops[0]:.3f} to {self.drops[-1]:.3f} V")
         return self._transfer(drop)
 
-    def drop(self, photocurrent, clocks):
-        """Frozen drop in V from a photocurrent in A over an exposure in clocks, less the pedestal.
-
-        The charge q = I EXP T_clk sits on a sense node of C0 + C1 v, so q = C0 v + C1 v^2 / 2.
-        """
+    def signal(self, photocurrent, clocks):
+        """Drop of an isolated pixel before its pedestal: q = I EXP T_clk on a node of C0 + C1 v, so q = C0 v + C1 v^2 / 2."""
         charge = np.asarray(photocurrent, dtype=float) * clocks * CLOCK
         slope, capacitance = self.capacitance_slope, self.capacitance
         if abs(slope) < 1e-18:
-            signal = charge / capacitance
-        else:
-            signal = (np.sqrt(capacitance ** 2 + 2 * slope * charge) - capacitance) / slope
-        return signal - self.pedestal
+            return charge / capacitance
+        return (np.sqrt(capacitance ** 2 + 2 * slope * charge) - capacitance) / slope
+
+    def drop(self, photocurrent, clocks):
+        """Frozen drop in V of each pixel, less its pedestal.
+
+        For a whole spot of 64 photocurrents, each pixel also takes the coupling coefficient times the
+        signals of its neighbours in the same tile. The pedestal is one figure, or one for each pixel.
+        """
+        signal = self.signal(photocurrent, clocks)
+        if np.ndim(signal) == 1 and signal.size == PIXELS:
+            signal = signal + self.coupling * NEIGHBOURS @ signal
+        return signal - np.asarray(self.pedestal, dtype=float)
 
     def sum_current(self, photocurrents, clocks, gains=None):
         """Summing-line current into the integrator: every pixel above reset, plus the array at reset less the sink."""

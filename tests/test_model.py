@@ -185,25 +185,70 @@ def test_transfer_cut_table_fails():
         measure.table((CASES / "model_transfer_cut_short.txt").read_text())
 
 
-def sense_log(pedestal_mv=0.1, farads=72e-15):
+def sense_log(pedestal_mv=0.1, farads=72e-15, step_mv=0.0, share=0.0):
+    """Drops of every pixel on a linear node, with a pedestal that grows by step_mv from place to place
+    and a share of each in-tile neighbour's signal."""
+    signals = np.array([bench.SENSE_LEVELS.get(pixel, 0.0) * 1e-9 * bench.EXPOSURE * model.CLOCK / farads
+                        for pixel in range(model.PIXELS)])
+    signals = signals + share * model.NEIGHBOURS @ signals
     lines = []
-    for pixel, _, _, level in bench.SENSE_PIXELS:
-        drop = level * 1e-9 * bench.EXPOSURE * model.CLOCK / farads - pedestal_mv * 1e-3
-        lines.append(f"drop{pixel}_mv = {drop * 1e3:.6f}")
+    for pixel in range(model.PIXELS):
+        pedestal = (pedestal_mv + step_mv * bench.place(pixel)[1]) * 1e-3
+        lines.append(f"drop{pixel}_mv = {(signals[pixel] - pedestal) * 1e3:.6f}")
     return measure.figures("\n".join(lines))
+
+
+def test_places_of_the_array():
+    assert [bench.place(pixel) for pixel in (0, 4, 27, 28, 35, 36, 63)] == [
+        (0, 0), (1, 0), (0, 15), (1, 12), (2, 3), (3, 0), (3, 15)]
 
 
 def test_sense_and_capacitance_known_answer():
     result = bench.sense_figures(sense_log())
-    assert result["pedestal"] == pytest.approx(1e-4, rel=1e-3)
-    first, slope = bench.capacitance(result["lit"], result["pedestal"])
+    assert result["pedestals"] == pytest.approx(np.full(64, 1e-4), rel=1e-3)
+    first, slope = bench.capacitance(result["lit"])
     assert first == pytest.approx(72e-15, rel=1e-4)
     assert abs(slope) < 1e-17
 
 
+@pytest.mark.parametrize("share", [0.004, -0.004])
+def test_neighbour_coupling_known_answer(share):
+    result = bench.sense_figures(sense_log(share=share))
+    signal = 1e-9 * bench.EXPOSURE * model.CLOCK / 72e-15
+    assert bench.coupling(result["uniform"], result["pedestals"], signal) == pytest.approx(share, rel=1e-3)
+
+
+def test_coupling_moves_only_the_neighbours_of_a_lit_pixel():
+    napix = square_law(coupling=0.01)
+    drops = napix.drop(spot((9,), 16e-9), EXPOSURE)
+    assert drops[9] == pytest.approx(0.32)
+    assert [drops[pixel] for pixel in (1, 8, 10, 17)] == pytest.approx([0.0032] * 4)
+    assert drops[0] == 0 and drops[18] == 0
+    # pixel 3 and pixel 4 sit in different tiles
+    assert napix.drop(spot((3,), 16e-9), EXPOSURE)[4] == 0
+
+
+def test_lit_pixels_take_the_pedestal_of_their_place():
+    result = bench.sense_figures(sense_log(pedestal_mv=0.5, step_mv=0.1))
+    for pixel in bench.ISOLATED_LEVELS:
+        assert result["pedestals"][pixel] == pytest.approx((0.5 + 0.1 * bench.place(pixel)[1]) * 1e-3, rel=1e-3)
+    assert bench.capacitance(result["lit"])[0] == pytest.approx(72e-15, rel=1e-4)
+
+
 @pytest.mark.parametrize("pedestal_mv", [1.0, -1.0])
 def test_pedestal_sign(pedestal_mv):
-    assert bench.sense_figures(sense_log(pedestal_mv))["pedestal"] == pytest.approx(pedestal_mv * 1e-3, rel=1e-3)
+    assert np.mean(bench.sense_figures(sense_log(pedestal_mv))["pedestals"]) == pytest.approx(pedestal_mv * 1e-3, rel=1e-3)
+
+
+def test_pedestal_of_each_pixel_lowers_its_drop():
+    pedestals = tuple(0.005 if pixel % 2 else 0.0 for pixel in range(model.PIXELS))
+    drops = square_law(pedestal=pedestals).drop(np.full(model.PIXELS, 1e-9), EXPOSURE)
+    assert drops[0] == pytest.approx(0.02) and drops[1] == pytest.approx(0.015)
+
+
+def test_pedestal_of_the_wrong_length_fails():
+    with pytest.raises(model.ModelError, match="pedestal"):
+        square_law(pedestal=(0.0, 0.001))
 
 
 @pytest.mark.parametrize("name", ["model_sense_missing.log", "model_sense_garbled.log"])
