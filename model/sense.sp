@@ -1,6 +1,6 @@
 napix model sense-node drop and pedestal
-* A few pixels lit at known photocurrents for the focus bench's 55 clocks, with the frame's reset,
-* isolate, exposure and hold edges through the level shifters; the rest of the array is dark.
+* Isolated pixels, an evenly lit tile and a dark tile, exposed for the focus bench's 55 clocks with the
+* frame's reset, isolate, exposure and hold edges through the level shifters.
 .include @HEADER@
 .include @NETLIST@
 .include $ROOT/tb/photodiode.spice

@@ -4,11 +4,15 @@ The model in `model/napix_model.py` turns the 64 photocurrents of a spot into th
 
 ## Equations
 
-A pixel lit by a photocurrent I_PH for an exposure of EXP clocks collects the charge q = I_PH EXP T_CLK, including the ten Isolate clocks that the photodiode spends alone before the shutter shares its charge with the storage node. The sense node is taken as a capacitance that grows slowly with the drop, C(v) = C0 + C1 v, so the frozen drop is the root of
+A pixel lit by a photocurrent I_PH for an exposure of EXP clocks collects the charge q = I_PH EXP T_CLK, including the ten Isolate clocks that the photodiode spends alone before the shutter shares its charge with the storage node. The sense node of an isolated pixel is taken as a capacitance that grows slowly with the drop, C(v) = C0 + C1 v, so its signal s is the root of
 
-    q = C0 v + C1 v^2 / 2,    drop = v - V_PED
+    q = C0 s + C1 s^2 / 2
 
-where V_PED is the pedestal, the rise of a dark storage node between the release of reset and the freeze.
+A storage node is also pulled down by its lit neighbours. Each pixel takes a share k of the signal of every pixel beside it or above or below it in the same tile (the layout of one tile is extracted on its own, so no coupling crosses a tile edge), and loses its pedestal V_PED, the rise of a dark storage node between the release of reset and the freeze:
+
+    drop_i = s_i + k (sum of s_j over the neighbours j of pixel i) - V_PED(place of i)
+
+The pedestal depends on the place of the pixel in the tile, because each place has its own coupling to the reset and shutter lines.
 
 Each pixel's output current above its reset current, I(drop), is interpolated monotonically (PCHIP) from a DC sweep of the drop from -30 mV to 0.7 V. The summing line carries
 
@@ -33,7 +37,7 @@ Every model bench run makes these block runs at its corner, through the sign-off
 | Parameter | Block run | Deck |
 |---|---|---|
 | I(drop), I_RST, I_PED, I_DEINT | DC sweep of the drop on the whole array (four tiles) with the bias block, VCM and the lines held at VCM | model/transfer.sp |
-| C0, C1, V_PED | transient of the array with the bias block and the reset and shutter edges through the level shifters; six pixels lit at 0.5 to 16 nA for 55 clocks, two dark | model/sense.sp |
+| C0, C1, k, V_PED | transient of the array with the bias block and the reset and shutter edges through the level shifters, 55 clocks of exposure: eight pixels with no lit neighbour at 0.25 to 16 nA in tiles 0 and 1 give C0 and C1, tile 2 lit at 1 nA gives k, and the dark tile 3 gives V_PED of each place | model/sense.sp |
 | V_OS / V_LSB | the offset bench's own deck (start level against the threshold on a slow ramp) | tb/offset.sp |
 | t_D | one conversion of 0.33 uA at 2.125 uA through the converter, the shifters and the comparator; the time from the DEINT edge to CMP less the ramp and the offset | model/converter.sp |
 | pixel mismatch | DC of 16 tiles, each on its own reference current with one pixel at a 0.6 V drop, with the kit's MOS mismatch sections and seed 11 | model/mismatch.sp |
@@ -43,7 +47,7 @@ The converter delay t_D therefore carries everything between the DEINT edge and 
 
 ## Agreement with the transistors
 
-The model bench prints model.ratio_error_pct, 100 |model ratio / transistor ratio - 1|, for 64 nA on all 64 pixels against 64 nA on the centre 4 at EXP 55. Both ratios come from the same run. The figures below come from `signoff sim signoff/napix.toml model --corner CORNER` with the extracted tile and the other blocks as schematics, at commits 45fd11b to 7a8f64a of this branch, whose model equations are the same. The tt run was repeated three times with the same codes.
+The model bench prints model.ratio_error_pct, 100 |model ratio / transistor ratio - 1|, for 64 nA on all 64 pixels against 64 nA on the centre 4 at EXP 55. Both ratios come from the same run. The figures below come from `signoff sim signoff/napix.toml model --corner CORNER` with the extracted tile and the other blocks as schematics, at commits 7a52c44 to 7a8f64a of this branch, whose model equations are the same. The tt run was repeated three times with the same codes.
 
 | Corner | Model codes (uniform, focused) | Transistor codes | Model crossing (clocks) | Ratio error (%) | Model INL (LSB) |
 |---|---|---|---|---|---|
