@@ -70,9 +70,11 @@ crossings:
 
 # the model's records at typical, outside CI, each fitted to a fresh run of the model bench
 .PHONY: model-run model-linearity model-noise model-spgd
+MODEL_RUN := build/signoff/napix.sim.model/spec/model/tt
 model-run: rtl layout
 	@echo "model-run: block runs and two whole-macro frames at tt, about 7 CPU-minutes on 2 cores"
 	signoff sim signoff/napix.toml model --corner tt
+	git describe --always --dirty > $(MODEL_RUN)/commit.txt
 
 model-linearity: model-run
 	python3 model/records.py linearity

@@ -50,11 +50,12 @@ def fitted(run):
 
 
 def label(run):
-    """Where the figures come from: the run, its corner, and the commit it was made from."""
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    corner = run.name
-    return (f"model fitted to the block runs of `signoff sim signoff/napix.toml model --corner {corner}` "
-            f"(extracted tile, other blocks schematic), commit {commit or 'unknown'}")
+    """Where the figures come from: the run, its corner, and the commit that make model-run wrote beside it."""
+    commit = bench.read(run / "commit.txt").strip()
+    if not commit:
+        raise measure.MeasureError(f"{run / 'commit.txt'} names no commit")
+    return (f"model fitted to the block runs of `signoff sim signoff/napix.toml model --corner {run.name}` "
+            f"(extracted tile, other blocks schematic) at commit {commit}")
 
 
 def write_csv(path, source, header, rows):

@@ -47,44 +47,46 @@ The converter delay t_D therefore carries everything between the DEINT edge and 
 
 ## Agreement with the transistors
 
-The model bench prints model.ratio_error_pct, 100 |model ratio / transistor ratio - 1|, for 64 nA on all 64 pixels against 64 nA on the centre 4 at EXP 55. Both ratios come from the same run. The figures below come from `signoff sim signoff/napix.toml model --corner CORNER` with the extracted tile and the other blocks as schematics, at commits 7a52c44 to 7a8f64a of this branch, whose model equations are the same. The tt run was repeated three times with the same codes.
+The model bench prints model.ratio_error_pct, 100 |model ratio / transistor ratio - 1|, for 64 nA on all 64 pixels against 64 nA on the centre 4 at EXP 55. Both ratios come from the same run. The figures below come from `signoff sim signoff/napix.toml model --corner CORNER` at commit d067b9a, with the extracted tile and the other blocks as schematics. The model crossing is t_CMP / T_CLK, whose integer part is the code.
 
 | Corner | Model codes (uniform, focused) | Transistor codes | Model crossing (clocks) | Ratio error (%) | Model INL (LSB) |
 |---|---|---|---|---|---|
-| tt | 10, 121 | 10, 121 | 10.22, 121.04 | 0 | 0.78 |
-| slow_cold | 12, 148 | 12, 148 | 12.81, 148.03 | 0 | 0.86 |
-| fast_hot | 7, 96 | 7, 96 | 7.93, 96.50 | 0 | 0.66 |
+| tt | 10, 121 | 10, 121 | 10.20, 121.02 | 0 | 0.78 |
+| slow_cold | 12, 147 | 12, 148 | 12.77, 148.00 | 0.68 | 0.86 |
+| fast_hot | 7, 96 | 7, 96 | 7.90, 96.50 | 0 | 0.66 |
 
-| Corner | I_DEINT (uA) | I_RST - I_PED (nA) | V_PED (mV) | C0 (fF) | V_OS (LSB) | t_D (ns) | Pixel sigma/mean |
-|---|---|---|---|---|---|---|---|
-| tt | 2.120 | 1.97 | -0.36 | 78.0 | -0.055 | 66.6 | 0.0143 |
-| slow_cold | 2.117 | 1.29 | -1.10 | 83.3 | -0.023 | 69.2 | 0.0138 |
-| fast_hot | 2.125 | 3.97 | 2.19 | 72.4 | -0.103 | 63.3 | 0.0148 |
+| Corner | I_DEINT (uA) | I_RST - I_PED (nA) | V_PED mean, spread (mV) | C0 (fF) | C1 (fF/V) | k | V_OS (LSB) | t_D (ns) | Pixel sigma/mean |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.120 | 1.97 | 0.30, 1.90 | 77.7 | 2.1 | 0.0041 | -0.055 | 66.6 | 0.0143 |
+| slow_cold | 2.117 | 1.29 | -0.50, 1.59 | 82.9 | 1.7 | 0.0037 | -0.023 | 69.2 | 0.0138 |
+| fast_hot | 2.125 | 3.97 | 2.88, 2.13 | 72.0 | 2.9 | 0.0033 | -0.103 | 63.3 | 0.0148 |
 
-Equal codes do not show how close the model comes, so the two fast_hot frames were also run once with 0 V probes between the array and the converter (a scratch deck built from the frame deck and the linearity bench's probes, not kept), on the extracted tile. The table gives the summing-line current in the window and the time from the DEINT edge to CMP.
+Equal codes do not show how close the model comes, so the two frames were also run once at tt and at fast_hot with 0 V probes between the array and the converter (a scratch deck built from the frame deck and the linearity bench's probes, not kept), on the extracted tile. The table gives the summing-line current in the window and the time from the DEINT edge to CMP, against the model of the runs above.
 
-| Spot | I_SUM, transistors (nA) | I_SUM, model (nA) | DEINT to CMP, transistors (clocks) | Model crossing (clocks) |
+| Corner, spot | I_SUM, transistors (nA) | I_SUM, model (nA) | DEINT to CMP, transistors (clocks) | Model crossing (clocks) |
 |---|---|---|---|---|
-| 64 pixels at 1 nA | 225.96 | 224.66 | 7.96 | 7.93 |
-| 4 pixels at 16 nA | 3179.6 | 3164.6 | 96.76 | 96.50 |
+| tt, 64 pixels at 1 nA | 301.2 | 295.7 | 10.35 | 10.20 |
+| tt, 4 pixels at 16 nA | 3985.7 | 3966.4 | 121.45 | 121.02 |
+| fast_hot, 64 pixels at 1 nA | 226.0 | 223.7 | 7.96 | 7.90 |
+| fast_hot, 4 pixels at 16 nA | 3179.6 | 3164.8 | 96.76 | 96.50 |
 
-The model's summing-line current is 0.5 to 0.6% low, and its crossing is 0.04 and 0.26 clocks early. Note that at fast_hot the transistors' own uniform crossing sits 0.03 clocks below the edge between codes 7 and 8, so one code there moves the ratio by 12.5%. The row at fast_hot holds only while the model and the transistors stay on the same side of that edge.
+The model's summing-line current is 1.0 to 1.8% low for the uniform spot and 0.5% low for the focused one, so its crossings are 0.06 to 0.43 clocks early. The cause of the rest is not found yet. Note that the transistors' own crossings sit close to code edges (7.96 at fast_hot, where one code moves the ratio by 12.5%), so the row holds at a corner only while the model and the transistors fall on the same side of such an edge.
 
-A negative V_PED means that a dark storage node fell slightly between reset and the freeze. The model's INL is the converter's constant shift: with no nonlinear term in the converter, every code's centre sits 0.5 - V_OS / V_LSB - t_D / T_CLK LSB from the line through zero and full scale, and the DNL is zero.
+The model's INL is the converter's constant shift: with no nonlinear term in the converter, every code's centre sits 0.5 - V_OS / V_LSB - t_D / T_CLK LSB from the line through zero and full scale, and the DNL is zero.
 
 ## CPU
 
-The bench prints the CPU time of its own simulator runs as block_cpu_s and frame_cpu_s. The block runs take under a minute, so the two whole-macro frames set the cost. A `signoff sim` of the bench takes 3.4 to 3.9 minutes of wall time on two cores.
+The bench prints the CPU time of its own simulator runs as block_cpu_s and frame_cpu_s. The block runs take under a minute, so the two whole-macro frames set the cost. A `signoff sim` of the bench takes 2.7 to 3.9 minutes of wall time on two cores.
 
 | Corner | Block runs (CPU s) | Two frames (CPU s) |
 |---|---|---|
-| tt | 40, 48 (two runs) | 346, 328 |
-| slow_cold | 49 | 353 |
-| fast_hot | 52 | 300 |
+| tt | 43 | 309 |
+| slow_cold | 59 | 319 |
+| fast_hot | 36 | 246 |
 
 ## Records
 
-The records are make targets outside CI. Each first runs the model bench at tt (`make model-run`, about 7 CPU-minutes), refits the model from that run's block outputs in `build/signoff/napix.sim.model/spec/model/tt`, and writes a CSV and a PNG under `doc/`. Each file names the run, the corner and the commit that made it.
+The records are make targets outside CI. Each first runs the model bench at tt (`make model-run`, about 7 CPU-minutes), refits the model from that run's block outputs in `build/signoff/napix.sim.model/spec/model/tt`, and writes a CSV and a PNG under `doc/`. Each file names the run, its corner and the commit of the tree that ran it.
 
 ```
 make model-linearity model-noise model-spgd
