@@ -118,7 +118,8 @@ def sense_figures(values):
     if any(later[1] <= earlier[1] for earlier, later in zip(isolated, isolated[1:])):
         raise measure.MeasureError("the frozen drop does not grow with the photocurrent")
     uniform = [(pixel, drops[pixel]) for pixel in range(model.PIXELS) if place(pixel)[0] == UNIFORM_TILE]
-    return {"pedestals": pedestals, "lit": isolated, "uniform": uniform}
+    reset_level = float(np.mean([measure.number(values, f"sreset{pixel}") for pixel in range(model.PIXELS)]))
+    return {"pedestals": pedestals, "lit": isolated, "uniform": uniform, "reset_level": reset_level}
 
 
 def coupling(uniform, pedestals, signal):
@@ -247,7 +248,10 @@ def fit(transfer_result, sense_result, offset_lsb, conversion):
         delay=conversion - (ramp + offset_lsb) * model.CLOCK,
     )
     signal = float(napix.signal(UNIFORM_LEVEL * 1e-9, EXPOSURE))
-    return model.dataclasses.replace(napix, coupling=coupling(sense_result["uniform"], sense_result["pedestals"], signal))
+    # The photodiodes draw their current from VRST until Isolate, which does not quite let it settle again.
+    droop = (transfer_result["vrst"] - sense_result["reset_level"]) / (sum(SENSE_LEVELS.values()) * 1e-9)
+    return model.dataclasses.replace(napix, coupling=coupling(sense_result["uniform"], sense_result["pedestals"], signal),
+                                     reset_droop=droop)
 
 
 def spot_codes(napix, runs):
@@ -312,6 +316,7 @@ def main():
         "sense_ff": napix.capacitance * 1e15,
         "sense_slope_ff_per_v": napix.capacitance_slope * 1e15,
         "neighbour_coupling": napix.coupling,
+        "reset_droop_mv_at_64na": napix.reset_droop * 64e-9 * 1e3,
         "offset_lsb": napix.offset_lsb,
         "delay_ns": napix.delay * 1e9,
         "pixel_ua_at_0v6": float(napix.pixel_current(MISMATCH_DROP)) * 1e6,

@@ -53,6 +53,7 @@ class Napix:
     delay: float
     capacitance_slope: float = 0.0
     coupling: float = 0.0
+    reset_droop: float = 0.0
     mismatch: float = 0.0
     latency: int = LATENCY
 
@@ -91,11 +92,14 @@ class Napix:
         """Frozen drop in V of each pixel, less its pedestal.
 
         For a whole spot of 64 photocurrents, each pixel also takes the coupling coefficient times the
-        signals of its neighbours in the same tile. The pedestal is one figure, or one for each pixel.
+        signals of its neighbours in the same tile, and every storage node starts below the settled
+        VRST by the reset droop times the spot's total photocurrent. The pedestal is one figure, or one
+        for each pixel.
         """
         signal = self.signal(photocurrent, clocks)
         if np.ndim(signal) == 1 and signal.size == PIXELS:
-            signal = signal + self.coupling * NEIGHBOURS @ signal
+            total = float(np.sum(photocurrent))
+            signal = signal + self.coupling * NEIGHBOURS @ signal + self.reset_droop * total
         return signal - np.asarray(self.pedestal, dtype=float)
 
     def sum_current(self, photocurrents, clocks, gains=None):

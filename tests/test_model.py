@@ -185,7 +185,7 @@ def test_transfer_cut_table_fails():
         measure.table((CASES / "model_transfer_cut_short.txt").read_text())
 
 
-def sense_log(pedestal_mv=0.1, farads=72e-15, step_mv=0.0, share=0.0):
+def sense_log(pedestal_mv=0.1, farads=72e-15, step_mv=0.0, share=0.0, reset_mv=0.0):
     """Drops of every pixel on a linear node, with a pedestal that grows by step_mv from place to place
     and a share of each in-tile neighbour's signal."""
     signals = np.array([bench.SENSE_LEVELS.get(pixel, 0.0) * 1e-9 * bench.EXPOSURE * model.CLOCK / farads
@@ -195,6 +195,7 @@ def sense_log(pedestal_mv=0.1, farads=72e-15, step_mv=0.0, share=0.0):
     for pixel in range(model.PIXELS):
         pedestal = (pedestal_mv + step_mv * bench.place(pixel)[1]) * 1e-3
         lines.append(f"drop{pixel}_mv = {(signals[pixel] - pedestal) * 1e3:.6f}")
+        lines.append(f"sreset{pixel}             =  {2.72 - reset_mv * 1e-3:.6e}")
     return measure.figures("\n".join(lines))
 
 
@@ -287,6 +288,17 @@ def test_mismatch_header_without_mos_fails(tmp_path):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="not written"):
         bench.read(tmp_path / "transfer.txt")
+
+
+@pytest.mark.parametrize("reset_mv", [0.4, -0.4])
+def test_reset_droop_known_answer(reset_mv):
+    # the transfer table's VRST is 2.72 V, and the sense run's reset level sits reset_mv below it
+    napix = bench.fit(bench.transfer_figures(transfer_table()), bench.sense_figures(sense_log(reset_mv=reset_mv)),
+                      0.0, 1e-6)
+    total = sum(bench.SENSE_LEVELS.values()) * 1e-9
+    assert napix.reset_droop == pytest.approx(reset_mv * 1e-3 / total, rel=1e-4)
+    assert napix.drop(np.full(model.PIXELS, 1e-9), bench.EXPOSURE)[0] - napix.drop(1e-9, bench.EXPOSURE)[0] == pytest.approx(
+        reset_mv * 1e-3 * 64e-9 / total + 2 * napix.coupling * float(napix.signal(1e-9, bench.EXPOSURE)), rel=1e-4)
 
 
 def test_fit_delay_is_what_the_conversion_leaves():
