@@ -110,7 +110,7 @@ This is an estimate from `.noise`, because ngspice has no periodic noise analysi
 |---|---|---|
 | M4 channel noise | `.noise` of one tile's line current with the storage nodes held at drops of 0 to 0.7 V (model/noise_pixel.sp) | the current density of one pixel, weighted by the 64-clock window, sin^2(pi f T_W) / (pi f)^2, from 1 Hz up |
 | Sense-node reset noise | `.noise` of a storage node with reset and shutter on, integrated over all frequencies (model/noise_node.sp) | counted twice (reset release and freeze), times the pixel's dI/dv over the window |
-| Integrator and comparator input | `.noise` of the integrator output in auto-zero with the line load (model/noise_integrator.sp), above 1 / (2 pi) of one conversion, which auto-zero removes | divided by the LSB voltage I_DEINT T_CLK / 24 pF |
+| Integrator | `.noise` of the integrator output in auto-zero with the line load (model/noise_integrator.sp), above 1 / (2 pi) of one conversion, which auto-zero removes | divided by the LSB voltage I_DEINT T_CLK / 24 pF |
 | Photon shot noise | analytic, q Q of each pixel's charge, because the bench photodiode is noiseless | as the reset noise |
 
 At tt the reset noise is 275 uV rms a sampling and the converter term 0.029 LSB. The total rises from 0.031 LSB rms for the dimmest spots to 0.27 LSB rms for the focused spot at 16 nA a pixel, where photon shot noise dominates. Every figure stays below the quantisation noise of 0.29 LSB. The comparator's own noise is not in the estimate.
