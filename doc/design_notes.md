@@ -46,6 +46,16 @@ The figures in this section and the next come from runs of each block alone at t
 
 **The clock-tree root drove 16 buffers against a fanout limit of 8.** With a 100 um buffer distance on the 167 um block the tree builder placed no intermediate buffers. A 20 um distance gives 31 buffers and no fanout violation.
 
+## Model
+
+**The model's pedestal came from dark pixels beside lit ones.** A lit neighbour pulls a dark storage node down by 0.2 to 0.3% of its own signal (1.2 to 1.6 mV beside a 0.6 V drop), so the first model read the pedestal low. The sense run now takes each place's pedestal from a dark tile and the neighbour coupling from an evenly lit tile.
+
+**The model's uniform current was 1.8% low at tt.** In a frame every storage node starts 0.40 mV below the settled VRST (2.72267 V against 2.72307 V in DC), because the Isolate phase does not fully recover the photocurrent's pull on VRST. The model now carries this droop in proportion to the spot's total photocurrent, measured in the sense run. The model's summing-line current is then 0.3 to 0.6% below the transistors' (scratch decks with probes, tt and fast_hot), a residual whose cause was not found.
+
+**The sense run found no storage node in the extracted tile.** The extracted tile is flat, so a storage node is xp0_s where the schematic has xp0.s. The model bench and the linearity bench read the tile and probe whichever name it has.
+
+**The noise decks gave no spectrum.** The input source had no AC value, and a second .noise wrote to another plot. The source now has `ac 1`, and the record writes each spectrum and clears the plots after each point.
+
 ## Simulation
 
 **Whole-macro operating point did not converge.** Every gmin and source stepping failed, and the transient fallback stopped with 'timestep too small'. A shunt of 1e13 ohm on every node (`rshunt`) let dynamic gmin stepping converge at tt, but the operating point still failed at fast_hot. The whole-macro benches now ramp VDDA, VDDD and the reference from zero over 1 us and start the transient with `uic`, so no operating point is solved, and the FSM's reset is released at 2 us. The shunt stays: it leaks 0.2 pA from a 2 V storage node, about 0.1 mV over a frame.
