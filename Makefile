@@ -39,7 +39,7 @@ plot: layout
 
 # the datasheet's curves, drawn from the focus bench of a sign-off run
 FOCUS_RESULTS ?= $(BUILD_DIR)/signoff/napix/spec/focus
-plots:
+plots: requirements
 	python3 doc/plots.py --focus $(FOCUS_RESULTS) --output doc/focus_codes.png
 
 lint:
@@ -66,11 +66,21 @@ flow:
 	python3 flow/napix_flow.py
 
 clean:
-	rm -rf $(RTL_DIR) $(SMOKE_DIR) $(LAYOUT_DIR) $(FSM_DIR) $(BUILD_DIR)/flow
+	rm -rf $(RTL_DIR) $(SMOKE_DIR) $(LAYOUT_DIR) $(FSM_DIR) $(BUILD_DIR)/flow $(REQUIREMENTS_STAMP)
+
+# the Python packages that the benches, the model and the plots import
+REQUIREMENTS_STAMP := $(BUILD_DIR)/requirements.stamp
+.PHONY: requirements
+requirements: $(REQUIREMENTS_STAMP)
+
+$(REQUIREMENTS_STAMP): requirements.txt
+	python3 -m pip install --no-cache-dir --quiet --root-user-action=ignore -r requirements.txt
+	mkdir -p $(BUILD_DIR)
+	touch $@
 
 # tests of the measurement code, then the tile's, the mismatch and the whole sign-off
 .PHONY: test focus
-test: rtl layout
+test: requirements rtl layout
 	python3 -m pytest -q tests
 	@echo "Open rows (signoff/pending):"
 	@cat signoff/pending
@@ -79,8 +89,8 @@ test: rtl layout
 	signoff run signoff/napix.toml
 
 # the focus sweep at typical, printing its codes
-focus: rtl
-	@echo "focus: three whole-macro runs at tt side by side, 64 nA on 64, 16 and 4 pixels, about 2 minutes on 3 cores"
+focus: requirements rtl layout
+	@echo "focus: three whole-macro runs at tt side by side, 64 nA on 64, 16 and 4 pixels, about 4 minutes on 3 cores"
 	signoff sim signoff/napix.toml focus --corner tt
 
 # each block's shortest bench at the corner crossings, outside CI
@@ -91,7 +101,7 @@ crossings:
 # the model's records at typical, outside CI, each fitted to a fresh run of the model bench
 .PHONY: model-run model-linearity model-noise model-spgd
 MODEL_RUN := build/signoff/napix.sim.model/spec/model/tt
-model-run: rtl layout
+model-run: requirements rtl layout
 	@echo "model-run: block runs and two whole-macro frames at tt, about 7 CPU-minutes on 2 cores"
 	signoff sim signoff/napix.toml model --corner tt
 	git describe --always --dirty > $(MODEL_RUN)/commit.txt

@@ -95,7 +95,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - D1
      - A whole-macro frame cost about 8 CPU-minutes at tt against a budget of 2, so the sign-off took 39 minutes on 8 cores and would need about two hours on 2 cores.
      - serious
-     - The step is capped at a tenth of the clock and reltol is 1e-3, and the focus and over-range spots run as single-frame runs side by side. A 1000-clock frame still costs about 2.5 to 3 CPU-minutes, so the frame target is missed after the attempts listed in the design notes.
+     - The step is capped at a tenth of the clock and reltol is 1e-3, and the focus, over-range, linearity, mismatch and model frames run as single-frame runs side by side. A 1000-clock frame still costs about 2.5 to 3 CPU-minutes, and the extracted tile adds about a quarter (its 64 reference units of a tile are separate devices), so the frame target is missed after the attempts listed in the design notes and stays in signoff/pending.
      - design notes, frame cost table; focus codes unchanged at tt
    * - D2
      - With PDN high, IREF was clamped to VSS, so a host reference delivered 10.02 uA in power-down against the 5 uA limit.
