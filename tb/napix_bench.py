@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
 """Napix whole-macro runs for the command benches."""
 import concurrent.futures
+import contextlib
+import fcntl
+import os
 import pathlib
 import re
 import subprocess
 import sys
+import time
 
 import napix_measure as measure
 
@@ -15,6 +19,7 @@ LEAF_CELLS = ("napix_tile", "napix_bias", "napix_vref", "napix_integrator", "nap
 FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|^error:|simulation\(s\) aborted|Timestep too small|measure .* failed|no such vector")
 REVERSAL = re.compile(r"(?m)^Error: time reversal \(([0-9.eE+-]+)->([0-9.eE+-]+)\) in Icarus Shim VPI!$")
 SLIP_LIMIT = 1e-9
+SLOTS = ROOT / "build" / "slots"
 
 
 def inline(path, root, skip, seen=None):
@@ -120,6 +125,32 @@ def forgiven(text):
     return REVERSAL.sub(judge, text)
 
 
+@contextlib.contextmanager
+def slot(count=None, folder=SLOTS, wait=1.0):
+    """Hold one of as many lock files as there are cores, so that no more runs than cores share the machine.
+
+    The sign-off runs several benches at once, and each runs its frames side by side. Far more ngspice
+    processes than cores made every run's CPU time about 60% longer.
+    """
+    count = count or len(os.sched_getaffinity(0))
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(folder / f"{index}.lock", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(wait)
+
+
 def run(deck, name, folder):
     """One ngspice run in a folder of its own; its log text, or an error if it failed."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -129,8 +160,9 @@ def run(deck, name, folder):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    print(f"bench: running {name}", file=sys.stderr, flush=True)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    with slot():
+        print(f"bench: running {name}", file=sys.stderr, flush=True)
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
     if done.returncode != 0 or FAILED.search(forgiven(text)):

@@ -109,3 +109,15 @@ def test_analysis_seconds_sum():
 def test_analysis_seconds_missing_or_twice_fails(text):
     with pytest.raises(measure.MeasureError, match="analysis time"):
         napix_bench.analysis_seconds({"lit64": "Total analysis time (seconds) = 1\n", "lit4": text})
+
+
+# run slots
+def test_slots_hold_one_run_each(tmp_path):
+    with napix_bench.slot(2, tmp_path) as first, napix_bench.slot(2, tmp_path) as second:
+        assert {first, second} == {0, 1}
+        handle = open(tmp_path / "0.lock", "w")
+        with pytest.raises(BlockingIOError):
+            napix_bench.fcntl.flock(handle, napix_bench.fcntl.LOCK_EX | napix_bench.fcntl.LOCK_NB)
+        handle.close()
+    with napix_bench.slot(2, tmp_path) as again:
+        assert again == 0
