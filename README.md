@@ -21,26 +21,39 @@ The analog part runs from VDDA (3.0 to 3.6 V) on sg13_hv devices and cap_cmim. T
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout yet), in the sign-off run `make test` of 2026-12-24 on a clean clone, which simulated every bench at each corner. The wake-up, power-down, linearity, power and pixel rows below come from the later CI run of commit 9b2e6f6 (`.ci/run` on a clean clone with an empty HOME, SIGNOFF OPEN), after IREF was made to take no current in power-down; the other rows did not change from the earlier run. The CI run read 0.34 mW of active power because it counted the 20 uA that the bench's host PMOS mirror draws from VDDA; with the host's draw taken out, as the wake-up bench does, `signoff sim` of the focus bench at tt read 0.284 mW (schematic). The limits are the specification's.
+Every figure below comes from the CI run of commit @COMMIT@ (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-24), whose three sign-offs ended in SIGNOFF PASS. The pixel tile is simulated from its drawn layout with extracted capacitance in every bench that holds it; the other analog blocks are transistor schematics, and the logic is the RTL co-simulated in ngspice. signoff's tables call every transistor figure "schematic", but each run's cells.spice holds the tile as extracted by Magic. The limits are the specification's.
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| Focused-to-uniform code ratio | at least 6 | 13.6 | 12.3 | 13.2 | focus |
-| Smallest code step of the focus sweep (LSB) | at least 1 | 20 | 25 | 14 | focus |
-| Active power (mW) | at most 2 | 0.28 | | | focus |
-| Linearity error at 10, 50, 90% (LSB) | at most 4 | 0.56 | 0.51 | 0.46 | linearity |
-| Wake-up error at 10 us (LSB) | at most 2 | 0 | 0 | 0 | wakeup |
-| Power-down current (uA) | at most 5 | 0.001 | 0.0008 | 0.020 | wakeup |
-| Over-range spot, lower of two codes | at least 255 | 255 | 255 | 255 | overrange |
-| Pixel current sigma/mean, 30 seeds | at most 0.05 | 0.016 | | | pixel |
-| Integrator phase margin (deg) | at least 55 | 87.3 | 96.4 | 78.3 | integrator |
-| Start-up settling (us) | at most 10 | 0.23 | 0.58 | 0.15 | startup |
+| Row | Limit | tt | slow_cold | fast_hot | View | Bench |
+|---|---|---|---|---|---|---|
+| Focused-to-uniform code ratio | at least 6 | 12.1 | 12.3 | 13.7 | extracted tile | focus |
+| Smallest code step of the focus sweep (LSB) | at least 1 | 14 | 19 | 11 | extracted tile | focus |
+| Active power (mW) | at most 2 | 0.30 | | | extracted tile | focus |
+| Linearity error at 10, 50, 90% (LSB) | at most 4 | 1.14 | 1.18 | 0.96 | extracted tile | linearity |
+| Wake-up error at 10 us (LSB) | at most 2 | 0 | 0 | 0 | extracted tile | wakeup |
+| Power-down current, analog (uA) | at most 5 | 0.0013 | 0.0011 | 0.020 | extracted tile | wakeup |
+| Pixel current sigma/mean, 30 seeds | at most 0.05 | 0.021 | | | extracted tile | pixel |
+| Integrator phase margin (deg) | at least 55 | 87.0 | 96.4 | 78.3 | schematic | integrator |
+| Start-up settling (us) | at most 10 | 0.23 | 0.55 | 0.15 | schematic | startup |
+| Model against transistors on the ratio (%) | at most 10 | 0 | 0 | 0 | model and extracted tile | model |
+| Model INL, stretch (LSB) | at most 1 | 0.78 | 0.86 | 0.66 | model | model |
+| FSM bench failures | 0 | 0 | | | RTL, Icarus | fsm |
+| Unknown outputs after reset | 0 | 0 | | | RTL, Icarus | fsm |
+| Flow violations (routing, DRC, antenna) | 0 | 0 | | | routed FSM | flow |
+| Setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 9.53 and 0.11 | | | routed FSM | flow |
+| Over-range spot, lower of two codes (own row) | at least 255 | 255 | 255 | 255 | extracted tile | overrange |
+| Converter offset, mean less and plus 3 sigma of 30 seeds (own row, LSB) | -1 to 1 | -0.091 to -0.023 | | | schematic | offset |
 
-The focus bench read codes 12, 32 and 163 at tt, 16, 41 and 197 at slow_cold, and 10, 24 and 132 at fast_hot for 64 nA on 64, 16 and 4 pixels. The over-range row is the project's own: 64 pixels at 20 nA must read 255 at EXP 40 and at EXP 400. The model, the logic bench and the flow are not built yet, so their rows stand open in `signoff/pending`, and the sign-off ends in SIGNOFF OPEN at best.
+The focus bench read codes 10, 24 and 121 at tt, 12, 31 and 148 at slow_cold, and 7, 18 and 96 at fast_hot for 64 nA on 64, 16 and 4 pixels, and the model read the same uniform and focused codes at each corner. The wake-up bench read 105 for both conversions at tt. The routed FSM adds 0.81 uA (typical Liberty) to 1.07 uA (slow Liberty) of VDDD current in power-down with CLK running at the pin (flow bench, gate-level switching of the routed netlist), so the macro draws at most about 1.1 uA in power-down against the 5 uA limit. The stretch ratio of 10 is met at every corner.
+
+Two further configurations hold what the locked corners do not. The drawn tile alone (`signoff/napix_tile.toml`, kind analog) passed KLayout DRC, LVS (124 devices, 22 ports) and its extracted re-simulation, with a 2 by 2 spot giving 5.13, 4.78 and 5.47 times the summing-line current of the same charge over 16 pixels at tt, slow_cold and fast_hot (at least 4). The project's own script measures the largest distance from N+ Activ to a substrate tie at 1.59 um (LU.b, at most 20 um) and finds no space under the wide-metal rules. The whole macro under fixed-seed mismatch (`signoff/napix_macro.toml`) read ratios of 11.9 to 12.1 in three samples at tt, and at fast and cold (ff, 3.6 V, -40 C, where the pixel current is highest) ratios of 15.0 to 15.2 and a focused code of 210 to 213 in two samples, below full scale.
+
+Four planted faults are each caught: the integrator's Miller capacitor at a tenth (integrator phase margin), the comparator's storage capacitor at a hundredth (converter offset, which also moves the model's fitted offset from -0.06 to -7.6 LSB and its INL from 0.78 to 7.1 LSB in a `signoff sim` of the model bench at tt on a patched copy), the de-integration latency left out of the FSM's count (FSM bench), and a summing-line bar one column short in the tile's layout (LVS).
+
+What is not met stands in `signoff/pending`: the frame cost, which stays above its aim (see Simulation time), and 15 density items that the stock flow leaves on the small FSM block and that only the chip's fill can meet. The datasheet is doc/datasheet.md, the model and its records are described in doc/model.md, and the logic in doc/logic.md.
 
 ## Getting started
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its OSDI models, Icarus Verilog, Python 3 with pytest, and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list of open rows in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its OSDI models, Icarus Verilog, Yosys, KLayout with its Python module, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3, and the sign-off command `signoff`, which judges every row of the specification. The make targets below install the Python packages of requirements.txt (pytest, numpy, scipy, matplotlib, klayout) themselves. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list of open rows in `signoff/pending`.
 
 Run the main job, the focus sweep of the whole macro at typical, which prints the three codes, the ratio and the power:
 
@@ -48,23 +61,31 @@ Run the main job, the focus sweep of the whole macro at typical, which prints th
 make focus
 ```
 
-Run the tests of the measurement code and then the whole sign-off:
+Run the tests of the measurement code and then the three sign-offs (the drawn tile, the whole macro under mismatch, and every row at the three corners):
 
 ```
 make test
 ```
+
+Other targets run work that is too long for CI or makes the documents: `make crossings` (each block's shortest bench at the corner crossings, doc/crossings.md), `make model-linearity model-noise model-spgd` (the model's records), `make fsm` and `make flow` (the logic's bench and its OpenROAD flow alone), `make plot` (the tile's picture) and `make plots` (the datasheet's focus plot from a sign-off run).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a file: pixel, tile, array, bias, vref, integrator, comparator, steering, shifters, converter, logic wrapper and top |
+| layout/ | the tile's drawing script, the project's own rule measurements and the plot script |
 | rtl/ | the frame controller and its co-simulation wrapper |
-| tb/ | ngspice benches, the photodiode bench model, the linearity bench script and the measurement module |
-| tests/ | tests of the measurement module, their cases, and the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the open rows |
-| doc/ | design review table and design notes |
+| tb/ | ngspice benches and their runners, the photodiode and host-reference bench models, the measurement module, and the FSM's SystemVerilog benches |
+| model/ | the behavioural model, its bench, its block decks and its records |
+| flow/ | the FSM's OpenROAD flow script and its settings |
+| crossings/ | the corner-crossing runner, its configuration and its committed table |
+| tests/ | tests of the measurement code, their cases, and the planted faults |
+| signoff/ | the sign-off configurations, the locked limits and the open rows |
+| doc/ | datasheet, design review table, design notes, model, logic and crossing notes, plots |
 
 ## Simulation time
 
-Every whole-macro run caps its step at 5 ns, a tenth of the clock, with reltol 1e-3 (doc/design_notes.md, Simulation). The focus and over-range benches run each spot as a single-frame run from power-up to its first code, side by side. `make focus` took 2 minutes of wall time and 297 CPU-seconds at tt on 8 cores (`signoff sim`, schematic, 2026-12-24), with the codes 12, 32 and 163 and 0.268 mW of the landed three-frame run. A 1000-clock frame costs about 2.5 to 3 CPU-minutes at tt (about 39 Newton iterations a clock), so the frame budget of 2 CPU-minutes is still missed. The CI run of commit 9b2e6f6 (`.ci/run` on a clean clone, 8 cores) took 18.5 minutes of wall time and 107 CPU-minutes (user time of the whole run, as `time` gave it, with one other bench running beside it), against 39 minutes for the previous landing. Its spec check took 1103 s, so it is still above the aim of 100 CPU-minutes.
+Every whole-macro run caps its step at 5 ns, a tenth of the clock, with reltol 1e-3 (doc/design_notes.md, Simulation). Every whole-macro bench except the wake-up bench runs each spot as a single-frame run from power-up to two clocks after its strobe, side by side, and no more runs at once than the machine has cores. One frame at tt with the extracted tile (the focused spot, 640 clocks from power-up to its code) took 152 s of ngspice analysis time on one thread on a quiet machine, against 118 s with the tile's schematic, so a 1000-clock frame costs about 2.5 CPU-minutes and the aim of 2 is missed. Run alongside many others, the same frame cost up to 2.5 times as much CPU.
+
+@CPU@

@@ -90,11 +90,11 @@ where I_DEINT is 2.125 uA (8.5 mirror units of a quarter of IREF, 2.12 uA measur
 
 I_DEINT is a copy of IREF, so the code scales inversely with the reference current, and the tolerance of your reference becomes the gain error of the code. The ratio of the codes of two spots does not depend on it.
 
-Choose EXP so that the focused spot stays below full scale at the brightest light you expect. With 64 nA on four pixels at EXP 55 the code is 121 at tt (focus bench, extracted tile). An over-range spot reads 255, never a wrapped value.
+Choose EXP so that the focused spot stays below full scale at the brightest light you expect. With 64 nA on four pixels at EXP 55 the code is 121 at tt (focus bench, extracted tile, CI run below). An over-range spot reads 255, never a wrapped value.
 
 ![Code against spot size at constant flux](focus_codes.png)
 
-The plot shows the focus bench's codes for 64 nA of total photocurrent on 64, 16 and 4 pixels at EXP 55, for each corner that has a run (signoff sim, focus, tt, 2026-12-24, extracted tile). `make plots` redraws it from a sign-off run's focus bench folder, `build/signoff/napix/spec/focus` by default or the folder given as `FOCUS_RESULTS`.
+The plot shows the focus bench's codes for 64 nA of total photocurrent on 64, 16 and 4 pixels at EXP 55, for each corner (focus bench of the CI run below, extracted tile). `make plots` redraws it from a sign-off run's focus bench folder, `build/signoff/napix/spec/focus` by default or the folder given as `FOCUS_RESULTS`.
 
 ## Model records
 
@@ -120,7 +120,7 @@ Lower PDN to wake the macro. CLK must run. After the two synchroniser clocks the
 
 RST_N resets the FSM at once and holds the power-down line low, so the analog part is biased while RST_N is low. Release RST_N away from a rising CLK edge, because it has no synchroniser. After RST_N is released the FSM goes through the same 200-clock wake-up before its first frame. The benches ramp both supplies from zero over 1 us with RST_N low and release it at 2 us.
 
-The macro draws 0.30 mW from VDDA and VDDD at tt while converting (focus bench, run A below, extracted tile), not counting what your reference draws from VDDA to make IREF. In power-down it draws 0.02 uA or less from VDDA and VDDD together, with the current into IREF counted, at the three corners (wake-up bench, run G below, earlier design, schematic). The co-simulated FSM draws no supply current in these runs, so its VDDD current, including the clock tree with CLK running in power-down, is not in these figures.
+The macro draws 0.30 mW from VDDA and VDDD at tt while converting (focus bench), not counting what your reference draws from VDDA to make IREF. In power-down the analog part draws 0.02 uA or less from VDDA and VDDD together, with the current into IREF counted, at the three corners (wake-up bench). The FSM stops its own clock behind a latch gate in power-down, so with CLK still running at the pin it draws 0.81 uA (typical Liberty) to 1.07 uA (slow Liberty) from VDDD (flow bench, gate-level switching of the routed netlist). The whole macro therefore draws about 1.1 uA at most in power-down.
 
 ## What you must provide
 
@@ -134,51 +134,31 @@ The macro draws 0.30 mW from VDDA and VDDD at tt while converting (focus bench, 
 
 ## Results
 
-Every locked row of the specification and every own row of the sign-off configurations is listed below. Each figure is tagged with the run it comes from, and the runs are listed under the table with their view. An empty cell is a corner at which the row is not held. A cell that reads "not run" has no run yet.
+Every figure below comes from the CI run of commit @COMMIT@ of 2026-12-24 (`.ci/run` on a clean clone, SIGNOFF PASS for all three sign-off configurations). The tile is simulated from its drawn layout with extracted capacitance wherever a bench holds it, the other analog blocks are transistor schematics, and the FSM is its RTL co-simulated in ngspice. Rows marked (own) are the project's own rows beside the specification's. A mismatch row gives its worst sample.
 
-| Row | Limit | tt | slow_cold | fast_hot | fast_cold | Bench or check |
+| Row | Limit | tt | slow_cold | fast_hot | fast_cold | View |
 |---|---|---|---|---|---|---|
-| ratio: focused-to-uniform code ratio, 64 nA on 4 against 64 pixels | at least 6 | 12.1 (A) | 12.3 (G) | 13.2 (G) | | focus |
-| ratio_stretch: the same ratio, stretch | at least 10 | 12.1 (A) | 12.3 (G) | 13.2 (G) | | focus |
-| function_tt: smallest code step of the focus sweep (LSB) | at least 1 | 14 (A) | | | | focus |
-| function: smallest code step of the focus sweep (LSB) | at least 1 | 14 (A) | 25 (G) | 14 (G) | | focus |
-| linearity: error at 10, 50 and 90% of full scale (LSB) | at most 4 | 1.14 (E) | 0.51 (G) | 0.46 (G) | | linearity |
-| integrator_pm: integrator phase margin (deg) | at least 55 | 87.3 (G) | 96.4 (G) | 78.3 (G) | | integrator |
-| pixel_mismatch: pixel current sigma/mean at 0.6 V, 30 samples | at most 0.05 | 0.0208 (B) | not run | not run | | pixel |
-| wakeup: first code after 10 us against a settled one (LSB) | at most 2 | 0 (G) | 0 (G) | 0 (G) | | wakeup |
-| active_power: power over one frame (mW) | at most 2 | 0.304 (A) | | | | focus |
-| powerdown_current: current in power-down (uA) | at most 5 | 0.001 (G) | 0.0008 (G) | 0.020 (G) | | wakeup |
-| startup: bias settling after a supply ramp (us) | at most 10 | 0.23 (G) | 0.58 (G) | 0.15 (G) | | startup |
-| model_agreement: model against transistors on the ratio (%) | at most 10 | not run | not run | not run | | model |
-| model_inl: model INL over 256 codes (LSB), stretch | at most 1 | not run | not run | not run | | model |
-| fsm_bench: failed checks of the FSM bench | at most 0 | not run | | | | fsm |
-| fsm_reset: unknown outputs after reset | at most 0 | not run | | | | fsm |
-| flow_violations: routing, DRC and antenna violations of the FSM | at most 0 | not run | | | | flow |
-| flow_setup_slack: worst setup slack, slow and fast, 5% derate (ns) | at least 0 | not run | | | | flow |
-| flow_hold_slack: worst hold slack, slow and fast, 5% derate (ns) | at least 0 | not run | | | | flow |
-| overrange: lower code of 64 pixels at 20 nA, EXP 40 and 400 | at least 255 | 255 (G) | 255 (G) | 255 (G) | | overrange |
-| converter_offset: comparator threshold less start level, mean and 3 sigma of 30 samples (LSB) | -1 to 1 | -0.091 to -0.023 (C) | not run | not run | | offset |
-| macro_ratio: focused-to-uniform ratio, every mismatch sample | at least 6 | 12.82 (D) | | | | macro |
-| macro_function: focused less uniform code, every mismatch sample (LSB) | at least 1 | 130 (D) | | | | macro |
-| fast_cold_ratio: focused-to-uniform ratio, every mismatch sample | at least 6 | | | | not run | macro |
-| fast_cold_function: focused less uniform code, every mismatch sample (LSB) | at least 1 | | | | not run | macro |
-| fast_cold_focused_code: code of the focused spot | at most 254 | | | | not run | macro |
-| tile_ratio: summing-line current of a 2 by 2 spot against 16 pixels | at least 4 | 5.13 (F) | 4.78 (F) | 5.47 (F) | | tile |
-| latchup_distance: N+ Activ outside NWell to a substrate tie (um) | at most 20 | 1.59 (F) | 1.59 (F) | 1.59 (F) | | rules |
-| wide_spacing: spaces beside wide metal under the least space | at most 0 | 0 (F) | 0 (F) | 0 (F) | | rules |
-| Tile DRC violations (KLayout) | at most 0 | 0 (F) | | | | drc |
-| Tile LVS | match | 124 devices, 22 ports match (F) | | | | lvs |
+| Focused-to-uniform code ratio, 64 nA on 4 against 64 pixels | at least 6 (stretch 10) | 12.1 | 12.3 | 13.7 | | extracted tile |
+| Smallest code step of the focus sweep (LSB) | at least 1 | 14 | 19 | 11 | | extracted tile |
+| Linearity error at 10, 50 and 90% of full scale (LSB) | at most 4 | 1.14 | 1.18 | 0.96 | | extracted tile |
+| Integrator phase margin (deg) | at least 55 | 87.0 | 96.4 | 78.3 | | schematic |
+| Pixel current sigma/mean at 0.6 V, 30 samples | at most 0.05 | 0.021 | | | | extracted tile |
+| First code after 10 us of wake-up against a settled one (LSB) | at most 2 | 0 | 0 | 0 | | extracted tile |
+| Active power (mW) | at most 2 | 0.30 | | | | extracted tile |
+| Power-down current of the analog part (uA) | at most 5 | 0.0013 | 0.0011 | 0.020 | | extracted tile |
+| Bias start-up settling (us) | at most 10 | 0.23 | 0.55 | 0.15 | | schematic |
+| Model against transistors on the ratio (%) | at most 10 | 0 | 0 | 0 | | model |
+| Model INL over 256 codes, stretch (LSB) | at most 1 | 0.78 | 0.86 | 0.66 | | model |
+| FSM bench failures, reset unknowns | 0 | 0, 0 | | | | RTL |
+| Flow violations; setup and hold slack at slow and fast with 5% derate (ns) | 0; at least 0 | 0; 9.53 and 0.11 | | | | routed FSM |
+| Over-range spot, lower code at EXP 40 and 400 (own) | at least 255 | 255 | 255 | 255 | | extracted tile |
+| Converter offset, mean less and plus 3 sigma, 30 samples (own, LSB) | -1 to 1 | -0.091 to -0.023 | | | | schematic |
+| Ratio under mismatch, 3 and 2 samples (own) | at least 6 | 11.9 | | | 15.0 | extracted tile |
+| Focused less uniform code under mismatch (own, LSB) | at least 1 | 109 | | | 196 | extracted tile |
+| Focused code under mismatch (own) | at most 254 | | | | 213 | extracted tile |
+| Tile alone: 2 by 2 spot against 16 pixels, summing-line current (own) | at least 4 | 5.13 | 4.78 | 5.47 | | extracted tile |
+| Tile alone: N+ Activ to substrate tie, LU.b (own, um) | at most 20 | 1.59 | | | | drawn tile |
+| Tile alone: spaces under the wide-metal rules (own) | 0 | 0 | | | | drawn tile |
+| Tile alone: DRC errors, LVS | 0, match | 0, match (124 devices, 22 ports) | | | | drawn tile |
 
-The fast_cold column is ff devices, VDDA 3.6 V, VDDD 1.32 V, -40 C and best-case passives, where the pixel current and so the focused code are highest. A mismatch row gives its worst sample. macro_ratio ranged from 12.82 to 12.91 and macro_function from 130 to 131 over the three samples. The converter_offset cell gives the mean less and plus 3 sigma (mean -0.057 LSB).
-
-| Run | What was run | View |
-|---|---|---|
-| A | signoff sim, focus, tt, 2026-12-24: codes 10, 24 and 121 for 64 nA on 64, 16 and 4 pixels at EXP 55 | extracted tile (capacitance), other blocks schematic |
-| B | signoff sim, pixel, tt, 30 fixed-seed mismatch samples, 2026-12-24: mean 0.989 uA | extracted tile, bias and integrator schematic |
-| C | signoff sim, offset, tt, 30 fixed-seed mismatch samples, 2026-12-24 | schematic (the bench holds no tile) |
-| D | signoff sim of the whole-macro mismatch configuration, macro, tt, 3 fixed-seed samples, 2026-12-24: uniform code 11, focused 141 to 142 | schematic, including the tile |
-| E | signoff sim, linearity, tt, 2026-12-24: a dark frame read 0, and uniform frames at 10, 50 and 90% of full scale read 27, 129 and 231 against 25.9, 128.8 and 230.8 from the measured I_SUM and I_DEINT, at EXP 17 | extracted tile, other blocks schematic |
-| F | signoff run of the tile configuration, 2026-12-24: DRC, LVS, extraction, tile and rules benches | drawn tile, extracted capacitance |
-| G | CI run of commit 9b2e6f6 (the README's results) | schematic with estimated wire loads, earlier design |
-
-Run G simulated the earlier design, with I_DEINT 1.75 uA (full scale 7 uA), C_INT 20 pF, a comparator without the stored start level, and the tile not yet drawn. Its codes read higher than the current design's for the same light (the focus bench read 12, 32 and 163 at tt), so its ratio, step and linearity figures are only a guide to the current design. Runs A, B, C and E simulated the current design, with the worst linearity error at the 10% point in run E. Run D was made before the mismatch frames took the extracted tile. None of the runs covers the model, the logic bench, the flow, or the mismatch rows at slow_cold, fast_hot and fast_cold.
+The fast_cold column is ff devices, VDDA 3.6 V, VDDD 1.32 V, -40 C and best-case passives, where the pixel current and so the focused code are highest. The focus bench read codes 10, 24 and 121 at tt, 12, 31 and 148 at slow_cold, and 7, 18 and 96 at fast_hot, and the linearity bench's dark frame read 0 at every corner.

@@ -38,7 +38,7 @@ The figures in this section and the next come from runs of each block alone at t
 
 **The wakeup bench released PDN before IREF had come to rest.** A host mirror charges the 47 pF cable by only 0.21 V/us. In a first run that kept the bench's release at 5 us, IREF had reached only 1.67 V when the power-down current was taken, and the cable's charging current made the figure 10.01 uA at tt (schematic). The bench now holds power-down for 18 us and takes the current over its last 2 us. It subtracts the host's whole draw from VDDA and adds back the current into IREF, so neither the host's diode nor the cable is counted.
 
-**The linearity frames took 15 minutes of wall time.** The dark frame and the three points ran as one four-frame deck of 4200 clocks. They now run as four single-frame runs side by side, each from power-up to two clocks after its strobe, as the focus spots do.
+**The linearity frames took 24 minutes of wall time.** The dark frame and the three points ran as one four-frame deck of 4200 clocks (`signoff sim` at tt, beside other runs). They now run as four single-frame runs side by side, each from power-up to two clocks after its strobe, as the focus spots do, and the same `signoff sim` took 8 minutes with the same codes (0, 27, 129 and 231).
 
 ## Logic
 
@@ -79,3 +79,5 @@ The cap at a tenth of the clock keeps every step at exactly 5 ns, in phase with 
 **A device with m= keeps the mismatch of its copies in parallel.** The kit's mismatch wrappers sg13_hv_nmos and sg13_hv_pmos draw one threshold shift (delvto) and one mobility factor (factuo) for each instance, and the m copies of an instance share that draw. The sigma of both draws is divided by sqrt(m W L), with W and L in um (sg13g2_hv_nmos_delvto_mm is 7 mV um and sg13g2_hv_pmos_delvto_mm 4.5 mV um, and the factuo sigmas are 0.5% and 0.4% um), so an instance with m copies has the spread of m independent devices in parallel. A scratch deck (not kept) with 200 instances each of a 2/2 um NMOS at 1 V gate and drain, at tt with mismatch, gave a current sigma of 1.95% at m=1 and 0.95% at m=4. The ratio of two mirror instances (the 8.5 de-integration units against the reference units) and the spread of VRST from each pixel's m=4 reference units are therefore right in a mismatch run. What a run does not show is the spread between the copies of one instance, which no circuit here can see because the copies share every terminal. The wrappers also draw W and L once for each instance, with a sigma of 3 nm (sg13g2_hv_nmos_dw_mm and dl_mm), not divided by m, so an m= instance gets sqrt(m) times the W and L spread of its copies in parallel. That is at most 0.6% of current for a 0.5 um wide device and is pessimistic. The kit's mismatch is random and area-scaled only, so a run shows no gradient and gives no credit to the pixel pair's common-centroid placement. cap_cmim draws 1% over sqrt(W L) for each instance, and the rppd and rhigh wrappers draw their sheet resistance, W and L for each instance.
 
 **A mismatch frame failed on a message from the co-simulator.** One of six runs at tt stopped with "Error: time reversal (1.6525843e-05->1.652582165e-05) in Icarus Shim VPI!". ngspice had rejected a time point after the logic had advanced to it, so the logic went on 22 ps ahead of the analog part. The shim only reports this and carries on, and the frame's code was complete. The bench runner now passes such a report where the logic is less than 1 ns ahead and fails every other error as before (tests in tests/test_frames.py).
+
+**The extracted tile and a crowded machine raised the cost of a frame.** The extracted tile holds each pixel's four reference units as separate devices, 192 more PSP instances in the macro, and the focused frame at tt took 152 s of analysis time against 118 s with the tile's schematic (one thread, quiet machine, same iterations). In the first CI run with every bench, the sign-off ran several benches at once, each with its frames side by side, so far more ngspice processes than cores shared the machine, and the same focus frames took about 386 s each. That CI run took 31 minutes and 213 CPU-minutes. The bench runner now holds one of as many lock files as there are cores for each run, so no more whole-macro runs than cores run at once.
