@@ -25,3 +25,6 @@ export FASTROUTE_TCL = $(NAPIX_ROOT)/flow/fastroute.tcl
 
 # Leave out the decap cells, which the detailed router cannot reach cleanly.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Insert the platform's metal fill, which meets the top-metal and Metal5 coverage rules of the block.
+export USE_FILL = 1

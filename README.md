@@ -49,7 +49,7 @@ Two further configurations hold what the locked corners do not. The drawn tile a
 
 Four planted faults are each caught: the integrator's Miller capacitor at a tenth (integrator phase margin), the comparator's storage capacitor at a hundredth (converter offset, which also moves the model's fitted offset from -0.06 to -7.6 LSB and its INL from 0.78 to 7.1 LSB in a `signoff sim` of the model bench at tt on a patched copy), the de-integration latency left out of the FSM's count (FSM bench), and a summing-line bar one column short in the tile's layout (LVS).
 
-What is not met stands in `signoff/pending`: the frame cost, which stays above its aim (see Simulation time), and 15 density items that the stock flow leaves on the small FSM block and that only the chip's fill can meet. The datasheet is doc/datasheet.md, the model and its records are described in doc/model.md, and the logic in doc/logic.md.
+What is not met stands in `signoff/pending`: the frame cost and the CI's CPU, which stay above their aims (see Simulation time), and 12 density items that the stock flow leaves on the small FSM block even with its metal fill, which only the chip's fill can meet. The flow's metal fill was added after the CI run above, in a flow run on a scratch copy with the same slack and violation figures. The datasheet is doc/datasheet.md, the model and its records are described in doc/model.md, and the logic in doc/logic.md.
 
 ## Getting started
 
