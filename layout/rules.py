@@ -11,6 +11,7 @@ import klayout.db as db
 # GDS numbers of the kit's layer table (drawing purpose)
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 GATPOLY, MIM = (5, 0), (36, 0)
+KIT_PASSIVES = {"cparasitic", "rhigh", "rppd", "rsil", "cap_rfcmim", "dantenna", "dpantenna"}
 MOS_MODEL = re.compile(r"sg13_(hv|lv)_[np]mos")
 METAL = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0)}
 
@@ -140,17 +141,22 @@ def read_netlist(path, depth=0):
 def netlist_devices(path, cell):
     """MOS and cap_cmim devices of a cell in a SPICE netlist, through its subcircuits and m= factors."""
     text = read_netlist(pathlib.Path(path))
-    bodies, current = {}, None
+    bodies, ports, current = {}, {}, None
     for line in text.splitlines():
         words = line.split("$")[0].split()
         if not words or words[0].startswith("*"):
             continue
         if words[0] == ".subckt":
+            if current is not None:
+                raise RuleError(f"{path} opens {words[1]} inside another subcircuit")
             current = bodies.setdefault(words[1], [])
+            ports[words[1]] = [word for word in words[2:] if "=" not in word]
         elif words[0] == ".ends":
             current = None
         elif current is not None and words[0][0] in "xmc":
             current.append(words)
+    if current is not None:
+        raise RuleError(f"{path} ends inside a subcircuit")
 
     def count(name, depth=0):
         if name not in bodies or depth > 20:
@@ -165,8 +171,12 @@ def netlist_devices(path, cell):
             elif model == "cap_cmim":
                 found["mim"] += factor
             elif model in bodies:
+                if len(plain) - 1 != len(ports[model]):
+                    raise RuleError(f"{words[0]} has {len(plain) - 1} nodes, but {model} has {len(ports[model])} ports")
                 for kind, number in count(model, depth + 1).items():
                     found[kind] += factor * number
+            elif words[0][0] == "x" and model not in KIT_PASSIVES:
+                raise RuleError(f"{path} has no subcircuit {model}, which {words[0]} uses")
         return found
 
     return {kind: round(number) for kind, number in count(cell.lower()).items()}

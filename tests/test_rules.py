@@ -231,3 +231,15 @@ def test_truncated_gds_fails(tmp_path):
 def test_two_top_cells_fail(tmp_path):
     code, figures = measure(draw(tmp_path, line_pair("Metal1", 0.4, 0.2, 2.0), tops=2))
     assert code != 0 and not figures
+
+
+@pytest.mark.parametrize("text", [
+    "* truncated\n.subckt case a b vss\nX0 a b vss vss sg13_hv_nmos w=1u l=0.45u\nXC a vss cap_cmim w=2u l=2u\n",
+    "* missing subcircuit\n.subckt case a vss\nX0 a a vss vss sg13_hv_nmos w=1u l=0.45u m=2\nXC a vss cap_cmim w=2u l=2u\n"
+    "X9 a vss absent\n.ends case\n",
+    "* port count\n.subckt half a vss\nX0 a a vss vss sg13_hv_nmos w=1u l=0.45u m=2\n.ends half\n"
+    ".subckt case a vss\nX1 a a vss half\nXC a vss cap_cmim w=2u l=2u\n.ends case\n",
+])
+def test_garbled_netlist_fails(tmp_path, text):
+    code, figures = measure(draw(tmp_path, TWO_GATES_ONE_MIM), "--netlist", netlist(tmp_path, text))
+    assert code != 0 and not figures
