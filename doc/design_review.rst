@@ -30,8 +30,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - R4
      - With the focused spot at 50% of full scale the uniform spot reads 4 to 10 codes, so one code is 10 to 25% of the ratio against the 10% model-agreement limit.
      - serious
-     - Focused sum near 53% of full scale at tt (I_DEINT 2.125 uA, full scale 8.5 uA), so that fast and cold stays on scale; the model is to compute integer codes through the measured pedestal, offset, comparator delay and latency.
-     - focus bench prints both codes at every corner; model bench (not built yet)
+     - I_DEINT is 2.125 uA (full scale 8.5 uA), so the focused code is 121 at tt on the extracted tile and stays under full scale at fast and cold. The model computes integer codes through the measured pedestal, offset, converter delay and latency, and reads the transistors' codes exactly at the three corners; the uniform code at fast_hot (7.96 clocks) sits near a code edge.
+     - focus bench prints both codes at every corner; model bench (model_agreement at every corner)
    * - R5
      - During Reset the photocurrent loads VRST, so every storage node starts low by up to 2.7 mV for 64 nA and by 10 LSB worth for 64 pixels at 20 nA.
      - serious
