@@ -21,7 +21,7 @@ The analog part runs from VDDA (3.0 to 3.6 V) on sg13_hv devices and cap_cmim. T
 
 ## Results
 
-Every figure below comes from the CI run of commit 1f79827 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-24), whose three sign-offs ended in SIGNOFF PASS. The pixel tile is simulated from its drawn layout with extracted capacitance in every bench that holds it; the other analog blocks are transistor schematics, and the logic is the RTL co-simulated in ngspice. signoff's tables call every transistor figure "schematic", but each run's cells.spice holds the tile as extracted by Magic. The limits are the specification's.
+Every figure below comes from the CI run of commit 197c499 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-24), whose three sign-offs ended in SIGNOFF PASS. The two CI runs before it, of commits 46161c7 and 1f79827, gave the same figures. The pixel tile is simulated from its drawn layout with extracted capacitance in every bench that holds it; the other analog blocks are transistor schematics, and the logic is the RTL co-simulated in ngspice. signoff's tables call every transistor figure "schematic", but each run's cells.spice holds the tile as extracted by Magic. The limits are the specification's.
 
 | Row | Limit | tt | slow_cold | fast_hot | View | Bench |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Two further configurations hold what the locked corners do not. The drawn tile a
 
 Four planted faults are each caught: the integrator's Miller capacitor at a tenth (integrator phase margin), the comparator's storage capacitor at a hundredth (converter offset, which also moves the model's fitted offset from -0.06 to -7.6 LSB and its INL from 0.78 to 7.1 LSB in a `signoff sim` of the model bench at tt on a patched copy), the de-integration latency left out of the FSM's count (FSM bench), and a summing-line bar one column short in the tile's layout (LVS).
 
-What is not met stands in `signoff/pending`: the frame cost and the CI's CPU, which stay above their aims (see Simulation time), and 12 density items that the stock flow leaves on the small FSM block even with its metal fill, which only the chip's fill can meet. The flow's metal fill was added after the CI run above, in a flow run on a scratch copy with the same slack and violation figures. The datasheet is doc/datasheet.md, the model and its records are described in doc/model.md, and the logic in doc/logic.md.
+What is not met stands in `signoff/pending`: the frame cost and the CI's CPU, which stay above their aims (see Simulation time), and 12 density items that the stock flow leaves on the small FSM block even with its metal fill, which only the chip's fill can meet. The datasheet is doc/datasheet.md, the model and its records are described in doc/model.md, and the logic in doc/logic.md.
 
 ## Getting started
 
@@ -88,4 +88,4 @@ Other targets run work that is too long for CI or makes the documents: `make cro
 
 Every whole-macro run caps its step at 5 ns, a tenth of the clock, with reltol 1e-3 (doc/design_notes.md, Simulation). Every whole-macro bench except the wake-up bench runs each spot as a single-frame run from power-up to two clocks after its strobe, side by side, and no more runs at once than the machine has cores. One frame at tt with the extracted tile (the focused spot, 640 clocks from power-up to its code) took 152 s of ngspice analysis time on one thread on a quiet machine, against 118 s with the tile's schematic, so a 1000-clock frame costs about 2.5 CPU-minutes and the aim of 2 is missed. Run alongside many others, the same frame cost up to 2.5 times as much CPU.
 
-The CI run of commit 1f79827 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 28.8 minutes of wall time and 193 CPU-minutes (user time of the whole run, as `time` gave it). The ngspice analysis time of the whole-macro benches, as each bench prints it (analysis_s), was 612 to 691 s for the focus bench's three frames at a corner, 567 to 586 s for the over-range bench's two, 879 to 953 s for the linearity bench's four, 313 to 352 s for the model bench's two (and 45 to 47 s for its block runs), and 344 to 417 s for each mismatch sample's two frames. The previous CI run, with the same figures but no limit on the number of runs at once, took 31.3 minutes and 213 CPU-minutes. The whole CI is therefore within the aim of 30 minutes on 8 cores but far above the aim of 100 CPU-minutes, and on a 2-core machine it would need well over an hour. Both shortfalls stand in `signoff/pending`.
+The CI run of commit 197c499 (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 24.2 minutes of wall time and 158 CPU-minutes (user time of the whole run, as `time` gave it). The ngspice analysis time of the whole-macro benches, as each bench prints it (analysis_s), was 454 to 569 s for the focus bench's three frames at a corner, 562 to 573 s for the over-range bench's two, 726 to 797 s for the linearity bench's four, 242 to 262 s for the model bench's two, and 256 to 305 s for each mismatch sample's two frames. The earlier run of commit 46161c7, with the same figures but no limit on the number of runs at once, took 31.3 minutes and 213 CPU-minutes. The whole CI is therefore within the aim of 30 minutes on 8 cores but well above the aim of 100 CPU-minutes, and on a 2-core machine it would need over an hour. Both shortfalls stand in `signoff/pending`.

@@ -134,7 +134,7 @@ The macro draws 0.30 mW from VDDA and VDDD at tt while converting (focus bench),
 
 ## Results
 
-Every figure below comes from the CI run of commit 1f79827 of 2026-12-24 (`.ci/run` on a clean clone, SIGNOFF PASS for all three sign-off configurations). The tile is simulated from its drawn layout with extracted capacitance wherever a bench holds it, the other analog blocks are transistor schematics, and the FSM is its RTL co-simulated in ngspice. Rows marked (own) are the project's own rows beside the specification's. A mismatch row gives its worst sample.
+Every figure below comes from the CI run of commit 197c499 of 2026-12-24 (`.ci/run` on a clean clone, SIGNOFF PASS for all three sign-off configurations). The tile is simulated from its drawn layout with extracted capacitance wherever a bench holds it, the other analog blocks are transistor schematics, and the FSM is its RTL co-simulated in ngspice. Rows marked (own) are the project's own rows beside the specification's. A mismatch row gives its worst sample.
 
 | Row | Limit | tt | slow_cold | fast_hot | fast_cold | View |
 |---|---|---|---|---|---|---|
