@@ -3,7 +3,6 @@
 import concurrent.futures
 import os
 import pathlib
-import re
 import resource
 import sys
 
@@ -72,11 +71,10 @@ def sense_deck(header, netlist):
     start = TISOLATE + 10 * model.CLOCK
     freeze = TISOLATE + EXPOSURE * model.CLOCK
     text = bench.template("sense.sp", header, netlist, folder="model")
-    flat = storage_flattened(netlist)
     saves, measures = [], []
     for pixel in range(model.PIXELS):
         tile, spot = place(pixel)
-        node = f"v(xt{tile}.xp{spot}_s)" if flat else f"v(xt{tile}.xp{spot}.s)"
+        node = f"v({bench.storage_node(netlist, f'xt{tile}', spot)})"
         saves.append(node)
         measures += [
             f"meas tran sreset{pixel} find {node} at={start - 2 * model.CLOCK:.4e}",
@@ -87,16 +85,6 @@ def sense_deck(header, netlist):
     return (text.replace("@PHOTODIODES@", photodiodes).replace("@EXPCLOCKS@", str(EXPOSURE))
             .replace("@SAVES@", " ".join(saves)).replace("@MEASURES@", "\n".join(measures))
             .replace("@TSTOP@", f"{freeze + 0.5e-6:.4e}"))
-
-
-def storage_flattened(netlist):
-    """Whether the tile's storage nodes are flat nets (xp0_s, as extracted) or pixel nodes (xp0.s)."""
-    tile = bench.subcircuit_text(pathlib.Path(netlist).read_text(), "napix_tile")
-    if re.search(r"(?i)\bxp0_s\b", tile):
-        return True
-    if re.search(r"(?im)^\s*xp0\s", tile):
-        return False
-    raise measure.MeasureError("the tile has neither a pixel instance xp0 nor a storage net xp0_s to probe")
 
 
 def sense(folder, header, netlist):

@@ -174,7 +174,7 @@ def noise_runs(run, vrst):
     # reset noise of one storage node
     pads = " ".join(f"pd{index}" for index in range(16))
     photodiodes = "\n".join(f"XPD{index} pd{index} 0 drive napix_photodiode" for index in range(16))
-    node = "xtile.xp0_s" if bench.storage_flattened(netlist) else "xtile.xp0.s"
+    node = napix_bench.storage_node(netlist, "xtile", 0)
     deck = napix_bench.template("noise_node.sp", str(header), str(netlist), folder="model")
     text = spice(deck.replace("@PADS@", pads).replace("@PHOTODIODES@", photodiodes).replace("@NODE@", node),
                  "noise_node", folder, environment)

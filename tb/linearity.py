@@ -9,7 +9,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import frames  # noqa: E402
 import napix_measure as measure  # noqa: E402
-from napix_bench import analysis_seconds, inline, netlist_cells, run, run_all, template  # noqa: E402
+from napix_bench import analysis_seconds, inline, netlist_cells, run, run_all, storage_node, template  # noqa: E402
 
 CLOCK = 50e-9
 DEINT_NOMINAL = 2.125e-6
@@ -142,21 +142,12 @@ def pixel_transfer(folder, header, netlist):
     return [(drop, (current - currents[0]) / 16) for drop, current in zip(drops, currents)]
 
 
-def storage_node(netlist):
-    """The first pixel's storage node as ngspice names it: an extracted tile is flat, so xp0/s is xp0_s."""
-    text = pathlib.Path(netlist).read_text()
-    body = re.search(r"(?ims)^\.subckt\s+napix_tile\b(.*?)^\.ends", text)
-    if body is None:
-        raise measure.MeasureError(f"{netlist} holds no napix_tile")
-    return "xtile.xp0_s" if re.search(r"(?i)(?<!\S)xp0_s(?!\S)", body[1]) else "xtile.xp0.s"
-
-
 def sense_capacitance(folder, header, netlist, root):
     """Charge over drop of one pixel's storage node and photodiode, integrating together."""
     pads = " ".join(f"pd{index}" for index in range(16))
     photodiodes = "\n".join(f"XPD{index} pd{index} 0 level napix_photodiode" for index in range(16))
     deck = CAPACITANCE_DECK.format(header=header, netlist=netlist, root=root, pads=pads, photodiodes=photodiodes,
-                                   storage=storage_node(netlist))
+                                   storage=storage_node(netlist, "xtile", 0))
     text = run(deck, "sense_capacitance", folder)
     farads = measure.number(measure.figures(text), "sense_farads")
     if not 30e-15 < farads < 200e-15:

@@ -82,6 +82,16 @@ def subcircuit_text(text, cell):
     return match[0]
 
 
+def storage_node(netlist, tile, pixel):
+    """A pixel's storage node as ngspice names it: flat in an extracted tile (xp0_s), a pixel's node otherwise."""
+    text = subcircuit_text(pathlib.Path(netlist).read_text(), "napix_tile")
+    if re.search(r"(?i)\bxp0_s\b", text):
+        return f"{tile}.xp{pixel}_s"
+    if re.search(r"(?im)^\s*xp0\s", text):
+        return f"{tile}.xp{pixel}.s"
+    raise measure.MeasureError("the tile has neither a pixel instance xp0 nor a storage net xp0_s to probe")
+
+
 def netlist_cells(netlist, cells=LEAF_CELLS):
     """Subcircuits of a sign-off netlist; each leaf cell must be there with its schematic's port count."""
     try:

@@ -312,14 +312,14 @@ def test_fit_delay_is_what_the_conversion_leaves():
 
 # netlists
 
-@pytest.mark.parametrize("name, flat", [("netlist_tile_flat.spice", True), ("netlist_tile_pixels.spice", False)])
-def test_storage_nodes_of_extracted_and_schematic_tiles(name, flat):
-    assert bench.storage_flattened(CASES / name) is flat
+@pytest.mark.parametrize("name, node", [("netlist_tile_flat.spice", "xt2.xp5_s"), ("netlist_tile_pixels.spice", "xt2.xp5.s")])
+def test_storage_nodes_of_extracted_and_schematic_tiles(name, node):
+    assert napix_bench.storage_node(CASES / name, "xt2", 5) == node
 
 
 def test_tile_without_storage_nodes_fails():
     with pytest.raises(measure.MeasureError, match="xp0_s"):
-        bench.storage_flattened(CASES / "netlist_known.spice")
+        napix_bench.storage_node(CASES / "netlist_known.spice", "xtile", 0)
 
 
 def test_known_netlist_is_read():
