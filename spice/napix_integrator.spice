@@ -7,10 +7,26 @@ XMT TAIL IB VSS VSS sg13_hv_nmos w=4u l=2u m=2 $ tail, 10 uA
 XM7 OUT IB VSS VSS sg13_hv_nmos w=4u l=2u m=5 $ output sink, 25 uA covers the 8.5 uA line plus transients
 
 * compare SUM with VCM
-XM1 X SUM TAIL VSS sg13_hv_nmos w=40u l=2u $ inverting input, 80 um2 for 0.8 mV threshold sigma
-XM2 Y VCM TAIL VSS sg13_hv_nmos w=40u l=2u $ non-inverting input, matched to XM1
-XM3 X X VDDA VDDA sg13_hv_pmos w=8u l=1u $ mirror diode, moderate inversion at 5 uA
-XM4 Y X VDDA VDDA sg13_hv_pmos w=8u l=1u $ mirror output
+* Each input is four 10/2 um fingers, 80 um2 for 0.8 mV threshold sigma, placed A B B A A B B A between dummies.
+XMD1 VSS VSS VSS VSS sg13_hv_nmos w=10u l=2u $ dummy
+XM1A X SUM TAIL VSS sg13_hv_nmos w=10u l=2u
+XM2A Y VCM TAIL VSS sg13_hv_nmos w=10u l=2u
+XM2B Y VCM TAIL VSS sg13_hv_nmos w=10u l=2u
+XM1B X SUM TAIL VSS sg13_hv_nmos w=10u l=2u
+XM1C X SUM TAIL VSS sg13_hv_nmos w=10u l=2u
+XM2C Y VCM TAIL VSS sg13_hv_nmos w=10u l=2u
+XM2D Y VCM TAIL VSS sg13_hv_nmos w=10u l=2u
+XM1D X SUM TAIL VSS sg13_hv_nmos w=10u l=2u
+XMD2 VSS VSS VSS VSS sg13_hv_nmos w=10u l=2u $ dummy
+
+* mirror the pair's current
+* The diode XM3 and the output XM4 are two 4/1 um fingers each, moderate inversion at 5 uA, placed A B B A between dummies.
+XMD3 VDDA VDDA VDDA VDDA sg13_hv_pmos w=4u l=1u $ dummy
+XM3A X X VDDA VDDA sg13_hv_pmos w=4u l=1u
+XM4A Y X VDDA VDDA sg13_hv_pmos w=4u l=1u
+XM4B Y X VDDA VDDA sg13_hv_pmos w=4u l=1u
+XM3B X X VDDA VDDA sg13_hv_pmos w=4u l=1u
+XMD4 VDDA VDDA VDDA VDDA sg13_hv_pmos w=4u l=1u $ dummy
 
 * drive the output
 XM6 OUT Y VDDA VDDA sg13_hv_pmos w=8u l=1u m=8 $ output driver, wide for gm at 25 uA and a high second pole
