@@ -1,5 +1,6 @@
 napix pixel current at a 0.6 V drop
-* One pixel of the first tile lit at 16 nA for 55 clocks; the whole array loads the reference line
+* One pixel of the first tile lit at 16 nA for the exposure nearest a 0.6 V drop; the whole array loads
+* the reference line
 .include spice/napix_tile.spice
 .include spice/napix_bias.spice
 .include spice/napix_vref.spice
@@ -8,7 +9,8 @@ napix pixel current at a 0.6 V drop
 .include tb/photodiode.spice
 .include tb/reference.spice
 .param tclk=50n
-.param tisolate=1.5u tstart='tisolate+10*tclk' tfreeze='tisolate+55*tclk'
+.param tisolate=1.5u tstart='tisolate+10*tclk'
+.param expclocks=90 tfreeze='tisolate+expclocks*tclk'
 
 * supplies and reference
 VVDDA vdda 0 {vdd}
@@ -113,20 +115,60 @@ XCWR vrst 0 cparasitic c=60f
 XCWRSTL rstl 0 cparasitic c=60f
 XCWSHL shl 0 cparasitic c=60f
 
-.tran 5n {tfreeze+0.5u}
+.control
+save v(xt0.xp0.s) v(xt0.xp1.s) v(vrst) i(vpsla)
+let tclk = 50n
+let tisolate = 1.5u
+let tstart = tisolate + 10*tclk
+
+* find the exposure nearest a 0.6 V drop
+* The search keeps the shutter open for 90 clocks and takes the clock at which the lit node passes
+* 0.6 V below its reset level. The freeze adds well under a clock's worth of drop.
+tran 5n 6.5u
+let tbefore = tstart - 2*tclk
+meas tran sbefore find v(xt0.xp1.s) at=$&tbefore
+let target = sbefore - 0.6
+meas tran tcross when v(xt0.xp0.s)=$&target fall=1
+let clocks = floor((tcross - tisolate)/tclk + 0.5)
+echo "exposure_clocks = $&clocks"
+set clocks = "$&clocks"
+alterparam expclocks = $clocks
+reset
+
+* expose for that many clocks and freeze
+setplot const
+let tfreeze = tisolate + $clocks*tclk
+let tstop = tfreeze + 0.5u
+tran 5n $&tstop
+
 * lit pixel: line current at reset and after the freeze
-.meas tran ireset avg i(vpsla) from={tstart-4*tclk} to={tstart-2*tclk}
-.meas tran ilit avg i(vpsla) from={tfreeze+0.3u} to={tfreeze+0.5u}
-.meas tran current_ua param='(ilit-ireset)*1e6'
+let from = tstart - 4*tclk
+let to = tstart - 2*tclk
+meas tran ireset avg i(vpsla) from=$&from to=$&to
+let from = tfreeze + 0.3u
+let to = tfreeze + 0.5u
+meas tran ilit avg i(vpsla) from=$&from to=$&to
+let current_ua = (ilit - ireset)*1e6
+echo "current_ua = $&current_ua"
+
 * dark pixel: storage node from before reset release to after the freeze
-.meas tran sreset find v(xt0.xp1.s) at={tstart-2*tclk}
-.meas tran sfrozen find v(xt0.xp1.s) at={tfreeze+0.4u}
-.meas tran sreleased find v(xt0.xp1.s) at={tstart-0.2*tclk}
-.meas tran sexposed find v(xt0.xp1.s) at={tfreeze-0.2*tclk}
-.meas tran reset_pedestal_mv param='(sreleased-sreset)*1e3'
-.meas tran freeze_pedestal_mv param='(sfrozen-sexposed)*1e3'
-.meas tran pedestal_mv param='(sfrozen-sreset)*1e3'
-.meas tran vrst_v find v(vrst) at={tstart-2*tclk}
-.meas tran slit find v(xt0.xp0.s) at={tfreeze+0.4u}
-.meas tran drop_lit_v param='sreset-slit'
+let at = tstart - 2*tclk
+meas tran sreset find v(xt0.xp1.s) at=$&at
+meas tran vrst_v find v(vrst) at=$&at
+let at = tfreeze + 0.4u
+meas tran sfrozen find v(xt0.xp1.s) at=$&at
+meas tran slit find v(xt0.xp0.s) at=$&at
+let at = tstart - 0.2*tclk
+meas tran sreleased find v(xt0.xp1.s) at=$&at
+let at = tfreeze - 0.2*tclk
+meas tran sexposed find v(xt0.xp1.s) at=$&at
+let reset_pedestal_mv = (sreleased - sreset)*1e3
+let freeze_pedestal_mv = (sfrozen - sexposed)*1e3
+let pedestal_mv = (sfrozen - sreset)*1e3
+let drop_lit_v = sreset - slit
+echo "reset_pedestal_mv = $&reset_pedestal_mv"
+echo "freeze_pedestal_mv = $&freeze_pedestal_mv"
+echo "pedestal_mv = $&pedestal_mv"
+echo "drop_lit_v = $&drop_lit_v"
+.endc
 .end

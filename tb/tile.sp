@@ -1,10 +1,11 @@
 napix tile focused and spread exposures
-* Two tiles see the same total photocurrent for 55 clocks: a 2 by 2 spot at 16 nA a pixel
-* (a 0.6 V drop) and all 16 pixels at 4 nA. Each tile has the array's reference current density.
+* Two tiles see the same total photocurrent: a 2 by 2 spot at 16 nA a pixel and all 16 pixels at 4 nA,
+* for the exposure nearest a 0.6 V drop of the spot. Each tile has the array's reference current density.
 .include spice/napix_tile.spice
 .include tb/photodiode.spice
 .param tclk=50n
-.param tisolate=1.5u tstart='tisolate+10*tclk' tfreeze='tisolate+55*tclk'
+.param tisolate=1.5u tstart='tisolate+10*tclk'
+.param expclocks=90 tfreeze='tisolate+expclocks*tclk'
 
 * supply and photocurrent levels
 VVDDA vdda 0 {vdd}
@@ -60,23 +61,62 @@ XPDS14 pds14 0 spread napix_photodiode
 XPDS15 pds15 0 spread napix_photodiode
 XSPREAD vdda 0 vrsts slas rstl shl pds0 pds1 pds2 pds3 pds4 pds5 pds6 pds7 pds8 pds9 pds10 pds11 pds12 pds13 pds14 pds15 napix_tile
 
-.tran 5n {tfreeze+0.5u}
-* line currents at reset, during isolate, and after the freeze
-.meas tran resetf avg i(vprobef) from={tstart-4*tclk} to={tstart-2*tclk}
-.meas tran resets avg i(vprobes) from={tstart-4*tclk} to={tstart-2*tclk}
-.meas tran frozenf avg i(vprobef) from={tfreeze+0.3u} to={tfreeze+0.5u}
-.meas tran frozens avg i(vprobes) from={tfreeze+0.3u} to={tfreeze+0.5u}
-.meas tran focused_ua param='(frozenf-resetf)*1e6'
-.meas tran spread_ua param='(frozens-resets)*1e6'
-.meas tran ratio param='(frozenf-resetf)/(frozens-resets)'
+.control
+save v(xfocus.xp0.s) v(xspread.xp0.s) v(xfocus.xp15.s) i(vprobef) i(vprobes)
+let tclk = 50n
+let tisolate = 1.5u
+let tstart = tisolate + 10*tclk
+
+* find the exposure nearest a 0.6 V drop of the spot
+* The search keeps the shutters open for 90 clocks and takes the clock at which a lit node of the spot
+* passes 0.6 V below its reset level. The freeze adds well under a clock's worth of drop.
+tran 5n 6.5u
+let tbefore = tstart - 2*tclk
+meas tran sbefore find v(xfocus.xp0.s) at=$&tbefore
+let target = sbefore - 0.6
+meas tran tcross when v(xfocus.xp0.s)=$&target fall=1
+let clocks = floor((tcross - tisolate)/tclk + 0.5)
+echo "exposure_clocks = $&clocks"
+set clocks = "$&clocks"
+alterparam expclocks = $clocks
+reset
+
+* expose both tiles for that many clocks and freeze
+setplot const
+let tfreeze = tisolate + $clocks*tclk
+let tstop = tfreeze + 0.5u
+tran 5n $&tstop
+
+* line currents at reset and after the freeze
+let from = tstart - 4*tclk
+let to = tstart - 2*tclk
+meas tran resetf avg i(vprobef) from=$&from to=$&to
+meas tran resets avg i(vprobes) from=$&from to=$&to
+let from = tfreeze + 0.3u
+let to = tfreeze + 0.5u
+meas tran frozenf avg i(vprobef) from=$&from to=$&to
+meas tran frozens avg i(vprobes) from=$&from to=$&to
+let focused_ua = (frozenf - resetf)*1e6
+let spread_ua = (frozens - resets)*1e6
+let ratio = (frozenf - resetf)/(frozens - resets)
+echo "focused_ua = $&focused_ua"
+echo "spread_ua = $&spread_ua"
+echo "ratio = $&ratio"
+
 * drops of a lit pixel of each tile, and the pedestal of a dark pixel
-.meas tran litreset find v(xfocus.xp0.s) at={tstart-2*tclk}
-.meas tran litfrozen find v(xfocus.xp0.s) at={tfreeze+0.4u}
-.meas tran focused_drop_v param='litreset-litfrozen'
-.meas tran spreadreset find v(xspread.xp0.s) at={tstart-2*tclk}
-.meas tran spreadfrozen find v(xspread.xp0.s) at={tfreeze+0.4u}
-.meas tran spread_drop_v param='spreadreset-spreadfrozen'
-.meas tran darkreset find v(xfocus.xp15.s) at={tstart-2*tclk}
-.meas tran darkfrozen find v(xfocus.xp15.s) at={tfreeze+0.4u}
-.meas tran pedestal_mv param='(darkfrozen-darkreset)*1e3'
+let before = tstart - 2*tclk
+let after = tfreeze + 0.4u
+meas tran litreset find v(xfocus.xp0.s) at=$&before
+meas tran litfrozen find v(xfocus.xp0.s) at=$&after
+meas tran spreadreset find v(xspread.xp0.s) at=$&before
+meas tran spreadfrozen find v(xspread.xp0.s) at=$&after
+meas tran darkreset find v(xfocus.xp15.s) at=$&before
+meas tran darkfrozen find v(xfocus.xp15.s) at=$&after
+let focused_drop_v = litreset - litfrozen
+let spread_drop_v = spreadreset - spreadfrozen
+let pedestal_mv = (darkfrozen - darkreset)*1e3
+echo "focused_drop_v = $&focused_drop_v"
+echo "spread_drop_v = $&spread_drop_v"
+echo "pedestal_mv = $&pedestal_mv"
+.endc
 .end
