@@ -16,10 +16,12 @@ COSIM_SOURCES := rtl/napix_fsm_cosim.sv $(FSM_SOURCES)
 COSIM_VVP := $(RTL_DIR)/napix_fsm_cosim.vvp
 LAYOUT_DIR := $(BUILD_DIR)/layout
 TILE_GDS := $(LAYOUT_DIR)/napix_tile.gds
+BIAS_GDS := $(LAYOUT_DIR)/napix_bias.gds
+INTEGRATOR_GDS := $(LAYOUT_DIR)/napix_integrator.gds
 FSM_DIR := $(BUILD_DIR)/fsm
 VVP ?= vvp
 
-.PHONY: all rtl layout plot plots lint smoke fsm flow clean
+.PHONY: all rtl layout layout-tile layout-bias layout-integrator plot plots lint smoke fsm flow clean
 
 all: rtl layout
 
@@ -29,13 +31,23 @@ $(COSIM_VVP): $(COSIM_SOURCES)
 	mkdir -p $(RTL_DIR)
 	$(IVERILOG) -g2012 -Wall -s napix_fsm_cosim -o $@ $(COSIM_SOURCES)
 
-# The tile is drawn on every call; the planted layout fault relies on it.
-layout:
+# Draw every block on every call; the planted layout faults rely on it.
+layout: layout-tile layout-bias layout-integrator
+
+layout-tile:
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/napix_tile.py $(TILE_GDS)
 
-# the committed plot of the tile
+layout-bias:
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/napix_bias.py $(BIAS_GDS)
+
+layout-integrator:
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/napix_integrator.py $(INTEGRATOR_GDS)
+
+# the committed plots of the drawn blocks
 plot: layout
 	$(KLAYOUT) -zz -rd gds=$(TILE_GDS) -rd png=doc/tile.png -rd size=700 -r layout/plot.py
+	$(KLAYOUT) -zz -rd gds=$(BIAS_GDS) -rd png=doc/bias.png -rd size=700 -r layout/plot.py
+	$(KLAYOUT) -zz -rd gds=$(INTEGRATOR_GDS) -rd png=doc/integrator.png -rd size=700 -r layout/plot.py
 
 # the datasheet's curves, drawn from the focus bench of a sign-off run
 FOCUS_RESULTS ?= $(BUILD_DIR)/signoff/napix/spec/focus
@@ -85,6 +97,8 @@ test: requirements rtl layout
 	@echo "Open rows (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/napix_tile.toml
+	signoff run signoff/napix_bias.toml
+	signoff run signoff/napix_integrator.toml
 	signoff run signoff/napix_macro.toml
 	signoff run signoff/napix.toml
 

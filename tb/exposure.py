@@ -14,7 +14,8 @@ TARGET = 0.6
 
 def pixel_deck(header, netlist):
     """The pixel bench as a command bench's deck, its probes renamed for the netlist's tile."""
-    text = bench.template("pixel.sp", header, netlist)
+    title, _, body = bench.template("pixel.sp", header, netlist).partition("\n")
+    text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
     for pixel in (0, 1):
         text = text.replace(f"v(xt0.xp{pixel}.s)", f"v({bench.storage_node(netlist, 'xt0', pixel)})")
     return text

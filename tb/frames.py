@@ -6,6 +6,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import exposure  # noqa: E402
 import napix_bench as bench  # noqa: E402
 import napix_measure as measure  # noqa: E402
 
@@ -13,6 +14,9 @@ PIXELS = 64
 CENTRE = (27, 28, 35, 36)
 RING = (18, 19, 20, 21, 26, 29, 34, 37, 42, 43, 44, 45)
 FOCUS_EXPOSURE = 55
+# pixel 27 of the focused spot, the last place of the first tile
+FOCUSED_TILE = "xtop.xarray.xt0"
+FOCUSED_PLACE = 15
 
 
 def spot(levels):
@@ -38,16 +42,31 @@ def deck(text, clocks, levels, save="", measures=""):
     return text.replace("@SPOT@", spot(levels))
 
 
-def focus_runs():
-    """64 nA on 64, 16 and 4 pixels, each at EXP 55."""
+def drop_probe(netlist, clocks):
+    """Saved vector and measures for the drop of a pixel of the focused spot, from Isolate into Hold."""
+    node = f"v({bench.storage_node(netlist, FOCUSED_TILE, FOCUSED_PLACE)})"
+    measures = f"""
+* drop of a focused pixel, settled in Isolate against frozen in Hold
+let tsettled = tstart + 38*tclk
+let tfrozen = tstart + {30 + clocks + 2}*tclk
+meas tran vsettled find {node} at=$&tsettled
+meas tran vfrozen find {node} at=$&tfrozen
+let focused_drop = vsettled - vfrozen
+echo "focused_drop_v = $&focused_drop"
+"""
+    return f"save {node}", measures
+
+
+def focus_runs(clocks=FOCUS_EXPOSURE):
+    """64 nA on 64, 16 and 4 pixels, each for the given exposure."""
     return {
-        "lit64": (FOCUS_EXPOSURE, [1.0] * PIXELS),
-        "lit16": (FOCUS_EXPOSURE, lit(RING + CENTRE, 4.0)),
-        "lit4": (FOCUS_EXPOSURE, lit(CENTRE, 16.0)),
+        "lit64": (clocks, [1.0] * PIXELS),
+        "lit16": (clocks, lit(RING + CENTRE, 4.0)),
+        "lit4": (clocks, lit(CENTRE, 16.0)),
     }
 
 
-def overrange_runs():
+def overrange_runs(clocks=None):
     """Every pixel at 20 nA, at the shortest and the longest exposure that the bench tries."""
     return {"exp40": (40, [20.0] * PIXELS), "exp400": (400, [20.0] * PIXELS)}
 
@@ -59,12 +78,13 @@ def focus(logs, codes):
         values[f"frame{index}_code"] = str(single(codes, name))
     result = measure.focus(values)
     result["power_mw"] = measure.number(measure.figures(logs["lit4"]), "power_mw")
+    result["focused_drop_v"] = measure.number(measure.figures(logs["lit4"]), "focused_drop_v")
     return values, result
 
 
-def macro_runs():
+def macro_runs(clocks=FOCUS_EXPOSURE):
     """The uniform and the focused spot of the focus bench."""
-    runs = focus_runs()
+    runs = focus_runs(clocks)
     return {"lit64": runs["lit64"], "lit4": runs["lit4"]}
 
 
@@ -77,7 +97,9 @@ def macro(logs, codes):
     for index, name in enumerate(("lit64", "lit4"), 1):
         values[f"frame{index}_lit"] = name[3:]
         values[f"frame{index}_code"] = str(single(codes, name))
-    return values, measure.macro(values)
+    result = measure.macro(values)
+    result["focused_drop_v"] = measure.number(measure.figures(logs["lit4"]), "focused_drop_v")
+    return values, result
 
 
 def overrange(logs, codes):
@@ -91,20 +113,31 @@ def single(codes, name):
     return codes[name][0]
 
 
-BENCHES = {"focus": (focus_runs, focus), "macro": (macro_runs, macro), "overrange": (overrange_runs, overrange)}
+# bench: its runs, its judge, and whether its spots are exposed for a 0.6 V focused drop
+BENCHES = {"focus": (focus_runs, focus, True), "macro": (macro_runs, macro, True),
+           "overrange": (overrange_runs, overrange, False)}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=BENCHES)
     arguments = parser.parse_args(argv)
-    runs, judge = BENCHES[arguments.bench]
+    runs, judge, focused = BENCHES[arguments.bench]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
-        text = bench.template("frame.sp", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        decks = {name: deck(text, clocks, levels) for name, (clocks, levels) in runs().items()}
+        text = bench.template("frame.sp", header, netlist)
+        extra = {}
+        if focused:
+            clocks, _ = exposure.focused_exposure(header, netlist, folder / "exposure")
+            extra["exposure_clocks"] = clocks
+            save, measures = drop_probe(netlist, clocks)
+            decks = {name: deck(text, clocks, levels, save, measures) for name, (clocks, levels) in runs(clocks).items()}
+        else:
+            decks = {name: deck(text, clocks, levels) for name, (clocks, levels) in runs().items()}
         logs, codes = bench.run_all(decks, folder)
         values, result = judge(logs, codes)
+        result.update(extra)
         result["analysis_s"] = bench.analysis_seconds(logs)
     except (OSError, KeyError, measure.MeasureError) as error:
         print(f"Error: {arguments.bench} bench failed: {error}")

@@ -104,7 +104,7 @@ echo "array_isum = $&isum"
 """
 
 
-FRAME_SAVE = "save v(xtop.int) i(v.xtop.vpsla) i(v.xtop.vpdeint)"
+FRAME_SAVE = "save v(xtop.int) i(v.xtop.vpsla) i(v.xtop.vpdeint) v(xtop.xconv.out)"
 
 FRAME_MEASURES = """
 * summing-line current inside the integration window
@@ -118,6 +118,10 @@ echo "frame_isum = $&isum"
 meas tran isink avg i(v.xtop.vpdeint) from=$&tfrom to=$&tto
 let ideint = -isink
 echo "frame_ideint = $&ideint"
+
+* lowest integrator output from the window to the code, against the sink's compliance
+meas tran outmin min v(xtop.xconv.out) from=$&tint
+echo "frame_outmin = $&outmin"
 """
 
 
@@ -212,8 +216,9 @@ def uniform_frames(folder, text, clocks, photo):
     for index, name in enumerate(levels, 1):
         figures = measure.figures(logs[name])
         values[f"frame{index}_code"] = str(frames.single(codes, name))
-        for field in ("isum", "ideint"):
+        for field in ("isum", "ideint", "outmin"):
             values[f"frame{index}_{field}"] = str(measure.number(figures, f"frame_{field}"))
+    values["out_min_v"] = values[f"frame{len(levels)}_outmin"]
     values["analysis_s"] = str(analysis_seconds(logs))
     return values
 

@@ -4,13 +4,17 @@ import sys
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tb"))
+import exposure  # noqa: E402
 import frames  # noqa: E402
 import napix_bench  # noqa: E402
 import napix_measure as measure  # noqa: E402
 
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
-def logs(uniform_vcm, focused_vcm):
-    return {"lit64": f"power_mw = 0.3\nvcm_mv = {uniform_vcm}\n", "lit4": f"power_mw = 0.3\nvcm_mv = {focused_vcm}\n"}
+
+def logs(uniform_vcm, focused_vcm, drop="focused_drop_v = 0.597\n"):
+    return {"lit64": f"power_mw = 0.3\nvcm_mv = {uniform_vcm}\n",
+            "lit4": f"power_mw = 0.3\nvcm_mv = {focused_vcm}\n{drop}"}
 
 
 # one mismatch sample
@@ -20,6 +24,17 @@ def test_macro_known_ratio_and_step():
     assert result["step_lsb"] == 138
     assert result["code_focused"] == 150 and result["code_uniform"] == 12
     assert float(values["vcm_mv"]) == 1650.0
+
+
+def test_macro_focused_drop_from_the_focused_run():
+    _, result = frames.macro(logs(1650.0, 1650.0), {"lit64": [12], "lit4": [150]})
+    assert result["focused_drop_v"] == pytest.approx(0.597)
+
+
+@pytest.mark.parametrize("drop", ["", "focused_drop_v = nan\n"])
+def test_macro_missing_or_garbled_drop_fails(drop):
+    with pytest.raises(measure.MeasureError, match="focused_drop_v"):
+        frames.macro(logs(1650.0, 1650.0, drop), {"lit64": [12], "lit4": [150]})
 
 
 def test_macro_codes_not_swapped():
@@ -42,6 +57,32 @@ def test_macro_missing_level_fails():
 def test_macro_two_strobes_fail():
     with pytest.raises(measure.MeasureError, match="2 codes"):
         frames.macro(logs(1650.0, 1650.0), {"lit64": [12, 13], "lit4": [150]})
+
+
+# exposure for a 0.6 V focused drop
+def test_exposure_known_answer():
+    assert exposure.search_figures("exposure_clocks = 59\ndrop_lit_v = 0.6029\n") == (59, pytest.approx(0.6029))
+
+
+@pytest.mark.parametrize("drop", ["0.588", "0.612", "0.3", "1.2"])
+def test_exposure_drop_off_target_fails(drop):
+    with pytest.raises(measure.MeasureError, match="dropped"):
+        exposure.search_figures(f"exposure_clocks = 59\ndrop_lit_v = {drop}\n")
+
+
+@pytest.mark.parametrize("text", ["drop_lit_v = 0.6\n", "exposure_clocks = 58.5\ndrop_lit_v = 0.6\n",
+                                  "exposure_clocks = 5\ndrop_lit_v = 0.6\n", "exposure_clocks = x\ndrop_lit_v = 0.6\n"])
+def test_exposure_missing_or_garbled_fails(text):
+    with pytest.raises(measure.MeasureError):
+        exposure.search_figures(text)
+
+
+def test_drop_probe_times_follow_the_exposure():
+    netlist = CASES / "netlist_tile_flat.spice"
+    save, measures = frames.drop_probe(netlist, 59)
+    assert save == "save v(xtop.xarray.xt0.xp15_s)"
+    assert "tstart + 91*tclk" in measures and "tstart + 38*tclk" in measures
+    assert "vsettled - vfrozen" in measures
 
 
 # co-simulator time reversal
@@ -75,8 +116,8 @@ def fake_runs(isums, codes):
         for text in decks.values():
             assert "frame_isum" in text and "i(v.xtop.vpsla)" in text
             assert not any(mark in text for mark in ("@SPOT@", "@SAVE@", "@MEASURE@", "@EXPBITS@"))
-        logs = {name: f"frame_isum = {isum}\nframe_ideint = 2.1e-06\nTotal analysis time (seconds) = 90.5\n"
-                for name, isum in zip(names, isums)}
+        logs = {name: f"frame_isum = {isum}\nframe_ideint = 2.1e-06\nframe_outmin = {1.98 - isum * 1.6e5}\n"
+                      "Total analysis time (seconds) = 90.5\n" for name, isum in zip(names, isums)}
         return logs, {name: [code] for name, code in zip(names, codes)}
     return run_all
 
@@ -87,15 +128,26 @@ def test_uniform_frames_in_order(monkeypatch, tmp_path):
     values = linearity.uniform_frames(tmp_path, template, 40, [2.0, 5.0, 8.0])
     assert [values[f"frame{index}_code"] for index in range(1, 5)] == ["0", "26", "128", "232"]
     assert float(values["frame3_isum"]) == pytest.approx(4.2e-6)
+    assert float(values["out_min_v"]) == pytest.approx(1.98 - 7.7e-6 * 1.6e5)
     assert measure.linearity(values)["dark_code"] == 0
     assert float(values["analysis_s"]) == pytest.approx(362.0)
 
 
 def test_uniform_frames_missing_current_fails(monkeypatch, tmp_path):
     def run_all(decks, folder):
-        return {name: "frame_ideint = 2.1e-06\n" for name in decks}, {name: [1] for name in decks}
+        return ({name: "frame_ideint = 2.1e-06\nframe_outmin = 0.9\n" for name in decks},
+                {name: [1] for name in decks})
     monkeypatch.setattr(linearity, "run_all", run_all)
     with pytest.raises(measure.MeasureError, match="frame_isum"):
+        linearity.uniform_frames(tmp_path, "@SPOT@ @EXPBITS@", 40, [2.0, 5.0, 8.0])
+
+
+def test_uniform_frames_missing_output_level_fails(monkeypatch, tmp_path):
+    def run_all(decks, folder):
+        return ({name: "frame_isum = 1e-06\nframe_ideint = 2.1e-06\n" for name in decks},
+                {name: [1] for name in decks})
+    monkeypatch.setattr(linearity, "run_all", run_all)
+    with pytest.raises(measure.MeasureError, match="frame_outmin"):
         linearity.uniform_frames(tmp_path, "@SPOT@ @EXPBITS@", 40, [2.0, 5.0, 8.0])
 
 
