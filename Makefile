@@ -113,7 +113,7 @@ crossings:
 	python3 crossings/run.py
 
 # the model's records at typical, outside CI, each fitted to a fresh run of the model bench
-.PHONY: model-run model-linearity model-noise model-spgd
+.PHONY: model-run model-linearity model-noise model-spgd model-gaussian
 MODEL_RUN := build/signoff/napix.sim.model/spec/model/tt
 model-run: requirements rtl layout
 	@echo "model-run: block runs and two whole-macro frames at tt, about 7 CPU-minutes on 2 cores"
@@ -128,3 +128,6 @@ model-noise: model-run
 
 model-spgd: model-noise
 	python3 model/records.py spgd
+
+model-gaussian: model-run
+	python3 model/records.py gaussian

@@ -11,27 +11,47 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 sys.path.insert(0, str(ROOT / "model"))
+import exposure  # noqa: E402
 import frames  # noqa: E402
 import napix_bench as bench  # noqa: E402
 import napix_measure as measure  # noqa: E402
 import napix_model as model  # noqa: E402
 
-EXPOSURE = frames.FOCUS_EXPOSURE
 MISMATCH_SEED = 11
 MISMATCH_TILES = 16
 MISMATCH_DROP = 0.6
-CONVERTER_LINE = 0.33e-6
+CONVERTER_LINES = (0.2e-6, 1e-6, 2.5e-6, 4.5e-6, 6.5e-6, 8e-6)
 CONVERTER_DEINT = 2.125e-6
+FULL_SCALE = 4 * CONVERTER_DEINT
+ERROR_POINTS = (0.1, 0.5, 0.9)
 TISOLATE = 1.5e-6
 
+# The sense run uses an exposure and photocurrents that no judged frame uses (those are 1, 4 and 16 nA a
+# pixel at the judged exposure), so the comparison with the frames tests the fit rather than repeats it.
+SENSE_EXPOSURE = 70
+
 # Lit pixels of the sense run, photocurrent in nA. Tile 0 and tile 1 each hold four pixels with no lit
-# neighbour, tile 2 is lit evenly as by the uniform spot, and tile 3 stays dark for the pedestals.
-ISOLATED_LEVELS = {0: 16.0, 2: 4.0, 16: 1.0, 18: 0.5, 4: 8.0, 6: 2.0, 20: 12.0, 22: 0.25}
-UNIFORM_LEVEL = 1.0
-UNIFORM_TILE = 2
+# neighbour, tile 2 is lit at a spread of levels for the neighbour coupling, and tile 3 stays dark for the
+# pedestals.
+ISOLATED_LEVELS = {0: 15.0, 2: 3.0, 16: 0.7, 18: 0.3, 4: 8.0, 6: 1.5, 20: 11.0, 22: 5.0}
+SPREAD_TILE = 2
+SPREAD_LEVELS = (2.2, 0.6, 9.5, 1.4, 5.5, 12.0, 0.8, 3.5, 0.5, 7.0, 2.7, 10.5, 6.0, 1.7, 13.0, 0.9)
 DARK_TILE = 3
-SENSE_LEVELS = {**ISOLATED_LEVELS, **{pixel: UNIFORM_LEVEL for pixel in range(model.PIXELS)
-                                      if model.tile_place(pixel)[0] == UNIFORM_TILE}}
+SENSE_LEVELS = {**ISOLATED_LEVELS, **{pixel: SPREAD_LEVELS[model.tile_place(pixel)[1]] for pixel in range(model.PIXELS)
+                                      if model.tile_place(pixel)[0] == SPREAD_TILE}}
+
+# DEINT at the shifter's input to CMP at the FSM's input, in the model bench's own frames
+FRAME_SAVE = "save v(xtop.deint) v(xtop.cmp)"
+FRAME_MEASURES = """
+* DEINT at the shifter's input to CMP at the FSM's input
+let deint_edge = v(xtop.deint) - v(vddd)/2
+let cmp_edge = v(xtop.cmp) - v(vddd)/2
+meas tran tdeint when deint_edge=0 rise=1 td=$&tstart
+let tsettle = tdeint + tclk
+meas tran tcmp when cmp_edge=0 rise=1 from=$&tsettle
+let crossing_clocks = (tcmp - tdeint)/tclk
+echo "deint_to_cmp_clocks = $&crossing_clocks"
+"""
 place = model.tile_place
 
 
@@ -69,7 +89,7 @@ def sense_deck(header, netlist):
     levels = [SENSE_LEVELS.get(pixel, 0.0) for pixel in range(model.PIXELS)]
     photodiodes = frames.spot(levels)
     start = TISOLATE + 10 * model.CLOCK
-    freeze = TISOLATE + EXPOSURE * model.CLOCK
+    freeze = TISOLATE + SENSE_EXPOSURE * model.CLOCK
     text = bench.template("sense.sp", header, netlist, folder="model")
     saves, measures = [], []
     for pixel in range(model.PIXELS):
@@ -82,7 +102,7 @@ def sense_deck(header, netlist):
             f"let drop{pixel}_mv = (sreset{pixel} - sfrozen{pixel})*1e3",
             f'echo "drop{pixel}_mv = $&drop{pixel}_mv"',
         ]
-    return (text.replace("@PHOTODIODES@", photodiodes).replace("@EXPCLOCKS@", str(EXPOSURE))
+    return (text.replace("@PHOTODIODES@", photodiodes).replace("@EXPCLOCKS@", str(SENSE_EXPOSURE))
             .replace("@SAVES@", " ".join(saves)).replace("@MEASURES@", "\n".join(measures))
             .replace("@TSTOP@", f"{freeze + 0.5e-6:.4e}"))
 
@@ -105,25 +125,27 @@ def sense_figures(values):
     isolated = sorted((level * 1e-9, drops[pixel], pedestals[pixel]) for pixel, level in ISOLATED_LEVELS.items())
     if any(later[1] <= earlier[1] for earlier, later in zip(isolated, isolated[1:])):
         raise measure.MeasureError("the frozen drop does not grow with the photocurrent")
-    uniform = [(pixel, drops[pixel]) for pixel in range(model.PIXELS) if place(pixel)[0] == UNIFORM_TILE]
+    spread = [(pixel, drops[pixel]) for pixel in range(model.PIXELS) if place(pixel)[0] == SPREAD_TILE]
     reset_level = float(np.mean([measure.number(values, f"sreset{pixel}") for pixel in range(model.PIXELS)]))
-    return {"pedestals": pedestals, "lit": isolated, "uniform": uniform, "reset_level": reset_level}
+    return {"pedestals": pedestals, "lit": isolated, "spread": spread, "reset_level": reset_level}
 
 
-def coupling(uniform, pedestals, signal):
-    """Share of each neighbour's signal on a storage node, fitted to the evenly lit tile by least squares.
+def coupling(spread, pedestals, signals):
+    """Share of each neighbour's signal on a storage node, fitted to the tile lit at a spread of levels.
 
-    A pixel of that tile with n neighbours in the tile reads drop = s (1 + k n) - pedestal.
+    A pixel i of that tile reads drop = s_i + k (sum of s_j over its neighbours j) - pedestal, where the
+    signals s come from the isolated pixels' fit.
     """
-    counts = np.array([model.NEIGHBOURS[pixel].sum() for pixel, _ in uniform])
-    excess = np.array([drop + pedestals[pixel] - signal for pixel, drop in uniform])
-    share = float(np.dot(counts, excess) / (signal * np.dot(counts, counts)))
+    pixels = [pixel for pixel, _ in spread]
+    basis = np.array([model.NEIGHBOURS[pixel] @ signals for pixel in pixels])
+    excess = np.array([drop + pedestals[pixel] - signals[pixel] for pixel, drop in spread])
+    share = float(np.dot(basis, excess) / np.dot(basis, basis))
     if not -0.05 < share < 0.05:
         raise measure.MeasureError(f"a neighbour coupling of {share:g} is out of any reasonable range")
     return share
 
 
-def capacitance(lit, clocks=EXPOSURE):
+def capacitance(lit, clocks=SENSE_EXPOSURE):
     """C0 and C1 of a sense node q = C0 v + C1 v^2 / 2, fitted to the lit pixels by least squares."""
     signals = np.array([drop + pedestal for _, drop, pedestal in lit])
     charges = np.array([level * clocks * model.CLOCK for level, _, _ in lit])
@@ -145,11 +167,18 @@ def offset(folder, header, netlist):
     return measure.number(measure.figures(text), "offset_lsb")
 
 
-def converter(folder, header, netlist):
+def converter_name(line):
+    return f"converter{round(line * 1e9)}"
+
+
+def converter(folder, header, netlist, line=CONVERTER_LINES[0]):
     """Time from the DEINT edge to CMP for a known line current, in s."""
+    deint = 8e-6 + (1 + model.WINDOW_CLOCKS) * model.CLOCK
+    ramp = model.WINDOW_CLOCKS * line / CONVERTER_DEINT * model.CLOCK
     text = bench.template("converter.sp", header, netlist, folder="model")
-    text = text.replace("@ISLA@", f"{CONVERTER_LINE:g}").replace("@IDEINT@", f"{CONVERTER_DEINT:g}")
-    return measure.number(measure.figures(bench.run(text, "converter", folder)), "conversion_ns") * 1e-9
+    text = (text.replace("@ISLA@", f"{line:g}").replace("@IDEINT@", f"{CONVERTER_DEINT:g}")
+            .replace("@FROM@", f"{deint + model.CLOCK:.4e}").replace("@TSTOP@", f"{deint + ramp + 1.5e-6:.4e}"))
+    return measure.number(measure.figures(bench.run(text, converter_name(line), folder)), "conversion_ns") * 1e-9
 
 
 def mismatch_header(header, folder, seed=MISMATCH_SEED):
@@ -220,10 +249,21 @@ def read(path):
         raise measure.MeasureError(f"{path.name} was not written: {error}") from None
 
 
-def fit(transfer_result, sense_result, offset_lsb, conversion):
-    """The model of this corner; the converter delay is what the known conversion left unexplained."""
+def delays(conversions, offset_lsb):
+    """Converter delay at each line current: what the conversion time leaves after the ramp and the offset."""
+    if len(conversions) < 2:
+        raise measure.MeasureError(f"the converter delay needs conversions at two line currents or more, not {len(conversions)}")
+    table = []
+    for line, seconds in sorted(conversions.items()):
+        ramp = model.WINDOW_CLOCKS * line / CONVERTER_DEINT
+        table.append((line, seconds - (ramp + offset_lsb) * model.CLOCK))
+    return tuple(table)
+
+
+def fit(transfer_result, sense_result, offset_lsb, conversions):
+    """The model of this corner, from the block runs; conversions maps line current to conversion time."""
     first, slope = capacitance(sense_result["lit"])
-    ramp = model.WINDOW_CLOCKS * CONVERTER_LINE / CONVERTER_DEINT
+    table = delays(conversions, offset_lsb)
     napix = model.Napix(
         drops=tuple(transfer_result["drops"]),
         currents=tuple(np.maximum.accumulate(transfer_result["currents"])),
@@ -233,18 +273,76 @@ def fit(transfer_result, sense_result, offset_lsb, conversion):
         pedestal=tuple(sense_result["pedestals"]),
         i_deint=transfer_result["i_deint"],
         offset_lsb=offset_lsb,
-        delay=conversion - (ramp + offset_lsb) * model.CLOCK,
+        delay=table[0][1],
+        delay_table=table,
     )
-    signal = float(napix.signal(UNIFORM_LEVEL * 1e-9, EXPOSURE))
+    levels = np.array([SENSE_LEVELS.get(pixel, 0.0) * 1e-9 for pixel in range(model.PIXELS)])
+    signals = napix.signal(levels, SENSE_EXPOSURE)
     # The photodiodes draw their current from VRST until Isolate, which does not quite let it settle again.
     droop = (transfer_result["vrst"] - sense_result["reset_level"]) / (sum(SENSE_LEVELS.values()) * 1e-9)
-    return model.dataclasses.replace(napix, coupling=coupling(sense_result["uniform"], sense_result["pedestals"], signal),
+    return model.dataclasses.replace(napix, coupling=coupling(sense_result["spread"], sense_result["pedestals"], signals),
                                      reset_droop=droop)
+
+
+def crossing_ratio_error_pct(model_crossings, transistor_crossings):
+    """Ratio error of the continuous crossings, focused over uniform, model against transistors."""
+    for name, crossings in (("model", model_crossings), ("transistor", transistor_crossings)):
+        if sorted(crossings) != ["lit4", "lit64"]:
+            raise measure.MeasureError(f"the {name} crossings are of {sorted(crossings)}, not lit4 and lit64")
+        if crossings["lit64"] <= 0:
+            raise measure.MeasureError(f"the {name} uniform crossing is {crossings['lit64']:g} clocks, not positive")
+    ratios = [crossings["lit4"] / crossings["lit64"] for crossings in (model_crossings, transistor_crossings)]
+    return 100 * abs(ratios[0] / ratios[1] - 1)
+
+
+def macro_runs(clocks):
+    """The uniform and the focused spot of the focus bench, at the judged exposure."""
+    runs = frames.macro_runs()
+    return {name: (clocks, levels) for name, (_, levels) in runs.items()}
 
 
 def spot_codes(napix, runs):
     """Model codes of the bench's spots by run name."""
     return {name: napix.frame_code(np.array(levels) * 1e-9, clocks) for name, (clocks, levels) in runs.items()}
+
+
+def judged_exposure(folder, header, netlist):
+    """Exposure of the judged frames in clocks, the corner's clock nearest a 0.6 V focused drop, and that drop."""
+    clocks, drop = exposure.focused_exposure(header, netlist, folder)
+    if clocks == SENSE_EXPOSURE:
+        raise measure.MeasureError(f"the judged exposure is the sense run's {SENSE_EXPOSURE} clocks, so the fit "
+                                   "would repeat the judged frames")
+    return clocks, drop
+
+
+def frame_decks(text, netlist, runs):
+    """Frame decks with the crossing probes, and the focused pixel's drop on the focused spot."""
+    decks = {}
+    for name, (clocks, levels) in runs.items():
+        save, measures = FRAME_SAVE, FRAME_MEASURES
+        if name == "lit4":
+            drop_save, drop_measures = frames.drop_probe(netlist, clocks)
+            save, measures = f"{save}\n{drop_save}", measures + drop_measures
+        decks[name] = frames.deck(text, clocks, levels, save, measures)
+    return decks
+
+
+def frame_crossings(logs):
+    """Transistor DEINT-to-CMP time in clocks, by run name."""
+    crossings = {name: measure.number(measure.figures(text), "deint_to_cmp_clocks") for name, text in logs.items()}
+    for name, clocks in crossings.items():
+        # De-integration lasts 256 clocks and the latency, so a crossing outside it is a wrong edge.
+        if not 0 < clocks < model.FULL_CODE + 1 + model.LATENCY:
+            raise measure.MeasureError(f"the {name} run's CMP rose {clocks:g} clocks after DEINT, outside de-integration")
+    return crossings
+
+
+def block_jobs():
+    """Every block run of the fit and the exposure search, by name."""
+    jobs = {"exposure": judged_exposure, "transfer": transfer, "sense": sense, "offset": offset, "mismatch": mismatch}
+    for line in CONVERTER_LINES:
+        jobs[converter_name(line)] = lambda folder, header, netlist, line=line: converter(folder, header, netlist, line)
+    return jobs
 
 
 def main():
@@ -254,46 +352,59 @@ def main():
         # fit the model to its block runs
         bench.netlist_cells(netlist)
         print("model: block runs, two at a time", file=sys.stderr, flush=True)
-        blocks = {"transfer": transfer, "sense": sense, "offset": offset, "converter": converter, "mismatch": mismatch}
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = {name: pool.submit(block, folder / name, header, netlist) for name, block in blocks.items()}
+            jobs = {name: pool.submit(block, folder / name, header, netlist) for name, block in block_jobs().items()}
             results = {name: job.result() for name, job in jobs.items()}
-        napix = fit(results["transfer"], results["sense"], results["offset"], results["converter"])
+        conversions = {line: results[converter_name(line)] for line in CONVERTER_LINES}
+        napix = fit(results["transfer"], results["sense"], results["offset"], conversions)
         napix = model.dataclasses.replace(napix, mismatch=results["mismatch"])
+        clocks, search_drop = results["exposure"]
         block_cpu = children_cpu()
 
         # run the uniform and focused frames
-        print("model: two whole-macro frames side by side", file=sys.stderr, flush=True)
-        runs = frames.macro_runs()
+        print(f"model: two whole-macro frames side by side at EXP {clocks}", file=sys.stderr, flush=True)
+        runs = macro_runs(clocks)
         text = bench.template("frame.sp", header, netlist)
-        decks = {name: frames.deck(text, clocks, levels) for name, (clocks, levels) in runs.items()}
-        _, codes = bench.run_all(decks, folder / "frames")
+        logs, codes = bench.run_all(frame_decks(text, netlist, runs), folder / "frames")
         transistor = {name: frames.single(codes, name) for name in runs}
+        transistor_crossings = frame_crossings(logs)
+        focused_drop = measure.number(measure.figures(logs["lit4"]), "focused_drop_v")
 
-        # compare the ratios
+        # compare the codes and the crossings
         predicted = spot_codes(napix, runs)
-        currents = {name: napix.sum_current(np.array(levels) * 1e-9, clocks) for name, (clocks, levels) in runs.items()}
+        currents = {name: napix.sum_current(np.array(levels) * 1e-9, frame_clocks)
+                    for name, (frame_clocks, levels) in runs.items()}
+        crossings = {name: napix.crossing(current) for name, current in currents.items()}
         lit = {"lit64": 64, "lit4": 4}
         error = model.ratio_error_pct([(lit[name], code) for name, code in predicted.items()],
                                       [(lit[name], code) for name, code in transistor.items()])
+        crossing_error = crossing_ratio_error_pct(crossings, transistor_crossings)
         _, inl, dnl = napix.linearity()
         frame_cpu = children_cpu() - block_cpu
     except (OSError, KeyError, ValueError, measure.MeasureError, model.ModelError) as failure:
         print(f"Error: model bench failed: {failure}")
         return 1
 
+    table = np.array(napix.delay_table)
     figures = {
+        "exposure_clocks": clocks,
+        "focused_drop_v": focused_drop,
+        "search_drop_v": search_drop,
         "ratio_error_pct": error,
+        "crossing_ratio_error_pct": crossing_error,
         "inl_lsb": float(np.max(np.abs(inl))),
         "dnl_lsb": float(np.max(np.abs(dnl))),
+        **{f"model_error{round(point * 100)}_lsb": napix.error_at(point, FULL_SCALE) for point in ERROR_POINTS},
         "model_ratio": predicted["lit4"] / predicted["lit64"],
         "transistor_ratio": transistor["lit4"] / transistor["lit64"],
         "model_uniform": predicted["lit64"],
         "model_focused": predicted["lit4"],
         "transistor_uniform": transistor["lit64"],
         "transistor_focused": transistor["lit4"],
-        "model_uniform_clocks": napix.crossing(currents["lit64"]),
-        "model_focused_clocks": napix.crossing(currents["lit4"]),
+        "model_uniform_clocks": crossings["lit64"],
+        "model_focused_clocks": crossings["lit4"],
+        "transistor_uniform_clocks": transistor_crossings["lit64"],
+        "transistor_focused_clocks": transistor_crossings["lit4"],
         "model_uniform_isum_na": currents["lit64"] * 1e9,
         "model_focused_isum_na": currents["lit4"] * 1e9,
         "i_deint_ua": napix.i_deint * 1e6,
@@ -306,7 +417,7 @@ def main():
         "neighbour_coupling": napix.coupling,
         "reset_droop_mv_at_64na": napix.reset_droop * 64e-9 * 1e3,
         "offset_lsb": napix.offset_lsb,
-        "delay_ns": napix.delay * 1e9,
+        **{f"delay_ns_at_{round(line * 1e9)}na": delay * 1e9 for line, delay in table},
         "pixel_ua_at_0v6": float(napix.pixel_current(MISMATCH_DROP)) * 1e6,
         "pixel_mismatch": napix.mismatch,
         "latency_clocks": napix.latency,

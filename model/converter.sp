@@ -1,7 +1,8 @@
 napix model converter delay
 * One conversion of a known line current at the full de-integration current, with INT falling and
-* DEINT rising on the same edge as the FSM drives them. The time from that edge to CMP, less the ideal
-* ramp, is the converter's whole delay: comparator, shifters, steering and offset together.
+* DEINT rising on the same edge as the FSM drives them. The time from DEINT at the shifter's input to CMP
+* at the FSM's input, less the ideal ramp, is the converter's whole delay: comparator, shifters, steering
+* and offset together.
 .include @HEADER@
 .include @NETLIST@
 .include $ROOT/spice/napix_converter.spice
@@ -43,12 +44,12 @@ XCCMP cmp 0 cparasitic c=20f
 
 .control
 set num_threads=1
-save v(cmp) v(deints) v(vddd)
-tran 5n 13u 0 5n
-let edge = v(deints) - v(vddd)/2
+save v(cmp) v(deint) v(vddd)
+tran 5n @TSTOP@ 0 5n
+let edge = v(deint) - v(vddd)/2
 let flip = v(cmp) - v(vddd)/2
 meas tran tedge when edge=0 rise=1
-meas tran tflip when flip=0 rise=1 from=11.3u
+meas tran tflip when flip=0 rise=1 from=@FROM@
 let delay_ns = (tflip - tedge)*1e9
 echo "conversion_ns = $&delay_ns"
 rusage all

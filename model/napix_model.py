@@ -56,6 +56,7 @@ class Napix:
     reset_droop: float = 0.0
     mismatch: float = 0.0
     latency: int = LATENCY
+    delay_table: tuple = ()
 
     def __post_init__(self):
         drops = np.asarray(self.drops, dtype=float)
@@ -71,6 +72,19 @@ class Napix:
         if self.capacitance <= 0 or self.i_deint <= 0:
             raise ModelError("the sense capacitance and the de-integration current must be positive")
         object.__setattr__(self, "_transfer", PchipInterpolator(drops, currents, extrapolate=False))
+        if self.delay_table:
+            self._check_delay_table()
+
+    def _check_delay_table(self):
+        table = np.asarray(self.delay_table, dtype=float)
+        if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 2:
+            raise ModelError("the converter delay needs (line current, delay) pairs at two currents or more")
+        if np.any(np.diff(table[:, 0]) <= 0):
+            raise ModelError("the converter delay's line currents must rise")
+        # The crossing must still rise with I_SUM, or a code would be reached twice.
+        slopes = np.diff(table[:, 1]) / CLOCK / (np.diff(table[:, 0]) / self.lsb_current)
+        if np.any(slopes <= -0.5):
+            raise ModelError("the converter delay falls faster than half an LSB an LSB")
 
     # pixel
     def pixel_current(self, drop):
@@ -121,9 +135,17 @@ class Napix:
     def lsb_current(self):
         return self.i_deint / WINDOW_CLOCKS
 
+    def delay_at(self, i_sum):
+        """Converter delay in s at a line current, interpolated in the table, held at its ends, or the constant."""
+        if not self.delay_table:
+            return self.delay + 0 * np.asarray(i_sum, dtype=float)
+        table = np.asarray(self.delay_table, dtype=float)
+        return np.interp(i_sum, table[:, 0], table[:, 1])
+
     def crossing(self, i_sum):
         """Clocks from the DEINT edge to CMP: the ramp back, the offset and the converter delay."""
-        return WINDOW_CLOCKS * i_sum / self.i_deint + self.offset_lsb + self.delay / CLOCK
+        value = WINDOW_CLOCKS * np.asarray(i_sum, dtype=float) / self.i_deint + self.offset_lsb + self.delay_at(i_sum) / CLOCK
+        return float(value) if np.ndim(value) == 0 else value
 
     def code(self, i_sum):
         return self.code_of_crossing(self.crossing(i_sum))
@@ -144,7 +166,11 @@ class Napix:
         shift = self.latency - SYNC_STAGES
         # code k needs ceil(crossing) >= k + shift, so crossing above k + shift - 1
         levels = np.arange(1, FULL_CODE + 1) + shift - 1
-        return (levels - self.offset_lsb - self.delay / CLOCK) * self.lsb_current
+        edges = (levels - self.offset_lsb - self.delay_at(0.0) / CLOCK) * self.lsb_current
+        # Solve crossing(I) = level by fixed-point steps, which converge because the delay moves slowly with I.
+        for _ in range(50):
+            edges = (levels - self.offset_lsb - self.delay_at(edges) / CLOCK) * self.lsb_current
+        return edges
 
     def linearity(self):
         """INL and DNL in LSB of codes 1 to 254 against the line through zero and full scale.
@@ -159,6 +185,11 @@ class Napix:
         inl = np.round(centres - codes, 9)
         dnl = np.round(np.diff(edges) - 1, 9)
         return codes, inl, dnl
+
+    def error_at(self, fraction, full_scale):
+        """Code less the ideal 64 I_SUM / I_DEINT at a fraction of full scale, as the linearity bench takes it."""
+        i_sum = fraction * full_scale
+        return self.code(i_sum) - WINDOW_CLOCKS * i_sum / self.i_deint
 
 
 def ratio(records):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Napix model records: linearity, metric noise and a focusing loop."""
+"""Napix model records: linearity, metric noise, a focusing loop and an unfitted spot."""
 import argparse
 import csv
 import math
@@ -32,6 +32,8 @@ SPGD_ITERATIONS = 400
 SPGD_STEP = 0.1
 SPGD_GAIN = 0.02
 FRAME_RATE = 20e3
+GAUSSIAN_SIGMA = 1.0
+GAUSSIAN_FLUX_NA = 64.0
 
 
 # fitted model of the signoff run
@@ -41,11 +43,15 @@ def fitted(run):
         transfer = bench.transfer_figures(measure.table(bench.read(run / "transfer" / "transfer.txt")))
         sense = bench.sense_figures(measure.figures(bench.read(run / "sense" / "sense.log")))
         offset = measure.number(measure.figures(bench.read(run / "offset" / "offset.log")), "offset_lsb")
-        conversion = measure.number(measure.figures(bench.read(run / "converter" / "converter.log")), "conversion_ns") * 1e-9
+        conversions = {}
+        for line in bench.CONVERTER_LINES:
+            name = bench.converter_name(line)
+            log = measure.figures(bench.read(run / name / f"{name}.log"))
+            conversions[line] = measure.number(log, "conversion_ns") * 1e-9
         spread = bench.mismatch_figure(measure.table(bench.read(run / "mismatch" / "mismatch.txt")))
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{error}; run `make model-run` first") from None
-    napix = bench.fit(transfer, sense, offset, conversion)
+    napix = bench.fit(transfer, sense, offset, conversions)
     return model.dataclasses.replace(napix, mismatch=spread)
 
 
@@ -339,9 +345,60 @@ def spgd(napix, source, noise_rows=None):
     save(plt, DOC / "model_spgd.png", source)
 
 
+# a spot that the model was never fitted to
+def gaussian_levels(sigma=GAUSSIAN_SIGMA, flux=GAUSSIAN_FLUX_NA):
+    """Photocurrent in nA of each pixel under a Gaussian spot centred between the four centre pixels."""
+    if sigma <= 0:
+        raise measure.MeasureError(f"a Gaussian spot of sigma {sigma} pixels has no extent")
+    edges = np.arange(9) - 4.0
+    share = np.diff([0.5 * (1 + math.erf(edge / (sigma * math.sqrt(2)))) for edge in edges])
+    pixels = np.outer(share, share).ravel()
+    return list(flux * pixels / pixels.sum())
+
+
+def exposure_of(run):
+    """The judged exposure that the model bench run printed."""
+    return int(measure.number(measure.figures(bench.read(run / "command.log")), "exposure_clocks"))
+
+
+def frame_environment(run):
+    """The sign-off run's own ngspice start-up file, so the record's frame runs with the bench frames' options."""
+    folder = run.parents[2] / "spice"
+    bench.read(folder / ".spiceinit")
+    return {**os.environ, "SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
+
+
+def gaussian(napix, source, run):
+    """One whole-macro frame of the Gaussian spot at the run's judged exposure, against the model."""
+    folder = WORK / "gaussian"
+    os.environ.update(frame_environment(run))
+    clocks = exposure_of(run)
+    levels = gaussian_levels()
+    header, netlist = str(run / "header.spice"), str(run / "cells.spice")
+    text = napix_bench.template("frame.sp", header, netlist)
+    decks = {"gaussian": frames.deck(text, clocks, levels, bench.FRAME_SAVE, bench.FRAME_MEASURES)}
+    print(f"records: one whole-macro frame of the Gaussian spot at EXP {clocks}, about 3 CPU-minutes", flush=True)
+    logs, codes = napix_bench.run_all(decks, folder)
+    transistor_code = frames.single(codes, "gaussian")
+    transistor_crossing = bench.frame_crossings(logs)["gaussian"]
+    i_sum = napix.sum_current(np.array(levels) * 1e-9, clocks)
+    model_crossing = napix.crossing(i_sum)
+    model_code = napix.code(i_sum)
+    error = 100 * (model_crossing / transistor_crossing - 1)
+    rows = [("gaussian_sigma1_64na", clocks, transistor_code, transistor_crossing, model_code, model_crossing,
+             i_sum * 1e9, error)]
+    write_csv(DOC / "model_gaussian.csv", f"{source}; frame at tt, extracted tile, same commit",
+              ["spot", "exposure_clocks", "transistor_code", "transistor_crossing_clocks", "model_code",
+               "model_crossing_clocks", "model_isum_na", "crossing_error_pct"], rows)
+    for name, value in (("transistor_code", transistor_code), ("transistor_crossing_clocks", transistor_crossing),
+                        ("model_code", model_code), ("model_crossing_clocks", model_crossing),
+                        ("crossing_error_pct", error)):
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=("linearity", "noise", "spgd"))
+    parser.add_argument("record", choices=("linearity", "noise", "spgd", "gaussian"))
     parser.add_argument("--run", type=pathlib.Path, default=RUN)
     arguments = parser.parse_args(argv)
     try:
@@ -351,6 +408,8 @@ def main(argv=None):
             linearity(napix, source)
         elif arguments.record == "noise":
             noise(napix, source, arguments.run)
+        elif arguments.record == "gaussian":
+            gaussian(napix, source, arguments.run)
         else:
             spgd(napix, source, read_noise())
     except (OSError, measure.MeasureError, model.ModelError) as error:

@@ -150,6 +150,147 @@ def test_inl_does_not_depend_on_the_deintegration_current():
     assert square_law(i_deint=4e-6).linearity()[1][100] == pytest.approx(0.25)
 
 
+def test_delay_that_grows_with_the_current_gives_the_inl_a_shape():
+    # t_D / T_CLK = u / 256 with u = 64 I / I_DEINT, so code k starts at u = 256 k / 257 and its centre
+    # sits (128 - k) / 257 LSB from the ideal line
+    napix = square_law(delay=0.0, delay_table=((0.0, 0.0), (8e-6, model.CLOCK)))
+    codes_, inl, dnl = napix.linearity()
+    assert inl[0] == pytest.approx(127 / 257, rel=1e-6)
+    assert inl[-1] == pytest.approx(-126 / 257, rel=1e-6)
+    assert dnl == pytest.approx(np.full(254, -1 / 257), rel=1e-6)
+
+
+def test_delay_table_holds_its_end_values():
+    napix = square_law(delay_table=((1e-6, 10e-9), (5e-6, 30e-9)))
+    assert napix.delay_at(0.0) == pytest.approx(10e-9)
+    assert napix.delay_at(3e-6) == pytest.approx(20e-9)
+    assert napix.delay_at(9e-6) == pytest.approx(30e-9)
+    assert napix.crossing(3e-6) == pytest.approx(96 + 0.4)
+
+
+@pytest.mark.parametrize("table, message", [
+    (((1e-6, 10e-9),), "two currents"),
+    (((5e-6, 10e-9), (1e-6, 30e-9)), "must rise"),
+    (((1e-6, 100e-9), (1.1e-6, 0.0)), "falls faster"),
+])
+def test_wrong_delay_table_fails(table, message):
+    with pytest.raises(model.ModelError, match=message):
+        square_law(delay_table=table)
+
+
+@pytest.mark.parametrize("offset, errors", [(0.0, (-0.6, 0.0, -0.4)), (0.5, (0.4, 0.0, 0.6))])
+def test_errors_at_the_linearity_points(offset, errors):
+    # 10, 50 and 90% of 8 uA are 25.6, 128 and 230.4 LSB, reached 0.25 clocks late
+    napix = square_law(offset_lsb=offset)
+    found = [napix.error_at(point, 8e-6) for point in (0.1, 0.5, 0.9)]
+    assert found == pytest.approx(list(errors), abs=1e-9)
+
+
+# continuous crossings
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_crossing_ratio_error_known_answer(reverse):
+    model_crossings, transistor_crossings = {"lit64": 10.0, "lit4": 120.0}, {"lit64": 10.0, "lit4": 126.0}
+    if reverse:
+        model_crossings = dict(reversed(list(model_crossings.items())))
+    assert bench.crossing_ratio_error_pct(model_crossings, transistor_crossings) == pytest.approx(100 * (1 - 12 / 12.6))
+    assert bench.crossing_ratio_error_pct(transistor_crossings, model_crossings) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("crossings", [{"lit64": 10.0}, {"lit64": 0.0, "lit4": 120.0}, {"lit16": 10.0, "lit4": 120.0}])
+def test_wrong_crossings_fail(crossings):
+    with pytest.raises(measure.MeasureError):
+        bench.crossing_ratio_error_pct(crossings, {"lit64": 10.0, "lit4": 126.0})
+
+
+def test_frame_crossings_known_answer():
+    logs = {"lit64": "deint_to_cmp_clocks = 10.35\n", "lit4": "power_mw = 0.3\ndeint_to_cmp_clocks = 121.45\n"}
+    assert bench.frame_crossings(logs) == {"lit64": 10.35, "lit4": 121.45}
+
+
+@pytest.mark.parametrize("text", ["power_mw = 0.3\n", "deint_to_cmp_clocks = -nan\n", "deint_to_cmp_clocks = -3.2\n",
+                                  "deint_to_cmp_clocks = 400\n"])
+def test_wrong_frame_crossing_fails(text):
+    with pytest.raises(measure.MeasureError):
+        bench.frame_crossings({"lit64": "deint_to_cmp_clocks = 10.35\n", "lit4": text})
+
+
+def test_frames_probe_deint_and_cmp():
+    text = napix_bench.template("frame.sp", "header.spice", str(CASES / "netlist_known.spice"))
+    deck = frames.deck(text, 58, [1.0] * model.PIXELS, bench.FRAME_SAVE, bench.FRAME_MEASURES)
+    assert "v(xtop.deint)" in deck and "v(xtop.cmp)" in deck and "deint_to_cmp_clocks" in deck
+    assert "@" not in deck and ".param expclocks=58" in deck
+
+
+def test_frame_crossing_starts_after_ready():
+    # DEINT is taken from the frame's start, and CMP one clock after DEINT, past the steering glitch
+    assert "rise=1 td=$&tstart" in bench.FRAME_MEASURES
+    assert "let tsettle = tdeint + tclk" in bench.FRAME_MEASURES and "from=$&tsettle" in bench.FRAME_MEASURES
+
+
+def test_only_the_focused_frame_probes_the_drop():
+    text = napix_bench.template("frame.sp", "header.spice", str(CASES / "netlist_known.spice"))
+    decks = bench.frame_decks(text, str(CASES / "netlist_tile_flat.spice"), bench.macro_runs(61))
+    assert sorted(decks) == ["lit4", "lit64"]
+    assert "focused_drop_v" in decks["lit4"] and "focused_drop_v" not in decks["lit64"]
+    assert "let tfrozen = tstart + 93*tclk" in decks["lit4"] and "v(xtop.xarray.xt0.xp15_s)" in decks["lit4"]
+    for deck in decks.values():
+        assert "deint_to_cmp_clocks" in deck and ".param expclocks=61" in deck and "@" not in deck
+
+
+def test_macro_runs_take_the_searched_exposure():
+    runs = bench.macro_runs(61)
+    assert runs["lit64"] == (61, [1.0] * model.PIXELS)
+    assert runs["lit4"][0] == 61 and sum(runs["lit4"][1]) == 64.0
+
+
+@pytest.mark.parametrize("found", [(59, 0.6029), (48, 0.5951)])
+def test_judged_exposure_is_the_search(found, monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(bench.exposure, "focused_exposure", lambda *arguments: calls.append(arguments) or found)
+    assert bench.judged_exposure(tmp_path, "header.spice", "cells.spice") == found
+    assert calls == [("header.spice", "cells.spice", tmp_path)]
+
+
+def test_judged_exposure_at_the_sense_exposure_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench.exposure, "focused_exposure", lambda *arguments: (bench.SENSE_EXPOSURE, 0.6))
+    with pytest.raises(measure.MeasureError, match="sense run"):
+        bench.judged_exposure(tmp_path, "header.spice", "cells.spice")
+
+
+@pytest.mark.parametrize("log", ["exposure_clocks = 59\n", "exposure_clocks = 59\ndrop_lit_v = 0.45\n",
+                                 "exposure_clocks = 58.5\ndrop_lit_v = 0.6\n"])
+def test_judged_exposure_of_a_garbled_search_fails(log, monkeypatch, tmp_path):
+    monkeypatch.setattr(bench.exposure.bench, "run", lambda text, name, folder: log)
+    with pytest.raises(measure.MeasureError):
+        bench.judged_exposure(tmp_path, "header.spice", str(CASES / "netlist_known.spice"))
+
+
+def test_block_jobs_cover_the_converter_range():
+    jobs = bench.block_jobs()
+    assert {"exposure", "transfer", "sense", "offset", "mismatch"} <= set(jobs)
+    lines = sorted(bench.CONVERTER_LINES)
+    assert len(lines) >= 5 and len(jobs) == 5 + len(lines)
+    assert lines[0] < 0.05 * bench.FULL_SCALE and lines[-1] > 0.9 * bench.FULL_SCALE
+
+
+@pytest.mark.parametrize("line", [0.2e-6, 8e-6])
+def test_converter_deck_runs_past_its_crossing(line, tmp_path, monkeypatch):
+    decks = {}
+
+    def fake_run(text, name, folder):
+        decks[name] = text
+        return "conversion_ns = 500\n"
+
+    monkeypatch.setattr(bench.bench, "run", fake_run)
+    assert bench.converter(tmp_path, "header.spice", str(CASES / "netlist_known.spice"), line) == pytest.approx(500e-9)
+    deck = decks[bench.converter_name(line)]
+    assert "@" not in deck
+    stop = float(deck.split("tran 5n ")[1].split()[0])
+    start = float(deck.split("from=")[1].split()[0])
+    assert stop - start > 64 * line / bench.CONVERTER_DEINT * model.CLOCK + 1e-6
+
+
 # block-run readers
 
 def transfer_table(scale=1e-5, pedestal_sink=2.5e-7):
@@ -185,18 +326,25 @@ def test_transfer_cut_table_fails():
         measure.table((CASES / "model_transfer_cut_short.txt").read_text())
 
 
+def sense_signals(farads=72e-15, share=0.0):
+    signals = np.array([bench.SENSE_LEVELS.get(pixel, 0.0) * 1e-9 * bench.SENSE_EXPOSURE * model.CLOCK / farads
+                        for pixel in range(model.PIXELS)])
+    return signals, signals + share * model.NEIGHBOURS @ signals
+
+
 def sense_log(pedestal_mv=0.1, farads=72e-15, step_mv=0.0, share=0.0, reset_mv=0.0):
     """Drops of every pixel on a linear node, with a pedestal that grows by step_mv from place to place
     and a share of each in-tile neighbour's signal."""
-    signals = np.array([bench.SENSE_LEVELS.get(pixel, 0.0) * 1e-9 * bench.EXPOSURE * model.CLOCK / farads
-                        for pixel in range(model.PIXELS)])
-    signals = signals + share * model.NEIGHBOURS @ signals
+    _, signals = sense_signals(farads, share)
     lines = []
     for pixel in range(model.PIXELS):
         pedestal = (pedestal_mv + step_mv * bench.place(pixel)[1]) * 1e-3
         lines.append(f"drop{pixel}_mv = {(signals[pixel] - pedestal) * 1e3:.6f}")
         lines.append(f"sreset{pixel}             =  {2.72 - reset_mv * 1e-3:.6e}")
     return measure.figures("\n".join(lines))
+
+
+CONVERSIONS = {line: (64 * line / bench.CONVERTER_DEINT + 1.0) * model.CLOCK for line in bench.CONVERTER_LINES}
 
 
 def test_places_of_the_array():
@@ -215,8 +363,19 @@ def test_sense_and_capacitance_known_answer():
 @pytest.mark.parametrize("share", [0.004, -0.004])
 def test_neighbour_coupling_known_answer(share):
     result = bench.sense_figures(sense_log(share=share))
-    signal = 1e-9 * bench.EXPOSURE * model.CLOCK / 72e-15
-    assert bench.coupling(result["uniform"], result["pedestals"], signal) == pytest.approx(share, rel=1e-3)
+    signals, _ = sense_signals()
+    assert bench.coupling(result["spread"], result["pedestals"], signals) == pytest.approx(share, rel=1e-3)
+
+
+def test_fit_finds_the_coupling_of_the_spread_tile():
+    napix = bench.fit(bench.transfer_figures(transfer_table()), bench.sense_figures(sense_log(share=0.004)), 0.0, CONVERSIONS)
+    assert napix.coupling == pytest.approx(0.004, rel=1e-2)
+
+
+def test_sense_run_uses_no_judged_spot():
+    # the judged frames light pixels at 1, 4 and 16 nA at the judged exposure
+    assert not {1.0, 4.0, 16.0} & set(bench.SENSE_LEVELS.values())
+    assert len(set(bench.SPREAD_LEVELS)) == 16
 
 
 def test_coupling_moves_only_the_neighbours_of_a_lit_pixel():
@@ -294,20 +453,35 @@ def test_missing_table_fails(tmp_path):
 def test_reset_droop_known_answer(reset_mv):
     # the transfer table's VRST is 2.72 V, and the sense run's reset level sits reset_mv below it
     napix = bench.fit(bench.transfer_figures(transfer_table()), bench.sense_figures(sense_log(reset_mv=reset_mv)),
-                      0.0, 1e-6)
+                      0.0, CONVERSIONS)
     total = sum(bench.SENSE_LEVELS.values()) * 1e-9
     assert napix.reset_droop == pytest.approx(reset_mv * 1e-3 / total, rel=1e-4)
-    assert napix.drop(np.full(model.PIXELS, 1e-9), bench.EXPOSURE)[0] - napix.drop(1e-9, bench.EXPOSURE)[0] == pytest.approx(
-        reset_mv * 1e-3 * 64e-9 / total + 2 * napix.coupling * float(napix.signal(1e-9, bench.EXPOSURE)), rel=1e-4)
+    assert napix.drop(np.full(model.PIXELS, 1e-9), EXPOSURE)[0] - napix.drop(1e-9, EXPOSURE)[0] == pytest.approx(
+        reset_mv * 1e-3 * 64e-9 / total + 2 * napix.coupling * float(napix.signal(1e-9, EXPOSURE)), rel=1e-4)
 
 
 def test_fit_delay_is_what_the_conversion_leaves():
     transfer = bench.transfer_figures(transfer_table())
     sense = bench.sense_figures(sense_log())
-    ramp = 64 * bench.CONVERTER_LINE / bench.CONVERTER_DEINT
-    napix = bench.fit(transfer, sense, -0.2, (ramp + 1.0) * model.CLOCK)
-    assert napix.delay == pytest.approx(1.2 * model.CLOCK)
+    napix = bench.fit(transfer, sense, -0.2, CONVERSIONS)
+    assert napix.delay_at(3e-6) == pytest.approx(1.2 * model.CLOCK)
     assert napix.reset_current == pytest.approx(2e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_delay_follows_the_line_current_in_any_order(order):
+    # the conversion at 8 uA takes 0.4 clocks longer than the ramp than the one at 0.2 uA
+    conversions = {line: (64 * line / bench.CONVERTER_DEINT + 1.0 + 0.05 * line * 1e6) * model.CLOCK
+                   for line in bench.CONVERTER_LINES[::order]}
+    napix = bench.fit(bench.transfer_figures(transfer_table()), bench.sense_figures(sense_log()), 0.0, conversions)
+    assert napix.delay_at(0.2e-6) == pytest.approx(1.01 * model.CLOCK)
+    assert napix.delay_at(8e-6) == pytest.approx(1.4 * model.CLOCK)
+    assert napix.delay_at(3.5e-6) == pytest.approx(1.175 * model.CLOCK)
+
+
+def test_fit_with_one_conversion_fails():
+    with pytest.raises(measure.MeasureError, match="two line currents"):
+        bench.fit(bench.transfer_figures(transfer_table()), bench.sense_figures(sense_log()), 0.0, {1e-6: 2e-6})
 
 
 # netlists

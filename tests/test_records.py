@@ -59,3 +59,67 @@ def test_missing_run_fails(tmp_path):
 def test_record_of_a_missing_run_exits_non_zero(tmp_path, capsys):
     assert records.main(["linearity", "--run", str(tmp_path)]) == 1
     assert "Error: linearity record failed" in capsys.readouterr().out
+
+
+def test_gaussian_spot_known_answer():
+    levels = np.array(records.gaussian_levels())
+    assert levels.sum() == pytest.approx(64.0, rel=1e-9)
+    # a centre pixel holds (erf(1 / sqrt 2) / 2)^2 of the light, 0.3413^2
+    for pixel in frames.CENTRE:
+        assert levels[pixel] == pytest.approx(64 * 0.34134475 ** 2 / 0.99993666 ** 2, rel=1e-6)
+    # a corner pixel holds (Phi(-3) - Phi(-4))^2
+    assert levels[0] == pytest.approx(64 * 0.0013182268 ** 2 / 0.99993666 ** 2, rel=1e-6)
+
+
+def test_gaussian_spot_is_symmetric_about_the_array_centre():
+    levels = np.array(records.gaussian_levels()).reshape(8, 8)
+    assert levels == pytest.approx(levels[::-1, :]) and levels == pytest.approx(levels.T)
+
+
+@pytest.mark.parametrize("narrow, wide", [(0.5, 2.0), (1.0, 1.5)])
+def test_wider_gaussian_lights_the_centre_less(narrow, wide):
+    assert records.gaussian_levels(narrow)[27] > records.gaussian_levels(wide)[27]
+    assert records.gaussian_levels(wide)[0] > records.gaussian_levels(narrow)[0]
+
+
+def test_gaussian_without_extent_fails():
+    with pytest.raises(measure.MeasureError, match="extent"):
+        records.gaussian_levels(0.0)
+
+
+def test_exposure_of_a_run(tmp_path):
+    (tmp_path / "command.log").write_text("model: block runs\nexposure_clocks = 58\nratio_error_pct = 0\n")
+    assert records.exposure_of(tmp_path) == 58
+
+
+@pytest.mark.parametrize("text", ["ratio_error_pct = 0\n", "exposure_clocks = nan\n"])
+def test_exposure_of_a_garbled_run_fails(text, tmp_path):
+    (tmp_path / "command.log").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        records.exposure_of(tmp_path)
+
+
+def test_exposure_of_a_missing_run_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not written"):
+        records.exposure_of(tmp_path)
+
+
+def test_gaussian_record_of_a_missing_run_exits_non_zero(tmp_path, capsys):
+    assert records.main(["gaussian", "--run", str(tmp_path)]) == 1
+    assert "Error: gaussian record failed" in capsys.readouterr().out
+
+
+def test_frame_environment_is_the_runs_own(tmp_path):
+    run = tmp_path / "napix.sim.model" / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    (tmp_path / "napix.sim.model" / "spice").mkdir()
+    (tmp_path / "napix.sim.model" / "spice" / ".spiceinit").write_text("set num_threads=1\nset xtrtol=7\n")
+    environment = records.frame_environment(run)
+    assert environment["SPICE_USERINIT_DIR"] == str(tmp_path / "napix.sim.model" / "spice")
+
+
+def test_frame_environment_without_start_up_file_fails(tmp_path):
+    run = tmp_path / "napix.sim.model" / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    with pytest.raises(measure.MeasureError, match="not written"):
+        records.frame_environment(run)
