@@ -11,12 +11,14 @@ XMBR NX NBG VSS VSS sg13_hv_nmos w=2u l=8u m=40 $ mirror unit, 16 um2 for about 
 
 * bias the cascode gates
 * The copy that feeds the cascode bias has no cascode of its own, so the bias cannot rest at zero.
-XMK PK NBG VSS VSS sg13_hv_nmos w=2u l=8u m=5 $ 1.25 uA copy
+XMK PK NBG VSS VSS sg13_hv_nmos w=2u l=8u m=4 $ 1.25 uA copy, four units and two halves
+XMKH PK NBG VSS VSS sg13_hv_nmos w=1u l=8u m=2 $ fifth unit split in halves to keep the copy centred
 XMPK PK PK VDDA VDDA sg13_hv_pmos w=2u l=6u $ 1.25 uA unit diode
 XMPKO NCAS PK VDDA VDDA sg13_hv_pmos w=2u l=6u $ 1.25 uA into the cascode bias
 XRC1 NCAS NR VSS rhigh w=1u l=84u $ 124 kohm half
 XRC2 NR NCD VSS rhigh w=1u l=84u $ 124 kohm half, 0.31 V at 1.25 uA holds the mirror drains near 0.3 V
-XMKD NCD NCD VSS VSS sg13_hv_nmos w=2u l=8u m=5 $ at the mirror's current density, so NCD follows NBG
+XMKD NCD NCD VSS VSS sg13_hv_nmos w=2u l=8u m=4 $ at the mirror's current density, so NCD follows NBG
+XMKDH NCD NCD VSS VSS sg13_hv_nmos w=1u l=8u m=2 $ fifth unit split in halves to keep the diode centred
 
 * sink the pixel branch and the pedestal
 XMCV VRST NCAS NV VSS sg13_hv_nmos w=2u l=2u m=4 $ cascode unit
