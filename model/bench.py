@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "tb"))
 sys.path.insert(0, str(ROOT / "model"))
 import exposure  # noqa: E402
 import frames  # noqa: E402
+import linearity  # noqa: E402
 import napix_bench as bench  # noqa: E402
 import napix_measure as measure  # noqa: E402
 import napix_model as model  # noqa: E402
@@ -40,8 +41,8 @@ DARK_TILE = 3
 SENSE_LEVELS = {**ISOLATED_LEVELS, **{pixel: SPREAD_LEVELS[model.tile_place(pixel)[1]] for pixel in range(model.PIXELS)
                                       if model.tile_place(pixel)[0] == SPREAD_TILE}}
 
-# DEINT at the shifter's input to CMP at the FSM's input, in the model bench's own frames
-FRAME_SAVE = "save v(xtop.deint) v(xtop.cmp)"
+# DEINT at the shifter's input to CMP at the FSM's input, and the line and sink currents of the window
+FRAME_SAVE = "save v(xtop.deint) v(xtop.cmp) v(xtop.int) i(v.xtop.vpsla) i(v.xtop.vpdeint)"
 FRAME_MEASURES = """
 * DEINT at the shifter's input to CMP at the FSM's input
 let deint_edge = v(xtop.deint) - v(vddd)/2
@@ -51,6 +52,18 @@ let tsettle = tdeint + tclk
 meas tran tcmp when cmp_edge=0 rise=1 from=$&tsettle
 let crossing_clocks = (tcmp - tdeint)/tclk
 echo "deint_to_cmp_clocks = $&crossing_clocks"
+
+* summing-line and de-integration currents inside the integration window
+let int_edge = v(xtop.int) - v(vddd)/2
+meas tran twindow when int_edge=0 rise=1 td=$&tstart
+let twindowfrom = twindow + 2*tclk
+let twindowto = twindow + 62*tclk
+meas tran windowsum avg i(v.xtop.vpsla) from=$&twindowfrom to=$&twindowto
+meas tran windowsink avg i(v.xtop.vpdeint) from=$&twindowfrom to=$&twindowto
+let isum_na = windowsum*1e9
+let ideint_ua = -windowsink*1e6
+echo "window_isum_na = $&isum_na"
+echo "window_ideint_ua = $&ideint_ua"
 """
 place = model.tile_place
 
@@ -337,6 +350,25 @@ def frame_crossings(logs):
     return crossings
 
 
+def frame_currents(logs):
+    """Transistor summing-line current and de-integration current in the window, in A, by run name."""
+    currents = {}
+    for name, text in logs.items():
+        figures = measure.figures(text)
+        i_sum = measure.number(figures, "window_isum_na") * 1e-9
+        i_deint = measure.number(figures, "window_ideint_ua") * 1e-6
+        if i_sum <= 0 or not 1e-6 < i_deint < 4e-6:
+            raise measure.MeasureError(f"the {name} run's window currents ({i_sum:g} A on the line, {i_deint:g} A "
+                                       "of de-integration) are not those of a conversion")
+        currents[name] = i_sum, i_deint
+    return currents
+
+
+def rest_clocks(crossing, i_sum, i_deint):
+    """What a crossing leaves after the ramp back, in clocks: the offset and the converter delay."""
+    return crossing - model.WINDOW_CLOCKS * i_sum / i_deint
+
+
 def block_jobs():
     """Every block run of the fit and the exposure search, by name."""
     jobs = {"exposure": judged_exposure, "transfer": transfer, "sense": sense, "offset": offset, "mismatch": mismatch}
@@ -364,10 +396,11 @@ def main():
         # run the uniform and focused frames
         print(f"model: two whole-macro frames side by side at EXP {clocks}", file=sys.stderr, flush=True)
         runs = macro_runs(clocks)
-        text = bench.template("frame.sp", header, netlist)
+        text = linearity.probed(bench.template("frame.sp", header, netlist))
         logs, codes = bench.run_all(frame_decks(text, netlist, runs), folder / "frames")
         transistor = {name: frames.single(codes, name) for name in runs}
         transistor_crossings = frame_crossings(logs)
+        transistor_currents = frame_currents(logs)
         focused_drop = measure.number(measure.figures(logs["lit4"]), "focused_drop_v")
 
         # compare the codes and the crossings
@@ -407,6 +440,12 @@ def main():
         "transistor_focused_clocks": transistor_crossings["lit4"],
         "model_uniform_isum_na": currents["lit64"] * 1e9,
         "model_focused_isum_na": currents["lit4"] * 1e9,
+        "transistor_uniform_isum_na": transistor_currents["lit64"][0] * 1e9,
+        "transistor_focused_isum_na": transistor_currents["lit4"][0] * 1e9,
+        "transistor_ideint_ua": transistor_currents["lit4"][1] * 1e6,
+        **{f"{side}_{spot}_rest_clocks": value for spot, name in (("uniform", "lit64"), ("focused", "lit4"))
+           for side, value in (("model", rest_clocks(crossings[name], currents[name], napix.i_deint)),
+                               ("transistor", rest_clocks(transistor_crossings[name], *transistor_currents[name])))},
         "i_deint_ua": napix.i_deint * 1e6,
         "i_pedestal_ua": results["transfer"]["i_pedestal"] * 1e6,
         "reset_current_na": napix.reset_current * 1e9,

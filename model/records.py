@@ -55,13 +55,24 @@ def fitted(run):
     return model.dataclasses.replace(napix, mismatch=spread)
 
 
+def view(run):
+    """The blocks that the run simulated from their extracted layout, as its cell netlist names them."""
+    text = bench.read(run / "cells.spice")
+    extracted = re.findall(r"(?m)^\* (napix_\w+), extracted by Magic$", text)
+    if not re.search(r"(?im)^\.subckt\s+napix_", text):
+        raise measure.MeasureError(f"{run / 'cells.spice'} holds no Napix cell")
+    if not extracted:
+        return "every block schematic"
+    return f"{', '.join(extracted)} extracted, other blocks schematic"
+
+
 def label(run):
-    """Where the figures come from: the run, its corner, and the commit that make model-run wrote beside it."""
+    """Where the figures come from: the run, its corner, its view, and the commit that make model-run wrote beside it."""
     commit = bench.read(run / "commit.txt").strip()
     if not commit:
         raise measure.MeasureError(f"{run / 'commit.txt'} names no commit")
     return (f"model fitted to the block runs of `signoff sim signoff/napix.toml model --corner {run.name}` "
-            f"(extracted tile, other blocks schematic) at commit {commit}")
+            f"({view(run)}) at commit {commit}")
 
 
 def write_csv(path, source, header, rows):
@@ -375,24 +386,23 @@ def gaussian(napix, source, run):
     clocks = exposure_of(run)
     levels = gaussian_levels()
     header, netlist = str(run / "header.spice"), str(run / "cells.spice")
-    text = napix_bench.template("frame.sp", header, netlist)
+    text = bench.linearity.probed(napix_bench.template("frame.sp", header, netlist))
     decks = {"gaussian": frames.deck(text, clocks, levels, bench.FRAME_SAVE, bench.FRAME_MEASURES)}
     print(f"records: one whole-macro frame of the Gaussian spot at EXP {clocks}, about 3 CPU-minutes", flush=True)
     logs, codes = napix_bench.run_all(decks, folder)
     transistor_code = frames.single(codes, "gaussian")
     transistor_crossing = bench.frame_crossings(logs)["gaussian"]
+    transistor_sum, _ = bench.frame_currents(logs)["gaussian"]
     i_sum = napix.sum_current(np.array(levels) * 1e-9, clocks)
     model_crossing = napix.crossing(i_sum)
     model_code = napix.code(i_sum)
     error = 100 * (model_crossing / transistor_crossing - 1)
-    rows = [("gaussian_sigma1_64na", clocks, transistor_code, transistor_crossing, model_code, model_crossing,
-             i_sum * 1e9, error)]
-    write_csv(DOC / "model_gaussian.csv", f"{source}; frame at tt, extracted tile, same commit",
-              ["spot", "exposure_clocks", "transistor_code", "transistor_crossing_clocks", "model_code",
-               "model_crossing_clocks", "model_isum_na", "crossing_error_pct"], rows)
-    for name, value in (("transistor_code", transistor_code), ("transistor_crossing_clocks", transistor_crossing),
-                        ("model_code", model_code), ("model_crossing_clocks", model_crossing),
-                        ("crossing_error_pct", error)):
+    figures = {"exposure_clocks": clocks, "transistor_code": transistor_code, "transistor_crossing_clocks": transistor_crossing,
+               "transistor_isum_na": transistor_sum * 1e9, "model_code": model_code, "model_crossing_clocks": model_crossing,
+               "model_isum_na": i_sum * 1e9, "crossing_error_pct": error}
+    write_csv(DOC / "model_gaussian.csv", f"{source}; frame of the same header and netlist", ["spot", *figures],
+              [("gaussian_sigma1_64na", *figures.values())])
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -1,6 +1,6 @@
 napix model sense-node drop and pedestal
-* Isolated pixels, an evenly lit tile and a dark tile, exposed for the focus bench's 55 clocks with the
-* frame's reset, isolate, exposure and hold edges through the level shifters.
+* Isolated pixels, a tile lit at a spread of levels and a dark tile, exposed for a length that no judged
+* frame uses, with the frame's reset, isolate, exposure and hold edges through the level shifters.
 .include @HEADER@
 .include @NETLIST@
 .include $ROOT/tb/photodiode.spice

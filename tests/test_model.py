@@ -544,3 +544,35 @@ def test_model_block_decks_refuse_garbled_netlist(name, tmp_path):
     for block in (bench.transfer, bench.sense, bench.offset, bench.converter, bench.mismatch):
         with pytest.raises(measure.MeasureError):
             block(tmp_path, "header.spice", str(CASES / name))
+
+
+# window currents of the frames
+
+def window_log(isum_na=331.8, ideint_ua=2.12):
+    return f"deint_to_cmp_clocks = 11.25\nwindow_isum_na = {isum_na}\nwindow_ideint_ua = {ideint_ua}\n"
+
+
+def test_frame_currents_known_answer():
+    currents = bench.frame_currents({"lit64": window_log(), "lit4": window_log(4646.8, 2.118)})
+    assert currents["lit64"] == pytest.approx((331.8e-9, 2.12e-6))
+    assert currents["lit4"] == pytest.approx((4646.8e-9, 2.118e-6))
+
+
+@pytest.mark.parametrize("text", [window_log(-5.0), window_log(331.8, 212.0), window_log(331.8, -2.12),
+                                  "window_isum_na = 331.8\n", window_log(ideint_ua="nan")])
+def test_garbled_frame_currents_fail(text):
+    with pytest.raises(measure.MeasureError):
+        bench.frame_currents({"lit64": window_log(), "lit4": text})
+
+
+def test_rest_clocks_known_answer():
+    # 64 x 1 uA / 2 uA is a ramp of 32 clocks, so 33.25 leaves 1.25
+    assert bench.rest_clocks(33.25, 1e-6, 2e-6) == pytest.approx(1.25)
+    assert bench.rest_clocks(33.25, 2e-6, 1e-6) == pytest.approx(33.25 - 128)
+
+
+def test_frames_probe_the_line_and_the_sink():
+    text = linearity.probed(napix_bench.template("frame.sp", "header.spice", str(CASES / "netlist_known.spice")))
+    deck = frames.deck(text, 58, [1.0] * model.PIXELS, bench.FRAME_SAVE, bench.FRAME_MEASURES)
+    assert "VPSLA SLA SLA_PROBE 0" in deck and "VPDEINT IDEINT IDEINT_PROBE 0" in deck
+    assert "i(v.xtop.vpsla)" in deck and "window_isum_na" in deck and "window_ideint_ua" in deck

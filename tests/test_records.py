@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tb"))
 import frames  # noqa: E402
@@ -123,3 +124,31 @@ def test_frame_environment_without_start_up_file_fails(tmp_path):
     run.mkdir(parents=True)
     with pytest.raises(measure.MeasureError, match="not written"):
         records.frame_environment(run)
+
+
+def test_view_names_the_extracted_blocks(tmp_path):
+    (tmp_path / "cells.spice").write_text((CASES / "model_cells_view.spice").read_text())
+    assert records.view(tmp_path) == "napix_tile, napix_integrator extracted, other blocks schematic"
+
+
+def test_view_of_schematic_cells(tmp_path):
+    text = (CASES / "model_cells_view.spice").read_text().replace(", extracted by Magic", "")
+    (tmp_path / "cells.spice").write_text(text)
+    assert records.view(tmp_path) == "every block schematic"
+
+
+@pytest.mark.parametrize("text", ["", "* napix_tile, extracted by Magic\n"])
+def test_view_of_garbled_or_missing_cells_fails(text, tmp_path):
+    if text:
+        (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        records.view(tmp_path)
+
+
+def test_label_names_run_view_and_commit(tmp_path):
+    run = tmp_path / "slow_cold"
+    run.mkdir()
+    (run / "cells.spice").write_text((CASES / "model_cells_view.spice").read_text())
+    (run / "commit.txt").write_text("fc6d691\n")
+    text = records.label(run)
+    assert "--corner slow_cold" in text and "napix_integrator extracted" in text and text.endswith("commit fc6d691")
