@@ -22,8 +22,8 @@ MISMATCH_SEED = 11
 MISMATCH_TILES = 16
 MISMATCH_DROP = 0.6
 CONVERTER_LINES = (0.2e-6, 1e-6, 2.5e-6, 4.5e-6, 6.5e-6, 8e-6)
-CONVERTER_DEINT = 2.125e-6
-FULL_SCALE = 4 * CONVERTER_DEINT
+DEINT_NOMINAL = 2.125e-6
+FULL_SCALE = 4 * DEINT_NOMINAL
 ERROR_POINTS = (0.1, 0.5, 0.9)
 TISOLATE = 1.5e-6
 
@@ -187,9 +187,9 @@ def converter_name(line):
 def converter(folder, header, netlist, line=CONVERTER_LINES[0]):
     """Time from the DEINT edge to CMP for a known line current, in s."""
     deint = 8e-6 + (1 + model.WINDOW_CLOCKS) * model.CLOCK
-    ramp = model.WINDOW_CLOCKS * line / CONVERTER_DEINT * model.CLOCK
+    ramp = model.WINDOW_CLOCKS * line / DEINT_NOMINAL * model.CLOCK
     text = bench.template("converter.sp", header, netlist, folder="model")
-    text = (text.replace("@ISLA@", f"{line:g}").replace("@IDEINT@", f"{CONVERTER_DEINT:g}")
+    text = (text.replace("@ISLA@", f"{line:g}")
             .replace("@FROM@", f"{deint + model.CLOCK:.4e}").replace("@TSTOP@", f"{deint + ramp + 1.5e-6:.4e}"))
     return measure.number(measure.figures(bench.run(text, converter_name(line), folder)), "conversion_ns") * 1e-9
 
@@ -262,13 +262,17 @@ def read(path):
         raise measure.MeasureError(f"{path.name} was not written: {error}") from None
 
 
-def delays(conversions, offset_lsb):
-    """Converter delay at each line current: what the conversion time leaves after the ramp and the offset."""
+def delays(conversions, offset_lsb, i_deint):
+    """Converter delay at each line current: what the conversion time leaves after the ramp and the offset.
+
+    The ramp is taken at the transfer run's I_DEINT, the one that the model's crossing uses, so the table
+    also carries any difference between that DC current and the sink's during de-integration.
+    """
     if len(conversions) < 2:
         raise measure.MeasureError(f"the converter delay needs conversions at two line currents or more, not {len(conversions)}")
     table = []
     for line, seconds in sorted(conversions.items()):
-        ramp = model.WINDOW_CLOCKS * line / CONVERTER_DEINT
+        ramp = model.WINDOW_CLOCKS * line / i_deint
         table.append((line, seconds - (ramp + offset_lsb) * model.CLOCK))
     return tuple(table)
 
@@ -276,7 +280,7 @@ def delays(conversions, offset_lsb):
 def fit(transfer_result, sense_result, offset_lsb, conversions):
     """The model of this corner, from the block runs; conversions maps line current to conversion time."""
     first, slope = capacitance(sense_result["lit"])
-    table = delays(conversions, offset_lsb)
+    table = delays(conversions, offset_lsb, transfer_result["i_deint"])
     napix = model.Napix(
         drops=tuple(transfer_result["drops"]),
         currents=tuple(np.maximum.accumulate(transfer_result["currents"])),

@@ -1,11 +1,12 @@
 napix model converter delay
-* One conversion of a known line current at the full de-integration current, with INT falling and
+* One conversion of a known line current on the bias block's de-integration sink, with INT falling and
 * DEINT rising on the same edge as the FSM drives them. The time from DEINT at the shifter's input to CMP
 * at the FSM's input, less the ideal ramp, is the converter's whole delay: comparator, shifters, steering
 * and offset together.
 .include @HEADER@
 .include @NETLIST@
 .include $ROOT/spice/napix_converter.spice
+.include $ROOT/tb/reference.spice
 .param tclk=50n
 .param topen=8u tint='topen+tclk' tdeint='tint+64*tclk'
 
@@ -27,15 +28,20 @@ XUPINT vdda vddd 0 int inth intl napix_shift_up
 XUPDEINT vdda vddd 0 deint deinth deintl napix_shift_up
 XUPPD vdda vddd 0 pda pdh pdl napix_shift_up
 
-* common-mode reference and amplifier tails
+* common-mode reference, and the bias block for the amplifier tails and the de-integration sink
+* An ideal sink here read a 4.7 uA conversion 0.5 clocks longer than the bias block's sink does at tt,
+* against the drawn bias block and integrator, so the bench uses the real sink. The pedestal sink is held at
+* VCM off the line, so the line carries ISLA alone, and VRST drives a load in place of the array's reset drains.
 XVREF vdda 0 pdh pdl vcm napix_vref
-IBINT vdda ibint 5u
-IBCMP vdda ibcmp 5u
+XREF vdda irefd iref napix_reference
+IREF irefd 0 10u
+EHOLD hold 0 vcm 0 1
+XBIAS vdda 0 iref pdh pdl vrst hold ideint ibint ibcmp napix_bias
+XCVRST vrst 0 cparasitic c=1p
 
-* array line with the summing-line load, and the de-integration current
+* array line with the summing-line load
 ISLA vdda sla @ISLA@
 XCSLA sla 0 cparasitic c=2.05p
-IDEINT ideint 0 @IDEINT@
 
 * converter and its output shifter into the FSM's input
 XCONV vdda 0 vcm sla ideint ibint ibcmp azh azl inth intl deinth deintl pdh pdl cmpa napix_converter

@@ -288,7 +288,7 @@ def test_converter_deck_runs_past_its_crossing(line, tmp_path, monkeypatch):
     assert "@" not in deck
     stop = float(deck.split("tran 5n ")[1].split()[0])
     start = float(deck.split("from=")[1].split()[0])
-    assert stop - start > 64 * line / bench.CONVERTER_DEINT * model.CLOCK + 1e-6
+    assert stop - start > 64 * line / bench.DEINT_NOMINAL * model.CLOCK + 1e-6
 
 
 # block-run readers
@@ -344,7 +344,7 @@ def sense_log(pedestal_mv=0.1, farads=72e-15, step_mv=0.0, share=0.0, reset_mv=0
     return measure.figures("\n".join(lines))
 
 
-CONVERSIONS = {line: (64 * line / bench.CONVERTER_DEINT + 1.0) * model.CLOCK for line in bench.CONVERTER_LINES}
+CONVERSIONS = {line: (64 * line / bench.DEINT_NOMINAL + 1.0) * model.CLOCK for line in bench.CONVERTER_LINES}
 
 
 def test_places_of_the_array():
@@ -471,7 +471,7 @@ def test_fit_delay_is_what_the_conversion_leaves():
 @pytest.mark.parametrize("order", [1, -1])
 def test_fit_delay_follows_the_line_current_in_any_order(order):
     # the conversion at 8 uA takes 0.4 clocks longer than the ramp than the one at 0.2 uA
-    conversions = {line: (64 * line / bench.CONVERTER_DEINT + 1.0 + 0.05 * line * 1e6) * model.CLOCK
+    conversions = {line: (64 * line / bench.DEINT_NOMINAL + 1.0 + 0.05 * line * 1e6) * model.CLOCK
                    for line in bench.CONVERTER_LINES[::order]}
     napix = bench.fit(bench.transfer_figures(transfer_table()), bench.sense_figures(sense_log()), 0.0, conversions)
     assert napix.delay_at(0.2e-6) == pytest.approx(1.01 * model.CLOCK)
@@ -576,3 +576,23 @@ def test_frames_probe_the_line_and_the_sink():
     deck = frames.deck(text, 58, [1.0] * model.PIXELS, bench.FRAME_SAVE, bench.FRAME_MEASURES)
     assert "VPSLA SLA SLA_PROBE 0" in deck and "VPDEINT IDEINT IDEINT_PROBE 0" in deck
     assert "i(v.xtop.vpsla)" in deck and "window_isum_na" in deck and "window_ideint_ua" in deck
+
+
+def test_converter_deck_runs_on_the_bias_blocks_sink(tmp_path, monkeypatch):
+    decks = {}
+    monkeypatch.setattr(bench.bench, "run", lambda text, name, folder: decks.setdefault(name, text) and "conversion_ns = 500\n")
+    bench.converter(tmp_path, "header.spice", str(CASES / "netlist_known.spice"), 1e-6)
+    deck = decks["converter1000"]
+    assert "XBIAS vdda 0 iref pdh pdl vrst hold ideint ibint ibcmp napix_bias" in deck
+    assert "ISLA vdda sla 1e-06" in deck
+    assert not any(line.upper().startswith(("IDEINT ", "IBINT ", "IBCMP ")) for line in deck.splitlines())
+
+
+@pytest.mark.parametrize("i_deint", [2e-6, 2.2e-6])
+def test_delays_take_the_ramp_at_the_transfer_current(i_deint):
+    # 1 uA over 64 clocks on 2 uA is a ramp of 32 clocks, on 2.2 uA of 29.09 clocks
+    conversions = {2e-6: 66.0 * model.CLOCK, 1e-6: 33.5 * model.CLOCK}
+    table = bench.delays(conversions, 0.25, i_deint)
+    assert [line for line, _ in table] == [1e-6, 2e-6]
+    assert table[0][1] == pytest.approx((33.5 - 64e-6 / i_deint - 0.25) * model.CLOCK)
+    assert table[1][1] == pytest.approx((66.0 - 128e-6 / i_deint - 0.25) * model.CLOCK)
