@@ -39,6 +39,14 @@ RECORDED = {
     "shifter": ["rise_ns", "fall_ns", "skew_ns", "down_rise_ns", "down_fall_ns"],
 }
 
+# whole-macro benches at the two crossings where OUT comes nearest the sink's compliance
+MACRO_CORNERS = ["fast_hot_low", "slow_bcs"]
+MACRO_RECORDED = {
+    "focus": ["exposure_clocks", "focused_drop_v", "code_uniform", "code_focused"],
+    "linearity": ["out_min_v", "error10_lsb", "error50_lsb", "error90_lsb", "frame1_ideint", "frame4_ideint"],
+    "overrange": [],
+}
+
 FIELDS = ["bench", "corner", "figure", "value", "unit", "limit", "status", "cpu_s"]
 
 
@@ -134,7 +142,7 @@ def run_one(bench, corner):
         spec = folder / "spec"
         rows = signoff_rows((spec / "table.md").read_text(), (spec / "values.csv").read_text(), spec_names(CONFIG))
         log = spec / bench / corner / "run.log"
-        rows += recorded_rows(log.read_text(errors="replace"), RECORDED[bench])
+        rows += recorded_rows(log.read_text(errors="replace"), {**RECORDED, **MACRO_RECORDED}[bench])
     except (OSError, CrossingError) as error:
         rows = [{"figure": "run", "value": "", "unit": "", "limit": "", "status": f"failed: {error}"}]
     if code != 0:
@@ -150,6 +158,15 @@ def settled(row):
     return row["status"].startswith("met") or row["status"] == "recorded"
 
 
+def commit():
+    """The commit that the run used, with -dirty for uncommitted changes."""
+    try:
+        return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "commit unknown"
+
+
 def write_outputs(rows, started, table, results):
     with results.open("w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=FIELDS, lineterminator="\n")
@@ -158,7 +175,8 @@ def write_outputs(rows, started, table, results):
     lines = [
         "# Napix corner crossings",
         "",
-        f"Run by `make crossings` on {started:%Y-%m-%d}, schematic view, one nominal run a bench and corner.",
+        f"Run by `make crossings` on {started:%Y-%m-%d} ({commit()}), with the tile, the bias block and the integrator"
+        " extracted and the schematic for the rest, one nominal run a bench and corner.",
         "The status of each judged row is signoff's; a row with limit none is only recorded.",
         "",
         "| Corner | Process, supplies, temperature, passives |",
@@ -172,23 +190,31 @@ def write_outputs(rows, started, table, results):
     table.write_text("\n".join(lines) + "\n")
 
 
+def jobs_of(benches, corners):
+    """Block benches at every chosen crossing, then the whole-macro benches at theirs, the longest first."""
+    jobs = [(bench, corner) for bench in MACRO_RECORDED if bench in benches
+            for corner in MACRO_CORNERS if corner in corners]
+    return jobs + [(bench, corner) for bench in RECORDED if bench in benches for corner in corners]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--bench", action="append", choices=list(RECORDED), help="only these benches")
+    parser.add_argument("--bench", action="append", choices=list(RECORDED) + list(MACRO_RECORDED),
+                        help="only these benches")
     parser.add_argument("--corner", action="append", choices=list(CORNERS), help="only these corners")
     parser.add_argument("--parallel", type=int, choices=range(1, PARALLEL + 1), default=PARALLEL,
                         help="runs at a time")
     arguments = parser.parse_args(argv)
-    benches = arguments.bench or list(RECORDED)
+    benches = arguments.bench or list(RECORDED) + list(MACRO_RECORDED)
     corners = arguments.corner or list(CORNERS)
     started = datetime.datetime.now()
     RUNS.mkdir(parents=True, exist_ok=True)
-    jobs = [(bench, corner) for bench in benches for corner in corners]
+    jobs = jobs_of(benches, corners)
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.parallel) as pool:
         results = list(pool.map(lambda job: run_one(*job), jobs))
     rows = [row for result in results for row in result]
     # Keep the committed table for full runs; a narrowed run writes beside its logs.
-    full = benches == list(RECORDED) and corners == list(CORNERS)
+    full = benches == list(RECORDED) + list(MACRO_RECORDED) and corners == list(CORNERS)
     table, results = (TABLE, RESULTS) if full else (RUNS / "table.md", RUNS / "results.csv")
     write_outputs(rows, started, table, results)
     missed = [row for row in rows if not settled(row)]

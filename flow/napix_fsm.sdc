@@ -10,6 +10,10 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # drive and load the ports
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+
+# CLK arrives with the datasheet's 2.0 ns edge (10 to 90%), taken here as the Liberty's 20 to 80% slew, which
+# is slower than the same edge in that measure.
+set_input_transition 2.0 [get_ports CLK]
 set_load 0.01 [all_outputs]
 
 # synchronous inputs and outputs

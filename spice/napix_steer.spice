@@ -50,7 +50,7 @@ XMPF4 FB F VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 XMNF5 FD FB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XMPF5 FD FB VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 * switches
-XMSA1 SLA A SUM VSS sg13_hv_nmos w=1u l=0.45u $ small: its channel charge is 1 fC against an 87 fC LSB
+XMSA1 SLA A SUM VSS sg13_hv_nmos w=1u l=0.45u $ small: its channel charge is 1 fC against a 106 fC LSB
 XMSA2 SLA AB SUM VDDA sg13_hv_pmos w=1u l=0.4u $ PMOS half carries the gate drive at VCM near 2 V
 XMSB1 SLA B OUT VSS sg13_hv_nmos w=1u l=0.45u
 XMSB2 SLA BB OUT VDDA sg13_hv_pmos w=1u l=0.4u

@@ -18,10 +18,12 @@ XREF vhost irefd irefh napix_reference
 IREF irefd 0 PWL(0 0 1u 10u)
 VPIREF irefh iref 0
 
-* clock as from a crystal oscillator, and the digital inputs, through a real source impedance
-VCLK clks 0 SIN({vddd/2} {vddd/2} 20meg 25n)
-RCLK clks clk 1k
-CCLK clk 0 50f
+* Drive CLK with 2.0 ns edges (10 to 90%), the datasheet's, from a sine squared by tanh. A smooth source
+* sets no breakpoints, so a frame costs what it did with the plain sine, where a pulse source doubled it.
+* The step cap of a tenth of the clock samples each edge, and nothing analog loads CLK.
+BCLK clk 0 V = vddd/2*(1 + tanh(8.75*sin(2*pi*20e6*(time - 25n))))
+
+* digital inputs through a real source impedance
 VRSTN rstns 0 PWL(0 0 {trelease} 0 {trelease+2n} {vddd})
 RRSTN rstns rst_n 1k
 VPDN pdns 0 0

@@ -223,6 +223,17 @@ def uniform_frames(folder, text, clocks, photo):
     return values
 
 
+def point_errors(values):
+    """Signed code error at each point, code less 64 I_SUM / I_DEINT of its own frame, by percent of full scale."""
+    errors = {}
+    for index, fraction in enumerate(POINTS, 2):
+        code = measure.number(values, f"frame{index}_code")
+        ideal = measure.ideal_code(measure.number(values, f"frame{index}_isum"),
+                                   measure.number(values, f"frame{index}_ideint"))
+        errors[f"error{round(fraction * 100)}_lsb"] = code - ideal
+    return errors
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -245,7 +256,7 @@ def main():
         values = uniform_frames(folder, probed(template("frame.sp", header, netlist)), clocks, photo)
         for name in sorted(values):
             print(f"{name} = {values[name]}")
-        for name, value in measure.linearity(values).items():
+        for name, value in {**measure.linearity(values), **point_errors(values)}.items():
             print(f"{name} = {value:.6g}")
     except (OSError, measure.MeasureError) as error:
         print(f"Error: linearity bench failed: {error}")

@@ -82,3 +82,14 @@ def test_configuration_names_every_judged_row():
                   "auto-zero configurations"):
         assert about in NAMES
     assert NAMES["Slower edge of napix_shift_up into 0.5 pF, within half a clock"] == "shifter_delay"
+
+
+# which runs a crossing table makes
+
+def test_jobs_put_whole_macro_runs_first_at_their_crossings_only():
+    jobs = run.jobs_of(["pixel", "focus"], ["slow_cold", "slow_bcs"])
+    assert jobs == [("focus", "slow_bcs"), ("pixel", "slow_cold"), ("pixel", "slow_bcs")]
+
+
+def test_jobs_without_a_whole_macro_crossing_run_no_macro_bench():
+    assert run.jobs_of(["linearity", "startup"], ["skew_sf"]) == [("startup", "skew_sf")]

@@ -62,3 +62,38 @@ def test_refine_stops_when_first_guess_is_close():
 def test_refine_fails_without_current():
     with pytest.raises(measure.MeasureError):
         linearity.refine(10.0, 1e-6, lambda photo: -1e-9)
+
+
+# signed errors at each point
+
+def frame_values(codes, isums, ideint=2.125e-6):
+    values = {"frame1_code": "0", "frame1_isum": "0", "frame1_ideint": str(ideint)}
+    for index, (code, isum) in enumerate(zip(codes, isums), 2):
+        values.update({f"frame{index}_code": str(code), f"frame{index}_isum": str(isum),
+                       f"frame{index}_ideint": str(ideint)})
+    return values
+
+
+def test_point_errors_known_answer_and_sign():
+    # ideal codes 25.6, 128 and 230.4 at 10, 50 and 90% of 8.5 uA
+    errors = linearity.point_errors(frame_values([26, 127, 231], [0.85e-6, 4.25e-6, 7.65e-6]))
+    assert errors["error10_lsb"] == pytest.approx(0.4)
+    assert errors["error50_lsb"] == pytest.approx(-1.0)
+    assert errors["error90_lsb"] == pytest.approx(0.6)
+
+
+def test_point_errors_follow_each_frame_not_the_order():
+    errors = linearity.point_errors(frame_values([231, 127, 26], [7.65e-6, 4.25e-6, 0.85e-6]))
+    assert errors["error10_lsb"] == pytest.approx(0.6)
+    assert errors["error90_lsb"] == pytest.approx(0.4)
+
+
+def test_point_errors_missing_or_garbled_frame_fails():
+    values = frame_values([26, 127, 231], [0.85e-6, 4.25e-6, 7.65e-6])
+    del values["frame4_isum"]
+    with pytest.raises(measure.MeasureError):
+        linearity.point_errors(values)
+    values = frame_values([26, 127, 231], [0.85e-6, 4.25e-6, 7.65e-6])
+    values["frame3_code"] = "x"
+    with pytest.raises(measure.MeasureError):
+        linearity.point_errors(values)

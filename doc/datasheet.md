@@ -54,6 +54,7 @@ The digital inputs are CMOS inputs on VDDD, which the benches take at VDDD/2. Th
 | VDDD | 1.08 | 1.2 | 1.32 | V |
 | Temperature | -40 | 27 | 105 | C |
 | CLK frequency | | 20 | | MHz |
+| CLK edge, 10 to 90% | | 2.0 | 2.5 | ns |
 | IREF, sunk by the macro | | 10 | | uA |
 | Photocurrent per pixel | 0.2 | | 20 | nA |
 | Photodiode capacitance | | 15 | | fF |
@@ -126,7 +127,7 @@ The macro draws 0.30 mW from VDDA and VDDD at tt while converting (focus bench),
 
 **Reference.** Source 10 uA into IREF from a current source that cannot rise above VDDA, such as a PMOS mirror on VDDA. The benches use two 10/10 um sg13_hv PMOS devices in a mirror (tb/reference.spice). In power-down the pin takes only leakage, so your source rests at its compliance, which must not exceed VDDA. A source from a higher supply would pull the pin above VDDA. On release your source must bring the pin and its wiring back down to the mirror's gate voltage. The wake-up bench has 47 pF on IREF, and with that load a run of the bias block alone had the de-integration current within 0.06% of its final value 5 us after release at the three corners (schematic, earlier design). A resistor to VDDA is not a suitable reference, because its current depends on the pin voltage.
 
-**Clock.** Feed CLK from a source with a real output impedance and finite edges. The benches use a 20 MHz sine of full VDDD swing through 1 kOhm into 50 fF, as from a crystal oscillator. The other digital inputs are driven through 1 kOhm.
+**Clock.** Feed CLK with full VDDD swing and edges of at most 2.5 ns from 10 to 90%, the longest transition that the kit's cell library allows at the FSM's first gate. The benches drive CLK with 2.0 ns edges, and the FSM flow times the routed logic with a 2.0 ns transition on CLK and reports no transition violation. A slower source, such as a sine from a crystal oscillator, needs a squaring buffer on VDDD ahead of the pin. The other digital inputs are driven through 1 kOhm.
 
 **Supplies.** VDDA and VDDD within the operating conditions, and one common VSS.
 

@@ -40,6 +40,10 @@ The figures in this section and the next come from runs of each block alone at t
 
 **The linearity frames took 24 minutes of wall time.** The dark frame and the three points ran as one four-frame deck of 4200 clocks (`signoff sim` at tt, beside other runs). They now run as four single-frame runs side by side, each from power-up to two clocks after its strobe, as the focus spots do, and the same `signoff sim` took 8 minutes with the same codes (0, 27, 129 and 231).
 
+**The exposure search of the command benches ran without the kit.** The focus and macro benches build the pixel bench's deck to search their exposure, and the template adds the header and the netlist only for decks that include them. The pixel deck gets them from signoff itself, so the first search deck had no models and stopped at its first device. The search now adds both includes after the deck's title line.
+
+**The exposure found in the first run was lost at the second.** The pixel and tile benches run an open-shutter pass, take the clock at which the focused node crosses 0.6 V, and rerun at that exposure. The clock was a vector of the first run's plot, so after `reset` the measures of the rerun read a vector that no longer existed. The clock is now kept in a shell variable (`set clocks`) and read back in the constants plot.
+
 ## Logic
 
 **The FSM drew 9.7 uA in power-down.** The first clock gate stopped only the core registers, while the PDN synchroniser, the gate's latch and eight clock-tree buffers on the free-running clock kept toggling, 11.7 uW at typical (OpenSTA on a gate-level run of the routed netlist). The synchroniser now sits behind the gate, PDN falling reopens the gate without a clock, and the clock tree is built only behind the gate. The FSM then draws 0.81 uA at typical and 1.07 uA with the slow Liberty (flow bench).
@@ -55,6 +59,14 @@ The figures in this section and the next come from runs of each block alone at t
 **The sense run found no storage node in the extracted tile.** The extracted tile is flat, so a storage node is xp0_s where the schematic has xp0.s. The model bench and the linearity bench read the tile and probe whichever name it has.
 
 **The noise decks gave no spectrum.** The input source had no AC value, and a second .noise wrote to another plot. The source now has `ac 1`, and the record writes each spectrum and clears the plots after each point.
+
+## Layout
+
+**The bias block's odd branches were not centred.** The first mirror map gave the cascode-bias copy (XMK) and its diode (XMKD) five units each and paired them with each other across the centre, so neither branch had its centroid on the array's centre. Each is now four units and two half-width units placed point-symmetrically (w = 1 um, m = 2 beside the 2 um units). Every current at the block's pins stayed the same to four digits, and the cascode bias moved by 2 to 7 mV (`signoff sim signoff/napix_bias.toml bias_wake` at the three corners, extracted and schematic).
+
+**The bias block's rows had uneven heights.** Each mirror row took the height of its own wiring tracks, so the map's point symmetry did not hold on the drawn block. Every mirror row now has the same height, which costs about 12 um. Measured from the placed devices, every branch's centroid is on the array's centre in x, and within 0.15 um in y except I_DEINT, whose half unit puts it 0.44 um off. The pedestal unit holds the centre, not the half unit of I_DEINT, because two half-width units carry about 2% less than one whole unit, which would move I_DEINT from 2.125 to about 2.120 uA.
+
+**The integrator bench found no operating point at fast_hot.** With `method=gear reltol=1e-4`, the first options of the integrator's own configuration, gmin stepping, source stepping and the transient start all ended in NaN at the bias node, on the schematic as well as on the extracted block. The configuration now uses the whole macro's solver settings (gear, reltol 1e-3, rshunt 1e13, KLU, xtrtol 7), with which the extracted block converges at every corner and reads the same 76.2 degrees at fast_hot.
 
 ## Simulation
 
@@ -81,3 +93,15 @@ The cap at a tenth of the clock keeps every step at exactly 5 ns, in phase with 
 **A mismatch frame failed on a message from the co-simulator.** One of six runs at tt stopped with "Error: time reversal (1.6525843e-05->1.652582165e-05) in Icarus Shim VPI!". ngspice had rejected a time point after the logic had advanced to it, so the logic went on 22 ps ahead of the analog part. The shim only reports this and carries on, and the frame's code was complete. The bench runner now passes such a report where the logic is less than 1 ns ahead and fails every other error as before (tests in tests/test_frames.py).
 
 **The extracted tile and a crowded machine raised the cost of a frame.** The extracted tile holds each pixel's four reference units as separate devices, 192 more PSP instances in the macro, and the focused frame at tt took 152 s of analysis time against 118 s with the tile's schematic (one thread, quiet machine, same iterations). In the first CI run with every bench, the sign-off ran several benches at once, each with its frames side by side, so far more ngspice processes than cores shared the machine, and the same focus frames took about 386 s each. That CI run took 31 minutes and 213 CPU-minutes. The bench runner now holds one of as many lock files as there are cores for each run, so no more whole-macro runs than cores run at once.
+
+**A clock with real edges cost up to four times a frame.** The focused frame at tt (lit4 deck of the focus bench, extracted tile, schematic bias and integrator, `rusage all`, one thread, beside five other runs) was run with each clock that the flow's 2.51 ns transition limit allows, against the 20 MHz sine of 14.8 ns edges through 1 kOhm into 50 fF. Every run read code 141 and a focused drop of 0.602 V.
+
+| Clock at the pin | Edge, 10 to 90% (ns) | Iterations | Analysis s |
+|---|---|---|---|
+| sine through 1 kOhm into 50 fF, as before | 14.8 | 26,583 | 141 |
+| pulse source, through 1 kOhm into 50 fF | 2.0 | 56,101 | 318 |
+| sine, then two core inverters on VDDD | not measured (the measure took edges of two clocks) | 97,883 | 550 |
+| sine squared by tanh, through 1 kOhm into 50 fF | 3.3 | 69,216 | 398 |
+| sine squared by tanh, straight into the pin | 2.0 at the source, 4.1 between the sampled points | 23,293 | 137 |
+
+A pulse source sets a breakpoint at every corner of its edges, and the 50 fF capacitor that follows a fast edge forces short steps through it. The receiver adds both the fast edge and four devices that switch every clock. The squared sine sets no breakpoints, and straight into the pin nothing analog sees its edge, so the 5 ns step samples it and the bridge to the logic takes each edge at the first step past VDDD/2, as it did with the sine. The benches now use that source, the datasheet states a 2.0 ns edge, and the FSM flow times the logic with a 2.0 ns transition on CLK.
