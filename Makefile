@@ -107,9 +107,9 @@ focus: requirements rtl layout
 	@echo "focus: three whole-macro runs at tt side by side, 64 nA on 64, 16 and 4 pixels, about 4 minutes on 3 cores"
 	signoff sim signoff/napix.toml focus --corner tt
 
-# each block's shortest bench at the corner crossings, outside CI
+# each block's shortest bench and the whole-macro benches at the corner crossings, outside CI
 .PHONY: crossings
-crossings:
+crossings: requirements rtl layout
 	python3 crossings/run.py
 
 # the model's records at typical, outside CI, each fitted to a fresh run of the model bench
