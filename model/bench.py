@@ -41,7 +41,8 @@ DARK_TILE = 3
 SENSE_LEVELS = {**ISOLATED_LEVELS, **{pixel: SPREAD_LEVELS[model.tile_place(pixel)[1]] for pixel in range(model.PIXELS)
                                       if model.tile_place(pixel)[0] == SPREAD_TILE}}
 
-# DEINT at the shifter's input to CMP at the FSM's input, and the line and sink currents of the window
+# DEINT at the shifter's input to CMP at the FSM's input, the line current in the window, and the sink's
+# current while it de-integrates
 FRAME_SAVE = "save v(xtop.deint) v(xtop.cmp) v(xtop.int) i(v.xtop.vpsla) i(v.xtop.vpdeint)"
 FRAME_MEASURES = """
 * DEINT at the shifter's input to CMP at the FSM's input
@@ -53,17 +54,21 @@ meas tran tcmp when cmp_edge=0 rise=1 from=$&tsettle
 let crossing_clocks = (tcmp - tdeint)/tclk
 echo "deint_to_cmp_clocks = $&crossing_clocks"
 
-* summing-line and de-integration currents inside the integration window
+* summing-line current inside the integration window
 let int_edge = v(xtop.int) - v(vddd)/2
 meas tran twindow when int_edge=0 rise=1 td=$&tstart
 let twindowfrom = twindow + 2*tclk
 let twindowto = twindow + 62*tclk
 meas tran windowsum avg i(v.xtop.vpsla) from=$&twindowfrom to=$&twindowto
-meas tran windowsink avg i(v.xtop.vpdeint) from=$&twindowfrom to=$&twindowto
 let isum_na = windowsum*1e9
-let ideint_ua = -windowsink*1e6
 echo "window_isum_na = $&isum_na"
-echo "window_ideint_ua = $&ideint_ua"
+
+* sink current during de-integration, clear of both edges
+let tdeintfrom = tdeint + 2*tclk
+let tdeintto = tcmp - tclk
+meas tran deintsink avg i(v.xtop.vpdeint) from=$&tdeintfrom to=$&tdeintto
+let ideint_ua = -deintsink*1e6
+echo "deint_ideint_ua = $&ideint_ua"
 """
 place = model.tile_place
 
@@ -355,14 +360,14 @@ def frame_crossings(logs):
 
 
 def frame_currents(logs):
-    """Transistor summing-line current and de-integration current in the window, in A, by run name."""
+    """Transistor summing-line current in the window and sink current in de-integration, in A, by run name."""
     currents = {}
     for name, text in logs.items():
         figures = measure.figures(text)
         i_sum = measure.number(figures, "window_isum_na") * 1e-9
-        i_deint = measure.number(figures, "window_ideint_ua") * 1e-6
+        i_deint = measure.number(figures, "deint_ideint_ua") * 1e-6
         if i_sum <= 0 or not 1e-6 < i_deint < 4e-6:
-            raise measure.MeasureError(f"the {name} run's window currents ({i_sum:g} A on the line, {i_deint:g} A "
+            raise measure.MeasureError(f"the {name} run's currents ({i_sum:g} A on the line, {i_deint:g} A "
                                        "of de-integration) are not those of a conversion")
         currents[name] = i_sum, i_deint
     return currents
@@ -446,7 +451,8 @@ def main():
         "model_focused_isum_na": currents["lit4"] * 1e9,
         "transistor_uniform_isum_na": transistor_currents["lit64"][0] * 1e9,
         "transistor_focused_isum_na": transistor_currents["lit4"][0] * 1e9,
-        "transistor_ideint_ua": transistor_currents["lit4"][1] * 1e6,
+        "transistor_uniform_ideint_ua": transistor_currents["lit64"][1] * 1e6,
+        "transistor_focused_ideint_ua": transistor_currents["lit4"][1] * 1e6,
         **{f"{side}_{spot}_rest_clocks": value for spot, name in (("uniform", "lit64"), ("focused", "lit4"))
            for side, value in (("model", rest_clocks(crossings[name], currents[name], napix.i_deint)),
                                ("transistor", rest_clocks(transistor_crossings[name], *transistor_currents[name])))},

@@ -392,14 +392,15 @@ def gaussian(napix, source, run):
     logs, codes = napix_bench.run_all(decks, folder)
     transistor_code = frames.single(codes, "gaussian")
     transistor_crossing = bench.frame_crossings(logs)["gaussian"]
-    transistor_sum, _ = bench.frame_currents(logs)["gaussian"]
+    transistor_sum, transistor_deint = bench.frame_currents(logs)["gaussian"]
     i_sum = napix.sum_current(np.array(levels) * 1e-9, clocks)
     model_crossing = napix.crossing(i_sum)
     model_code = napix.code(i_sum)
     error = 100 * (model_crossing / transistor_crossing - 1)
     figures = {"exposure_clocks": clocks, "transistor_code": transistor_code, "transistor_crossing_clocks": transistor_crossing,
-               "transistor_isum_na": transistor_sum * 1e9, "model_code": model_code, "model_crossing_clocks": model_crossing,
-               "model_isum_na": i_sum * 1e9, "crossing_error_pct": error}
+               "transistor_isum_na": transistor_sum * 1e9, "transistor_ideint_ua": transistor_deint * 1e6,
+               "model_code": model_code, "model_crossing_clocks": model_crossing, "model_isum_na": i_sum * 1e9,
+               "model_ideint_ua": napix.i_deint * 1e6, "crossing_error_pct": error}
     write_csv(DOC / "model_gaussian.csv", f"{source}; frame of the same header and netlist", ["spot", *figures],
               [("gaussian_sigma1_64na", *figures.values())])
     for name, value in figures.items():

@@ -549,7 +549,7 @@ def test_model_block_decks_refuse_garbled_netlist(name, tmp_path):
 # window currents of the frames
 
 def window_log(isum_na=331.8, ideint_ua=2.12):
-    return f"deint_to_cmp_clocks = 11.25\nwindow_isum_na = {isum_na}\nwindow_ideint_ua = {ideint_ua}\n"
+    return f"deint_to_cmp_clocks = 11.25\nwindow_isum_na = {isum_na}\ndeint_ideint_ua = {ideint_ua}\n"
 
 
 def test_frame_currents_known_answer():
@@ -575,7 +575,7 @@ def test_frames_probe_the_line_and_the_sink():
     text = linearity.probed(napix_bench.template("frame.sp", "header.spice", str(CASES / "netlist_known.spice")))
     deck = frames.deck(text, 58, [1.0] * model.PIXELS, bench.FRAME_SAVE, bench.FRAME_MEASURES)
     assert "VPSLA SLA SLA_PROBE 0" in deck and "VPDEINT IDEINT IDEINT_PROBE 0" in deck
-    assert "i(v.xtop.vpsla)" in deck and "window_isum_na" in deck and "window_ideint_ua" in deck
+    assert "i(v.xtop.vpsla)" in deck and "window_isum_na" in deck and "deint_ideint_ua" in deck
 
 
 def test_converter_deck_runs_on_the_bias_blocks_sink(tmp_path, monkeypatch):
