@@ -50,8 +50,8 @@ XTOP vdda vddd 0 iref clk rst_n pdn exp0 exp1 exp2 exp3 exp4 exp5 exp6 exp7 exp8
 + pd48 pd49 pd50 pd51 pd52 pd53 pd54 pd55 pd56 pd57 pd58 pd59 pd60 pd61 pd62 pd63 napix_top
 
 * run to the longest de-integration allowed for, or less
-* Cap the step at a tenth of the clock period. The steps then stay in phase with the sine clock, so every
-* edge reaches the logic with the same delay, and the clock's own truncation error no longer sets the step.
+* Cap the step at a tenth of the clock period. The steps then stay in phase with the clock, so every
+* edge reaches the logic with the same delay.
 .tran 50n {tframe1+(30+expclocks+5+64+262+2)*tclk} 0 5n uic
 
 .control

@@ -113,6 +113,24 @@ def single(codes, name):
     return codes[name][0]
 
 
+def wakeup_deck(header, netlist):
+    """The wake-up deck with the sign-off header and netlist in, which signoff adds itself to a deck bench."""
+    title, _, body = bench.template("wakeup.sp", header, netlist).partition("\n")
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def wakeup(folder, header, netlist):
+    """The wake-up run, which the runner forgives a co-simulator step taken back by under a nanosecond."""
+    log = bench.run(wakeup_deck(header, netlist), "wakeup", folder / "wakeup")
+    codes = measure.decode(measure.table((folder / "wakeup" / "codes.txt").read_text()))
+    values = measure.with_codes(measure.figures(log), codes)
+    result = measure.wakeup(values)
+    for name in ("pd_current_ua", "pd_iref_ua", "pd_iref_v"):
+        result[name] = measure.number(values, name)
+    result["analysis_s"] = bench.analysis_seconds({"wakeup": log})
+    return {f"frame{index}_code": code for index, code in enumerate(codes, 1)}, result
+
+
 # bench: its runs, its judge, and whether its spots are exposed for a 0.6 V focused drop
 BENCHES = {"focus": (focus_runs, focus, True), "macro": (macro_runs, macro, True),
            "overrange": (overrange_runs, overrange, False)}
@@ -120,11 +138,20 @@ BENCHES = {"focus": (focus_runs, focus, True), "macro": (macro_runs, macro, True
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("bench", choices=list(BENCHES) + ["wakeup"])
     arguments = parser.parse_args(argv)
-    runs, judge, focused = BENCHES[arguments.bench]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    if arguments.bench == "wakeup":
+        try:
+            values, result = wakeup(folder, header, netlist)
+        except (OSError, KeyError, measure.MeasureError) as error:
+            print(f"Error: wakeup bench failed: {error}")
+            return 1
+        for name, value in list(values.items()) + list(result.items()):
+            print(f"{name} = {float(value):.6g}")
+        return 0
+    runs, judge, focused = BENCHES[arguments.bench]
     try:
         text = bench.template("frame.sp", header, netlist)
         extra = {}

@@ -119,8 +119,8 @@ XTOP vdda vddd 0 iref clk rst_n pdn exp0 exp1 exp2 exp3 exp4 exp5 exp6 exp7 exp8
 + pd48 pd49 pd50 pd51 pd52 pd53 pd54 pd55 pd56 pd57 pd58 pd59 pd60 pd61 pd62 pd63 napix_top
 
 * stop at the second code, its longest de-integration allowed for
-* Cap the step at a tenth of the clock period. The steps then stay in phase with the sine clock, so every
-* edge reaches the logic with the same delay, and the clock's own truncation error no longer sets the step.
+* Cap the step at a tenth of the clock period. The steps then stay in phase with the clock, so every
+* edge reaches the logic with the same delay.
 .tran 50n {tframe1+tframe+(30+expclocks+5+64+262)*tclk} 0 5n uic
 
 .control
@@ -144,5 +144,9 @@ echo "pd_iref_v = $&iref_rest"
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+
+* report the simulation cost
+rusage time
+rusage totiter
 .endc
 .end

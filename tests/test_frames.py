@@ -173,3 +173,13 @@ def test_slots_hold_one_run_each(tmp_path):
         handle.close()
     with napix_bench.slot(2, tmp_path) as again:
         assert again == 0
+
+
+# the wake-up deck as a command bench's
+
+def test_wakeup_deck_includes_header_and_netlist_after_its_title():
+    netlist = str(CASES / "netlist_tile_flat.spice")
+    lines = frames.wakeup_deck("/kit/header.spice", netlist).splitlines()
+    assert lines[0] == "napix wake-up from power-down"
+    assert lines[1:3] == [".include /kit/header.spice", f".include {netlist}"]
+    assert not any(line.startswith(".include spice/") for line in lines)
