@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and again later from the plan alone. Each finding below names the case that fails, how serious it is, what was changed, and the bench or test that covers it. A second review's cases (S1 to S5) follow the first review's (R1 to R11), and the review of the first landing (D1 to D6) comes last. The figures in the failing cases are the reviewers' hand estimates, not simulations.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and again later from the plan alone. Each finding below names the case that fails, how serious it is, what was changed, and the bench or test that covers it. A second review's cases (S1 to S5) follow the first review's (R1 to R11), the review of the first landing (D1 to D6) follows them, and the review of the specification's landing (E1 to E8) and of the plan beyond the specification (F1 to F4) come last. The figures in the failing cases are the reviewers' hand estimates, not simulations.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,63 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - minor
      - The comparator closes its gain stage during auto-zero and stores its trip level, so it flips where OUT returns to its own start level. The offset bench read -0.06 LSB mean and 0.011 LSB sigma over 30 samples at tt (signoff sim, schematic).
      - offset bench, row converter_offset (30 samples at tt); fault comparator_store_cap; macro bench under mismatch
+   * - E1
+     - The model was fitted at exactly the judged spots (16 nA isolated, 1 nA evenly lit, EXP 55) and the row compared integer codes, so 0% showed only that the fit reproduced its calibration, and a drift under 1% could flip a code near an edge.
+     - serious
+     - The sense run lights isolated pixels at 0.3 to 15 nA and a tile at a spread of 0.5 to 13 nA, at EXP 70, which no judged frame uses. The model bench also times DEINT to CMP in its own two frames, at the exposure searched at the corner, and compares the model's continuous crossings with them. The model was compared once at tt on a Gaussian spot (sigma 1 pixel, 64 nA) that it was never fitted to.
+     - model bench, rows model_agreement (codes) and model_crossing_agreement (own, crossings, at most 2%) at every corner; Gaussian record in doc/model.md
+   * - E2
+     - EXP was fixed at 55 clocks, so the focused drop was 0.566 V at tt, 0.532 V at slow_cold and 0.604 V at fast_hot (tile bench, extracted tile), and 0.562 V in the pixel bench at tt, where the rows are defined at 0.6 V.
+     - serious
+     - Every bench that claims a 0.6 V drop searches its exposure at the corner, from a short open-shutter run, to the clock nearest 0.60 V, and prints the drop and the exposure. After the change the pixel and tile benches read 59 clocks and 0.603 and 0.607 V at tt, and the focus bench 59 clocks and 0.602 V.
+     - pixel, tile, focus, macro and model benches print exposure_clocks and focused_drop_v, and fail when the drop is more than 0.012 V (one clock) from 0.60 V
+   * - E3
+     - The model's converter was linear in I_SUM, so its INL was the constant 0.5 - V_OS/V_LSB - t_D/T_CLK and its DNL zero.
+     - serious
+     - The converter delay is taken at six line currents from 0.2 to 8 uA and interpolated, so the crossing bends as the transistors' does.
+     - model bench prints model_error10_lsb, model_error50_lsb and model_error90_lsb, and the linearity bench error10_lsb, error50_lsb and error90_lsb, side by side in doc/model.md
+   * - E4
+     - The benches fed CLK a sine of 14.8 ns edges while the flow timed the FSM with a buffer's edge, and the FSM's power-down current was added to the analog row only in prose.
+     - serious
+     - Five clocks were measured on the same frame (design notes, Simulation). The benches now drive CLK with 2.0 ns edges from a sine squared by tanh, which costs what the sine did (137 against 141 s), where a pulse cost 318 s and a receiver of two inverters 550 s. The datasheet states the edge, and the flow times the FSM with a 2.0 ns transition on CLK and reports no transition violation. The 5 uA of power-down is split into 3 uA for the analog part and 2 uA for the FSM.
+     - flow bench (slew violations in flow.violations); rows powerdown_current_analog at every corner and powerdown_current_fsm (flow, largest of three Liberty corners)
+   * - E5
+     - At 3.0 V with bcs capacitors OUT falls to about 0.54 V at full scale, 0.1 V above the de-integration cascode's compliance.
+     - estimated serious, holds
+     - None needed. The whole-macro focus, linearity and over-range benches run at fast_hot_low and slow_bcs in the crossing table, which prints the lowest V(OUT) of the 90% frame.
+     - make crossings (doc/crossings.md)
+   * - E6
+     - Figures in the documents were stale: the crossing table predated I_DEINT 2.125 uA and C_INT 24 pF, the fast-and-cold focused code differed between documents, and a steering comment gave an 87 fC LSB.
+     - minor
+     - The crossing table was rerun with the whole-macro crossings, every figure in the README, datasheet and notes names its run, and the steering comment gives the 106 fC LSB.
+     - crossing table and README of the final CI run
+   * - E7
+     - DEINT steering SLA from SUM to the dump kicks every frozen storage node down by about 6 mV, after the window has closed.
+     - minor, no fix needed
+     - None for the 8 by 8 macro, because the window has closed and no code moves. A windowed array must switch its tiles only outside an integration window.
+     - the 16 by 16 study, when it is written
+   * - E8
+     - A lit photodiode keeps falling after the freeze and couples about 0.3 LSB into the window at the focused code.
+     - minor
+     - None while the linearity row keeps its margin.
+     - linearity bench at every corner
+   * - F1
+     - The 16 by 16 plan left out the VRST branch for 1024 reference units and a pedestal sink for each window.
+     - serious
+     - The study is to size both, with the VRST wake-up on the longer line.
+     - the 16 by 16 study, not written yet
+   * - F2
+     - A clock receiver in every whole-macro frame would raise the CI's CPU by about 1.7 times.
+     - medium
+     - Each clock was measured on the same frame before choosing (E4). The squared sine straight into the pin costs no more than the sine, so no receiver was added.
+     - design notes, clock table; README, CPU of a frame and of the whole CI
+   * - F3
+     - Own rows first proposed for the drawn bias block and comparator could not move with their layout, because extraction is capacitance only.
+     - medium
+     - The drawn bias block is judged on I_DEINT 5 us after release with 47 pF on IREF, and the drawn integrator on its phase margin with the line load.
+     - napix_bias configuration (row deint_wake) and napix_integrator configuration (row integrator_pm_drawn), extracted, three corners
+   * - F4
+     - The first matching table did not fit the netlists.
+     - medium
+     - The bias block is a mirror array and a cascode array of one unit each, every branch whole or in half-width units, the pedestal unit at the centre; the integrator's pair and mirror are fingered alike in schematic and layout.
+     - LVS of the napix_bias and napix_integrator configurations; tests/test_bias_map.py checks both maps' symmetry

@@ -61,20 +61,20 @@ Run the main job, the focus sweep of the whole macro at typical, which prints th
 make focus
 ```
 
-Run the tests of the measurement code and then the three sign-offs (the drawn tile, the whole macro under mismatch, and every row at the three corners):
+Run the tests of the measurement code and then the five sign-offs (the drawn tile, bias block and integrator, the whole macro under mismatch, and every row at the three corners):
 
 ```
 make test
 ```
 
-Other targets run work that is too long for CI or makes the documents: `make crossings` (each block's shortest bench at the corner crossings, doc/crossings.md), `make model-linearity model-noise model-spgd` (the model's records), `make fsm` and `make flow` (the logic's bench and its OpenROAD flow alone), `make plot` (the tile's picture) and `make plots` (the datasheet's focus plot from a sign-off run).
+Other targets run work that is too long for CI or makes the documents: `make crossings` (each block's shortest bench at the corner crossings, doc/crossings.md), `make model-linearity model-noise model-spgd` (the model's records), `make fsm` and `make flow` (the logic's bench and its OpenROAD flow alone), `make plot` (the pictures of the drawn blocks) and `make plots` (the datasheet's focus plot from a sign-off run).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a file: pixel, tile, array, bias, vref, integrator, comparator, steering, shifters, converter, logic wrapper and top |
-| layout/ | the tile's drawing script, the project's own rule measurements and the plot script |
+| layout/ | the drawing scripts of the tile, the bias block and the integrator, the project's own rule measurements and the plot script |
 | rtl/ | the frame controller and its co-simulation wrapper |
 | tb/ | ngspice benches and their runners, the photodiode and host-reference bench models, the measurement module, and the FSM's SystemVerilog benches |
 | model/ | the behavioural model, its bench, its block decks and its records |

@@ -1,6 +1,6 @@
 # Napix behavioural model
 
-The model in `model/napix_model.py` turns the 64 photocurrents of a spot into the code that the macro reads. It follows the signal through the pixel, the summing line and the dual-slope converter, and every parameter comes from a short transistor run of one block at the corner being judged. The model bench (`model/bench.py`, bench `model` of `signoff/napix.toml`) makes those runs, fits the model, runs its own two whole-macro frames and compares the codes.
+The model in `model/napix_model.py` turns the 64 photocurrents of a spot into the code that the macro reads. It follows the signal through the pixel, the summing line and the dual-slope converter, and every parameter comes from a short transistor run of one block at the corner being judged. The model bench (`model/bench.py`, bench `model` of `signoff/napix.toml`) makes those runs, fits the model, runs its own two whole-macro frames and compares both the codes and the times at which the comparator fires. The block runs use exposures and photocurrents that no judged frame uses, so the comparison tests the fit instead of repeating it.
 
 ## Equations
 
@@ -22,9 +22,9 @@ where I_RST is the current of the whole array at reset and I_PED the pedestal si
 
 The converter integrates I_SUM for 64 clocks and de-integrates with I_DEINT. The comparator output reaches the FSM
 
-    t_CMP / T_CLK = 64 I_SUM / I_DEINT + V_OS / V_LSB + t_D / T_CLK
+    t_CMP / T_CLK = 64 I_SUM / I_DEINT + V_OS / V_LSB + t_D(I_SUM) / T_CLK
 
-clocks after the DEINT edge, where V_OS / V_LSB is the integrator-to-comparator offset in LSB and t_D the converter delay. The FSM samples CMP on each clock through two synchroniser stages and subtracts its latency of 3 clocks, so
+clocks after the DEINT edge, where V_OS / V_LSB is the integrator-to-comparator offset in LSB and t_D the converter delay. The delay is interpolated linearly in a table of six line currents and held at its end values outside it. The FSM samples CMP on each clock through two synchroniser stages and subtracts its latency of 3 clocks, so
 
     code = min(255, max(0, ceil(t_CMP / T_CLK) + 2 - 3))
 
@@ -32,49 +32,58 @@ which reads 0 for a negative input, as the FSM does when CMP is already high at 
 
 ## Parameters and the runs that give them
 
-Every model bench run makes these block runs at its corner, through the sign-off header and netlist, two at a time. Nothing is cached between runs.
+Every model bench run makes these block runs at its corner, through the sign-off header and netlist, two at a time. Nothing is cached between runs. The judged frames light 64 pixels at 1 nA and 4 pixels at 16 nA at the exposure for a 0.6 V focused drop, and none of the levels or the exposure below repeats them.
 
 | Parameter | Block run | Deck |
 |---|---|---|
 | I(drop), I_RST, I_PED, I_DEINT | DC sweep of the drop on the whole array (four tiles) with the bias block, VCM and the lines held at VCM | model/transfer.sp |
-| C0, C1, k, D, V_PED | transient of the array with the bias block and the reset and shutter edges through the level shifters, 55 clocks of exposure: eight pixels with no lit neighbour at 0.25 to 16 nA in tiles 0 and 1 give C0 and C1, tile 2 lit at 1 nA gives k, the reset level of every storage node against the DC sweep's VRST gives D, and the dark tile 3 gives V_PED of each place | model/sense.sp |
+| C0, C1, k, D, V_PED | transient of the array with the bias block and the reset and shutter edges through the level shifters, 70 clocks of exposure. Eight pixels with no lit neighbour at 0.3 to 15 nA in tiles 0 and 1 give C0 and C1. Tile 2, lit at 16 levels from 0.5 to 13 nA, gives k. The reset level of every storage node against the DC sweep's VRST gives D, and the dark tile 3 gives V_PED of each place | model/sense.sp |
 | V_OS / V_LSB | the offset bench's own deck (start level against the threshold on a slow ramp) | tb/offset.sp |
-| t_D | one conversion of 0.33 uA at 2.125 uA through the converter, the shifters and the comparator; the time from the DEINT edge to CMP less the ramp and the offset | model/converter.sp |
+| t_D(I_SUM) | six conversions at 0.2, 1, 2.5, 4.5, 6.5 and 8 uA through the converter, the shifters and the comparator, on the bias block's de-integration sink and amplifier tails. Each gives the time from DEINT at the shifter's input to CMP at the FSM's input, less the ramp at the I_DEINT above and the offset | model/converter.sp |
 | pixel mismatch | DC of 16 tiles, each on its own reference current with one pixel at a 0.6 V drop, with the kit's MOS mismatch sections and seed 11 | model/mismatch.sp |
 | latency | 3 clocks, the FSM's LATENCY | rtl/napix_fsm.sv |
+| exposure of the judged frames | the pixel bench at the corner, searched for the clock nearest a 0.6 V focused drop (the search of the focus bench) | tb/pixel.sp |
 
-The converter delay t_D therefore carries everything between the DEINT edge and the FSM input that the ramp does not explain: the comparator's delay on the 4.4 mV a clock ramp, the shifters on both sides, and the charge of the steering switches. The pixel mismatch is printed and can be applied as a fixed-seed gain on each pixel (`Napix.gains`), but the ratio comparison uses the nominal model, because the transistor frames are nominal.
+The converter delay t_D therefore carries everything between the DEINT edge and the FSM input that the ramp does not explain: the comparator's delay on the 4.4 mV a clock ramp, the shifters on both sides, and the charge of the steering switches. It also carries the part of the de-integration charge that the DC current at VCM misses. The bias block's sink removes about 0.7% more charge in de-integration than I_DEINT times the time, so t_D falls by about 1.7 clocks from 0.2 to 8 uA (tt), and the model's INL takes that slope. An ideal 2.125 uA sink in the same deck read a 4.7 uA conversion 0.5 clocks longer, which is why the deck uses the bias block. The bench fails if the searched exposure equals the sense run's 70 clocks. The pixel mismatch is printed and can be applied as a fixed-seed gain on each pixel (`Napix.gains`), but the comparisons use the nominal model, because the transistor frames are nominal.
 
 ## Agreement with the transistors
 
-The model bench prints model.ratio_error_pct, 100 |model ratio / transistor ratio - 1|, for 64 nA on all 64 pixels against 64 nA on the centre 4 at EXP 55. Both ratios come from the same run. The figures below come from `signoff sim signoff/napix.toml model --corner CORNER` at commit adc2526 (tt through `make model-run` at 2ca6143, which changed only this document), with the extracted tile and the other blocks as schematics. The model crossing is t_CMP / T_CLK, whose integer part is the code.
+The model bench runs the uniform spot (64 nA on all 64 pixels) and the focused spot (64 nA on the centre 4) as two whole-macro frames at the searched exposure. It prints two agreement figures:
 
-| Corner | Model codes (uniform, focused) | Transistor codes | Model crossing (clocks) | Ratio error (%) | Model INL (LSB) |
+| Figure | Definition |
+|---|---|
+| ratio_error_pct | 100 abs(model code ratio / transistor code ratio - 1), focused over uniform, on the integer codes |
+| crossing_ratio_error_pct | the same on the continuous crossings: the transistors' DEINT-to-CMP time in clocks, measured in the bench's own two frames, against the model's t_CMP / T_CLK |
+
+The code ratio can read 0% while the model is a fraction of a clock off, and a transistor crossing close to a code edge can move it by a whole code (12.5% of the ratio when the uniform spot reads 8). The crossing ratio shows how close the model comes. The frames also measure the drop of a focused pixel from Isolate into Hold (focused_drop_v), and the exposure search prints the lit pixel's drop in the pixel bench (search_drop_v).
+
+The figures below come from `signoff sim signoff/napix.toml model --corner CORNER` at commit fc6d691, with the extracted tile and the other blocks as schematics.
+
+| Corner | EXP (clocks) | Focused drop, frame (V) | Model codes (uniform, focused) | Transistor codes | Model crossings (clocks) | Transistor crossings (clocks) | Code ratio error (%) | Crossing ratio error (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 59 | 0.602 | 11, 141 | 11, 141 | 11.293, 141.381 | 11.251, 141.406 | 0 | 0.39 |
+@CORNER_ROWS@
+| Corner | I_DEINT (uA) | I_RST - I_PED (nA) | V_PED mean, spread (mV) | C0 (fF) | C1 (fF/V) | k | D at 64 nA (mV) | V_OS (LSB) | Pixel sigma/mean |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.120 | 1.97 | -0.10, 1.90 | 77.8 | 1.4 | 0.0025 | 0.38 | -0.055 | 0.0143 |
+@PARAMETER_ROWS@
+| Corner | t_D at 0.2 uA | 1 uA | 2.5 uA | 4.5 uA | 6.5 uA | 8 uA (ns) |
+|---|---|---|---|---|---|---|
+| tt | 66.95 | 64.32 | 62.19 | 58.01 | 54.54 | 51.71 |
+@DELAY_ROWS@
+The model's summing-line current of the uniform spot is 331.8 nA at tt and that of the focused spot 4646.8 nA. The uniform crossing is 0.04 clocks late and the focused one 0.03 clocks early.
+
+### Error at 10, 50 and 90% of full scale
+
+The bench prints the model's code less the ideal 64 I_SUM / I_DEINT at 10, 50 and 90% of 4 x 2.125 uA (model_error10_lsb, model_error50_lsb, model_error90_lsb), the points at which the linearity bench measures the transistors. The model's figures are signed, the linearity bench prints the largest magnitude. Because both are integer codes against a continuous ideal, each includes where its point falls inside a code.
+
+| Corner | 10% (LSB) | 50% (LSB) | 90% (LSB) | Model INL (LSB) | Model DNL (LSB) |
 |---|---|---|---|---|---|
-| tt | 10, 121 | 10, 121 | 10.34, 121.26 | 0 | 0.78 |
-| slow_cold | 12, 148 | 12, 148 | 12.90, 148.22 | 0 | 0.86 |
-| fast_hot | 7, 96 | 7, 96 | 7.93, 96.56 | 0 | 0.66 |
+| tt | 0.34 | 0.70 | 0.05 | 0.78 | 0.002 |
+@ERROR_ROWS@
+### Earlier calibration
 
-| Corner | I_DEINT (uA) | I_RST - I_PED (nA) | V_PED mean, spread (mV) | C0 (fF) | C1 (fF/V) | k | D at 64 nA (mV) | V_OS (LSB) | t_D (ns) | Pixel sigma/mean |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.120 | 1.97 | 0.30, 1.90 | 77.7 | 2.1 | 0.0041 | 0.39 | -0.055 | 66.6 | 0.0143 |
-| slow_cold | 2.117 | 1.29 | -0.50, 1.59 | 82.9 | 1.7 | 0.0037 | 0.28 | -0.023 | 69.2 | 0.0138 |
-| fast_hot | 2.125 | 3.97 | 2.88, 2.13 | 72.0 | 2.9 | 0.0033 | 0.13 | -0.103 | 63.3 | 0.0148 |
-
-Equal codes do not show how close the model comes, so the two frames were also run once at tt and at fast_hot with 0 V probes between the array and the converter (scratch decks built from the frame deck and the linearity bench's probes, not kept), on the extracted tile. The table gives the summing-line current in the window and the time from the DEINT edge to CMP, against the model of the runs above.
-
-| Corner, spot | I_SUM, transistors (nA) | I_SUM, model (nA) | DEINT to CMP, transistors (clocks) | Model crossing (clocks) |
-|---|---|---|---|---|
-| tt, 64 pixels at 1 nA | 301.2 | 300.1 | 10.35 | 10.34 |
-| tt, 4 pixels at 16 nA | 3985.7 | 3974.5 | 121.45 | 121.26 |
-| fast_hot, 64 pixels at 1 nA | 226.0 | 224.7 | 7.96 | 7.93 |
-| fast_hot, 4 pixels at 16 nA | 3179.6 | 3166.9 | 96.76 | 96.56 |
-
-The model's summing-line current is 0.3 to 0.6% low, so its crossings are 0.01 to 0.2 clocks early. Note that the transistors' own crossings can sit close to code edges (7.96 at fast_hot, where one code moves the ratio by 12.5%), so the row holds at a corner only while the model and the transistors fall on the same side of such an edge.
-
-### Attempts
-
-The row was met from the first attempt, but the probed frames showed the model's summing-line current up to 1.8% low, so the sense run was refined three times. Each line gives the model's crossings (uniform, focused) and the ratio error.
+Before commit fc6d691 the sense run used the judged exposure of 55 clocks, isolated pixels at 16 nA and 1 nA and a tile lit evenly at 1 nA, and the converter delay came from one conversion at 0.33 uA. The model then reproduced the judged spots by construction, its code ratio error read 0% at every corner, and its INL was the constant 0.5 - V_OS / V_LSB - t_D / T_CLK. Those runs are kept here because they showed which terms the sense model needs. Each line gives the model's crossings (uniform, focused) and the code ratio error at EXP 55.
 
 | Sense model | Commit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -83,26 +92,22 @@ The row was met from the first attempt, but the probed frames showed the model's
 | as above with the neighbour coupling k from an evenly lit tile | d067b9a | 10.20, 121.02; 0% | 12.77, 148.00; 0.68% | 7.90, 96.50; 0% |
 | as above with the reset droop D | adc2526 | 10.34, 121.26; 0% | 12.90, 148.22; 0% | 7.93, 96.56; 0% |
 
-The first sense run took its pedestal from dark pixels that sat beside lit ones, and a lit neighbour pulls a dark storage node down by 0.2 to 0.3% of its own signal (1.2 to 1.6 mV beside a 0.6 V drop, tt). That crosstalk happened to stand in for the coupling between the evenly lit pixels of the uniform spot. The fit to the evenly lit tile gives a larger k, 0.33 to 0.41% a neighbour, so k also carries whatever else changes when a whole tile is lit. The probed frame at tt then showed every storage node of the uniform spot starting 0.40 mV below the settled VRST (2.72267 V at the release of reset against 2.72307 V in DC), which the reset droop D now carries.
-
-The model's INL is the converter's constant shift: with no nonlinear term in the converter, every code's centre sits 0.5 - V_OS / V_LSB - t_D / T_CLK LSB from the line through zero and full scale, and the DNL is zero.
+A lit neighbour pulls a dark storage node down by 0.2 to 0.3% of its own signal, so the pedestals come from a tile with no light at all. The neighbour coupling is now fitted to a tile lit at 16 different levels, with each pixel's own signal and its neighbours' taken from the isolated pixels' fit. That gives k = 0.25% a neighbour at tt, against 0.41% from the evenly lit tile, where k also carried whatever else changes when a whole tile is lit. The reset droop D stands for the storage nodes starting below the settled VRST, because the photodiodes draw their current from VRST until Isolate.
 
 ## CPU
 
-The bench prints the CPU time of its own simulator runs as block_cpu_s and frame_cpu_s. The block runs take under a minute, so the two whole-macro frames set the cost. A `signoff sim` of the bench takes 3.4 to 3.6 minutes of wall time on two cores (runs of commit adc2526).
+The bench prints the CPU time of its own simulator runs as block_cpu_s and frame_cpu_s. The block runs now include the exposure search and six conversions, and the two whole-macro frames still set the cost. A `signoff sim` of the bench at tt took 3.9 minutes of wall time on two cores (commit fc6d691).
 
 | Corner | Block runs (CPU s) | Two frames (CPU s) |
 |---|---|---|
-| tt | 52 | 293 |
-| slow_cold | 42 | 306 |
-| fast_hot | 45 | 322 |
-
+| tt | 128 | 298 |
+@CPU_ROWS@
 ## Records
 
-The records are make targets outside CI. Each first runs the model bench at tt (`make model-run`, about 7 CPU-minutes), refits the model from that run's block outputs in `build/signoff/napix.sim.model/spec/model/tt`, and writes a CSV and a PNG under `doc/`. Each file names the run, its corner and the commit of the tree that ran it.
+The records are make targets outside CI. Each first runs the model bench at tt (`make model-run`, about 7 CPU-minutes), refits the model from that run's block outputs in `build/signoff/napix.sim.model/spec/model/tt`, and writes its results under `doc/`. Each file names the run, its corner and the commit of the tree that ran it.
 
 ```
-make model-linearity model-noise model-spgd
+make model-linearity model-noise model-spgd model-gaussian
 ```
 
 | Target | Output | Contents |
@@ -110,10 +115,21 @@ make model-linearity model-noise model-spgd
 | model-linearity | doc/model_linearity.csv, .png | INL and DNL of codes 1 to 254 against the summing-line current |
 | model-noise | doc/model_noise.csv, .png | metric noise in LSB rms against illumination, for the uniform and the focused spot |
 | model-spgd | doc/model_spgd.csv, .png | a stochastic parallel gradient descent loop on a defocused and astigmatic spot, five seeds |
+| model-gaussian | doc/model_gaussian.csv | one whole-macro frame of a Gaussian spot against the model, code and crossing |
+
+The records below were made with `python3 model/records.py RECORD` on the tt run of commit fc6d691 (the same command that the targets run after `make model-run`).
 
 ### Linearity
 
-The model's converter is linear, so its DNL is zero and its INL is the same for every code: -0.78 LSB at tt, the shift of 0.5 - V_OS / V_LSB - t_D / T_CLK described above. The linearity of the transistors at 10, 50 and 90% of full scale is the linearity bench's row, not this record's.
+The model's converter delay falls with the line current, so its INL is no longer one constant shift. It runs from -0.78 LSB at code 1 to -0.48 LSB at code 254 at tt, and the DNL stays below 0.003 LSB. The shift of -0.78 LSB at the bottom is 0.5 - V_OS / V_LSB - t_D / T_CLK with the delay at the lowest currents. The linearity of the transistors at 10, 50 and 90% of full scale is the linearity bench's row, and the model's error at those points is printed by the model bench (table above).
+
+### Gaussian spot
+
+A Gaussian spot of sigma 1 pixel, centred on the corner of the four centre pixels, puts 64 nA in all on the array, 7.46 nA on each of the four centre pixels and 1.18 nA on each corner of the centre 4 by 4. The model was never fitted to it. The record runs it as one whole-macro frame at the run's searched exposure, with the bench's DEINT and CMP probes, and compares the model (run: the tt run of commit fc6d691, model; frame: the same header and netlist, extracted tile, other blocks schematic, 123 s of analysis).
+
+| Spot | EXP (clocks) | Transistor code | Transistor crossing (clocks) | Model code | Model crossing (clocks) | Model I_SUM (nA) | Crossing error (%) |
+|---|---|---|---|---|---|---|---|
+| Gaussian, sigma 1 pixel, 64 nA | 59 | 35 | 35.954 | 35 | 35.932 | 1149.6 | -0.06 |
 
 ### Metric noise
 
