@@ -127,6 +127,12 @@ def recorded_rows(log_text, names):
     return rows
 
 
+def log_name(bench):
+    """The whole-macro benches are commands, whose printed figures signoff keeps in command.log; the block
+    benches are decks with run.log."""
+    return "command.log" if bench in MACRO_RECORDED else "run.log"
+
+
 def run_one(bench, corner):
     folder = RUNS / f"{bench}.{corner}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder.relative_to(ROOT)),
@@ -141,7 +147,7 @@ def run_one(bench, corner):
     try:
         spec = folder / "spec"
         rows = signoff_rows((spec / "table.md").read_text(), (spec / "values.csv").read_text(), spec_names(CONFIG))
-        log = spec / bench / corner / "run.log"
+        log = spec / bench / corner / log_name(bench)
         rows += recorded_rows(log.read_text(errors="replace"), {**RECORDED, **MACRO_RECORDED}[bench])
     except (OSError, CrossingError) as error:
         rows = [{"figure": "run", "value": "", "unit": "", "limit": "", "status": f"failed: {error}"}]

@@ -114,7 +114,8 @@ let tto = tint + 62*tclk
 meas tran isum avg i(v.xtop.vpsla) from=$&tfrom to=$&tto
 echo "frame_isum = $&isum"
 
-* de-integration current, taken in the integration window while it flows into OUT
+* sink current into OUT in the integration window; only in the dark frame, where OUT stays at VCM,
+* is this the de-integration current, since a ramping OUT adds the sink node's displacement current
 meas tran isink avg i(v.xtop.vpdeint) from=$&tfrom to=$&tto
 let ideint = -isink
 echo "frame_ideint = $&ideint"
@@ -206,18 +207,27 @@ def plan(transfer, capacitance):
 
 
 def uniform_frames(folder, text, clocks, photo):
-    """A dark frame and the three points, each a single-frame run side by side; codes and currents by frame."""
+    """A dark frame and the three points, each a single-frame run side by side; codes and currents by frame.
+
+    Every frame's line is drawn with the dark frame's sink current (frameN_ideint): there OUT stays at VCM,
+    where SUM holds the sink in de-integration. In a lit window OUT ramps down, and the sink node's
+    capacitance (about 0.17 pF with the drawn bias block) gives back part of the current, so each frame's
+    own window figure (frameN_window_ideint) is only recorded.
+    """
     levels = {"dark": 0.0}
     levels.update({f"point{round(fraction * 100)}": level for fraction, level in zip(POINTS, photo)})
     decks = {name: frames.deck(text, clocks, [level] * frames.PIXELS, FRAME_SAVE, FRAME_MEASURES)
              for name, level in levels.items()}
     logs, codes = run_all(decks, folder)
     values = {}
+    dark = measure.number(measure.figures(logs["dark"]), "frame_ideint")
     for index, name in enumerate(levels, 1):
         figures = measure.figures(logs[name])
         values[f"frame{index}_code"] = str(frames.single(codes, name))
-        for field in ("isum", "ideint", "outmin"):
+        for field in ("isum", "outmin"):
             values[f"frame{index}_{field}"] = str(measure.number(figures, f"frame_{field}"))
+        values[f"frame{index}_window_ideint"] = str(measure.number(figures, "frame_ideint"))
+        values[f"frame{index}_ideint"] = str(dark)
     values["out_min_v"] = values[f"frame{len(levels)}_outmin"]
     values["analysis_s"] = str(analysis_seconds(logs))
     return values

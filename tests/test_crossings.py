@@ -93,3 +93,14 @@ def test_jobs_put_whole_macro_runs_first_at_their_crossings_only():
 
 def test_jobs_without_a_whole_macro_crossing_run_no_macro_bench():
     assert run.jobs_of(["linearity", "startup"], ["skew_sf"]) == [("startup", "skew_sf")]
+
+
+def test_log_of_each_bench_kind():
+    # command benches keep their printed figures in command.log, deck benches in run.log
+    import tomllib
+    root = pathlib.Path(run.__file__).resolve().parent.parent
+    benches = {bench["name"]: bench for name in ("signoff/napix.toml", "crossings/napix_crossings.toml")
+               for bench in tomllib.loads((root / name).read_text()).get("bench", [])}
+    for name in list(run.MACRO_RECORDED) + list(run.RECORDED):
+        expected = "command.log" if "command" in benches[name] else "run.log"
+        assert run.log_name(name) == expected

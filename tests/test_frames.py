@@ -109,15 +109,15 @@ def test_other_errors_still_fail():
 import linearity  # noqa: E402
 
 
-def fake_runs(isums, codes):
+def fake_runs(isums, codes, sinks=(2.1e-6,) * 4):
     def run_all(decks, folder):
         names = list(decks)
         assert names == ["dark", "point10", "point50", "point90"]
         for text in decks.values():
             assert "frame_isum" in text and "i(v.xtop.vpsla)" in text
             assert not any(mark in text for mark in ("@SPOT@", "@SAVE@", "@MEASURE@", "@EXPBITS@"))
-        logs = {name: f"frame_isum = {isum}\nframe_ideint = 2.1e-06\nframe_outmin = {1.98 - isum * 1.6e5}\n"
-                      "Total analysis time (seconds) = 90.5\n" for name, isum in zip(names, isums)}
+        logs = {name: f"frame_isum = {isum}\nframe_ideint = {sink}\nframe_outmin = {1.98 - isum * 1.6e5}\n"
+                      "Total analysis time (seconds) = 90.5\n" for name, isum, sink in zip(names, isums, sinks)}
         return logs, {name: [code] for name, code in zip(names, codes)}
     return run_all
 
@@ -131,6 +131,27 @@ def test_uniform_frames_in_order(monkeypatch, tmp_path):
     assert float(values["out_min_v"]) == pytest.approx(1.98 - 7.7e-6 * 1.6e5)
     assert measure.linearity(values)["dark_code"] == 0
     assert float(values["analysis_s"]) == pytest.approx(362.0)
+
+
+@pytest.mark.parametrize("sinks", [(2.123e-6, 2.117e-6, 2.095e-6, 2.072e-6), (2.072e-6, 2.095e-6, 2.117e-6, 2.123e-6)])
+def test_uniform_frames_draw_every_line_with_the_dark_sink(monkeypatch, tmp_path, sinks):
+    # a window current that falls with the lit frames' ramp must not move the line; fields in both orders
+    monkeypatch.setattr(linearity, "run_all", fake_runs([0.0, 0.858e-6, 4.242e-6, 7.583e-6], [0, 26, 128, 228], sinks))
+    template = (pathlib.Path(linearity.__file__).parent / "frame.sp").read_text()
+    values = linearity.uniform_frames(tmp_path, template, 20, [6.0, 13.8, 18.1])
+    assert all(float(values[f"frame{index}_ideint"]) == pytest.approx(sinks[0]) for index in range(1, 5))
+    assert float(values["frame4_window_ideint"]) == pytest.approx(sinks[3])
+    errors = linearity.point_errors(values)
+    assert errors["error90_lsb"] == pytest.approx(228 - 64 * 7.583e-6 / sinks[0])
+
+
+def test_uniform_frames_missing_dark_sink_fails(monkeypatch, tmp_path):
+    def run_all(decks, folder):
+        return ({name: "frame_isum = 1e-06\nframe_outmin = 0.9\n" + ("" if name == "dark" else "frame_ideint = 2.1e-06\n")
+                 for name in decks}, {name: [1] for name in decks})
+    monkeypatch.setattr(linearity, "run_all", run_all)
+    with pytest.raises(measure.MeasureError, match="frame_ideint"):
+        linearity.uniform_frames(tmp_path, "@SPOT@ @EXPBITS@", 40, [2.0, 5.0, 8.0])
 
 
 def test_uniform_frames_missing_current_fails(monkeypatch, tmp_path):

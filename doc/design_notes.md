@@ -105,3 +105,5 @@ The cap at a tenth of the clock keeps every step at exactly 5 ns, in phase with 
 | sine squared by tanh, straight into the pin | 2.0 at the source, 4.1 between the sampled points | 23,293 | 137 |
 
 A pulse source sets a breakpoint at every corner of its edges, and the 50 fF capacitor that follows a fast edge forces short steps through it. The receiver adds both the fast edge and four devices that switch every clock. The squared sine sets no breakpoints, and straight into the pin nothing analog sees its edge, so the 5 ns step samples it and the bridge to the logic takes each edge at the first step past VDDD/2, as it did with the sine. The benches now use that source, the datasheet states a 2.0 ns edge, and the FSM flow times the logic with a 2.0 ns transition on CLK.
+
+**The wake-up bench failed on the co-simulator's message with the squared clock.** With the 2.0 ns tanh clock the wake-up deck stopped at tt with "Error: time reversal (8.4625521e-05->8.462546229e-05) in Icarus Shim VPI!", a step taken back by 59 ps. Signoff's plain deck benches fail on any error line, and the frame runner's allowance for a step taken back by under 1 ns did not apply because the bench was a plain deck. The wake-up bench now runs through the frame runner (`python3 tb/frames.py wakeup`), with the same deck and the same allowance as the other whole-macro benches.
