@@ -44,6 +44,8 @@ The figures in this section and the next come from runs of each block alone at t
 
 **The exposure found in the first run was lost at the second.** The pixel and tile benches run an open-shutter pass, take the clock at which the focused node crosses 0.6 V, and rerun at that exposure. The clock was a vector of the first run's plot, so after `reset` the measures of the rerun read a vector that no longer existed. The clock is now kept in a shell variable (`set clocks`) and read back in the constants plot.
 
+**The linearity bench read 6.2 LSB at two crossings with the drawn bias block.** `make crossings` on commit e8595e3 (tile, bias block and integrator extracted) gave 6.22 LSB at fast_hot_low and 6.05 LSB at slow_bcs against the limit of 4, and a `signoff sim` of the linearity bench at the locked slow_cold corner read 5.21 LSB, while the codes sat within 0.6 LSB of the line drawn with the dark frame's sink current (228 against 228.6 and 234 against 234.2 at 90%, and at most 1.04 LSB at slow_cold). Each frame's ideal code used the sink's current taken in its own integration window, where the sink flows into OUT, and OUT ramps down there by up to 1 V. The drawn sink node carries about 0.17 pF (wiring, drains and the steering switches), whose displacement current at the ramp gave back 0.3, 1.3 and 2.5% of the current at 10, 50 and 90% (frame window currents 2.117, 2.095 and 2.072 uA against 2.123 uA dark, fast_hot_low), in step with each frame's slope. With the schematic's 20 fF estimate the same measure had read 0.21% low. In de-integration SUM holds the sink at VCM, so that current never reaches the code. The bench now draws every frame's line with the dark frame's sink current, where OUT stays at VCM, and records each frame's window current beside it (tests in tests/test_frames.py). The charge that the node takes from SUM when DEINT moves it from OUT to VCM stays in the codes.
+
 ## Logic
 
 **The FSM drew 9.7 uA in power-down.** The first clock gate stopped only the core registers, while the PDN synchroniser, the gate's latch and eight clock-tree buffers on the free-running clock kept toggling, 11.7 uW at typical (OpenSTA on a gate-level run of the routed netlist). The synchroniser now sits behind the gate, PDN falling reopens the gate without a clock, and the clock tree is built only behind the gate. The FSM then draws 0.81 uA at typical and 1.07 uA with the slow Liberty (flow bench).
