@@ -174,6 +174,7 @@ def commit():
 
 
 def write_outputs(rows, started, table, results):
+    ran = commit()  # before the outputs change the tree
     with results.open("w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=FIELDS, lineterminator="\n")
         writer.writeheader()
@@ -181,7 +182,7 @@ def write_outputs(rows, started, table, results):
     lines = [
         "# Napix corner crossings",
         "",
-        f"Run by `make crossings` on {started:%Y-%m-%d} ({commit()}), with the tile, the bias block and the integrator"
+        f"Run by `make crossings` on {started:%Y-%m-%d} ({ran}), with the tile, the bias block and the integrator"
         " extracted and the schematic for the rest, one nominal run a bench and corner.",
         "The status of each judged row is signoff's; a row with limit none is only recorded.",
         "",

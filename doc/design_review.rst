@@ -145,7 +145,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - E5
      - At 3.0 V with bcs capacitors OUT falls to about 0.54 V at full scale, 0.1 V above the de-integration cascode's compliance.
      - estimated serious, holds
-     - None needed. The whole-macro focus, linearity and over-range benches run at fast_hot_low and slow_bcs in the crossing table, which prints the lowest V(OUT) of the 90% frame.
+     - None needed. The whole-macro focus, linearity and over-range benches run at fast_hot_low and slow_bcs in the crossing table (make crossings on commit 25f7f3b, tile, bias block and integrator extracted). The 90% frame takes OUT to 0.438 and 0.433 V, lower than estimated, and its code is still within 0.60 and 0.17 LSB of the line, because the sink sits at SUM in de-integration. The same run first showed 6.2 LSB from the bench's own current measure, not the circuit (design notes, Benches).
      - make crossings (doc/crossings.md)
    * - E6
      - Figures in the documents were stale: the crossing table predated I_DEINT 2.125 uA and C_INT 24 pF, the fast-and-cold focused code differed between documents, and a steering comment gave an 87 fC LSB.
