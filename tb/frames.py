@@ -136,36 +136,35 @@ BENCHES = {"focus": (focus_runs, focus, True), "macro": (macro_runs, macro, True
            "overrange": (overrange_runs, overrange, False)}
 
 
+def measured(bench_name, folder, header, netlist):
+    """Printed values and judged results of one whole-macro bench."""
+    if bench_name == "wakeup":
+        return wakeup(folder, header, netlist)
+    runs, judge, focused = BENCHES[bench_name]
+    text = bench.template("frame.sp", header, netlist)
+    extra = {}
+    if focused:
+        clocks, _ = exposure.focused_exposure(header, netlist, folder / "exposure")
+        extra["exposure_clocks"] = clocks
+        save, measures = drop_probe(netlist, clocks)
+        decks = {name: deck(text, clocks, levels, save, measures) for name, (clocks, levels) in runs(clocks).items()}
+    else:
+        decks = {name: deck(text, clocks, levels) for name, (clocks, levels) in runs().items()}
+    logs, codes = bench.run_all(decks, folder)
+    values, result = judge(logs, codes)
+    result.update(extra)
+    result["analysis_s"] = bench.analysis_seconds(logs)
+    return values, result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=list(BENCHES) + ["wakeup"])
     arguments = parser.parse_args(argv)
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    if arguments.bench == "wakeup":
-        try:
-            values, result = wakeup(folder, header, netlist)
-        except (OSError, KeyError, measure.MeasureError) as error:
-            print(f"Error: wakeup bench failed: {error}")
-            return 1
-        for name, value in list(values.items()) + list(result.items()):
-            print(f"{name} = {float(value):.6g}")
-        return 0
-    runs, judge, focused = BENCHES[arguments.bench]
     try:
-        text = bench.template("frame.sp", header, netlist)
-        extra = {}
-        if focused:
-            clocks, _ = exposure.focused_exposure(header, netlist, folder / "exposure")
-            extra["exposure_clocks"] = clocks
-            save, measures = drop_probe(netlist, clocks)
-            decks = {name: deck(text, clocks, levels, save, measures) for name, (clocks, levels) in runs(clocks).items()}
-        else:
-            decks = {name: deck(text, clocks, levels) for name, (clocks, levels) in runs().items()}
-        logs, codes = bench.run_all(decks, folder)
-        values, result = judge(logs, codes)
-        result.update(extra)
-        result["analysis_s"] = bench.analysis_seconds(logs)
+        values, result = measured(arguments.bench, folder, header, netlist)
     except (OSError, KeyError, measure.MeasureError) as error:
         print(f"Error: {arguments.bench} bench failed: {error}")
         return 1
