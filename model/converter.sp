@@ -30,17 +30,21 @@ XUPPD vdda vddd 0 pda pdh pdl napix_shift_up
 
 * common-mode reference, and the bias block for the amplifier tails and the de-integration sink
 * An ideal sink here read a 4.7 uA conversion 0.5 clocks longer than the bias block's sink does at tt,
-* against the drawn bias block and integrator, so the bench uses the real sink. The pedestal sink is held at
-* VCM off the line, so the line carries ISLA alone, and VRST drives a load in place of the array's reset drains.
+* against the drawn bias block and integrator, so the bench uses the real sink. VRST drives a load in place
+* of the array's reset drains.
 XVREF vdda 0 pdh pdl vcm napix_vref
 XREF vdda irefd iref napix_reference
 IREF irefd 0 10u
-EHOLD hold 0 vcm 0 1
-XBIAS vdda 0 iref pdh pdl vrst hold ideint ibint ibcmp napix_bias
+XBIAS vdda 0 iref pdh pdl vrst pedl ideint ibint ibcmp napix_bias
 XCVRST vrst 0 cparasitic c=1p
 
-* array line with the summing-line load
+* array line with the summing-line load. The pedestal sink draws from the line as in the macro, where the
+* drawn bias block couples its node to the de-integration sink's; held off the line, it left every conversion
+* 8.7 ns longer than a whole-macro frame at fast_hot. FPED gives the line the sink's own current back, so the
+* line carries ISLA net.
 ISLA vdda sla @ISLA@
+VPPED sla pedl 0
+FPED vdda sla VPPED 1
 XCSLA sla 0 cparasitic c=2.05p
 
 * converter and its output shifter into the FSM's input

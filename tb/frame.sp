@@ -15,7 +15,9 @@ VVDDD vddd 0 PWL(0 0 1u {vddd})
 * host reference on VDDA, with probes on its supply and on IREF
 VPHOST vdda vhost 0
 XREF vhost irefd irefh napix_reference
-IREF irefd 0 PWL(0 0 1u 10u)
+* The host's reference rises once VDDA is up: ramped with VDDA, the ideal sink asked the host mirror for more
+* than it carries below about 1 V, and a focus frame stopped on a step too small at its node.
+IREF irefd 0 PWL(0 0 1u 0 1.2u 10u)
 VPIREF irefh iref 0
 
 * Drive CLK with 2.0 ns edges (10 to 90%), the datasheet's, from a sine squared by tanh. A smooth source

@@ -583,8 +583,9 @@ def test_converter_deck_runs_on_the_bias_blocks_sink(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.bench, "run", lambda text, name, folder: decks.setdefault(name, text) and "conversion_ns = 500\n")
     bench.converter(tmp_path, "header.spice", str(CASES / "netlist_known.spice"), 1e-6)
     deck = decks["converter1000"]
-    assert "XBIAS vdda 0 iref pdh pdl vrst hold ideint ibint ibcmp napix_bias" in deck
-    assert "ISLA vdda sla 1e-06" in deck
+    assert "XBIAS vdda 0 iref pdh pdl vrst pedl ideint ibint ibcmp napix_bias" in deck
+    # the pedestal sink draws from the line through a probe, and the line gets its current back
+    assert "ISLA vdda sla 1e-06" in deck and "VPPED sla pedl 0" in deck and "FPED vdda sla VPPED 1" in deck
     assert not any(line.upper().startswith(("IDEINT ", "IBINT ", "IBCMP ")) for line in deck.splitlines())
 
 

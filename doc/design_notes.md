@@ -62,6 +62,8 @@ The figures in this section and the next come from runs of each block alone at t
 
 **The noise decks gave no spectrum.** The input source had no AC value, and a second .noise wrote to another plot. The source now has `ac 1`, and the record writes each spectrum and clears the plots after each point.
 
+**The model's crossings ran 0.2 clocks late once the bias block was extracted.** In the CI run of commit fd2eb18 the model read the uniform spot 0.18, 0.21 and 0.26 clocks later than the transistors at tt, slow_cold and fast_hot, where it had been within 0.04 clocks with the schematic bias block, and at fast_hot the uniform code fell on the other side of a code edge (model 8, transistors 7), so model_agreement read 12.5% and model_crossing_agreement 3.27%. The converter deck held the pedestal sink at VCM off the line, while in the macro it draws from the line, and the drawn bias block couples that node to the de-integration sink's. A scratch run of the fast_hot converter deck at the frame's 229.9 nA (not kept) gave 402.3 ns with the sink held off the line and 393.62 ns with the sink on the line, against 393.59 ns in the whole-macro frame. The deck now puts the sink on the line and gives the line its current back through a current-controlled source, so the line still carries the set current net.
+
 ## Layout
 
 **The bias block's odd branches were not centred.** The first mirror map gave the cascode-bias copy (XMK) and its diode (XMKD) five units each and paired them with each other across the centre, so neither branch had its centroid on the array's centre. Each is now four units and two half-width units placed point-symmetrically (w = 1 um, m = 2 beside the 2 um units). Every current at the block's pins stayed the same to four digits, and the cascode bias moved by 2 to 7 mV (`signoff sim signoff/napix_bias.toml bias_wake` at the three corners, extracted and schematic).
@@ -69,6 +71,8 @@ The figures in this section and the next come from runs of each block alone at t
 **The bias block's rows had uneven heights.** Each mirror row took the height of its own wiring tracks, so the map's point symmetry did not hold on the drawn block. Every mirror row now has the same height, which costs about 12 um. Measured from the placed devices, every branch's centroid is on the array's centre in x, and within 0.15 um in y except I_DEINT, whose half unit puts it 0.44 um off. The pedestal unit holds the centre, not the half unit of I_DEINT, because two half-width units carry about 2% less than one whole unit, which would move I_DEINT from 2.125 to about 2.120 uA.
 
 **The integrator bench found no operating point at fast_hot.** With `method=gear reltol=1e-4`, the first options of the integrator's own configuration, gmin stepping, source stepping and the transient start all ended in NaN at the bias node, on the schematic as well as on the extracted block. The configuration now uses the whole macro's solver settings (gear, reltol 1e-3, rshunt 1e13, KLU, xtrtol 7), with which the extracted block converges at every corner and reads the same 76.2 degrees at fast_hot.
+
+**The planted Miller fault went uncaught once the integrator was drawn.** The fault entered the integrator's Miller capacitor at a tenth in the schematic, but the sign-off configuration simulates the integrator from its extracted layout, so in the CI run of commit fd2eb18 the phase-margin row did not move. The fault now draws the capacitor at a tenth (11.4 um square for 36 um) in the integrator's drawing script and rebuilds the layout; on a patched copy the integrator bench read 7.4 degrees at tt (`signoff sim`, extracted integrator).
 
 ## Simulation
 
@@ -109,3 +113,6 @@ The cap at a tenth of the clock keeps every step at exactly 5 ns, in phase with 
 A pulse source sets a breakpoint at every corner of its edges, and the 50 fF capacitor that follows a fast edge forces short steps through it. The receiver adds both the fast edge and four devices that switch every clock. The squared sine sets no breakpoints, and straight into the pin nothing analog sees its edge, so the 5 ns step samples it and the bridge to the logic takes each edge at the first step past VDDD/2, as it did with the sine. The benches now use that source, the datasheet states a 2.0 ns edge, and the FSM flow times the logic with a 2.0 ns transition on CLK.
 
 **The wake-up bench failed on the co-simulator's message with the squared clock.** With the 2.0 ns tanh clock the wake-up deck stopped at tt with "Error: time reversal (8.4625521e-05->8.462546229e-05) in Icarus Shim VPI!", a step taken back by 59 ps. Signoff's plain deck benches fail on any error line, and the frame runner's allowance for a step taken back by under 1 ns did not apply because the bench was a plain deck. The wake-up bench now runs through the frame runner (`python3 tb/frames.py wakeup`), with the same deck and the same allowance as the other whole-macro benches.
+
+**A focus frame stopped during the supply ramp.** In the CI run of commit fd2eb18 the 16-pixel frame of the focus bench at tt stopped at 0.26 us with "Timestep too small ... trouble with node irefd", while the other two frames ran. The bench's ideal 10 uA sink was ramped with VDDA from zero, so below about 1 V of VDDA it asked the host's PMOS mirror for more than the mirror could carry and drove the mirror's gate node far below ground. The frame bench now holds the sink at zero until VDDA is up at 1 us and ramps it to 10 uA by 1.2 us, as a host's reference comes up with its own supply; the FSM's reset is released at 2 us as before.
+
