@@ -26,6 +26,8 @@ The figures in this section and the next come from runs of each block alone at t
 
 **The converter offset was the difference of two amplifiers' offsets.** The start level of a conversion is VCM plus the integrator's offset, and the comparator flipped at VCM plus its own, about 2 LSB at 3 sigma by estimate. The comparator now closes its gain stage during auto-zero and stores its trip level on REF, so it flips where OUT comes back to its own start level. Its input pair shrank to 5/1 um because the gain stage divides its offset. The offset bench reads -0.06 LSB mean and 0.011 LSB sigma over 30 samples at tt (signoff sim, schematic).
 
+**The drawn sink node adds a gain error of 0.7%.** With the bias block extracted, the converter deck's delay falls by 10.7 ns for each microampere of line current at tt (65.2 ns at 0.2 uA, -20.0 ns at 8 uA, model bench of the CI run of commit fd2eb18), where the schematic's fell by 1.9 ns. Outside De-integrate the sink flows into OUT, so its node follows OUT down through the window, and at the DEINT edge SUM takes back the charge of the node's capacitance, about 0.17 pF, from OUT's level to VCM. That charge is C_node / C_INT = 0.7% of the integrated charge, 1.9 clocks at 8 uA. The linearity row holds (at most 1.17 LSB over the corners in that run), but the model's 256-code INL, which follows the converter delay, rises to 1.44 LSB at fast_hot against the stretch goal of 1 LSB. Shortening the sink's route in the bias block or steering the sink outside De-integrate onto a node held at VCM would reduce it; neither has been tried.
+
 ## References and shifters
 
 **IREF took the host's whole reference in power-down.** The bias block clamped IREF to VSS while PDN was high, so a host reference from VDDA kept delivering its 10 uA through the macro. With the bench reference made a PMOS mirror on VDDA and the current into IREF counted, the power-down current was 10.02 uA at tt and slow_cold against the 5 uA limit (wakeup deck stopped at the end of power-down, old bias, schematic). The old bench fed IREF from an ideal source with 100 Mohm and counted VDDA and VDDD only, so it read 0.008 to 0.023 uA. IREF now enters through a series NMOS switch (XMSI) that opens in power-down, and the mirror gate, the cascode bias and the PMOS gates inside are clamped, so the pin takes only leakage and rests at the host's compliance. On release the host's cable capacitance must discharge into the mirror. The pin therefore drives the mirror gate directly, and the 0.31 V cascode bias comes from a branch of its own (XMK, XMPK, XMPKO, 248 kohm and XMKD) fed by an uncascoded copy, so the bias cannot rest at zero. With 47 pF on IREF, a bias-block run (scratch deck, not kept) had the de-integration current within 0.02, 0.01 and 0.06% of its final value 5 us after release at tt, slow_cold and fast_hot, where 0.5 LSB at full scale is 0.2%. The wakeup bench now reads 0.00098 and 0.00081 uA in power-down and a wake-up error of 1 and 0 LSB at tt and slow_cold (schematic), with the pin at rest within 0.02 V of VDDA before release.
