@@ -16,8 +16,10 @@ VVDDD vddd 0 PWL(0 0 1u {vddd})
 VPHOST vdda vhost 0
 XREF vhost irefd irefh napix_reference
 * The host's reference rises once VDDA is up: ramped with VDDA, the ideal sink asked the host mirror for more
-* than it carries below about 1 V, and a focus frame stopped on a step too small at its node.
+* than it carries below about 1 V. The host's gate node has its 1 pF of decoupling; without it a frame could stop
+* on a step too small at that node during the supply ramp.
 IREF irefd 0 PWL(0 0 1u 0 1.2u 10u)
+CHOST irefd 0 1p
 VPIREF irefh iref 0
 
 * Drive CLK with 2.0 ns edges (10 to 90%), the datasheet's, from a sine squared by tanh. A smooth source
