@@ -9,16 +9,18 @@ napix one frame of one spot
 .param tframe1='trelease+201*tclk' tframe='1000*tclk'
 .param expclocks=@EXPCLOCKS@
 
-* supplies and reference, ramped from zero so that no operating point is needed
-VVDDA vdda 0 PWL(0 0 1u {vdd})
-VVDDD vddd 0 PWL(0 0 1u {vddd})
+* supplies and reference, ramped from zero so that no operating point is needed; the runner sets a slower
+* ramp for a run that stopped on a step in this ramp (tb/napix_bench.py)
+.param tramp=1u
+VVDDA vdda 0 PWL(0 0 {tramp} {vdd})
+VVDDD vddd 0 PWL(0 0 {tramp} {vddd})
 * host reference on VDDA, with probes on its supply and on IREF
 VPHOST vdda vhost 0
 XREF vhost irefd irefh napix_reference
 * The host's reference rises once VDDA is up: ramped with VDDA, the ideal sink asked the host mirror for more
 * than it carries below about 1 V. The host's gate node has its 1 pF of decoupling; without it a frame could stop
 * on a step too small at that node during the supply ramp.
-IREF irefd 0 PWL(0 0 1u 0 1.2u 10u)
+IREF irefd 0 PWL(0 0 {tramp} 0 {tramp+2e-7} 10u)
 CHOST irefd 0 1p
 VPIREF irefh iref 0
 

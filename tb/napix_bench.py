@@ -19,6 +19,13 @@ LEAF_CELLS = ("napix_tile", "napix_bias", "napix_vref", "napix_integrator", "nap
 FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|^error:|simulation\(s\) aborted|Timestep too small|measure .* failed|no such vector")
 REVERSAL = re.compile(r"(?m)^Error: time reversal \(([0-9.eE+-]+)->([0-9.eE+-]+)\) in Icarus Shim VPI!$")
 SLIP_LIMIT = 1e-9
+# The frames ramp both supplies from zero (no operating point converges), and a step can fail while the
+# devices turn on. Such a run is made once more on a slower ramp, which ends before the FSM's reset is
+# released at 2 us, so the frame itself is the same; a later failure, or a second one, fails the run.
+RAMP = ".param tramp=1u"
+SLOWER_RAMP = ".param tramp=1.5u"
+RAMP_LIMIT = 2e-6
+STEP_FAILURE = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 SLOTS = ROOT / "build" / "slots"
 
 
@@ -161,21 +168,45 @@ def slot(count=None, folder=SLOTS, wait=1.0):
         time.sleep(wait)
 
 
+def slower_ramp(deck, text):
+    """The deck on the slower supply ramp, if its run stopped on a step too small before reset release."""
+    match = STEP_FAILURE.search(text)
+    if deck.count(RAMP) != 1 or not match:
+        return None
+    try:
+        stopped = float(match[1])
+    except ValueError:
+        return None
+    return deck.replace(RAMP, SLOWER_RAMP) if 0 <= stopped < RAMP_LIMIT else None
+
+
+def attempt(deck, name, folder):
+    """One ngspice run of the deck; its log text and whether it failed."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    with slot():
+        print(f"bench: running {name}", file=sys.stderr, flush=True)
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    return text, done.returncode != 0 or bool(FAILED.search(forgiven(text)))
+
+
 def run(deck, name, folder):
     """One ngspice run in a folder of its own; its log text, or an error if it failed."""
     folder.mkdir(parents=True, exist_ok=True)
     cosim = folder / COSIM.name
     if not cosim.exists():
         cosim.symlink_to(COSIM)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
     log = folder / f"{name}.log"
-    with slot():
-        print(f"bench: running {name}", file=sys.stderr, flush=True)
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0 or FAILED.search(forgiven(text)):
+    text, failed = attempt(deck, name, folder)
+    retry = slower_ramp(deck, text) if failed else None
+    if retry is not None:
+        log.replace(folder / f"{name}.first_ramp.log")
+        print(f"bench: {name} stopped in the supply ramp; running it once more on the slower ramp",
+              file=sys.stderr, flush=True)
+        text, failed = attempt(retry, name, folder)
+    if failed:
         raise measure.MeasureError(f"ngspice failed on {name}; see {log}")
     print(f"bench: {name} done", file=sys.stderr, flush=True)
     return text

@@ -1,3 +1,4 @@
+import contextlib
 import pathlib
 import sys
 
@@ -204,3 +205,55 @@ def test_wakeup_deck_includes_header_and_netlist_after_its_title():
     assert lines[0] == "napix wake-up from power-down"
     assert lines[1:3] == [".include /kit/header.spice", f".include {netlist}"]
     assert not any(line.startswith(".include spice/") for line in lines)
+
+
+# a step that fails in the supply ramp
+RAMP_DECK = "title\n.param tramp=1u\nVVDDA vdda 0 PWL(0 0 {tramp} {vdd})\n"
+RAMP_STOP = "doAnalyses: TRAN:  Timestep too small; time = {}, timestep = 6.25e-21: cause unrecorded.\nrun simulation(s) aborted\n"
+
+
+def fake_ngspice(monkeypatch, outputs, decks):
+    class Done:
+        def __init__(self, text):
+            self.stdout, self.stderr, self.returncode = text, "", 0
+
+    def run(command, cwd, capture_output, text):
+        decks.append(pathlib.Path(command[-1]).read_text())
+        return Done(outputs[len(decks) - 1])
+    monkeypatch.setattr(napix_bench.subprocess, "run", run)
+    monkeypatch.setattr(napix_bench, "slot", lambda: contextlib.nullcontext())
+
+
+def test_step_failure_in_the_ramp_runs_once_more_on_the_slower_ramp(monkeypatch, tmp_path):
+    decks = []
+    fake_ngspice(monkeypatch, [RAMP_STOP.format("4.85581e-07"), "code = 1\n"], decks)
+    assert napix_bench.run(RAMP_DECK, "dark", tmp_path) == "code = 1\n"
+    assert ".param tramp=1u" in decks[0] and ".param tramp=1.5u" in decks[1] and len(decks) == 2
+    assert (tmp_path / "dark.first_ramp.log").exists()
+
+
+@pytest.mark.parametrize("outputs", [
+    [RAMP_STOP.format("2.5e-06")],                                       # after reset release: no retry
+    [RAMP_STOP.format("4.8e-07"), RAMP_STOP.format("6.1e-07")],          # fails on both ramps
+    [RAMP_STOP.format("garbled")],                                       # unread time
+    ["Error: no such vector v(out)\n"],                                   # another failure
+])
+def test_other_step_failures_fail(monkeypatch, tmp_path, outputs):
+    decks = []
+    fake_ngspice(monkeypatch, outputs, decks)
+    with pytest.raises(measure.MeasureError, match="ngspice failed on dark"):
+        napix_bench.run(RAMP_DECK, "dark", tmp_path)
+    assert len(decks) == len(outputs)
+
+
+def test_a_deck_without_the_ramp_is_not_run_again(monkeypatch, tmp_path):
+    decks = []
+    fake_ngspice(monkeypatch, [RAMP_STOP.format("4.8e-07")], decks)
+    with pytest.raises(measure.MeasureError):
+        napix_bench.run("title\nVVDDA vdda 0 3.3\n", "dark", tmp_path)
+    assert len(decks) == 1
+
+
+def test_frame_deck_ramps_on_the_parameter():
+    text = (pathlib.Path(napix_bench.__file__).parent / "frame.sp").read_text()
+    assert text.count(napix_bench.RAMP) == 1 and "PWL(0 0 {tramp} {vdd})" in text and "PWL(0 0 {tramp} {vddd})" in text
