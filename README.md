@@ -45,9 +45,14 @@ Every figure below comes from the CI run of commit 197c499 (`.ci/run` on a clean
 
 The focus bench read codes 10, 24 and 121 at tt, 12, 31 and 148 at slow_cold, and 7, 18 and 96 at fast_hot for 64 nA on 64, 16 and 4 pixels, and the model read the same uniform and focused codes at each corner. The wake-up bench read 105 for both conversions at tt. The routed FSM adds 0.81 uA (typical Liberty) to 1.07 uA (slow Liberty) of VDDD current in power-down with CLK running at the pin (flow bench, gate-level switching of the routed netlist), so the macro draws at most about 1.1 uA in power-down against the 5 uA limit. The stretch ratio of 10 is met at every corner.
 
-Two further configurations hold what the locked corners do not. The drawn tile alone (`signoff/napix_tile.toml`, kind analog) passed KLayout DRC, LVS (124 devices, 22 ports) and its extracted re-simulation, with a 2 by 2 spot giving 5.13, 4.78 and 5.47 times the summing-line current of the same charge over 16 pixels at tt, slow_cold and fast_hot (at least 4). The project's own script measures the largest distance from N+ Activ to a substrate tie at 1.59 um (LU.b, at most 20 um) and finds no space under the wide-metal rules. The whole macro under fixed-seed mismatch (`signoff/napix_macro.toml`) read ratios of 11.9 to 12.1 in three samples at tt, and at fast and cold (ff, 3.6 V, -40 C, where the pixel current is highest) ratios of 15.0 to 15.2 and a focused code of 210 to 213 in two samples, below full scale.
+Four further configurations hold what the locked corners do not, each ended in SIGNOFF PASS in the same CI run.
 
-Four planted faults are each caught: the integrator's Miller capacitor at a tenth (integrator phase margin), the comparator's storage capacitor at a hundredth (converter offset, which also moves the model's fitted offset from -0.06 to -7.6 LSB and its INL from 0.78 to 7.1 LSB in a `signoff sim` of the model bench at tt on a patched copy), the de-integration latency left out of the FSM's count (FSM bench), and a summing-line bar one column short in the tile's layout (LVS).
+- The drawn tile alone (`signoff/napix_tile.toml`, kind analog) passed KLayout DRC, LVS (124 devices, 22 ports) and its extracted re-simulation, with a 2 by 2 spot giving 5.19, 4.82 and 5.47 times the summing-line current of the same charge over 16 pixels at tt, slow_cold and fast_hot (own row, at least 4). The project's own script measures the largest distance from N+ Activ to a substrate tie at 1.59 um (LU.b, at most 20 um) and finds no space under the wide-metal rules.
+- The drawn bias block alone (`signoff/napix_bias.toml`) passed DRC and LVS (29 devices, 10 ports), and on its extracted netlist, with 47 pF on IREF, the de-integration current was within 0.022, 0.010 and 0.059% of its final value 5 us after power-down release at tt, slow_cold and fast_hot (own row deint_wake, at most 0.2%).
+- The drawn integrator alone (`signoff/napix_integrator.toml`) passed DRC and LVS (31 devices, 10 ports), with a phase margin of 85.0, 94.5 and 76.2 degrees on its extracted netlist with the summing-line load (own row, at least 55), 9.28 um from N+ Activ to a substrate tie and no space under the wide-metal rules.
+- The whole macro under fixed-seed mismatch (`signoff/napix_macro.toml`, tile, bias block and integrator extracted) read ratios of 12.6 to 13.8 in three samples at tt, and at fast and cold (ff, 3.6 V, -40 C, where the pixel current is highest) ratios of 14.9 to 15.1 and a focused code of 209 to 212 in two samples, below full scale.
+
+Six planted faults are each caught: the integrator's Miller capacitor drawn at a tenth (integrator phase margin, sign-off configuration), the comparator's storage capacitor at a hundredth (converter offset, which also moves the model's fitted offset from -0.06 to -7.6 LSB and its INL from 0.78 to 7.1 LSB in a `signoff sim` of the model bench at tt on a patched copy, before the bias block and integrator were drawn), the de-integration latency left out of the FSM's count (FSM bench), a summing-line bar one column short in the tile's layout (LVS of the tile), the cascode-bias diode units' gates strapped to the mirror gate instead of their own drain in the bias block's layout (LVS of the bias block), and one 6 pF unit of C_INT left off SUM in the integrator's layout (LVS of the integrator).
 
 What is not met stands in `signoff/pending`: the frame cost and the CI's CPU, which stay above their aims (see Simulation time), and 12 density items that the stock flow leaves on the small FSM block even with its metal fill, which only the chip's fill can meet. The datasheet is doc/datasheet.md, the model and its records are described in doc/model.md, and the logic in doc/logic.md.
 

@@ -116,5 +116,5 @@ A pulse source sets a breakpoint at every corner of its edges, and the 50 fF cap
 
 **The wake-up bench failed on the co-simulator's message with the squared clock.** With the 2.0 ns tanh clock the wake-up deck stopped at tt with "Error: time reversal (8.4625521e-05->8.462546229e-05) in Icarus Shim VPI!", a step taken back by 59 ps. Signoff's plain deck benches fail on any error line, and the frame runner's allowance for a step taken back by under 1 ns did not apply because the bench was a plain deck. The wake-up bench now runs through the frame runner (`python3 tb/frames.py wakeup`), with the same deck and the same allowance as the other whole-macro benches.
 
-**A focus frame stopped during the supply ramp.** In the CI run of commit fd2eb18 the 16-pixel frame of the focus bench at tt stopped at 0.26 us with "Timestep too small ... trouble with node irefd", while the other two frames ran. The bench's ideal 10 uA sink was ramped with VDDA from zero, so below about 1 V of VDDA it asked the host's PMOS mirror for more than the mirror could carry and drove the mirror's gate node far below ground. The frame bench then held the sink at zero until VDDA was up at 1 us and ramped it to 10 uA by 1.2 us, as a host's reference comes up with its own supply. In the next CI run (commit b0fc5d7) a mismatch frame of the macro bench at fast_cold stopped the same way at 0.24 us, with no current in the sink, so the mirror's gate node itself was too weakly held while VDDA rose. Both decks, rerun on their own, failed again at the same point, and passed the ramp with 1 pF from that node to ground, a host's decoupling of its mirror gate (scratch runs, not kept). The frame bench keeps the late ramp and adds the 1 pF. The CI run after that (commit a3fa443) stopped the dark frame of the linearity bench at tt at 0.49 us, "Timestep too small ... cause unrecorded", with every other row met; that deck, rerun on its own, failed again at the same point and passed with the supplies ramped over 1.5 us in place of 1 us (scratch runs, not kept). One frame in about 45 a CI run stopping in the ramp is the chaos of stepping 2,000 devices on from zero, not a property of the macro, whose start-up the startup and wake-up benches judge. The bench runner therefore runs a deck once more on the 1.5 us ramp when its run stops on a failed step before the reset release at 2 us, so the frame that follows is the same; a failure after the release, a second failure or any other error fails as before (tests in tests/test_frames.py). The first log is kept beside the second as NAME.first_ramp.log.
+**A focus frame stopped during the supply ramp.** In the CI run of commit fd2eb18 the 16-pixel frame of the focus bench at tt stopped at 0.26 us with "Timestep too small ... trouble with node irefd", while the other two frames ran. The bench's ideal 10 uA sink was ramped with VDDA from zero, so below about 1 V of VDDA it asked the host's PMOS mirror for more than the mirror could carry and drove the mirror's gate node far below ground. The frame bench then held the sink at zero until VDDA was up at 1 us and ramped it to 10 uA by 1.2 us, as a host's reference comes up with its own supply. In the next CI run (commit b0fc5d7) a mismatch frame of the macro bench at fast_cold stopped the same way at 0.24 us, with no current in the sink, so the mirror's gate node itself was too weakly held while VDDA rose. Both decks, rerun on their own, failed again at the same point, and passed the ramp with 1 pF from that node to ground, a host's decoupling of its mirror gate (scratch runs, not kept). The frame bench keeps the late ramp and adds the 1 pF. The CI run after that (commit a3fa443) stopped the dark frame of the linearity bench at tt at 0.49 us, "Timestep too small ... cause unrecorded", with every other row met; that deck, rerun on its own, failed again at the same point and passed with the supplies ramped over 1.5 us in place of 1 us (scratch runs, not kept). A frame in one of about 45 in a CI run stopping in the ramp is the chaos of stepping 2,000 devices on from zero, not a property of the macro, whose start-up the startup and wake-up benches judge. The bench runner therefore runs a deck once more on the 1.5 us ramp when its run stops on a failed step before the reset release at 2 us, so the frame that follows is the same; a failure after the release, a second failure or any other error fails as before (tests in tests/test_frames.py). The first log is kept beside the second as NAME.first_ramp.log.
 
