@@ -31,11 +31,19 @@ def spot_codes(text):
     return codes
 
 
-def tile_view(text):
-    """View of the tile that a run simulated, from the cells it included."""
+DRAWN = (("napix_tile", "tile"), ("napix_bias", "bias"), ("napix_integrator", "integrator"))
+
+
+def run_view(text):
+    """View of the drawn blocks that a run simulated, from the cells it included.
+
+    Names the extracted blocks in a fixed order, whatever their order in the cells file,
+    and reads "schematic" when none of them was extracted.
+    """
     if ".subckt napix_tile " not in text.lower():
         raise measure.MeasureError("the run's cells hold no napix_tile")
-    return "extracted tile" if "napix_tile, extracted" in text else "schematic"
+    extracted = [short for cell, short in DRAWN if f"* {cell}, extracted" in text]
+    return "extracted " + ", ".join(extracted) if extracted else "schematic"
 
 
 def focus_results(folder):
@@ -51,7 +59,7 @@ def focus_results(folder):
             codes = spot_codes(log.read_text())
         except measure.MeasureError as error:
             raise measure.MeasureError(f"{corner}: {error}") from None
-        results[corner] = {"codes": codes, "view": tile_view(cells.read_text())}
+        results[corner] = {"codes": codes, "view": run_view(cells.read_text())}
     if not results:
         raise measure.MeasureError(f"no focus bench log under {folder}")
     return dict(sorted(results.items(), key=lambda item: corner_key(item[0])))

@@ -35,6 +35,20 @@ def test_corner_order_either_way(corners, expected):
     assert sorted(corners, key=plots.corner_key) == expected
 
 
+def test_run_view_names_every_extracted_block():
+    # bias listed before the tile and the integrator last, so the fixed order is checked too
+    text = ("* napix_bias, extracted by Magic\n.subckt napix_bias VDDA VSS\n.ends\n"
+            "* napix_tile, extracted by Magic\n.subckt napix_tile VDDA VSS\n.ends\n"
+            "* napix_integrator, extracted by Magic\n.subckt napix_integrator VDDA VSS\n.ends\n")
+    assert plots.run_view(text) == "extracted tile, bias, integrator"
+
+
+def test_run_view_leaves_out_schematic_blocks():
+    text = ("* napix_integrator, extracted by Magic\n.subckt napix_integrator VDDA VSS\n.ends\n"
+            ".subckt napix_tile VDDA VSS\n.ends\n.subckt napix_bias VDDA VSS\n.ends\n")
+    assert plots.run_view(text) == "extracted integrator"
+
+
 def test_tile_view_from_cells():
     results = plots.focus_results(CASES / "focus_runs")
     assert results["tt"]["view"] == "extracted tile"
@@ -70,7 +84,7 @@ def test_repeated_spot_fails():
 
 def test_cells_without_tile_fail():
     with pytest.raises(measure.MeasureError, match="no napix_tile"):
-        plots.tile_view("* The cells of bench focus\n.subckt napix_bias VDDA VSS\n.ends\n")
+        plots.run_view("* The cells of bench focus\n.subckt napix_bias VDDA VSS\n.ends\n")
 
 
 # drawing

@@ -39,12 +39,12 @@ Every model bench run makes these block runs at its corner, through the sign-off
 | I(drop), I_RST, I_PED, I_DEINT | DC sweep of the drop on the whole array (four tiles) with the bias block, VCM and the lines held at VCM | model/transfer.sp |
 | C0, C1, k, D, V_PED | transient of the array with the bias block and the reset and shutter edges through the level shifters, 70 clocks of exposure. Eight pixels with no lit neighbour at 0.3 to 15 nA in tiles 0 and 1 give C0 and C1. Tile 2, lit at 16 levels from 0.5 to 13 nA, gives k. The reset level of every storage node against the DC sweep's VRST gives D, and the dark tile 3 gives V_PED of each place | model/sense.sp |
 | V_OS / V_LSB | the offset bench's own deck (start level against the threshold on a slow ramp) | tb/offset.sp |
-| t_D(I_SUM) | six conversions at 0.2, 1, 2.5, 4.5, 6.5 and 8 uA through the converter, the shifters and the comparator, on the bias block's de-integration sink and amplifier tails. Each gives the time from DEINT at the shifter's input to CMP at the FSM's input, less the ramp at the I_DEINT above and the offset | model/converter.sp |
+| t_D(I_SUM) | six conversions at 0.2, 1, 2.5, 4.5, 6.5 and 8 uA through the converter, the shifters and the comparator, on the bias block's de-integration sink and amplifier tails, with the pedestal sink drawing from the line as in the macro and its current given back to the line by a current-controlled source. Each gives the time from DEINT at the shifter's input to CMP at the FSM's input, less the ramp at the I_DEINT above and the offset | model/converter.sp |
 | pixel mismatch | DC of 16 tiles, each on its own reference current with one pixel at a 0.6 V drop, with the kit's MOS mismatch sections and seed 11 | model/mismatch.sp |
 | latency | 3 clocks, the FSM's LATENCY | rtl/napix_fsm.sv |
 | exposure of the judged frames | the pixel bench at the corner, searched for the clock nearest a 0.6 V focused drop (the search of the focus bench) | tb/pixel.sp |
 
-The converter delay t_D therefore carries everything between the DEINT edge and the FSM input that the ramp does not explain: the comparator's delay on the 4.4 mV a clock ramp, the shifters on both sides, and the charge of the steering switches. It also carries the part of the de-integration charge that the DC current at VCM misses. The bias block's sink removes about 0.7% more charge in de-integration than I_DEINT times the time, so t_D falls by about 1.7 clocks from 0.2 to 8 uA (tt), and the model's INL takes that slope. An ideal 2.125 uA sink in the same deck read a 4.7 uA conversion 0.5 clocks longer, which is why the deck uses the bias block. The bench fails if the searched exposure equals the sense run's 70 clocks. The pixel mismatch is printed and can be applied as a fixed-seed gain on each pixel (`Napix.gains`), but the comparisons use the nominal model, because the transistor frames are nominal.
+The converter delay t_D therefore carries everything between the DEINT edge and the FSM input that the ramp does not explain: the comparator's delay on the 4.4 mV a clock ramp, the shifters on both sides, and the charge of the steering switches. It also carries the part of the de-integration charge that the DC current at VCM misses. The bias block's sink removes about 0.7% more charge in de-integration than I_DEINT times the time, because outside De-integrate it flows into OUT and at the DEINT edge SUM takes back the charge of its drawn node, about 0.17 pF, from OUT's level to VCM (design notes, Converter). So t_D falls by 1.7 clocks from 0.2 to 8 uA at tt (58.0 to -27.0 ns), and the model's INL takes that slope. An ideal 2.125 uA sink in the same deck read a 4.7 uA conversion 0.5 clocks longer, which is why the deck uses the bias block. The bench fails if the searched exposure equals the sense run's 70 clocks. The pixel mismatch is printed and can be applied as a fixed-seed gain on each pixel (`Napix.gains`), but the comparisons use the nominal model, because the transistor frames are nominal.
 
 ## Agreement with the transistors
 
@@ -57,21 +57,27 @@ The model bench runs the uniform spot (64 nA on all 64 pixels) and the focused s
 
 The code ratio can read 0% while the model is a fraction of a clock off, and a transistor crossing close to a code edge can move it by a whole code (12.5% of the ratio when the uniform spot reads 8). The crossing ratio shows how close the model comes. The frames also measure the drop of a focused pixel from Isolate into Hold (focused_drop_v), and the exposure search prints the lit pixel's drop in the pixel bench (search_drop_v).
 
-The figures below come from `signoff sim signoff/napix.toml model --corner CORNER` at commit fc6d691, with the extracted tile and the other blocks as schematics.
+The figures below come from the model bench in the CI run of commit f8f377c, with the tile, the bias block and the integrator extracted and the other blocks as schematics. A `signoff sim signoff/napix.toml model --corner tt` of commit 3a2685a printed the same tt figures.
 
 | Corner | EXP (clocks) | Focused drop, frame (V) | Model codes (uniform, focused) | Transistor codes | Model crossings (clocks) | Transistor crossings (clocks) | Code ratio error (%) | Crossing ratio error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 59 | 0.602 | 11, 141 | 11, 141 | 11.293, 141.381 | 11.251, 141.406 | 0 | 0.39 |
-@CORNER_ROWS@
+| tt | 59 | 0.603 | 11, 140 | 11, 141 | 11.205, 140.619 | 11.156, 141.106 | 0.71 | 0.78 |
+| slow_cold | 63 | 0.604 | 15, 196 | 15, 195 | 15.274, 196.270 | 15.167, 195.871 | 0.51 | 0.50 |
+| fast_hot | 55 | 0.601 | 7, 96 | 7, 96 | 7.962, 96.317 | 7.848, 96.556 | 0 | 1.69 |
+
 | Corner | I_DEINT (uA) | I_RST - I_PED (nA) | V_PED mean, spread (mV) | C0 (fF) | C1 (fF/V) | k | D at 64 nA (mV) | V_OS (LSB) | Pixel sigma/mean |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.120 | 1.97 | -0.10, 1.90 | 77.8 | 1.4 | 0.0025 | 0.38 | -0.055 | 0.0143 |
-@PARAMETER_ROWS@
+| tt | 2.120 | 1.98 | -0.38, 1.90 | 77.8 | 1.4 | 0.0025 | 0.39 | -0.047 | 0.0143 |
+| slow_cold | 2.117 | 1.29 | -0.96, 1.59 | 83.0 | 1.2 | 0.0023 | 0.25 | -0.015 | 0.0138 |
+| fast_hot | 2.125 | 3.98 | 2.01, 2.13 | 72.2 | 2.3 | 0.0026 | 0.40 | -0.094 | 0.0148 |
+
 | Corner | t_D at 0.2 uA | 1 uA | 2.5 uA | 4.5 uA | 6.5 uA | 8 uA (ns) |
 |---|---|---|---|---|---|---|
-| tt | 66.95 | 64.32 | 62.19 | 58.01 | 54.54 | 51.71 |
-@DELAY_ROWS@
-The model's summing-line current of the uniform spot is 331.8 nA at tt and that of the focused spot 4646.8 nA. The uniform crossing is 0.04 clocks late and the focused one 0.03 clocks early.
+| tt | 58.01 | 48.89 | 32.09 | 11.27 | -10.69 | -27.01 |
+| slow_cold | 62.96 | 54.63 | 40.43 | 21.10 | 2.35 | -12.68 |
+| fast_hot | 52.66 | 42.66 | 24.80 | 0.31 | -24.09 | -42.44 |
+
+The model's summing-line current of the uniform spot is 335.3 nA at tt and that of the focused spot 4653.2 nA, against 334.3 and 4664.2 nA taken from the transistors' crossings. The uniform crossing is 0.05 clocks late and the focused one 0.49 clocks early at tt.
 
 ### Error at 10, 50 and 90% of full scale
 
@@ -79,8 +85,10 @@ The bench prints the model's code less the ideal 64 I_SUM / I_DEINT at 10, 50 an
 
 | Corner | 10% (LSB) | 50% (LSB) | 90% (LSB) | Model INL (LSB) | Model DNL (LSB) |
 |---|---|---|---|---|---|
-| tt | 0.34 | 0.70 | 0.05 | 0.78 | 0.002 |
-@ERROR_ROWS@
+| tt | 0.34 | -0.30 | -0.95 | 1.09 | 0.008 |
+| slow_cold | 0.30 | -0.49 | -0.29 | 0.77 | 0.007 |
+| fast_hot | 0.39 | -0.03 | -1.45 | 1.44 | 0.008 |
+
 ### Earlier calibration
 
 Before commit fc6d691 the sense run used the judged exposure of 55 clocks, isolated pixels at 16 nA and 1 nA and a tile lit evenly at 1 nA, and the converter delay came from one conversion at 0.33 uA. The model then reproduced the judged spots by construction, its code ratio error read 0% at every corner, and its INL was the constant 0.5 - V_OS / V_LSB - t_D / T_CLK. Those runs are kept here because they showed which terms the sense model needs. Each line gives the model's crossings (uniform, focused) and the code ratio error at EXP 55.
@@ -96,12 +104,14 @@ A lit neighbour pulls a dark storage node down by 0.2 to 0.3% of its own signal,
 
 ## CPU
 
-The bench prints the CPU time of its own simulator runs as block_cpu_s and frame_cpu_s. The block runs now include the exposure search and six conversions, and the two whole-macro frames still set the cost. A `signoff sim` of the bench at tt took 3.9 minutes of wall time on two cores (commit fc6d691).
+The bench prints the CPU time of its own simulator runs as block_cpu_s and frame_cpu_s. The block runs now include the exposure search and six conversions, and the two whole-macro frames still set the cost. The CPU figures below are those of the CI run of commit f8f377c, where each bench ran beside others on 8 cores.
 
 | Corner | Block runs (CPU s) | Two frames (CPU s) |
 |---|---|---|
-| tt | 128 | 298 |
-@CPU_ROWS@
+| tt | 180 | 273 |
+| slow_cold | 183 | 256 |
+| fast_hot | 165 | 250 |
+
 ## Records
 
 The records are make targets outside CI. Each first runs the model bench at tt (`make model-run`, about 7 CPU-minutes), refits the model from that run's block outputs in `build/signoff/napix.sim.model/spec/model/tt`, and writes its results under `doc/`. Each file names the run, its corner and the commit of the tree that ran it.
@@ -117,19 +127,19 @@ make model-linearity model-noise model-spgd model-gaussian
 | model-spgd | doc/model_spgd.csv, .png | a stochastic parallel gradient descent loop on a defocused and astigmatic spot, five seeds |
 | model-gaussian | doc/model_gaussian.csv | one whole-macro frame of a Gaussian spot against the model, code and crossing |
 
-The records below were made with `python3 model/records.py RECORD` on the tt run of commit fc6d691 (the same command that the targets run after `make model-run`).
+The records below were made by `make model-linearity model-noise model-spgd model-gaussian` on commit 3a2685a, whose model bench run at tt printed the same figures as the CI run of commit f8f377c (tile, bias block and integrator extracted).
 
 ### Linearity
 
-The model's converter delay falls with the line current, so its INL is no longer one constant shift. It runs from -0.78 LSB at code 1 to -0.48 LSB at code 254 at tt, and the DNL stays below 0.003 LSB. The shift of -0.78 LSB at the bottom is 0.5 - V_OS / V_LSB - t_D / T_CLK with the delay at the lowest currents. The linearity of the transistors at 10, 50 and 90% of full scale is the linearity bench's row, and the model's error at those points is printed by the model bench (table above).
+The model's converter delay falls with the line current, so its INL is no longer one constant shift. It runs from -0.61 LSB at code 1 to 1.09 LSB at code 241 at tt, where the delay table ends at 8 uA and holds its end value, and the DNL stays below 0.008 LSB. The shift of -0.61 LSB at the bottom is 0.5 - V_OS / V_LSB - t_D / T_CLK with the delay at the lowest currents. The rise of 1.7 LSB across the range is the gain error of the de-integration sink's drawn node (Parameters above), so the stretch goal of 1 LSB is missed by 0.09 LSB at tt. The linearity of the transistors at 10, 50 and 90% of full scale is the linearity bench's row, and the model's error at those points is printed by the model bench (table above).
 
 ### Gaussian spot
 
-A Gaussian spot of sigma 1 pixel, centred on the corner of the four centre pixels, puts 64 nA in all on the array, 7.46 nA on each of the four centre pixels and 1.18 nA on each corner of the centre 4 by 4. The model was never fitted to it. The record runs it as one whole-macro frame at the run's searched exposure, with the bench's DEINT and CMP probes, and compares the model (run: the tt run of commit fc6d691, model; frame: the same header and netlist, extracted tile, other blocks schematic, 123 s of analysis).
+A Gaussian spot of sigma 1 pixel, centred on the corner of the four centre pixels, puts 64 nA in all on the array, 7.46 nA on each of the four centre pixels and 1.18 nA on each corner of the centre 4 by 4. The model was never fitted to it. The record runs it as one whole-macro frame at the run's searched exposure, with the bench's DEINT and CMP probes, and compares the model (run: the tt run of commit 3a2685a, model; frame: the same header and netlist, tile, bias block and integrator extracted, other blocks schematic, 136 s of analysis).
 
 | Spot | EXP (clocks) | Transistor code | Transistor crossing (clocks) | Model code | Model crossing (clocks) | Model I_SUM (nA) | Crossing error (%) |
 |---|---|---|---|---|---|---|---|
-| Gaussian, sigma 1 pixel, 64 nA | 59 | 35 | 35.954 | 35 | 35.932 | 1149.6 | -0.06 |
+| Gaussian, sigma 1 pixel, 64 nA | 59 | 35 | 35.756 | 35 | 35.746 | 1154.4 | -0.03 |
 
 ### Metric noise
 
@@ -142,7 +152,7 @@ This is an estimate from `.noise`, because ngspice has no periodic noise analysi
 | Integrator | `.noise` of the integrator output in auto-zero with the line load (model/noise_integrator.sp), above 1 / (2 pi) of one conversion, which auto-zero removes | divided by the LSB voltage I_DEINT T_CLK / 24 pF |
 | Photon shot noise | analytic, q Q of each pixel's charge, because the bench photodiode is noiseless | as the reset noise |
 
-At tt the reset noise is 275 uV rms a sampling and the converter term 0.029 LSB. The total rises from 0.031 LSB rms for the dimmest spots to 0.27 LSB rms for the focused spot at 16 nA a pixel, where photon shot noise dominates. Every figure stays below the quantisation noise of 0.29 LSB. The comparator's own noise is not in the estimate.
+At tt the reset noise is 275 uV rms a sampling and the converter term 0.028 LSB. The total rises from 0.031 LSB rms for the dimmest spots to 0.27 LSB rms for the focused spot at 16 nA a pixel, where photon shot noise dominates. Every figure stays below the quantisation noise of 0.29 LSB. The comparator's own noise is not in the estimate.
 
 ### Focusing loop
 
@@ -151,9 +161,9 @@ A Gaussian beam (1/e^2 radius 0.8 of the pupil) through a circular pupil is imag
 | Seed | Iterations to 90% of the focused metric | Time at 20 kS/s (ms) |
 |---|---|---|
 | 1 | 39 | 3.9 |
-| 2 | 40 | 4.0 |
-| 3 | 45 | 4.5 |
+| 2 | 38 | 3.8 |
+| 3 | 44 | 4.4 |
 | 4 | 53 | 5.3 |
 | 5 | 38 | 3.8 |
 
-The focused metric of this spot is 103 and the aberrated start reads 42.
+The focused metric of this spot is 102 and the aberrated start reads 42.
