@@ -59,7 +59,11 @@ def focus_results(folder):
             codes = spot_codes(log.read_text())
         except measure.MeasureError as error:
             raise measure.MeasureError(f"{corner}: {error}") from None
-        results[corner] = {"codes": codes, "view": run_view(cells.read_text())}
+        try:
+            exposure = int(measure.number(measure.figures(log.read_text()), "exposure_clocks"))
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{corner}: {error}") from None
+        results[corner] = {"codes": codes, "exposure": exposure, "view": run_view(cells.read_text())}
     if not results:
         raise measure.MeasureError(f"no focus bench log under {folder}")
     return dict(sorted(results.items(), key=lambda item: corner_key(item[0])))
@@ -79,7 +83,7 @@ def draw_focus(results, output):
         positions = [spot + (index - (len(results) - 1) / 2) * width for spot in range(len(SPOTS))]
         heights = [result["codes"][lit] for lit, _ in SPOTS]
         bars = axes.bar(positions, heights, width * 0.9, color=COLOURS[index % len(COLOURS)],
-                        label=f"{corner}, {result['view']}")
+                        label=f"{corner}, EXP {result['exposure']}, {result['view']}")
         axes.bar_label(bars, fontsize=7, padding=1)
 
     # mark full scale
@@ -90,7 +94,7 @@ def draw_focus(results, output):
     axes.set_xticks(range(len(SPOTS)), [f"{lit} pixels at {level:g} nA" for lit, level in SPOTS], fontsize=8)
     axes.set_ylabel("code")
     axes.set_ylim(0, 270)
-    axes.set_title("Code against spot size, 64 nA in all, EXP 55", fontsize=9)
+    axes.set_title("Code against spot size, 64 nA in all, exposure for a 0.6 V focused drop", fontsize=9)
     axes.legend(fontsize=7, loc="upper left")
     axes.tick_params(labelsize=8)
     figure.tight_layout()
@@ -110,7 +114,7 @@ def main(argv=None):
         return 1
     for corner, result in results.items():
         codes = ", ".join(f"{lit} lit: {result['codes'][lit]}" for lit, _ in SPOTS)
-        print(f"plots: focus {corner} ({result['view']}): {codes}")
+        print(f"plots: focus {corner} (EXP {result['exposure']}, {result['view']}): {codes}")
     draw_focus(results, arguments.output)
     print(f"plots: wrote {arguments.output}")
     return 0

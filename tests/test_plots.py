@@ -24,6 +24,31 @@ def test_focus_focused_spot_logged_first():
     assert results["slow_cold"]["codes"] == {64: 16, 16: 41, 4: 197}
 
 
+def test_focus_exposure_of_each_corner():
+    results = plots.focus_results(CASES / "focus_runs")
+    assert [results[corner]["exposure"] for corner in ("tt", "slow_cold", "fast_hot")] == [59, 63, 55]
+
+
+def copy_tt_run(tmp_path, log_text):
+    run = tmp_path / "tt"
+    run.mkdir()
+    (run / "cells.spice").write_text((CASES / "focus_runs" / "tt" / "cells.spice").read_text())
+    (run / "command.log").write_text(log_text)
+    return tmp_path
+
+
+def test_missing_exposure_fails(tmp_path):
+    text = (CASES / "focus_runs" / "tt" / "command.log").read_text().replace("exposure_clocks = 59\n", "")
+    with pytest.raises(measure.MeasureError, match="tt: exposure_clocks is missing"):
+        plots.focus_results(copy_tt_run(tmp_path, text))
+
+
+def test_garbled_exposure_fails(tmp_path):
+    text = (CASES / "focus_runs" / "tt" / "command.log").read_text().replace("exposure_clocks = 59", "exposure_clocks = 5x9")
+    with pytest.raises(measure.MeasureError, match="tt: exposure_clocks = 5x9 is not a number"):
+        plots.focus_results(copy_tt_run(tmp_path, text))
+
+
 def test_focus_corners_in_datasheet_order():
     assert list(plots.focus_results(CASES / "focus_runs")) == ["tt", "slow_cold", "fast_hot"]
 

@@ -101,7 +101,7 @@ Choose EXP so that the focused spot stays below full scale at the brightest ligh
 
 ![Code against spot size at constant flux](focus_codes.png)
 
-The plot shows the focus bench's codes for 64 nA of total photocurrent on 64, 16 and 4 pixels at EXP 55, for each corner (focus bench of the CI run below, extracted tile). `make plots` redraws it from a sign-off run's focus bench folder, `build/signoff/napix/spec/focus` by default or the folder given as `FOCUS_RESULTS`.
+The plot shows the focus bench's codes for 64 nA of total photocurrent on 64, 16 and 4 pixels, for each corner at the exposure searched there for a 0.6 V focused drop (59, 63 and 55 clocks), with the tile, bias block and integrator extracted. It was drawn from `signoff sim signoff/napix.toml focus --corner CORNER` runs of commit 3a2685a, whose codes are those of the CI run below. `make plots` redraws it from a sign-off run's focus bench folder, `build/signoff/napix/spec/focus` by default or the folder given as `FOCUS_RESULTS`.
 
 ## Model records
 
