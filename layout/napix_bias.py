@@ -71,9 +71,13 @@ NMOS_SWITCHES = [
     ("nmosHV", 1.0, 0.45, "NCAS", "PDH", "VSS"),
 ]
 
-# vertical Metal3 trunks, left to right, beside the rows
-TRUNKS = ["VSS", "VDDA", "NBG", "NX", "NV", "NP", "ND", "NT", "PK", "NCD", "VRST", "IPED", "IDEINT",
-          "PBG", "IBINT", "IBCMP", "IREF", "PDL", "PDH", "NCAS"]
+# vertical Metal3 trunks, left to right, beside the rows; None leaves a trunk's place empty
+TRUNKS = ["VSS", "VDDA", "NBG", "NX", "NV", "NP", "ND", "NT", "PK", "NCD", "VRST", "IPED", None, "IDEINT",
+          None, "PBG", "IBINT", "IBCMP", "IREF", "PDL", "PDH", "NCAS"]
+# Outside De-integrate the de-integration sink follows OUT, and SUM recharges its node to VCM at the
+# DEINT edge, a gain error of C_node / C_INT. Its track keeps an empty track on each side and its
+# trunk an empty place, because at the 0.3 um track space its neighbours made most of C_node.
+SPACED = {"IDEINT"}
 PORTS = {"VDDA": "VDDA", "VSS": "VSS", "IREF": "IREF", "PDH": "PDH", "PDL": "PDL", "VRST": "VRST",
          "IPED": "IPED", "IDEINT": "IDEINT", "IBINT": "IBINT", "IBCMP": "IBCMP"}
 TRUNK_PITCH = 1.0
@@ -156,9 +160,14 @@ class Block:
         self.right = max(self.right, x)
 
         # one Metal2 track for each net other than the tie's
-        nets = [net for net in TRUNKS if net != tie and any(net == name for name, _, _ in terminals)]
-        tracks = {net: y + tallest + TRACK_START + TRACK_PITCH * index for index, net in enumerate(nets)}
-        tie_y = y + tallest + TRACK_START + TRACK_PITCH * max(len(nets), tracks_least)
+        nets = [net for net in TRUNKS if net and net != tie and any(net == name for name, _, _ in terminals)]
+        tracks = {}
+        slot = 0
+        for net in nets:
+            slot += 1 if net in SPACED and slot else 0
+            tracks[net] = y + tallest + TRACK_START + TRACK_PITCH * slot
+            slot += 2 if net in SPACED else 1
+        tie_y = y + tallest + TRACK_START + TRACK_PITCH * max(slot, tracks_least)
 
         # run every terminal up its Metal1 column to its track or to the tie strip
         for net, column_x, bottom in terminals:
@@ -202,7 +211,7 @@ class Block:
 
     def positions(self):
         left = self.right + 1.5
-        return {net: left + index * TRUNK_PITCH for index, net in enumerate(TRUNKS)}
+        return {net: left + index * TRUNK_PITCH for index, net in enumerate(TRUNKS) if net}
 
     def trunks(self, extra):
         """Carry every track and tie to its Metal3 trunk; extra adds Metal4 stubs as (net, y)."""

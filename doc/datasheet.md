@@ -27,7 +27,7 @@ The analog part runs from VDDA on the kit's sg13_hv devices, cap_cmim capacitors
 
 The tile plot is made by `make plot` from the klayout.db script that draws the tile.
 
-The bias block and the integrator are drawn too, each by one klayout.db script, and every bench that holds them simulates them from their extracted layout. The bias block (118.0 by 193.7 um) places all its 2/8 um mirror units in one array and its 2/2 um cascode units in another, each inside a ring of dummies and point-symmetric about its one odd unit at the centre; a branch that needs half a unit, such as the de-integration sink's 8.5 units, has a half-width unit. The integrator (188.5 by 130.1 um) has its input pair and its mirror interdigitated with dummies at both ends, and C_INT as two by two 6 pF units on one Metal5 sheet.
+The bias block and the integrator are drawn too, each by one klayout.db script, and every bench that holds them simulates them from their extracted layout. The bias block (120.0 by 199.7 um) places all its 2/8 um mirror units in one array and its 2/2 um cascode units in another, each inside a ring of dummies and point-symmetric about its one odd unit at the centre; a branch that needs half a unit, such as the de-integration sink's 8.5 units, has a half-width unit. The integrator (188.5 by 130.1 um) has its input pair and its mirror interdigitated with dummies at both ends, and C_INT as two by two 6 pF units on one Metal5 sheet.
 
 ![Drawn bias block](bias.png)
 
