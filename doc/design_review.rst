@@ -30,7 +30,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - R4
      - With the focused spot at 50% of full scale the uniform spot reads 4 to 10 codes, so one code is 10 to 25% of the ratio against the 10% model-agreement limit.
      - serious
-     - I_DEINT is 2.125 uA (full scale 8.5 uA), so the focused code is 140 at tt at the searched exposure of 59 clocks, with the tile, bias block and integrator extracted, and stays under full scale at fast and cold (CI run of commit f8f377c). The model computes integer codes through the measured pedestal, offset, converter delay and latency, and reads the transistors' codes at slow_cold and fast_hot and one focused code lower at tt (140 against 141, 0.71% on the ratio); the uniform code at fast_hot (7.85 clocks) sits near a code edge.
+     - I_DEINT is 2.125 uA (full scale 8.5 uA), so the focused code is 141 at tt at the searched exposure of 59 clocks, with the tile, bias block and integrator extracted, and stays under full scale at fast and cold (CI run of commit 1f9e182). The model computes integer codes through the measured pedestal, offset, converter delay and latency, and reads the transistors' codes at tt and fast_hot and one focused code lower at slow_cold (196 against 197, 0.51% on the ratio); the uniform crossing at fast_hot (7.98 clocks) sits near a code edge.
      - focus bench prints both codes at every corner; model bench (model_agreement at every corner)
    * - R5
      - During Reset the photocurrent loads VRST, so every storage node starts low by up to 2.7 mV for 64 nA and by 10 LSB worth for 64 pixels at 20 nA.
@@ -110,7 +110,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - D4
      - At ff, 3.6 V and -40 C a pixel dummy might turn on before its switch, and the pixel current is highest there, so the focused code came within 7 codes of full scale.
      - minor, holds
-     - None needed for the dummies (total pedestal 1.27 mV there). I_DEINT was raised to 2.125 uA and C_INT to 24 pF, so the focused code reads 209 to 212 in the fast and cold mismatch frames at the exposure searched there, 55 clocks (napix_macro configuration, CI run of commit f8f377c).
+     - None needed for the dummies (total pedestal 1.27 mV there). I_DEINT was raised to 2.125 uA and C_INT to 24 pF, so the focused code reads 212 in both fast and cold mismatch frames at the exposure searched there, 55 clocks (napix_macro configuration, CI run of commit 1f9e182).
      - pixel bench in make crossings; rows fast_cold_ratio, fast_cold_function and fast_cold_focused_code in the napix_macro configuration
    * - D5
      - Two 0 V probes sat inside napix_top.
@@ -130,7 +130,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - E2
      - EXP was fixed at 55 clocks, so the focused drop was 0.566 V at tt, 0.532 V at slow_cold and 0.604 V at fast_hot (tile bench, extracted tile), and 0.562 V in the pixel bench at tt, where the rows are defined at 0.6 V.
      - serious
-     - Every bench that claims a 0.6 V drop searches its exposure at the corner, from a short open-shutter run, to the clock nearest 0.60 V, and prints the drop and the exposure. After the change, in the CI run of commit f8f377c, the pixel and tile benches read 59 clocks and 0.603 and 0.607 V at tt, the tile bench 62 clocks and 0.599 V at slow_cold and 55 clocks and 0.604 V at fast_hot, and the focus bench 59, 63 and 55 clocks and 0.602, 0.605 and 0.601 V.
+     - Every bench that claims a 0.6 V drop searches its exposure at the corner, from a short open-shutter run, to the clock nearest 0.60 V, and prints the drop and the exposure. After the change, in the CI run of commit 1f9e182, the pixel and tile benches read 59 clocks and 0.603 and 0.607 V at tt, the tile bench 62 clocks and 0.599 V at slow_cold and 55 clocks and 0.604 V at fast_hot, and the focus bench 59, 63 and 55 clocks and 0.602, 0.604 and 0.600 V.
      - pixel, tile, focus, macro and model benches print exposure_clocks and focused_drop_v, and fail when the drop is more than 0.012 V (one clock) from 0.60 V
    * - E3
      - The model's converter was linear in I_SUM, so its INL was the constant 0.5 - V_OS/V_LSB - t_D/T_CLK and its DNL zero.

@@ -93,15 +93,15 @@ The code is
 
 CODE = 64 I_SUM / I_DEINT
 
-where I_DEINT is 2.125 uA (8.5 mirror units of a quarter of IREF, 2.12 uA measured at tt in the linearity bench). Full scale is therefore 4 I_DEINT = 8.5 uA of summed pixel current, and one code is 33.2 nA of I_SUM. The FSM subtracts the comparator's synchroniser latency and nominal delay (3 clocks) from the count and clamps the result to 0 to 255. I_SUM is the sum over the pixels of f(v), the square-law output current at the frozen drop v, less the current at zero drop. The drop of a pixel is its photocurrent times the exposure over the sense-node capacitance, about 78 fF in all with the 15 fF photodiode, the 50 fF storage capacitor and the switches (model bench's sense run at tt, CI run of commit f8f377c, extracted tile and bias block). 16 nA for EXP 59 (2.95 us) gives a drop of 0.60 V at tt (pixel bench of the same run), at which one pixel carries 1.14 uA above its reset current (model bench's DC sweep of the same run).
+where I_DEINT is 2.125 uA (8.5 mirror units of a quarter of IREF, 2.12 uA measured at tt in the linearity bench). Full scale is therefore 4 I_DEINT = 8.5 uA of summed pixel current, and one code is 33.2 nA of I_SUM. The FSM subtracts the comparator's synchroniser latency and nominal delay (3 clocks) from the count and clamps the result to 0 to 255. I_SUM is the sum over the pixels of f(v), the square-law output current at the frozen drop v, less the current at zero drop. The drop of a pixel is its photocurrent times the exposure over the sense-node capacitance, about 78 fF in all with the 15 fF photodiode, the 50 fF storage capacitor and the switches (model bench's sense run at tt, CI run of commit 1f9e182, extracted tile and bias block). 16 nA for EXP 59 (2.95 us) gives a drop of 0.60 V at tt (pixel bench of the same run), at which one pixel carries 1.14 uA above its reset current (model bench's DC sweep of the same run).
 
 I_DEINT is a copy of IREF, so the code scales inversely with the reference current, and the tolerance of your reference becomes the gain error of the code. The ratio of the codes of two spots does not depend on it.
 
-Choose EXP so that the focused spot stays below full scale at the brightest light you expect. With 64 nA on four pixels at EXP 59 the code is 140 at tt (focus bench, extracted tile, bias block and integrator, CI run below). An over-range spot reads 255, never a wrapped value.
+Choose EXP so that the focused spot stays below full scale at the brightest light you expect. With 64 nA on four pixels at EXP 59 the code is 141 at tt (focus bench, extracted tile, bias block and integrator, CI run below). An over-range spot reads 255, never a wrapped value.
 
 ![Code against spot size at constant flux](focus_codes.png)
 
-The plot shows the focus bench's codes for 64 nA of total photocurrent on 64, 16 and 4 pixels, for each corner at the exposure searched there for a 0.6 V focused drop (59, 63 and 55 clocks), with the tile, bias block and integrator extracted. It was drawn from `signoff sim signoff/napix.toml focus --corner CORNER` runs of commit 3a2685a, whose codes are those of the CI run below. `make plots` redraws it from a sign-off run's focus bench folder, `build/signoff/napix/spec/focus` by default or the folder given as `FOCUS_RESULTS`.
+The plot shows the focus bench's codes for 64 nA of total photocurrent on 64, 16 and 4 pixels, for each corner at the exposure searched there for a 0.6 V focused drop (59, 63 and 55 clocks), with the tile, bias block and integrator extracted, drawn from the focus bench of the CI run below. `make plots` redraws it from a sign-off run's focus bench folder, `build/signoff/napix/spec/focus` by default or the folder given as `FOCUS_RESULTS`.
 
 ## Model records
 
@@ -127,11 +127,11 @@ Lower PDN to wake the macro. CLK must run. After the two synchroniser clocks the
 
 RST_N resets the FSM at once and holds the power-down line low, so the analog part is biased while RST_N is low. Release RST_N away from a rising CLK edge, because it has no synchroniser. After RST_N is released the FSM goes through the same 200-clock wake-up before its first frame. The benches ramp both supplies from zero over 1 us with RST_N low and release it at 2 us.
 
-The macro draws 0.30 mW from VDDA and VDDD at tt while converting (focus bench, CI run of commit f8f377c), not counting what your reference draws from VDDA to make IREF. In power-down the analog part draws 0.02 uA or less from VDDA and VDDD together, with the current into IREF counted, at the three corners (wake-up bench of the same run). The FSM stops its own clock behind a latch gate in power-down, so with CLK still running at the pin it draws 0.81 uA (typical Liberty) to 1.07 uA (slow Liberty) from VDDD (flow bench, gate-level switching of the routed netlist). The whole macro therefore draws about 1.1 uA at most in power-down.
+The macro draws 0.30 mW from VDDA and VDDD at tt while converting (focus bench, CI run of commit 1f9e182), not counting what your reference draws from VDDA to make IREF. In power-down the analog part draws 0.02 uA or less from VDDA and VDDD together, with the current into IREF counted, at the three corners (wake-up bench of the same run). The FSM stops its own clock behind a latch gate in power-down, so with CLK still running at the pin it draws 0.81 uA (typical Liberty) to 1.07 uA (slow Liberty) from VDDD (flow bench, gate-level switching of the routed netlist). The whole macro therefore draws about 1.1 uA at most in power-down.
 
 ## What you must provide
 
-**Reference.** Source 10 uA into IREF from a current source that cannot rise above VDDA, such as a PMOS mirror on VDDA. The benches use two 10/10 um sg13_hv PMOS devices in a mirror (tb/reference.spice). In power-down the pin takes only leakage, so your source rests at its compliance, which must not exceed VDDA. A source from a higher supply would pull the pin above VDDA. On release your source must bring the pin and its wiring back down to the mirror's gate voltage. The wake-up bench has 47 pF on IREF, and with that load the drawn bias block alone, extracted, had the de-integration current within 0.06% of its final value 5 us after release at the three corners (napix_bias configuration, CI run of commit f8f377c). A resistor to VDDA is not a suitable reference, because its current depends on the pin voltage.
+**Reference.** Source 10 uA into IREF from a current source that cannot rise above VDDA, such as a PMOS mirror on VDDA. The benches use two 10/10 um sg13_hv PMOS devices in a mirror (tb/reference.spice). In power-down the pin takes only leakage, so your source rests at its compliance, which must not exceed VDDA. A source from a higher supply would pull the pin above VDDA. On release your source must bring the pin and its wiring back down to the mirror's gate voltage. The wake-up bench has 47 pF on IREF, and with that load the drawn bias block alone, extracted, had the de-integration current within 0.06% of its final value 5 us after release at the three corners (napix_bias configuration, CI run of commit 1f9e182). A resistor to VDDA is not a suitable reference, because its current depends on the pin voltage.
 
 **Clock.** Feed CLK with full VDDD swing and edges of at most 2.5 ns from 10 to 90%, the longest transition that the kit's cell library allows at the FSM's first gate. The benches drive CLK with 2.0 ns edges, and the FSM flow times the routed logic with a 2.0 ns transition on CLK and reports no transition violation. A slower source, such as a sine from a crystal oscillator, needs a squaring buffer on VDDD ahead of the pin. The other digital inputs are driven through 1 kOhm.
 
@@ -141,37 +141,37 @@ The macro draws 0.30 mW from VDDA and VDDD at tt while converting (focus bench, 
 
 ## Results
 
-Every figure below comes from the CI run of commit f8f377c (`.ci/run` on a clean clone, SIGNOFF PASS for all five sign-off configurations). The tile, the bias block and the integrator are simulated from their drawn layouts with extracted capacitance wherever a bench holds them, the vref divider, comparator, steering switches and level shifters are transistor schematics, and the FSM is its RTL co-simulated in ngspice. Rows marked (own) are the project's own rows beside the specification's. A mismatch row gives its worst sample.
+Every figure below comes from the CI run of commit 1f9e182 (`.ci/run` on a clean clone, SIGNOFF PASS for all five sign-off configurations). The tile, the bias block and the integrator are simulated from their drawn layouts with extracted capacitance wherever a bench holds them, the vref divider, comparator, steering switches and level shifters are transistor schematics, and the FSM is its RTL co-simulated in ngspice. Rows marked (own) are the project's own rows beside the specification's. A mismatch row gives its worst sample.
 
 | Row | Limit | tt | slow_cold | fast_hot | fast_cold | View |
 |---|---|---|---|---|---|---|
-| Focused-to-uniform code ratio, 64 nA on 4 against 64 pixels | at least 6 (stretch 10) | 12.7 | 13.1 | 13.7 | | extracted tile, bias, integrator |
-| Smallest code step of the focus sweep (LSB) | at least 1 | 16 | 26 | 11 | | extracted tile, bias, integrator |
-| Exposure for a 0.6 V focused drop (clocks) and the frame's drop (V) | | 59, 0.602 | 63, 0.605 | 55, 0.601 | 55, 0.600 | extracted tile, bias, integrator |
-| Linearity error at 10, 50 and 90% of full scale (LSB) | at most 4 | 0.66 | 1.04 | 1.45 | | extracted tile, bias, integrator |
+| Focused-to-uniform code ratio, 64 nA on 4 against 64 pixels | at least 6 (stretch 10) | 12.8 | 13.1 | 12.0 | | extracted tile, bias, integrator |
+| Smallest code step of the focus sweep (LSB) | at least 1 | 17 | 26 | 10 | | extracted tile, bias, integrator |
+| Exposure for a 0.6 V focused drop (clocks) and the frame's drop (V) | | 59, 0.602 | 63, 0.604 | 55, 0.600 | 55, 0.600 | extracted tile, bias, integrator |
+| Linearity error at 10, 50 and 90% of full scale (LSB) | at most 4 | 0.92 | 1.27 | 0.98 | | extracted tile, bias, integrator |
 | Integrator phase margin with the line load (deg) | at least 55 | 85.0 | 94.5 | 76.2 | | extracted integrator |
-| Pixel current sigma/mean at 0.6 V, 30 samples | at most 0.05 | 0.015 | | | | extracted tile, bias |
-| First code after 10 us of wake-up against a settled one (LSB) | at most 2 | 1 | 1 | 0 | | extracted tile, bias, integrator |
+| Pixel current sigma/mean at 0.6 V, 30 samples | at most 0.05 | 0.014 | | | | extracted tile, bias |
+| First code after 10 us of wake-up against a settled one (LSB) | at most 2 | 0 | 0 | 0 | | extracted tile, bias, integrator |
 | Active power (mW) | at most 2 | 0.30 | | | | extracted tile, bias, integrator |
 | Power-down current of the analog part (own share, uA) | at most 3 | 0.0019 | 0.0013 | 0.020 | | extracted tile, bias, integrator |
 | Power-down current of the routed FSM, CLK running (own share, uA) | at most 2 | 1.07 | | | | routed FSM, largest of three Liberty corners |
 | Bias start-up settling (us) | at most 10 | 0.23 | 0.57 | 0.15 | | extracted bias, integrator |
-| Model against transistors on the code ratio (%) | at most 10 | 0.71 | 0.51 | 0 | | model |
-| Model against transistors on the crossing ratio (own, %) | at most 2 | 0.78 | 0.50 | 1.69 | | model |
-| Model INL over 256 codes, stretch (LSB) | at most 1 | 1.09 | 0.77 | 1.44 | | model |
+| Model against transistors on the code ratio (%) | at most 10 | 0 | 0.51 | 0 | | model |
+| Model against transistors on the crossing ratio (own, %) | at most 2 | 0.24 | 0.71 | 1.08 | | model |
+| Model INL over 256 codes, stretch (LSB) | at most 1 | 0.73 | 0.84 | 0.59 | | model |
 | FSM bench failures, reset unknowns | 0 | 0, 0 | | | | RTL |
 | Flow violations; setup and hold slack at slow and fast with 5% derate (ns) | 0; at least 0 | 0; 9.53 and 0.11 | | | | routed FSM |
 | Over-range spot, lower code at EXP 40 and 400 (own) | at least 255 | 255 | 255 | 255 | | extracted tile, bias, integrator |
 | Converter offset, mean less and plus 3 sigma, 30 samples (own, LSB) | -1 to 1 | -0.076 to -0.014 | | | | extracted integrator |
-| Ratio under mismatch, 3 and 2 samples (own) | at least 6 | 12.6 | | | 14.9 | extracted tile, bias, integrator |
-| Focused less uniform code under mismatch (own, LSB) | at least 1 | 128 | | | 195 | extracted tile, bias, integrator |
+| Ratio under mismatch, 3 and 2 samples (own) | at least 6 | 12.7 | | | 15.1 | extracted tile, bias, integrator |
+| Focused less uniform code under mismatch (own, LSB) | at least 1 | 129 | | | 198 | extracted tile, bias, integrator |
 | Focused code under mismatch (own) | at most 254 | | | | 212 | extracted tile, bias, integrator |
 | Tile alone: 2 by 2 spot against 16 pixels, summing-line current (own) | at least 4 | 5.19 | 4.82 | 5.47 | | extracted tile |
 | Tile alone: N+ Activ to substrate tie, LU.b (own, um) | at most 20 | 1.59 | | | | drawn tile |
 | Tile alone: DRC errors, LVS | 0, match | 0, match (124 devices, 22 ports) | | | | drawn tile |
-| Bias block alone: I_DEINT 5 us after release with 47 pF on IREF, from final (own, %) | at most 0.2 | 0.022 | 0.010 | 0.059 | | extracted bias |
+| Bias block alone: I_DEINT 5 us after release with 47 pF on IREF, from final (own, %) | at most 0.2 | 0.022 | 0.010 | 0.060 | | extracted bias |
 | Bias block alone: DRC errors, LVS | 0, match | 0, match (29 devices, 10 ports) | | | | drawn bias |
 | Integrator alone: phase margin with the line load (own, deg) | at least 55 | 85.0 | 94.5 | 76.2 | | extracted integrator |
 | Integrator alone: DRC errors, LVS; N+ Activ to substrate tie (um) | 0, match; at most 20 | 0, match (31 devices, 10 ports); 9.28 | | | | drawn integrator |
 
-The fast_cold column is ff devices, VDDA 3.6 V, VDDD 1.32 V, -40 C and best-case passives, where the pixel current and so the focused code are highest. The focus bench read codes 11, 27 and 140 at tt, 15, 41 and 196 at slow_cold, and 7, 18 and 96 at fast_hot, and the linearity bench's dark frame read 0 at every corner. The stretch INL of 1 LSB is missed at tt and fast_hot: outside De-integrate the de-integration sink flows into OUT, and at the DEINT edge the integrator takes back the charge of the sink's drawn node, about 0.17 pF, from OUT's level to VCM, 0.7% of the integrated charge (design notes, Converter). The linearity row, on the transistors, holds with its margin.
+The fast_cold column is ff devices, VDDA 3.6 V, VDDD 1.32 V, -40 C and best-case passives, where the pixel current and so the focused code are highest. The focus bench read codes 11, 28 and 141 at tt, 15, 41 and 196 at slow_cold, and 8, 18 and 96 at fast_hot, and the linearity bench's dark frame read 0 at every corner. Both stretch goals, a ratio of 10 and a model INL of 1 LSB, are met at every corner. The model's INL had read 1.09 and 1.44 LSB at tt and fast_hot before the de-integration sink's wiring in the bias block was spaced from its neighbours (CI run of commit f8f377c; design notes, Converter).

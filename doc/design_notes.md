@@ -26,7 +26,7 @@ The figures in this section and the next come from runs of each block alone at t
 
 **The converter offset was the difference of two amplifiers' offsets.** The start level of a conversion is VCM plus the integrator's offset, and the comparator flipped at VCM plus its own, about 2 LSB at 3 sigma by estimate. The comparator now closes its gain stage during auto-zero and stores its trip level on REF, so it flips where OUT comes back to its own start level. Its input pair shrank to 5/1 um because the gain stage divides its offset. The offset bench reads -0.06 LSB mean and 0.011 LSB sigma over 30 samples at tt (signoff sim, schematic).
 
-**The drawn sink node added a gain error of 0.7%.** With the bias block extracted, the converter deck's delay falls by 10.7 ns for each microampere of line current at tt (65.2 ns at 0.2 uA, -20.0 ns at 8 uA, model bench of the CI run of commit fd2eb18), where the schematic's fell by 1.9 ns. Outside De-integrate the sink flows into OUT, so its node follows OUT down through the window, and at the DEINT edge SUM takes back the charge of the node's capacitance, about 0.17 pF, from OUT's level to VCM. That charge is C_node / C_INT = 0.7% of the integrated charge, 1.9 clocks at 8 uA. The linearity row holds (at most 1.17 LSB over the corners in that run), but the model's 256-code INL, which follows the converter delay, rises to 1.44 LSB at fast_hot against the stretch goal of 1 LSB. Most of the node's capacitance was wiring inside the bias block: its extracted netlist gave 136 fF from IDEINT to other nets, 64 fF of it to the PMOS mirror gate PBG, 24 fF to the tail node NT and 21 fF to VRST, whose Metal2 tracks ran beside IDEINT's at 0.3 um in every row of the cascode array. The layout now leaves an empty track on each side of the sink's track and an empty place beside its Metal3 trunk, for 6 um more height, and IDEINT's wiring fell to 59 fF (napix_bias configuration, extracted). With that layout the model's INL read 0.73 LSB at tt and 0.59 LSB at fast_hot, where it had read 1.09 and 1.44 LSB (`signoff sim` of the model bench at both corners on this change). Steering the sink outside De-integrate onto a node held at VCM would remove the rest, but needs a second VCM driver and was not tried.
+**The drawn sink node added a gain error of 0.7%.** With the bias block extracted, the converter deck's delay falls by 10.7 ns for each microampere of line current at tt (65.2 ns at 0.2 uA, -20.0 ns at 8 uA, model bench of the CI run of commit fd2eb18), where the schematic's fell by 1.9 ns. Outside De-integrate the sink flows into OUT, so its node follows OUT down through the window, and at the DEINT edge SUM takes back the charge of the node's capacitance, about 0.17 pF, from OUT's level to VCM. That charge is C_node / C_INT = 0.7% of the integrated charge, 1.9 clocks at 8 uA. The linearity row holds (at most 1.17 LSB over the corners in that run), but the model's 256-code INL, which follows the converter delay, rises to 1.44 LSB at fast_hot against the stretch goal of 1 LSB. Most of the node's capacitance was wiring inside the bias block: its extracted netlist gave 136 fF from IDEINT to other nets, 64 fF of it to the PMOS mirror gate PBG, 24 fF to the tail node NT and 21 fF to VRST, whose Metal2 tracks ran beside IDEINT's at 0.3 um in every row of the cascode array. The layout now leaves an empty track on each side of the sink's track and an empty place beside its Metal3 trunk, for 6 um more height, and IDEINT's wiring fell to 59 fF (napix_bias configuration, extracted). With that layout the model's INL read 0.73, 0.84 and 0.59 LSB at tt, slow_cold and fast_hot in the CI run of commit 1f9e182, where it had read 1.09, 0.77 and 1.44 LSB in the CI run of commit f8f377c, and the converter delay now falls by about 1.0 clock from 0.2 to 8 uA at tt. The linearity row moved from 0.66, 1.04 and 1.45 LSB to 0.92, 1.27 and 0.98 LSB in the same two runs; its codes now sit above the line at all three points at every corner, where the 90% point had been below it. Steering the sink outside De-integrate onto a node held at VCM would remove the rest, but needs a second VCM driver and was not tried.
 
 ## References and shifters
 

@@ -44,7 +44,7 @@ Every model bench run makes these block runs at its corner, through the sign-off
 | latency | 3 clocks, the FSM's LATENCY | rtl/napix_fsm.sv |
 | exposure of the judged frames | the pixel bench at the corner, searched for the clock nearest a 0.6 V focused drop (the search of the focus bench) | tb/pixel.sp |
 
-The converter delay t_D therefore carries everything between the DEINT edge and the FSM input that the ramp does not explain: the comparator's delay on the 4.4 mV a clock ramp, the shifters on both sides, and the charge of the steering switches. It also carries the part of the de-integration charge that the DC current at VCM misses. The bias block's sink removes about 0.7% more charge in de-integration than I_DEINT times the time, because outside De-integrate it flows into OUT and at the DEINT edge SUM takes back the charge of its drawn node, about 0.17 pF, from OUT's level to VCM (design notes, Converter). So t_D falls by 1.7 clocks from 0.2 to 8 uA at tt (58.0 to -27.0 ns), and the model's INL takes that slope. An ideal 2.125 uA sink in the same deck read a 4.7 uA conversion 0.5 clocks longer, which is why the deck uses the bias block. The bench fails if the searched exposure equals the sense run's 70 clocks. The pixel mismatch is printed and can be applied as a fixed-seed gain on each pixel (`Napix.gains`), but the comparisons use the nominal model, because the transistor frames are nominal.
+The converter delay t_D therefore carries everything between the DEINT edge and the FSM input that the ramp does not explain: the comparator's delay on the 4.4 mV a clock ramp, the shifters on both sides, and the charge of the steering switches. It also carries the part of the de-integration charge that the DC current at VCM misses. The bias block's sink removes about 0.7% more charge in de-integration than I_DEINT times the time, because outside De-integrate it flows into OUT and at the DEINT edge SUM takes back the charge of its drawn node, about 0.17 pF, from OUT's level to VCM (design notes, Converter). So t_D falls by about 1.0 clock from 0.2 to 8 uA at tt (63.6 to 15.5 ns), and the model's INL takes that slope; it fell by 1.7 clocks (58.0 to -27.0 ns, CI run of commit f8f377c) before the sink's wiring in the bias block was spaced from its neighbours. An ideal 2.125 uA sink in the same deck read a 4.7 uA conversion 0.5 clocks longer, which is why the deck uses the bias block. The bench fails if the searched exposure equals the sense run's 70 clocks. The pixel mismatch is printed and can be applied as a fixed-seed gain on each pixel (`Napix.gains`), but the comparisons use the nominal model, because the transistor frames are nominal.
 
 ## Agreement with the transistors
 
@@ -57,37 +57,37 @@ The model bench runs the uniform spot (64 nA on all 64 pixels) and the focused s
 
 The code ratio can read 0% while the model is a fraction of a clock off, and a transistor crossing close to a code edge can move it by a whole code (12.5% of the ratio when the uniform spot reads 8). The crossing ratio shows how close the model comes. The frames also measure the drop of a focused pixel from Isolate into Hold (focused_drop_v), and the exposure search prints the lit pixel's drop in the pixel bench (search_drop_v).
 
-The figures below come from the model bench in the CI run of commit f8f377c, with the tile, the bias block and the integrator extracted and the other blocks as schematics. A `signoff sim signoff/napix.toml model --corner tt` of commit 3a2685a printed the same tt figures.
+The figures below come from the model bench and, for the linearity bench's errors, the linearity bench in the CI run of commit 1f9e182, with the tile, the bias block and the integrator extracted and the other blocks as schematics.
 
 | Corner | EXP (clocks) | Focused drop, frame (V) | Model codes (uniform, focused) | Transistor codes | Model crossings (clocks) | Transistor crossings (clocks) | Code ratio error (%) | Crossing ratio error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 59 | 0.603 | 11, 140 | 11, 141 | 11.205, 140.619 | 11.156, 141.106 | 0.71 | 0.78 |
-| slow_cold | 63 | 0.604 | 15, 196 | 15, 195 | 15.274, 196.270 | 15.167, 195.871 | 0.51 | 0.50 |
-| fast_hot | 55 | 0.601 | 7, 96 | 7, 96 | 7.962, 96.317 | 7.848, 96.556 | 0 | 1.69 |
+| tt | 59 | 0.602 | 11, 141 | 11, 141 | 11.313, 141.107 | 11.292, 141.179 | 0 | 0.24 |
+| slow_cold | 63 | 0.605 | 15, 196 | 15, 197 | 15.378, 196.857 | 15.287, 197.089 | 0.51 | 0.71 |
+| fast_hot | 55 | 0.600 | 8, 96 | 8, 96 | 8.076, 96.730 | 7.980, 96.625 | 0 | 1.08 |
 
 | Corner | I_DEINT (uA) | I_RST - I_PED (nA) | V_PED mean, spread (mV) | C0 (fF) | C1 (fF/V) | k | D at 64 nA (mV) | V_OS (LSB) | Pixel sigma/mean |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.120 | 1.98 | -0.38, 1.90 | 77.8 | 1.4 | 0.0025 | 0.39 | -0.047 | 0.0143 |
-| slow_cold | 2.117 | 1.29 | -0.96, 1.59 | 83.0 | 1.2 | 0.0023 | 0.25 | -0.015 | 0.0138 |
-| fast_hot | 2.125 | 3.98 | 2.01, 2.13 | 72.2 | 2.3 | 0.0026 | 0.40 | -0.094 | 0.0148 |
+| tt | 2.120 | 1.98 | -0.33, 1.89 | 77.8 | 1.4 | 0.0025 | 0.39 | -0.047 | 0.0143 |
+| slow_cold | 2.117 | 1.29 | -0.94, 1.59 | 83.0 | 1.2 | 0.0023 | 0.25 | -0.015 | 0.0138 |
+| fast_hot | 2.125 | 3.98 | 2.09, 2.13 | 72.2 | 2.3 | 0.0026 | 0.40 | -0.094 | 0.0148 |
 
 | Corner | t_D at 0.2 uA | 1 uA | 2.5 uA | 4.5 uA | 6.5 uA | 8 uA (ns) |
 |---|---|---|---|---|---|---|
-| tt | 58.01 | 48.89 | 32.09 | 11.27 | -10.69 | -27.01 |
-| slow_cold | 62.96 | 54.63 | 40.43 | 21.10 | 2.35 | -12.68 |
-| fast_hot | 52.66 | 42.66 | 24.80 | 0.31 | -24.09 | -42.44 |
+| tt | 63.62 | 58.27 | 48.86 | 36.42 | 24.72 | 15.49 |
+| slow_cold | 67.54 | 63.11 | 54.53 | 43.44 | 32.82 | 24.52 |
+| fast_hot | 59.06 | 54.09 | 43.83 | 29.29 | 15.48 | 5.16 |
 
-The model's summing-line current of the uniform spot is 335.3 nA at tt and that of the focused spot 4653.2 nA, against 334.3 and 4664.2 nA taken from the transistors' crossings. The uniform crossing is 0.05 clocks late and the focused one 0.49 clocks early at tt.
+The model's summing-line current of the uniform spot is 334.8 nA at tt and that of the focused spot 4652.2 nA, against 334.0 and 4647.7 nA taken from the transistors' crossings. The uniform crossing is 0.02 clocks late and the focused one 0.07 clocks early at tt.
 
 ### Error at 10, 50 and 90% of full scale
 
-The bench prints the model's code less the ideal 64 I_SUM / I_DEINT at 10, 50 and 90% of 4 x 2.125 uA (model_error10_lsb, model_error50_lsb, model_error90_lsb), the points at which the linearity bench measures the transistors. The model's figures are signed, the linearity bench prints the largest magnitude. Because both are integer codes against a continuous ideal, each includes where its point falls inside a code.
+The bench prints the model's code less the ideal 64 I_SUM / I_DEINT at 10, 50 and 90% of 4 x 2.125 uA (model_error10_lsb, model_error50_lsb, model_error90_lsb), the points at which the linearity bench measures the transistors. Both benches' figures are signed, and the linearity row takes the largest magnitude of the three. Because both are integer codes against a continuous ideal, each includes where its point falls inside a code.
 
-| Corner | 10% (LSB) | 50% (LSB) | 90% (LSB) | Model INL (LSB) | Model DNL (LSB) |
-|---|---|---|---|---|---|
-| tt | 0.34 | -0.30 | -0.95 | 1.09 | 0.008 |
-| slow_cold | 0.30 | -0.49 | -0.29 | 0.77 | 0.007 |
-| fast_hot | 0.39 | -0.03 | -1.45 | 1.44 | 0.008 |
+| Corner | 10% (LSB) | 50% (LSB) | 90% (LSB) | Model INL (LSB) | Model DNL (LSB) | Linearity bench, 10, 50, 90% (LSB) |
+|---|---|---|---|---|---|---|
+| tt | 0.34 | 0.70 | 0.05 | 0.73 | 0.004 | 0.23, 0.92, 0.30 |
+| slow_cold | 0.30 | 0.51 | -0.29 | 0.84 | 0.004 | 1.27, 0.25, 0.47 |
+| fast_hot | 0.39 | -0.03 | -0.45 | 0.59 | 0.005 | 0.98, 0.62, 0.46 |
 
 ### Earlier calibration
 
@@ -104,13 +104,13 @@ A lit neighbour pulls a dark storage node down by 0.2 to 0.3% of its own signal,
 
 ## CPU
 
-The bench prints the CPU time of its own simulator runs as block_cpu_s and frame_cpu_s. The block runs now include the exposure search and six conversions, and the two whole-macro frames still set the cost. The CPU figures below are those of the CI run of commit f8f377c, where each bench ran beside others on 8 cores.
+The bench prints the CPU time of its own simulator runs as block_cpu_s and frame_cpu_s. The block runs now include the exposure search and six conversions, and the two whole-macro frames still set the cost. The CPU figures below are those of the CI run of commit 1f9e182, where each bench ran beside others on 8 cores.
 
 | Corner | Block runs (CPU s) | Two frames (CPU s) |
 |---|---|---|
-| tt | 180 | 273 |
-| slow_cold | 183 | 256 |
-| fast_hot | 165 | 250 |
+| tt | 211 | 315 |
+| slow_cold | 218 | 352 |
+| fast_hot | 224 | 295 |
 
 ## Records
 
@@ -127,19 +127,19 @@ make model-linearity model-noise model-spgd model-gaussian
 | model-spgd | doc/model_spgd.csv, .png | a stochastic parallel gradient descent loop on a defocused and astigmatic spot, five seeds |
 | model-gaussian | doc/model_gaussian.csv | one whole-macro frame of a Gaussian spot against the model, code and crossing |
 
-The records below were made by `make model-linearity model-noise model-spgd model-gaussian` on commit 3a2685a, whose model bench run at tt printed the same figures as the CI run of commit f8f377c (tile, bias block and integrator extracted).
+The records below were made by `make model-linearity model-noise model-spgd model-gaussian` on commit 1f9e182, whose model bench run at tt printed the same figures as the CI run of that commit (tile, bias block and integrator extracted).
 
 ### Linearity
 
-The model's converter delay falls with the line current, so its INL is no longer one constant shift. It runs from -0.61 LSB at code 1 to 1.09 LSB at code 241 at tt, where the delay table ends at 8 uA and holds its end value, and the DNL stays below 0.008 LSB. The shift of -0.61 LSB at the bottom is 0.5 - V_OS / V_LSB - t_D / T_CLK with the delay at the lowest currents. The rise of 1.7 LSB across the range is the gain error of the de-integration sink's drawn node (Parameters above), so the stretch goal of 1 LSB is missed by 0.09 LSB at tt. The linearity of the transistors at 10, 50 and 90% of full scale is the linearity bench's row, and the model's error at those points is printed by the model bench (table above).
+The model's converter delay falls with the line current, so its INL is no longer one constant shift. It runs from -0.73 LSB at code 1 to 0.24 LSB at code 254 at tt, and the DNL stays below 0.005 LSB. The shift of -0.73 LSB at the bottom is 0.5 - V_OS / V_LSB - t_D / T_CLK with the delay at the lowest currents. The rise of about 1 LSB across the range is the gain error of the de-integration sink's drawn node (Parameters above). Before that node's wiring was spaced from its neighbours the same record ran from -0.61 to 1.09 LSB (commit 3a2685a). The linearity of the transistors at 10, 50 and 90% of full scale is the linearity bench's row, and the model's error at those points is printed by the model bench (table above).
 
 ### Gaussian spot
 
-A Gaussian spot of sigma 1 pixel, centred on the corner of the four centre pixels, puts 64 nA in all on the array, 7.46 nA on each of the four centre pixels and 1.18 nA on each corner of the centre 4 by 4. The model was never fitted to it. The record runs it as one whole-macro frame at the run's searched exposure, with the bench's DEINT and CMP probes, and compares the model (run: the tt run of commit 3a2685a, model; frame: the same header and netlist, tile, bias block and integrator extracted, other blocks schematic, 136 s of analysis).
+A Gaussian spot of sigma 1 pixel, centred on the corner of the four centre pixels, puts 64 nA in all on the array, 7.46 nA on each of the four centre pixels and 1.18 nA on each corner of the centre 4 by 4. The model was never fitted to it. The record runs it as one whole-macro frame at the run's searched exposure, with the bench's DEINT and CMP probes, and compares the model (run: the tt run of commit 1f9e182, model; frame: the same header and netlist, tile, bias block and integrator extracted, other blocks schematic, 146 s of analysis).
 
 | Spot | EXP (clocks) | Transistor code | Transistor crossing (clocks) | Model code | Model crossing (clocks) | Model I_SUM (nA) | Crossing error (%) |
 |---|---|---|---|---|---|---|---|
-| Gaussian, sigma 1 pixel, 64 nA | 59 | 35 | 35.756 | 35 | 35.746 | 1154.4 | -0.03 |
+| Gaussian, sigma 1 pixel, 64 nA | 59 | 35 | 35.906 | 35 | 35.925 | 1153.6 | 0.05 |
 
 ### Metric noise
 
@@ -160,10 +160,10 @@ A Gaussian beam (1/e^2 radius 0.8 of the pupil) through a circular pupil is imag
 
 | Seed | Iterations to 90% of the focused metric | Time at 20 kS/s (ms) |
 |---|---|---|
-| 1 | 39 | 3.9 |
-| 2 | 38 | 3.8 |
-| 3 | 44 | 4.4 |
+| 1 | 43 | 4.3 |
+| 2 | 40 | 4.0 |
+| 3 | 45 | 4.5 |
 | 4 | 53 | 5.3 |
 | 5 | 38 | 3.8 |
 
-The focused metric of this spot is 102 and the aberrated start reads 42.
+The focused metric of this spot is 103 and the aberrated start reads 42.
