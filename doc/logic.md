@@ -62,7 +62,7 @@ The script then times the routed database on its own. It extracts parasitics wit
 | flow.hold_slack_ns | at least 0 | 0.111 (fast) |
 | flow.pd_clock_current_ua | none, at most 5 for the whole macro | 1.074 (slow Liberty) |
 
-The violations are the detailed router's DRC errors, OpenROAD's antenna check, the slew, capacitance and fanout violations at both corners, and the items of the platform's KLayout DRC deck. The flow inserts the platform's metal fill (USE_FILL), after which the KLayout deck still reports 12 items of its density rules (global density of Activ, GatPoly and Metal1 to Metal5, and the 800 um window coverage of Activ and Metal1 to Metal4), against 15 without the fill (flow bench of the CI run of commit 197c499, and a flow run without the fill on a scratch copy, 2026-12-24). These rules are written for a whole chip and are met by its fill, so they are printed but not counted, and they stand in signoff/pending. The setup figure is set by the 10 ns bound on CMP and PDN. At the slow corner the recovery check of RST_N has 46.2 ns of slack and the clock gate's check 23.8 ns.
+The violations are the detailed router's DRC errors, OpenROAD's antenna check, the slew, capacitance and fanout violations at both corners, and the items of the platform's KLayout DRC deck. The flow inserts the platform's metal fill (USE_FILL), after which the KLayout deck still reports 12 items of its density rules (global density of Activ, GatPoly and Metal1 to Metal5, and the 800 um window coverage of Activ and Metal1 to Metal4), against 15 without the fill (flow bench of the CI runs of commits 197c499 and 1f9e182, and a flow run without the fill on a scratch copy, 2026-12-24). These rules are written for a whole chip and are met by its fill, so they are printed but not counted, and they stand in signoff/pending. The setup figure is set by the 10 ns bound on CMP and PDN. At the slow corner the recovery check of RST_N has 46.2 ns of slack and the clock gate's check 23.8 ns.
 
 The routed FSM has 481 cells (58 registers and 31 clock buffers) in a 167 um square. These figures come from `signoff sim signoff/napix.toml flow --corner tt` on the routed and extracted FSM, which took 191 CPU-seconds on 2 threads, 87 of them in detailed routing. The flow's own `make lvs` is not run, because it fails as installed.
 
