@@ -18,10 +18,11 @@ LAYOUT_DIR := $(BUILD_DIR)/layout
 TILE_GDS := $(LAYOUT_DIR)/napix_tile.gds
 BIAS_GDS := $(LAYOUT_DIR)/napix_bias.gds
 INTEGRATOR_GDS := $(LAYOUT_DIR)/napix_integrator.gds
+COMPARATOR_GDS := $(LAYOUT_DIR)/napix_comparator.gds
 FSM_DIR := $(BUILD_DIR)/fsm
 VVP ?= vvp
 
-.PHONY: all rtl layout layout-tile layout-bias layout-integrator plot plots lint smoke fsm flow clean
+.PHONY: all rtl layout layout-tile layout-bias layout-integrator layout-comparator plot plots lint smoke fsm flow clean
 
 all: rtl layout
 
@@ -32,7 +33,7 @@ $(COSIM_VVP): $(COSIM_SOURCES)
 	$(IVERILOG) -g2012 -Wall -s napix_fsm_cosim -o $@ $(COSIM_SOURCES)
 
 # Draw every block on every call; the planted layout faults rely on it.
-layout: layout-tile layout-bias layout-integrator
+layout: layout-tile layout-bias layout-integrator layout-comparator
 
 layout-tile:
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/napix_tile.py $(TILE_GDS)
@@ -43,11 +44,15 @@ layout-bias:
 layout-integrator:
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/napix_integrator.py $(INTEGRATOR_GDS)
 
+layout-comparator:
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/napix_comparator.py $(COMPARATOR_GDS)
+
 # the committed plots of the drawn blocks
 plot: layout
 	$(KLAYOUT) -zz -rd gds=$(TILE_GDS) -rd png=doc/tile.png -rd size=700 -r layout/plot.py
 	$(KLAYOUT) -zz -rd gds=$(BIAS_GDS) -rd png=doc/bias.png -rd size=700 -r layout/plot.py
 	$(KLAYOUT) -zz -rd gds=$(INTEGRATOR_GDS) -rd png=doc/integrator.png -rd size=700 -r layout/plot.py
+	$(KLAYOUT) -zz -rd gds=$(COMPARATOR_GDS) -rd png=doc/comparator.png -rd size=700 -r layout/plot.py
 
 # the datasheet's curves, drawn from the focus bench of a sign-off run
 FOCUS_RESULTS ?= $(BUILD_DIR)/signoff/napix/spec/focus
@@ -99,6 +104,7 @@ test: requirements rtl layout
 	signoff run signoff/napix_tile.toml
 	signoff run signoff/napix_bias.toml
 	signoff run signoff/napix_integrator.toml
+	signoff run signoff/napix_comparator.toml
 	signoff run signoff/napix_macro.toml
 	signoff run signoff/napix.toml
 
@@ -131,3 +137,9 @@ model-spgd: model-noise
 
 model-gaussian: model-run
 	python3 model/records.py gaussian
+
+# the 16 by 16 study's decks at three corners on the model run's extracted blocks, outside CI
+.PHONY: study
+study: model-run
+	@echo "study: 22 short decks, about 12 CPU-minutes on 3 cores"
+	PDK_ROOT=$(PDK_ROOT) MODEL_RUN=$(MODEL_RUN) sh study/run.sh

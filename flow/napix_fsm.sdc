@@ -17,7 +17,7 @@ set_input_transition 2.0 [get_ports CLK]
 set_load 0.01 [all_outputs]
 
 # synchronous inputs and outputs
-set data_inputs [get_ports {RST_N EXP[*]}]
+set data_inputs [get_ports {RST_N FAST EXP[*]}]
 set_input_delay -clock clk -max 2.0 $data_inputs
 set_input_delay -clock clk -min 0.1 $data_inputs
 set_output_delay -clock clk -max 2.0 [all_outputs]

@@ -9,13 +9,14 @@ module powerdown;
     logic       CLK = 1'b0;
     logic       RST_N = 1'b0;
     logic       PDN = 1'b0;
+    logic       FAST = 1'b0;
     logic       CMP = 1'b0;
     logic [8:0] EXP = 9'd100;
     wire        RST, SH, AZ, INT, DEINT, PDA, VALID, READY;
     wire  [7:0] CODE;
 
     napix_fsm dut (
-        .CLK(CLK), .RST_N(RST_N), .PDN(PDN), .EXP(EXP), .CMP(CMP),
+        .CLK(CLK), .RST_N(RST_N), .PDN(PDN), .FAST(FAST), .EXP(EXP), .CMP(CMP),
         .RST(RST), .SH(SH), .AZ(AZ), .INT(INT), .DEINT(DEINT), .PDA(PDA),
         .CODE(CODE), .VALID(VALID), .READY(READY)
     );

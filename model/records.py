@@ -31,7 +31,9 @@ SPGD_SEEDS = (1, 2, 3, 4, 5)
 SPGD_ITERATIONS = 400
 SPGD_STEP = 0.1
 SPGD_GAIN = 0.02
-FRAME_RATE = 20e3
+SPGD_ABERRATIONS = {3: (0.9, 0.6, -0.5), 5: (0.9, 0.6, -0.5, 0.4, -0.3)}
+# EXP range of each frame rate, as the FSM clamps it
+SPGD_FRAME_EXPOSURES = {20e3: (11, 400), 40e3: (11, 100)}
 GAUSSIAN_SIGMA = 1.0
 GAUSSIAN_FLUX_NA = 64.0
 
@@ -267,23 +269,29 @@ def noise(napix, source, run):
 
 
 # focusing loop
-def pupil_modes(size):
-    """Defocus and the two astigmatisms on a unit circular pupil sampled on a size by size grid."""
+def pupil_modes(size, count=3):
+    """Zernike modes on a unit circular pupil sampled on a size by size grid, radians rms over the pupil.
+
+    The first three are defocus and the two astigmatisms, the next two the comas along x and y.
+    """
+    if count not in (3, 5):
+        raise measure.MeasureError(f"the loop corrects three or five modes, not {count}")
     axis = np.linspace(-1, 1, size)
     x, y = np.meshgrid(axis, axis)
     radius2 = x ** 2 + y ** 2
     inside = radius2 <= 1
-    modes = np.array([math.sqrt(3) * (2 * radius2 - 1), math.sqrt(6) * (x ** 2 - y ** 2), math.sqrt(6) * 2 * x * y])
-    return inside, modes * inside
+    modes = [math.sqrt(3) * (2 * radius2 - 1), math.sqrt(6) * (x ** 2 - y ** 2), math.sqrt(6) * 2 * x * y,
+             math.sqrt(8) * (3 * radius2 - 2) * x, math.sqrt(8) * (3 * radius2 - 2) * y]
+    return inside, np.array(modes[:count]) * inside
 
 
 class Spot:
     """A Gaussian beam through a circular pupil, imaged onto the 8 by 8 pixels; phases in radians rms."""
 
-    def __init__(self, flux=64e-9, size=32, pad=4, pixel_samples=4):
+    def __init__(self, flux=64e-9, size=32, pad=4, pixel_samples=4, modes=3):
         self.flux = flux
         self.size, self.pad, self.samples = size, pad, pixel_samples
-        inside, self.modes = pupil_modes(size)
+        inside, self.modes = pupil_modes(size, modes)
         axis = np.linspace(-1, 1, size)
         x, y = np.meshgrid(axis, axis)
         # Tilt the pupil by half a focal-plane sample so that the optical axis falls on the corner of the four centre pixels.
@@ -303,57 +311,101 @@ class Spot:
         return (pixels / image.sum() * self.flux).ravel()
 
 
-def spgd(napix, source, noise_rows=None):
-    spot = Spot()
-    aberration = np.array([0.9, 0.6, -0.5])
-    noise_lsb = 0.0
-    if noise_rows:
-        noise_lsb = max(row[-1] for row in noise_rows)
+def worst_noise(noise_rows):
+    """The largest total metric noise of the noise record, in LSB rms."""
+    totals = [row[-1] for row in noise_rows or ()]
+    if not totals:
+        raise measure.MeasureError("the noise record holds no rows")
+    if not all(math.isfinite(value) and value >= 0 for value in totals):
+        raise measure.MeasureError("the noise record holds a total that is not a finite noise")
+    return max(totals)
+
+
+def frame_exposure(rate, clocks=frames.FOCUS_EXPOSURE):
+    """The exposure of the loop's frames, checked against the EXP range of the frame rate."""
+    if rate not in SPGD_FRAME_EXPOSURES:
+        raise measure.MeasureError(f"no frame runs at {rate / 1e3:g} kS/s")
+    low, high = SPGD_FRAME_EXPOSURES[rate]
+    if not low <= clocks <= high:
+        raise measure.MeasureError(f"EXP {clocks} is outside {low} to {high} at {rate / 1e3:g} kS/s")
+    return clocks
+
+
+def iteration_time(iterations, rate):
+    """Time in s of a number of two-frame iterations at a frame rate."""
+    return iterations * 2 / rate
+
+
+def descend(metric, focused_metric, count, seed, iterations=SPGD_ITERATIONS):
+    """Two-sided SPGD from zero correction; returns the first iteration at 90% of focus, or None, and the trace.
+
+    metric(correction, rng) is the noisy code that the loop sees, and focused_metric(correction) the
+    noiseless code of the corrected spot, which only the trace and the 90% test read.
+    """
+    rng = np.random.default_rng(seed)
+    correction = np.zeros(count)
+    trace, hit = [], None
+    target = 0.9 * focused_metric(None)
+    for iteration in range(iterations):
+        perturbation = SPGD_STEP * rng.choice((-1.0, 1.0), size=count)
+        plus, minus = metric(correction + perturbation, rng), metric(correction - perturbation, rng)
+        correction = correction + SPGD_GAIN * (plus - minus) * perturbation
+        value = focused_metric(correction)
+        trace.append(value)
+        if hit is None and value >= target:
+            hit = iteration + 1
+    return hit, trace
+
+
+def spgd_case(napix, count, rate, noise_lsb, seeds=SPGD_SEEDS):
+    """The loop on the aberrated spot of one mode count at one frame rate, for each seed."""
+    spot = Spot(modes=count)
+    aberration = np.array(SPGD_ABERRATIONS[count])
+    clocks = frame_exposure(rate)
 
     def metric(correction, rng):
-        i_sum = napix.sum_current(spot.photocurrents(aberration + correction), frames.FOCUS_EXPOSURE)
+        i_sum = napix.sum_current(spot.photocurrents(aberration + correction), clocks)
         return napix.code_of_crossing(napix.crossing(i_sum) + noise_lsb * rng.standard_normal())
 
-    focused = napix.frame_code(spot.photocurrents(np.zeros(3)), frames.FOCUS_EXPOSURE)
-    start = napix.frame_code(spot.photocurrents(aberration), frames.FOCUS_EXPOSURE)
-    print(f"records: focused metric {focused}, aberrated metric {start}")
-    traces, reached = [], []
-    for seed in SPGD_SEEDS:
-        rng = np.random.default_rng(seed)
-        correction = np.zeros(3)
-        trace = []
-        hit = None
-        for iteration in range(SPGD_ITERATIONS):
-            perturbation = SPGD_STEP * rng.choice((-1.0, 1.0), size=3)
-            plus, minus = metric(correction + perturbation, rng), metric(correction - perturbation, rng)
-            correction = correction + SPGD_GAIN * (plus - minus) * perturbation
-            # The trace is the noiseless metric of the corrected spot; the loop itself sees only the two perturbed frames.
-            value = napix.frame_code(spot.photocurrents(aberration + correction), frames.FOCUS_EXPOSURE)
-            trace.append(value)
-            if hit is None and value >= 0.9 * focused:
-                hit = iteration + 1
-        traces.append(trace)
-        reached.append(hit)
-        print(f"records: seed {seed}, 90% of the focused metric after {hit} iterations")
-    rows = [(seed, hit if hit is not None else "not reached",
-             f"{hit * 2 / FRAME_RATE * 1e3:.2f}" if hit is not None else "")
-            for seed, hit in zip(SPGD_SEEDS, reached)]
-    write_csv(DOC / "model_spgd.csv",
-              f"{source}; metric noise {noise_lsb:.3f} LSB rms; focused metric {focused}, start {start}",
-              ["seed", "iterations_to_90pct", "time_ms_at_20ksps"], rows)
+    def noiseless(correction):
+        phase = np.zeros(count) if correction is None else aberration + correction
+        return napix.frame_code(spot.photocurrents(phase), clocks)
+
+    results = [(seed, *descend(metric, noiseless, count, seed)) for seed in seeds]
+    return noiseless(None), napix.frame_code(spot.photocurrents(aberration), clocks), results
+
+
+def spgd(napix, source, noise_rows):
+    noise_lsb = worst_noise(noise_rows)
+    rows, panels = [], {}
+    for count in sorted(SPGD_ABERRATIONS):
+        for rate in sorted(SPGD_FRAME_EXPOSURES):
+            focused, start, results = spgd_case(napix, count, rate, noise_lsb)
+            print(f"records: {count} modes at {rate / 1e3:g} kS/s, focused metric {focused}, aberrated metric {start}")
+            for seed, hit, trace in results:
+                print(f"records: {count} modes, {rate / 1e3:g} kS/s, seed {seed}, 90% of the focused metric after {hit} iterations")
+                time = f"{iteration_time(hit, rate) * 1e3:.2f}" if hit is not None else ""
+                rows.append((count, f"{rate / 1e3:g}", seed, hit if hit is not None else "not reached", time, focused, start))
+            panels.setdefault(count, (focused, start, results))
+    write_csv(DOC / "model_spgd.csv", f"{source}; metric noise {noise_lsb:.3f} LSB rms; EXP {frames.FOCUS_EXPOSURE}",
+              ["modes", "rate_ksps", "seed", "iterations_to_90pct", "time_ms", "focused_metric", "start_metric"], rows)
+
     plt = figure()
-    fig, axis = plt.subplots(figsize=(6.4, 4.2))
-    for seed, trace in zip(SPGD_SEEDS, traces):
-        axis.plot(np.arange(1, len(trace) + 1), trace, lw=0.9, label=f"seed {seed}")
-    axis.axhline(focused, color="k", ls="--", lw=0.8, label="focused metric")
-    axis.axhline(0.9 * focused, color="grey", ls=":", lw=0.8, label="90%")
-    axis.set_xlabel("iteration (two perturbed frames each, 0.1 ms at 20 kS/s)")
-    axis.set_ylabel("metric (code)")
-    axis.set_title("SPGD on defocus and astigmatism, Napix model metric")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
+    fig, axes = plt.subplots(1, len(panels), figsize=(9.6, 4.0), sharey=True)
+    for axis, (count, (focused, start, results)) in zip(axes, sorted(panels.items())):
+        for seed, hit, trace in results:
+            axis.plot(np.arange(1, len(trace) + 1), trace, lw=0.9, label=f"seed {seed}")
+        axis.axhline(focused, color="k", ls="--", lw=0.8, label="focused metric")
+        axis.axhline(0.9 * focused, color="grey", ls=":", lw=0.8, label="90%")
+        axis.set_title(f"{count} modes, start {start}, focused {focused}", fontsize=9)
+        axis.set_xlabel("iteration (0.1 ms at 20 kS/s, 0.05 ms at 40 kS/s)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("metric (code)")
+    axes[0].legend(fontsize=7)
+    fig.suptitle("SPGD on defocus and astigmatism, and with both comas, Napix model metric", fontsize=10)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     save(plt, DOC / "model_spgd.png", source)
+    return rows
 
 
 # a spot that the model was never fitted to
@@ -429,15 +481,20 @@ def main(argv=None):
     return 0
 
 
-def read_noise():
-    path = DOC / "model_noise.csv"
+def read_noise(path=None):
+    path = path or DOC / "model_noise.csv"
     if not path.exists():
         raise measure.MeasureError("the noise record is needed first (make model-noise)")
     rows = []
     with open(path) as handle:
         for row in csv.reader(line for line in handle if not line.startswith("#")):
             if row and row[0] != "spot":
-                rows.append((row[0], *map(float, row[1:])))
+                try:
+                    rows.append((row[0], *map(float, row[1:])))
+                except ValueError:
+                    raise measure.MeasureError(f"{path.name} holds an unreadable row: {','.join(row)}") from None
+    if not rows:
+        raise measure.MeasureError(f"{path.name} holds no noise rows")
     return rows
 
 

@@ -8,6 +8,7 @@ module napix_fsm #(
     input  logic       CLK,
     input  logic       RST_N,
     input  logic       PDN,
+    input  logic       FAST,
     input  logic [8:0] EXP,
     input  logic       CMP,
     output logic       RST,
@@ -22,6 +23,7 @@ module napix_fsm #(
 );
 
     localparam int FRAME_CLOCKS     = 1000;
+    localparam int FAST_CLOCKS      = 500;
     localparam int WAKE_CLOCKS      = 200;
     localparam int RESET_CLOCKS     = 30;
     localparam int ISOLATE_CLOCKS   = 10;
@@ -31,6 +33,7 @@ module napix_fsm #(
     localparam int DEINTEGRATE_MAX  = 256 + LATENCY;
     localparam int EXPOSURE_MIN     = 11;
     localparam int EXPOSURE_MAX     = 400;
+    localparam int FAST_EXPOSURE_MAX = 100;
 
     typedef enum logic [3:0] {
         WAKE,
@@ -48,11 +51,14 @@ module napix_fsm #(
     logic [8:0] phase_count, phase_count_next;
     logic [9:0] frame_count, frame_count_next;
     logic [8:0] exposure, exposure_next;
+    logic       fast, fast_next;
     logic [7:0] code_next;
     logic       valid_next;
     logic       pdn_meta, pdn_sync;
     logic       cmp_meta, cmp_sync;
     logic [8:0] exposure_clamped;
+    logic [8:0] exposure_max;
+    logic [9:0] frame_last;
     logic [8:0] deintegrate_clocks;
     logic       clock_enable;
     logic       clock_enable_latched;
@@ -92,15 +98,19 @@ module napix_fsm #(
         end
     end
 
-    // clamp the requested exposure
+    // clamp the requested exposure for the requested mode
+    assign exposure_max = FAST ? 9'(FAST_EXPOSURE_MAX) : 9'(EXPOSURE_MAX);
+
     always_comb begin
         if (EXP < 9'(EXPOSURE_MIN))
             exposure_clamped = 9'(EXPOSURE_MIN);
-        else if (EXP > 9'(EXPOSURE_MAX))
-            exposure_clamped = 9'(EXPOSURE_MAX);
+        else if (EXP > exposure_max)
+            exposure_clamped = exposure_max;
         else
             exposure_clamped = EXP;
     end
+
+    assign frame_last = fast ? 10'(FAST_CLOCKS - 1) : 10'(FRAME_CLOCKS - 1);
 
     assign deintegrate_clocks = phase_count + 9'd1;
 
@@ -110,6 +120,7 @@ module napix_fsm #(
         phase_count_next = phase_count + 9'd1;
         frame_count_next = frame_count + 10'd1;
         exposure_next    = exposure;
+        fast_next        = fast;
         code_next        = CODE;
         valid_next       = 1'b0;
 
@@ -126,6 +137,7 @@ module napix_fsm #(
                         phase_next       = RESET;
                         phase_count_next = '0;
                         exposure_next    = exposure_clamped;
+                        fast_next        = FAST;
                     end
                 end
                 RESET: begin
@@ -181,11 +193,15 @@ module napix_fsm #(
                     end
                 end
                 IDLE: begin
+                    // End the frame on or past its last clock. A FAST edge inside the setup window of the
+                    // sampling clock can give a fast frame up to 400 clocks of exposure, and that frame then
+                    // ends on its first Idle clock.
                     phase_count_next = '0;
-                    if (frame_count == 10'(FRAME_CLOCKS - 1)) begin
+                    if (frame_count >= frame_last) begin
                         phase_next       = RESET;
                         frame_count_next = '0;
                         exposure_next    = exposure_clamped;
+                        fast_next        = FAST;
                     end
                 end
                 default: begin
@@ -204,6 +220,7 @@ module napix_fsm #(
             phase_count <= '0;
             frame_count <= '0;
             exposure    <= 9'(EXPOSURE_MIN);
+            fast        <= 1'b0;
             CODE        <= '0;
             VALID       <= 1'b0;
         end else begin
@@ -211,6 +228,7 @@ module napix_fsm #(
             phase_count <= phase_count_next;
             frame_count <= frame_count_next;
             exposure    <= exposure_next;
+            fast        <= fast_next;
             CODE        <= code_next;
             VALID       <= valid_next;
         end

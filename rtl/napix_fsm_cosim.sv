@@ -4,14 +4,15 @@
 
 // Keep one input and one output vector because Verilator's wrapper reorders ports.
 module napix_fsm_cosim (
-    input  logic [12:0] inputs,
+    input  logic [13:0] inputs,
     output logic [15:0] outputs
 );
 
     napix_fsm fsm (
-        .CLK   (inputs[12]),
-        .RST_N (inputs[11]),
-        .PDN   (inputs[10]),
+        .CLK   (inputs[13]),
+        .RST_N (inputs[12]),
+        .PDN   (inputs[11]),
+        .FAST  (inputs[10]),
         .CMP   (inputs[9]),
         .EXP   (inputs[8:0]),
         .RST   (outputs[15]),

@@ -18,9 +18,16 @@ XMREF Y AZL REF VDDA sg13_hv_pmos w=0.3u l=0.4u $ samples the trip level
 XCREF REF VSS cap_cmim w=12u l=12u $ 0.2 pF, its switch charge is divided by the stage gain
 
 * preamplify
+* Each input is two 2.5/1 um fingers, placed A B B A between dummies. The pair is small because
+* the gain stage divides its offset and Y drives the gate of XM2.
+XMD1 VSS VSS VSS VSS sg13_hv_nmos w=2.5u l=1u $ dummy, as wide as a finger
+XM1A A REF TAIL VSS sg13_hv_nmos w=2.5u l=1u
+XM2A B Y TAIL VSS sg13_hv_nmos w=2.5u l=1u
+XM2B B Y TAIL VSS sg13_hv_nmos w=2.5u l=1u
+XM1B A REF TAIL VSS sg13_hv_nmos w=2.5u l=1u
+XMD2 VSS VSS VSS VSS sg13_hv_nmos w=2.5u l=1u $ dummy, as wide as a finger
+
 * The cross-coupled pair is 3/4 of the diode load, so the gain rises about fourfold with no latching.
-XM1 A REF TAIL VSS sg13_hv_nmos w=5u l=1u $ input, small: the gain stage divides its offset and Y drives its gate
-XM2 B Y TAIL VSS sg13_hv_nmos w=5u l=1u $ input, matched to XM1
 XM3 A A VDDA VDDA sg13_hv_pmos w=4u l=1u $ diode load
 XM4 B B VDDA VDDA sg13_hv_pmos w=4u l=1u $ diode load
 XM5 A B VDDA VDDA sg13_hv_pmos w=3u l=1u $ cross-coupled load, 0.75 of the diode
@@ -32,10 +39,20 @@ XM6 B A VDDA VDDA sg13_hv_pmos w=3u l=1u $ cross-coupled load, 0.75 of the diode
 * while INP idles at the threshold during auto-zero and idle.
 XM7 Z A VDDA VDDA sg13_hv_pmos w=5u l=1u $ 1.25 times the preamplifier diode
 XM8 D B VDDA VDDA sg13_hv_pmos w=5u l=1u $ 1.25 times the preamplifier diode
-XM9 D D VSS VSS sg13_hv_nmos w=1u l=1u $ diode load
-XM10 Z Z VSS VSS sg13_hv_nmos w=1u l=1u $ diode load
-XM9C D Z VSS VSS sg13_hv_nmos w=1.1u l=1u $ cross-coupled, 1.1 of the diode
-XM10C Z D VSS VSS sg13_hv_nmos w=1.1u l=1u $ cross-coupled, 1.1 of the diode
+
+* The diodes and the cross-coupled pair are two fingers each, 0.5/1 um and 0.55/1 um, placed
+* in common centroid between dummies so that the 1.1 ratio, and with it the hysteresis, holds
+* on both sides.
+XMD3 VSS VSS VSS VSS sg13_hv_nmos w=0.5u l=1u $ dummy, as wide as a diode finger
+XM9A D D VSS VSS sg13_hv_nmos w=0.5u l=1u $ diode load
+XM9CA D Z VSS VSS sg13_hv_nmos w=0.55u l=1u $ cross-coupled
+XM10CA Z D VSS VSS sg13_hv_nmos w=0.55u l=1u $ cross-coupled
+XM10A Z Z VSS VSS sg13_hv_nmos w=0.5u l=1u $ diode load
+XM10B Z Z VSS VSS sg13_hv_nmos w=0.5u l=1u $ diode load
+XM10CB Z D VSS VSS sg13_hv_nmos w=0.55u l=1u $ cross-coupled
+XM9CB D Z VSS VSS sg13_hv_nmos w=0.55u l=1u $ cross-coupled
+XM9B D D VSS VSS sg13_hv_nmos w=0.5u l=1u $ diode load
+XMD4 VSS VSS VSS VSS sg13_hv_nmos w=0.5u l=1u $ dummy, as wide as a diode finger
 
 * restore the logic level
 XM11 ZB Z VSS VSS sg13_hv_nmos w=2u l=1u $ twice XM10, sinks well over the load once Z is high

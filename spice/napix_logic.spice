@@ -1,17 +1,17 @@
 * napix logic co-simulation
-.subckt napix_logic VDDD VSS CLK RST_N PDN CMP EXP0 EXP1 EXP2 EXP3 EXP4 EXP5 EXP6 EXP7 EXP8
+.subckt napix_logic VDDD VSS CLK RST_N PDN FAST CMP EXP0 EXP1 EXP2 EXP3 EXP4 EXP5 EXP6 EXP7 EXP8
 + RST SH AZ INT DEINT PDA READY VALID CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
 
 * sample the inputs at half of VDDD
-AIN [%vd(CLK VSS) %vd(RST_N VSS) %vd(PDN VSS) %vd(CMP VSS)
+AIN [%vd(CLK VSS) %vd(RST_N VSS) %vd(PDN VSS) %vd(FAST VSS) %vd(CMP VSS)
 + %vd(EXP8 VSS) %vd(EXP7 VSS) %vd(EXP6 VSS) %vd(EXP5 VSS) %vd(EXP4 VSS)
 + %vd(EXP3 VSS) %vd(EXP2 VSS) %vd(EXP1 VSS) %vd(EXP0 VSS)]
-+ [clk_d rst_n_d pdn_d cmp_d exp8_d exp7_d exp6_d exp5_d exp4_d exp3_d exp2_d exp1_d exp0_d] logic_in
++ [clk_d rst_n_d pdn_d fast_d cmp_d exp8_d exp7_d exp6_d exp5_d exp4_d exp3_d exp2_d exp1_d exp0_d] logic_in
 .model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=0.1n fall_delay=0.1n
 
 * run the frame controller in Icarus
 * The first name of each bracket is the most significant bit of the wrapper's vector.
-AFSM [clk_d rst_n_d pdn_d cmp_d exp8_d exp7_d exp6_d exp5_d exp4_d exp3_d exp2_d exp1_d exp0_d]
+AFSM [clk_d rst_n_d pdn_d fast_d cmp_d exp8_d exp7_d exp6_d exp5_d exp4_d exp3_d exp2_d exp1_d exp0_d]
 + [rst_d sh_d az_d int_d deint_d pda_d ready_d valid_d
 + code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] logic_fsm
 .model logic_fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/napix_fsm_cosim.vvp"] delay=0.5n

@@ -34,6 +34,8 @@ VRSTN rstns 0 PWL(0 0 {trelease} 0 {trelease+2n} {vddd})
 RRSTN rstns rst_n 1k
 VPDN pdns 0 0
 RPDN pdns pdn 1k
+VFAST fasts 0 0
+RFAST fasts fast 1k
 @EXPBITS@
 REXP0 exps0 exp0 1k
 REXP1 exps1 exp1 1k
@@ -48,7 +50,7 @@ REXP8 exps8 exp8 1k
 * spot levels in nA
 @SPOT@
 
-XTOP vdda vddd 0 iref clk rst_n pdn exp0 exp1 exp2 exp3 exp4 exp5 exp6 exp7 exp8
+XTOP vdda vddd 0 iref clk rst_n pdn fast exp0 exp1 exp2 exp3 exp4 exp5 exp6 exp7 exp8
 + code0 code1 code2 code3 code4 code5 code6 code7 valid ready
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 + pd16 pd17 pd18 pd19 pd20 pd21 pd22 pd23 pd24 pd25 pd26 pd27 pd28 pd29 pd30 pd31

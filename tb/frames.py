@@ -17,6 +17,9 @@ FOCUS_EXPOSURE = 55
 # pixel 27 of the focused spot, the last place of the first tile
 FOCUSED_TILE = "xtop.xarray.xt0"
 FOCUSED_PLACE = 15
+FAST_FRAME_CLOCKS = 500
+FAST_EXPOSURE_MAX = 100
+OVERRANGE_LEVEL = 20.0
 
 
 def spot(levels):
@@ -42,13 +45,16 @@ def deck(text, clocks, levels, save="", measures=""):
     return text.replace("@SPOT@", spot(levels))
 
 
-def drop_probe(netlist, clocks):
-    """Saved vector and measures for the drop of a pixel of the focused spot, from Isolate into Hold."""
+def drop_probe(netlist, clocks, start=0):
+    """Saved vector and measures for the drop of a pixel of the focused spot, from Isolate into Hold.
+
+    start is the number of clocks from the first Reset phase to the frame's own.
+    """
     node = f"v({bench.storage_node(netlist, FOCUSED_TILE, FOCUSED_PLACE)})"
     measures = f"""
 * drop of a focused pixel, settled in Isolate against frozen in Hold
-let tsettled = tstart + 38*tclk
-let tfrozen = tstart + {30 + clocks + 2}*tclk
+let tsettled = tstart + {start + 38}*tclk
+let tfrozen = tstart + {start + 30 + clocks + 2}*tclk
 meas tran vsettled find {node} at=$&tsettled
 meas tran vfrozen find {node} at=$&tfrozen
 let focused_drop = vsettled - vfrozen
@@ -102,6 +108,72 @@ def macro(logs, codes):
     return values, result
 
 
+def once(text, old, new):
+    """The deck with one line or block replaced; it must appear exactly once."""
+    if text.count(old) != 1:
+        raise measure.MeasureError(f"the frame deck holds {old.splitlines()[0]!r} {text.count(old)} times, not once")
+    return text.replace(old, new)
+
+
+def fast_frames(text):
+    """The deck with FAST high from power-up."""
+    return once(text, "VFAST fasts 0 0\n", "VFAST fasts 0 {vddd}\n")
+
+
+def switched_spot(first, second):
+    """Photodiode lines for one spot in the first frame and another from the second frame's Reset phase on."""
+    if len(first) != PIXELS or len(second) != PIXELS:
+        raise measure.MeasureError(f"a spot needs {PIXELS} levels, not {len(first)} and {len(second)}")
+    sources = {}
+    lines = []
+    for pixel, pair in enumerate(zip(first, second)):
+        name = sources.setdefault(pair, f"lev{len(sources)}")
+        lines.append(f"XPD{pixel} pd{pixel} 0 {name} napix_photodiode")
+    return "\n".join([f"V{name.upper()} {name} 0 PWL(0 {early:g} {{tsecond}} {early:g} {{tsecond+10n}} {late:g})"
+                      for (early, late), name in sources.items()] + lines)
+
+
+def second_frame(text, first, second):
+    """A frame deck of the second spot made into two fast frames, the first spot in the first, ending two clocks
+    after the second strobe."""
+    text = once(text, spot(second) + "\n", switched_spot(first, second) + "\n")
+    text = once(text, ".param tframe1='trelease+201*tclk' tframe='1000*tclk'\n",
+                ".param tframe1='trelease+201*tclk' tframe='1000*tclk'\n"
+                f".param tsecond='tframe1+{FAST_FRAME_CLOCKS}*tclk'\n.csparam tsecond={{tsecond}}\n")
+    text = once(text, ".tran 50n {tframe1+(30+", ".tran 50n {tsecond+(30+")
+    return once(text, "* stop two clocks after the strobe rises\nstop when v(valid) > 0.8\nrun\n",
+                "* stop two clocks after the second frame's strobe rises\nstop when time > $&tsecond\nrun\n"
+                "delete all\nstop when v(valid) > 0.8\nresume\n")
+
+
+def fast_decks(text, netlist, clocks):
+    """The uniform and the focused spot in one fast frame each, and an over-range fast frame before a focused one."""
+    if not 11 <= clocks <= FAST_EXPOSURE_MAX:
+        raise measure.MeasureError(f"an exposure of {clocks} clocks is outside the fast frames' 11 to {FAST_EXPOSURE_MAX}")
+    runs = macro_runs(clocks)
+    save, measures = drop_probe(netlist, clocks)
+    decks = {name: fast_frames(deck(text, clocks, levels, save, measures)) for name, (clocks, levels) in runs.items()}
+    save, measures = drop_probe(netlist, clocks, FAST_FRAME_CLOCKS)
+    focused = runs["lit4"][1]
+    decks["recovery"] = second_frame(fast_frames(deck(text, clocks, focused, save, measures)),
+                                     [OVERRANGE_LEVEL] * PIXELS, focused)
+    return decks
+
+
+def fast(logs, codes):
+    """Codes, ratio and recovery of the fast frames, with each run's analysis time."""
+    if len(codes["recovery"]) != 2:
+        raise measure.MeasureError(f"the recovery run strobed {len(codes['recovery'])} codes, not two")
+    values = {"uniform_code": str(single(codes, "lit64")), "focused_code": str(single(codes, "lit4")),
+              "overrange_code": str(codes["recovery"][0]), "after_overrange_code": str(codes["recovery"][1])}
+    result = measure.fast(values)
+    result["focused_drop_v"] = measure.number(measure.figures(logs["lit4"]), "focused_drop_v")
+    result["after_overrange_drop_v"] = measure.number(measure.figures(logs["recovery"]), "focused_drop_v")
+    for name in ("lit64", "lit4", "recovery"):
+        result[f"{name}_analysis_s"] = bench.analysis_seconds({name: logs[name]})
+    return values, result
+
+
 def overrange(logs, codes):
     values = {f"frame{index}_code": str(single(codes, name)) for index, name in enumerate(("exp40", "exp400"), 1)}
     return values, measure.overrange(values)
@@ -133,7 +205,7 @@ def wakeup(folder, header, netlist):
 
 # bench: its runs, its judge, and whether its spots are exposed for a 0.6 V focused drop
 BENCHES = {"focus": (focus_runs, focus, True), "macro": (macro_runs, macro, True),
-           "overrange": (overrange_runs, overrange, False)}
+           "overrange": (overrange_runs, overrange, False), "fast": (macro_runs, fast, True)}
 
 
 def measured(bench_name, folder, header, netlist):
@@ -146,8 +218,11 @@ def measured(bench_name, folder, header, netlist):
     if focused:
         clocks, _ = exposure.focused_exposure(header, netlist, folder / "exposure")
         extra["exposure_clocks"] = clocks
-        save, measures = drop_probe(netlist, clocks)
-        decks = {name: deck(text, clocks, levels, save, measures) for name, (clocks, levels) in runs(clocks).items()}
+        if bench_name == "fast":
+            decks = fast_decks(text, netlist, clocks)
+        else:
+            save, measures = drop_probe(netlist, clocks)
+            decks = {name: deck(text, clocks, levels, save, measures) for name, (clocks, levels) in runs(clocks).items()}
     else:
         decks = {name: deck(text, clocks, levels) for name, (clocks, levels) in runs().items()}
     logs, codes = bench.run_all(decks, folder)

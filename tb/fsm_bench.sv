@@ -6,6 +6,7 @@ module fsm_bench;
 
     localparam realtime PERIOD = 50.0;
     localparam int FRAME_CLOCKS = 1000;
+    localparam int FAST_CLOCKS = 500;
     localparam int WAKE_CLOCKS = 200;
     localparam int RESET_CLOCKS = 30;
     localparam int ISOLATE_CLOCKS = 10;
@@ -18,13 +19,14 @@ module fsm_bench;
     logic       CLK = 1'b0;
     logic       RST_N = 1'b0;
     logic       PDN = 1'b0;
+    logic       FAST = 1'b0;
     logic [8:0] EXP = 9'd100;
     logic       CMP;
     logic       RST, SH, AZ, INT, DEINT, PDA, VALID, READY;
     logic [7:0] CODE;
 
     napix_fsm dut (
-        .CLK(CLK), .RST_N(RST_N), .PDN(PDN), .EXP(EXP), .CMP(CMP),
+        .CLK(CLK), .RST_N(RST_N), .PDN(PDN), .FAST(FAST), .EXP(EXP), .CMP(CMP),
         .RST(RST), .SH(SH), .AZ(AZ), .INT(INT), .DEINT(DEINT), .PDA(PDA),
         .CODE(CODE), .VALID(VALID), .READY(READY)
     );
@@ -71,6 +73,14 @@ module fsm_bench;
     int         pda_fall_at = -1;
     logic [7:0] valid_code;
 
+    // The mode of a frame is FAST at the clock edge that starts its Reset phase.
+    logic       fast_now;
+    logic       fast_history[64];
+    logic       frame_fast = 1'b0;
+    logic       last_frame_fast = 1'b0;
+    int         fast_periods = 0;
+    int         normal_periods = 0;
+
     logic       was_rst_n = 1'b0;
     logic       was_rst = 1'b1;
     logic       was_sh = 1'b0;
@@ -84,7 +94,9 @@ module fsm_bench;
 
     // sample the outputs just after each rising edge
     always @(posedge CLK) begin
+        fast_now = FAST;
         #1;
+        fast_history[cycle % 64] = fast_now;
 
         // Reduce the outputs to one bit because Icarus's $isunknown misreads a concatenation.
         if ((^{RST, SH, AZ, INT, DEINT, PDA, READY, VALID, CODE}) === 1'bx)
@@ -121,12 +133,20 @@ module fsm_bench;
         if (!SH && was_sh && RST && was_rst && !PDA && RST_N) begin
             last_isolate_at = isolate_at;
             isolate_at = cycle;
-            if (frame_start_at > last_isolate_at)
+            last_frame_fast = frame_fast;
+            frame_fast = fast_history[(cycle - RESET_CLOCKS) % 64];
+            if (frame_start_at > last_isolate_at) begin
                 check(isolate_at - frame_start_at == RESET_CLOCKS,
                       $sformatf("Reset phase lasted %0d clocks", isolate_at - frame_start_at));
-            else
-                check(isolate_at - last_isolate_at == FRAME_CLOCKS,
-                      $sformatf("frame lasted %0d clocks", isolate_at - last_isolate_at));
+            end else begin
+                check(isolate_at - last_isolate_at == (last_frame_fast ? FAST_CLOCKS : FRAME_CLOCKS),
+                      $sformatf("%s frame lasted %0d clocks", last_frame_fast ? "fast" : "normal",
+                                isolate_at - last_isolate_at));
+                if (last_frame_fast)
+                    fast_periods++;
+                else
+                    normal_periods++;
+            end
         end
 
         // check the strobe and the code register
@@ -188,12 +208,15 @@ module fsm_bench;
         EXP = 9'(exposure);
     endtask
 
-    function automatic int clamped(input int exposure);
-        return exposure < 11 ? 11 : exposure > 400 ? 400 : exposure;
+    function automatic int clamped(input int exposure, input bit fast);
+        int longest;
+
+        longest = fast ? 100 : 400;
+        return exposure < 11 ? 11 : exposure > longest ? longest : exposure;
     endfunction
 
     // wait for the next VALID and check the frame behind it
-    task automatic expect_frame(input int code, input int exposure, input string name);
+    task automatic expect_frame(input int code, input int exposure, input string name, input bit fast = 1'b0);
         int count;
         int limit;
 
@@ -207,7 +230,8 @@ module fsm_bench;
             check(0, {name, ": no VALID"});
         end else begin
             check(valid_code == 8'(code), $sformatf("%s: read %0d for %0d", name, valid_code, code));
-            check(hold_at - isolate_at == clamped(exposure),
+            check(frame_fast == fast, $sformatf("%s: ran a %s frame", name, frame_fast ? "fast" : "normal"));
+            check(hold_at - isolate_at == clamped(exposure, fast),
                   $sformatf("%s: exposure of %0d clocks for EXP %0d", name, hold_at - isolate_at, exposure));
             check(exposure_at - isolate_at == ISOLATE_CLOCKS,
                   $sformatf("%s: Isolate lasted %0d clocks", name, exposure_at - isolate_at));
@@ -222,22 +246,23 @@ module fsm_bench;
             check(deint_rise_at == int_fall_at, {name, ": DEINT did not follow INT"});
             check(deint_fall_at > deint_rise_at && deint_fall_at - deint_rise_at <= DEINTEGRATE_MAX,
                   $sformatf("%s: DEINT lasted %0d clocks", name, deint_fall_at - deint_rise_at));
-            $display("fsm bench: %s read %0d, exposure %0d clocks, DEINT %0d clocks",
-                     name, valid_code, hold_at - isolate_at, deint_fall_at - deint_rise_at);
+            $display("fsm bench: %s read %0d, exposure %0d clocks, DEINT %0d clocks, %0d-clock frame",
+                     name, valid_code, hold_at - isolate_at, deint_fall_at - deint_rise_at,
+                     frame_fast ? FAST_CLOCKS : FRAME_CLOCKS);
         end
     endtask
 
     // run one frame of code 100 at EXP 100, so that the next frame's edges are known
-    task automatic settle(input string name);
+    task automatic settle(input string name, input bit fast);
         set_input(100, 100);
-        expect_frame(100, 100, name);
+        expect_frame(100, 100, name, fast);
     endtask
 
     // Each aim is a rising edge at which the FSM has just entered the phase, counted from the next Reset phase.
     function automatic int aim(input string phase);
         int next_reset;
 
-        next_reset = isolate_at - RESET_CLOCKS + FRAME_CLOCKS;
+        next_reset = isolate_at - RESET_CLOCKS + (frame_fast ? FAST_CLOCKS : FRAME_CLOCKS);
         if (phase == "RESET")
             return next_reset + 10;
         if (phase == "ISOLATE")
@@ -252,7 +277,7 @@ module fsm_bench;
             return next_reset + 160;
         if (phase == "DEINTEGRATE")
             return next_reset + 250;
-        return next_reset + 500;
+        return next_reset + (frame_fast ? 400 : 500);
     endfunction
 
     // Raise PDN two clocks ahead, so that its synchroniser hands it over in the aimed phase.
@@ -306,9 +331,48 @@ module fsm_bench;
 
     int codes[6] = '{0, 1, 128, 253, 254, 255};
     int exposures[6] = '{0, 5, 11, 400, 401, 511};
+    int fast_exposures[7] = '{0, 5, 11, 100, 101, 400, 511};
     realtime releases[3] = '{10.0, 30.0, 49.0};
     string phases[9] = '{"RESET", "ISOLATE", "EXPOSURE", "HOLD", "OPEN", "INTEGRATE", "DEINTEGRATE",
                          "IDLE", "WAKE"};
+
+    // Power down in every phase, and wake up into a frame of the same mode.
+    task automatic power_down_cases(input bit fast);
+        string mode;
+
+        mode = fast ? "fast " : "";
+        foreach (phases[i]) begin
+            settle($sformatf("%sframe before power-down in %s", mode, phases[i]), fast);
+            if (phases[i] == "WAKE") begin
+                enter_power_down("IDLE", aim("IDLE"));
+                leave_power_down("IDLE", 10.0);
+                enter_power_down("WAKE", pda_fall_at + 100);
+            end else begin
+                enter_power_down(phases[i], aim(phases[i]));
+            end
+            leave_power_down(phases[i], releases[i % 3]);
+            expect_frame(100, 100, $sformatf("first %sframe after power-down in %s", mode, phases[i]), fast);
+        end
+    endtask
+
+    // Reset in every phase, and run a frame of the same mode after release.
+    task automatic reset_cases(input bit fast);
+        string mode;
+
+        mode = fast ? "fast " : "";
+        foreach (phases[i]) begin
+            settle($sformatf("%sframe before reset in %s", mode, phases[i]), fast);
+            if (phases[i] == "WAKE") begin
+                enter_reset("IDLE", aim("IDLE"));
+                leave_reset();
+                enter_reset("WAKE", release_at + 100);
+            end else begin
+                enter_reset(phases[i], aim(phases[i]));
+            end
+            leave_reset();
+            expect_frame(100, 100, $sformatf("first %sframe after reset in %s", mode, phases[i]), fast);
+        end
+    endtask
 
     initial begin
         $display("fsm bench: 20 MHz clock, comparator delay %0.1f ns", converter.COMPARATOR_DELAY);
@@ -348,33 +412,56 @@ module fsm_bench;
         expect_frame(60, 100, "EXP changed during exposure");
         expect_frame(60, 300, "frame after the EXP change");
 
-        // power down in every phase
-        foreach (phases[i]) begin
-            settle($sformatf("frame before power-down in %s", phases[i]));
-            if (phases[i] == "WAKE") begin
-                enter_power_down("IDLE", aim("IDLE"));
-                leave_power_down("IDLE", 10.0);
-                enter_power_down("WAKE", pda_fall_at + 100);
-            end else begin
-                enter_power_down(phases[i], aim(phases[i]));
-            end
-            leave_power_down(phases[i], releases[i % 3]);
-            expect_frame(100, 100, $sformatf("first frame after power-down in %s", phases[i]));
+        // power down and reset in every phase of a normal frame
+        power_down_cases(1'b0);
+        reset_cases(1'b0);
+
+        // switch to fast frames between two frames
+        FAST = 1'b1;
+        set_input(100, 100);
+        expect_frame(100, 100, "first fast frame", 1'b1);
+
+        // read codes in fast frames, the longest conversion included
+        foreach (codes[i]) begin
+            set_input(codes[i], 100);
+            expect_frame(codes[i], 100, $sformatf("fast code %0d", codes[i]), 1'b1);
+        end
+        set_input(100, 100);
+        converter.deint_current = 0.0;
+        expect_frame(255, 100, "fast frame with no crossing", 1'b1);
+        converter.deint_current = 1.0;
+
+        // clamp the exposure of fast frames
+        foreach (fast_exposures[i]) begin
+            set_input(200, fast_exposures[i]);
+            expect_frame(200, fast_exposures[i], $sformatf("fast EXP %0d", fast_exposures[i]), 1'b1);
         end
 
-        // reset in every phase
-        foreach (phases[i]) begin
-            settle($sformatf("frame before reset in %s", phases[i]));
-            if (phases[i] == "WAKE") begin
-                enter_reset("IDLE", aim("IDLE"));
-                leave_reset();
-                enter_reset("WAKE", release_at + 100);
-            end else begin
-                enter_reset(phases[i], aim(phases[i]));
-            end
-            leave_reset();
-            expect_frame(100, 100, $sformatf("first frame after reset in %s", phases[i]));
-        end
+        // keep FAST from moving a running frame, lowered and then raised during an exposure
+        set_input(60, 400);
+        wait_until(isolate_at - RESET_CLOCKS + FAST_CLOCKS + 60);
+        FAST = 1'b0;
+        expect_frame(60, 400, "FAST lowered during a fast exposure", 1'b1);
+        expect_frame(60, 400, "normal frame after FAST fell", 1'b0);
+        wait_until(isolate_at - RESET_CLOCKS + FRAME_CLOCKS + 60);
+        FAST = 1'b1;
+        expect_frame(60, 400, "FAST raised during a normal exposure", 1'b0);
+        expect_frame(60, 400, "fast frame after FAST rose", 1'b1);
+
+        // change FAST one clock before the next Reset phase, both ways
+        wait_until(isolate_at - RESET_CLOCKS + FAST_CLOCKS - 1);
+        #10 FAST = 1'b0;
+        expect_frame(60, 400, "FAST lowered one clock before a frame", 1'b0);
+        wait_until(isolate_at - RESET_CLOCKS + FRAME_CLOCKS - 1);
+        #10 FAST = 1'b1;
+        expect_frame(60, 400, "FAST raised one clock before a frame", 1'b1);
+
+        // power down and reset in every phase of a fast frame
+        power_down_cases(1'b1);
+        reset_cases(1'b1);
+
+        check(fast_periods >= 20 && normal_periods >= 20,
+              $sformatf("only %0d fast and %0d normal frame periods checked", fast_periods, normal_periods));
 
         $display("fsm bench: %0d checks over %0d clocks, %0d failed", checks, cycle, failures);
         $display("failures = %0d", failures);

@@ -9,13 +9,14 @@ module fsm_reset;
     logic       CLK = 1'bx;
     logic       RST_N = 1'b1;
     logic       PDN = 1'bx;
+    logic       FAST = 1'bx;
     logic [8:0] EXP = 'x;
     logic       CMP = 1'bx;
     logic       RST, SH, AZ, INT, DEINT, PDA, VALID, READY;
     logic [7:0] CODE;
 
     napix_fsm dut (
-        .CLK(CLK), .RST_N(RST_N), .PDN(PDN), .EXP(EXP), .CMP(CMP),
+        .CLK(CLK), .RST_N(RST_N), .PDN(PDN), .FAST(FAST), .EXP(EXP), .CMP(CMP),
         .RST(RST), .SH(SH), .AZ(AZ), .INT(INT), .DEINT(DEINT), .PDA(PDA),
         .CODE(CODE), .VALID(VALID), .READY(READY)
     );
@@ -41,7 +42,7 @@ module fsm_reset;
 
     initial begin
         // assert reset with every other input unknown
-        $display("fsm reset: RST_N asserted, CLK, PDN, CMP and EXP unknown");
+        $display("fsm reset: RST_N asserted, CLK, PDN, FAST, CMP and EXP unknown");
         #20 RST_N = 1'b0;
         #5 sample("just after RST_N fell");
 
@@ -53,16 +54,17 @@ module fsm_reset;
         end
 
         // run a known clock in reset with the data inputs unknown
-        $display("fsm reset: 50 clocks in reset, PDN, CMP and EXP unknown");
+        $display("fsm reset: 50 clocks in reset, PDN, FAST, CMP and EXP unknown");
         repeat (50) begin
             #(PERIOD / 2) CLK = 1'b1;
             #1 sample("in reset, after a rising edge");
             #(PERIOD / 2 - 1) CLK = 1'b0;
         end
 
-        // release reset with known inputs and run through the first frames
-        $display("fsm reset: RST_N released with known inputs, 2500 clocks");
+        // release reset with known inputs and run through the first fast frames
+        $display("fsm reset: RST_N released with known inputs and fast frames, 2500 clocks");
         PDN = 1'b0;
+        FAST = 1'b1;
         CMP = 1'b0;
         EXP = 9'd100;
         #(PERIOD / 4) RST_N = 1'b1;

@@ -18,11 +18,13 @@ VVSS VSS 0 0
 VCLK clk_src VSS PULSE(0 {vddd} 25n 1n 1n {period/2-1n} {period})
 RCLK clk_src CLK 200
 
-* release reset and keep power-down low
+* release reset and keep power-down and fast frames low
 VRSTN rst_n_src VSS PWL(0 0 10n 0 30n {vddd})
 RRSTN rst_n_src RST_N 1k
 VPDN pdn_src VSS 0
 RPDN pdn_src PDN 1k
+VFAST fast_src VSS 0
+RFAST fast_src FAST 1k
 
 * request an exposure of 100 clocks
 VEXP0 EXP0 VSS 0
@@ -42,7 +44,7 @@ VEXP8 EXP8 VSS 0
 VCMP cmp_src VSS PULSE(0 {vddd} {25.5n + (399 + cmp_clocks) * period} 2n 2n 2u {1000 * period})
 RCMP cmp_src CMP 1k
 
-XLOGIC VDDD VSS CLK RST_N PDN CMP EXP0 EXP1 EXP2 EXP3 EXP4 EXP5 EXP6 EXP7 EXP8
+XLOGIC VDDD VSS CLK RST_N PDN FAST CMP EXP0 EXP1 EXP2 EXP3 EXP4 EXP5 EXP6 EXP7 EXP8
 + RST SH AZ INT DEINT PDA READY VALID CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 napix_logic
 
 * load the outputs like the level shifters

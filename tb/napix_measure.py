@@ -197,6 +197,31 @@ def overrange(values):
     return {"code_min": min(record["code"] for record in records)}
 
 
+def code(values, key):
+    """One 8-bit code of the printed values."""
+    value = number(values, key)
+    if value != int(value) or not 0 <= value <= 255:
+        raise MeasureError(f"{key} = {values[key]} is not an 8-bit code")
+    return int(value)
+
+
+def fast(values):
+    """Fast frames: focused-to-uniform ratio, and the focused code after an over-range frame less the focused code alone."""
+    uniform, focused = code(values, "uniform_code"), code(values, "focused_code")
+    overrange, after = code(values, "overrange_code"), code(values, "after_overrange_code")
+    if uniform <= 0:
+        raise MeasureError("the uniform spot reads code 0, so the ratio is undefined")
+    if overrange != FULL_SCALE - 1:
+        raise MeasureError(f"the over-range frame read {overrange}, not full scale, so its recovery is not measured")
+    return {
+        "ratio": focused / uniform,
+        "recovery_lsb": after - focused,
+        "code_uniform": uniform,
+        "code_focused": focused,
+        "code_after_overrange": after,
+    }
+
+
 BENCHES = {"focus": focus, "macro": macro, "linearity": linearity, "wakeup": wakeup, "overrange": overrange}
 
 

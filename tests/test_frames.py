@@ -257,3 +257,105 @@ def test_a_deck_without_the_ramp_is_not_run_again(monkeypatch, tmp_path):
 def test_frame_deck_ramps_on_the_parameter():
     text = (pathlib.Path(napix_bench.__file__).parent / "frame.sp").read_text()
     assert text.count(napix_bench.RAMP) == 1 and "PWL(0 0 {tramp} {vdd})" in text and "PWL(0 0 {tramp} {vddd})" in text
+
+
+# fast frames
+def frame_template():
+    return (pathlib.Path(napix_bench.__file__).parent / "frame.sp").read_text()
+
+
+def test_frame_deck_runs_normal_frames():
+    assert frame_template().count("VFAST fasts 0 0\n") == 1
+
+
+def test_fast_decks_raise_fast_in_every_run():
+    decks = frames.fast_decks(frame_template(), CASES / "netlist_tile_flat.spice", 59)
+    assert sorted(decks) == ["lit4", "lit64", "recovery"]
+    for text in decks.values():
+        assert "VFAST fasts 0 {vddd}\n" in text and "VFAST fasts 0 0\n" not in text
+        assert not any(mark in text for mark in ("@SPOT@", "@SAVE@", "@MEASURE@", "@EXPBITS@", "@EXPCLOCKS@"))
+
+
+def test_fast_single_frames_are_the_focus_frames_with_fast_high():
+    netlist = CASES / "netlist_tile_flat.spice"
+    decks = frames.fast_decks(frame_template(), netlist, 59)
+    save, measures = frames.drop_probe(netlist, 59)
+    for name, (clocks, levels) in frames.macro_runs(59).items():
+        plain = frames.deck(frame_template(), clocks, levels, save, measures)
+        assert decks[name] == plain.replace("VFAST fasts 0 0\n", "VFAST fasts 0 {vddd}\n")
+
+
+def test_recovery_deck_switches_the_spot_at_the_second_frame():
+    text = frames.fast_decks(frame_template(), CASES / "netlist_tile_flat.spice", 59)["recovery"]
+    assert ".param tsecond='tframe1+500*tclk'\n.csparam tsecond={tsecond}\n" in text
+    assert "VLEV0 lev0 0 PWL(0 20 {tsecond} 20 {tsecond+10n} 0)" in text
+    assert "VLEV1 lev1 0 PWL(0 20 {tsecond} 20 {tsecond+10n} 16)" in text
+    lit = [line.split()[3] for line in text.splitlines() if line.startswith("XPD")]
+    assert len(lit) == 64 and [pixel for pixel, name in enumerate(lit) if name == "lev1"] == [27, 28, 35, 36]
+    assert ".tran 50n {tsecond+(30+expclocks+5+64+262+2)*tclk} 0 5n uic" in text
+    assert "stop when time > $&tsecond\nrun\ndelete all\nstop when v(valid) > 0.8\nresume\n" in text
+    assert "tstart + 538*tclk" in text and "tstart + 591*tclk" in text
+
+
+def test_switched_spot_keeps_one_source_a_pair_of_levels():
+    lines = frames.switched_spot([20.0] * 64, [0.0] * 32 + [1.0] * 32).splitlines()
+    assert lines[:2] == ["VLEV0 lev0 0 PWL(0 20 {tsecond} 20 {tsecond+10n} 0)",
+                         "VLEV1 lev1 0 PWL(0 20 {tsecond} 20 {tsecond+10n} 1)"]
+    assert lines[2] == "XPD0 pd0 0 lev0 napix_photodiode" and lines[-1] == "XPD63 pd63 0 lev1 napix_photodiode"
+
+
+def test_switched_spot_needs_every_pixel():
+    with pytest.raises(measure.MeasureError, match="64 levels"):
+        frames.switched_spot([20.0] * 64, [0.0] * 63)
+
+
+@pytest.mark.parametrize("clocks", [10, 101, 400])
+def test_fast_exposure_outside_the_clamp_fails(clocks):
+    with pytest.raises(measure.MeasureError, match="outside the fast frames"):
+        frames.fast_decks(frame_template(), CASES / "netlist_tile_flat.spice", clocks)
+
+
+@pytest.mark.parametrize("old", ["VFAST fasts 0 0\n", "stop when v(valid) > 0.8\n", ".tran 50n {tframe1+(30+"])
+def test_fast_decks_on_a_changed_template_fail(old):
+    text = frame_template().replace(old, "")
+    with pytest.raises(measure.MeasureError, match="not once"):
+        frames.fast_decks(text, CASES / "netlist_tile_flat.spice", 59)
+
+
+def fast_logs(drop="focused_drop_v = 0.598\n", later="focused_drop_v = 0.597\n"):
+    return {"lit64": "Total analysis time (seconds) = 130.5\n",
+            "lit4": f"{drop}Total analysis time (seconds) = 160.0\n",
+            "recovery": f"{later}Total analysis time (seconds) = 320.25\n"}
+
+
+def test_fast_known_answer():
+    values, result = frames.fast(fast_logs(), {"lit64": [11], "lit4": [141], "recovery": [255, 140]})
+    assert values == {"uniform_code": "11", "focused_code": "141", "overrange_code": "255", "after_overrange_code": "140"}
+    assert result["ratio"] == pytest.approx(141 / 11) and result["recovery_lsb"] == -1
+    assert result["focused_drop_v"] == pytest.approx(0.598) and result["after_overrange_drop_v"] == pytest.approx(0.597)
+    assert (result["lit64_analysis_s"], result["lit4_analysis_s"], result["recovery_analysis_s"]) == (130.5, 160.0, 320.25)
+
+
+def test_fast_frames_in_the_recovery_run_keep_their_order():
+    # the over-range frame comes first; the other order has no full-scale first frame
+    with pytest.raises(measure.MeasureError, match="not full scale"):
+        frames.fast(fast_logs(), {"lit64": [11], "lit4": [141], "recovery": [140, 255]})
+
+
+@pytest.mark.parametrize("strobes", [[255], [255, 140, 141]])
+def test_fast_recovery_run_needs_two_strobes(strobes):
+    with pytest.raises(measure.MeasureError, match="not two"):
+        frames.fast(fast_logs(), {"lit64": [11], "lit4": [141], "recovery": strobes})
+
+
+@pytest.mark.parametrize("drop, later", [("", "focused_drop_v = 0.6\n"), ("focused_drop_v = 0.6\n", "focused_drop_v = x\n")])
+def test_fast_missing_or_garbled_drop_fails(drop, later):
+    with pytest.raises(measure.MeasureError, match="focused_drop_v"):
+        frames.fast(fast_logs(drop, later), {"lit64": [11], "lit4": [141], "recovery": [255, 140]})
+
+
+def test_fast_missing_analysis_time_fails():
+    logs = fast_logs()
+    logs["recovery"] = "focused_drop_v = 0.597\n"
+    with pytest.raises(measure.MeasureError, match="analysis time"):
+        frames.fast(logs, {"lit64": [11], "lit4": [141], "recovery": [255, 140]})

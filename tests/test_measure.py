@@ -175,3 +175,56 @@ def test_command_line_prints_figures(capsys):
 def test_command_line_fails_on_bad_input(name, capsys):
     assert measure.main(["focus", str(CASES / name)]) == 1
     assert "Error:" in capsys.readouterr().out
+
+
+# fast frames
+
+def fast_values(uniform=11, focused=141, overrange=255, after=142):
+    return measure.figures(f"uniform_code = {uniform}\nfocused_code = {focused}\n"
+                           f"overrange_code = {overrange}\nafter_overrange_code = {after}\n")
+
+
+def test_fast_known_answer():
+    result = measure.fast(load("fast_known.log"))
+    assert result["ratio"] == pytest.approx(141 / 11, rel=1e-9)
+    assert result["recovery_lsb"] == 1
+    assert result["code_uniform"] == 11 and result["code_focused"] == 141 and result["code_after_overrange"] == 142
+
+
+@pytest.mark.parametrize("focused, after, recovery", [(141, 139, -2), (139, 141, 2), (141, 141, 0)])
+def test_fast_recovery_sign_follows_the_later_frame(focused, after, recovery):
+    assert measure.fast(fast_values(focused=focused, after=after))["recovery_lsb"] == recovery
+
+
+def test_fast_codes_not_swapped():
+    result = measure.fast(fast_values(uniform=141, focused=11, after=11))
+    assert result["ratio"] == pytest.approx(11 / 141, rel=1e-9)
+
+
+@pytest.mark.parametrize("overrange", [254, 200, 0])
+def test_fast_overrange_below_full_scale_fails(overrange):
+    with pytest.raises(measure.MeasureError, match="not full scale"):
+        measure.fast(fast_values(overrange=overrange))
+
+
+def test_fast_dark_uniform_fails():
+    with pytest.raises(measure.MeasureError, match="undefined"):
+        measure.fast(fast_values(uniform=0))
+
+
+@pytest.mark.parametrize("text", ["uniform_code = 11\nfocused_code = 141\noverrange_code = 255\n",
+                                  "focused_code = 141\noverrange_code = 255\nafter_overrange_code = 142\n"])
+def test_fast_missing_code_fails(text):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.fast(measure.figures(text))
+
+
+def test_fast_garbled_code_fails():
+    with pytest.raises(measure.MeasureError, match="after_overrange_code"):
+        measure.fast(load("fast_garbled.log"))
+
+
+@pytest.mark.parametrize("after", ["141.5", "256", "-1", "nan"])
+def test_fast_code_off_the_8_bit_scale_fails(after):
+    with pytest.raises(measure.MeasureError, match="after_overrange_code"):
+        measure.fast(fast_values(after=after))

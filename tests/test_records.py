@@ -1,4 +1,4 @@
-"""Tests of the model records' noise weighting, synthetic spot and run readers."""
+"""Tests of the model records: noise weighting, synthetic spot, focusing loop and run readers."""
 import pathlib
 import sys
 
@@ -152,3 +152,106 @@ def test_label_names_run_view_and_commit(tmp_path):
     (run / "commit.txt").write_text("fc6d691\n")
     text = records.label(run)
     assert "--corner slow_cold" in text and "napix_integrator extracted" in text and text.endswith("commit fc6d691")
+
+
+@pytest.mark.parametrize("count", [3, 5])
+def test_pupil_modes_are_unit_rms_and_orthogonal(count):
+    inside, modes = records.pupil_modes(256, count)
+    samples = modes[:, inside]
+    gram = samples @ samples.T / inside.sum()
+    assert gram == pytest.approx(np.eye(count), abs=0.03)
+
+
+def test_pupil_modes_of_another_count_fail():
+    with pytest.raises(measure.MeasureError, match="three or five"):
+        records.pupil_modes(32, 4)
+
+
+@pytest.mark.parametrize("mode, axis", [(3, 1), (4, 0)])
+def test_coma_moves_the_spot_both_ways(mode, axis):
+    spot = records.Spot(modes=5)
+    position = np.arange(8) - 3.5
+    centroids = []
+    for sign in (1, -1):
+        phase = np.zeros(5)
+        phase[mode] = sign * 0.6
+        image = spot.photocurrents(phase).reshape(8, 8)
+        centroids.append(np.sum(image.sum(axis=1 - axis) * position) / image.sum())
+    assert centroids[0] * centroids[1] < 0 and abs(centroids[0]) > 0.1
+    assert centroids[0] == pytest.approx(-centroids[1], rel=0.05)
+
+
+def test_five_mode_spot_keeps_the_three_mode_image():
+    three = records.Spot(modes=3).photocurrents(np.array([0.9, 0.6, -0.5]))
+    five = records.Spot(modes=5).photocurrents(np.array([0.9, 0.6, -0.5, 0.0, 0.0]))
+    assert five == pytest.approx(three, rel=1e-9, abs=1e-18)
+
+
+def test_iteration_time_known_answer():
+    assert records.iteration_time(43, 20e3) == pytest.approx(4.3e-3)
+    assert records.iteration_time(43, 40e3) == pytest.approx(2.15e-3)
+
+
+@pytest.mark.parametrize("rate, clocks", [(20e3, 400), (40e3, 100), (40e3, 11)])
+def test_frame_exposure_inside_its_range(rate, clocks):
+    assert records.frame_exposure(rate, clocks) == clocks
+
+
+@pytest.mark.parametrize("rate, clocks", [(40e3, 101), (20e3, 401), (20e3, 10), (30e3, 55)])
+def test_frame_exposure_outside_its_range_fails(rate, clocks):
+    with pytest.raises(measure.MeasureError):
+        records.frame_exposure(rate, clocks)
+
+
+@pytest.mark.parametrize("totals", [(0.1, 0.27, 0.05), (0.27, 0.05, 0.1)])
+def test_worst_noise_in_either_order(totals):
+    rows = [("uniform", 1.0, 5, total) for total in totals]
+    assert records.worst_noise(rows) == 0.27
+
+
+@pytest.mark.parametrize("rows", [[], None, [("focused", 1.0, float("nan"))]])
+def test_worst_noise_of_an_empty_or_garbled_record_fails(rows):
+    with pytest.raises(measure.MeasureError):
+        records.worst_noise(rows)
+
+
+def test_read_noise_of_a_garbled_record_fails(tmp_path):
+    path = tmp_path / "noise.csv"
+    path.write_text("# source\nspot,photocurrent_na,total_lsb\nfocused,1.0,zero\n")
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        records.read_noise(path)
+
+
+def test_read_noise_of_an_empty_record_fails(tmp_path):
+    path = tmp_path / "noise.csv"
+    path.write_text("# source\nspot,photocurrent_na,total_lsb\n")
+    with pytest.raises(measure.MeasureError, match="no noise rows"):
+        records.read_noise(path)
+
+
+def quadratic(best):
+    """A noiseless metric of 100 less ten times the squared distance from best."""
+    def metric(correction, rng=None):
+        return 100 - 10 * float(np.sum((np.asarray(correction) - best) ** 2))
+    return metric
+
+
+@pytest.mark.parametrize("best", [np.array([0.5, -0.3, 0.2]), np.array([-0.5, 0.3, -0.2, 0.4, -0.4])])
+def test_descent_climbs_to_the_optimum(best):
+    metric = quadratic(best)
+
+    def noiseless(correction):
+        return metric(best if correction is None else correction)
+    hit, trace = records.descend(metric, noiseless, best.size, seed=1, iterations=300)
+    assert hit is not None and trace[-1] > 99.5
+    assert trace[hit - 1] >= 90 and all(value < 90 for value in trace[:hit - 1])
+
+
+def test_descent_that_never_reaches_ninety_percent_reports_none():
+    best = np.array([0.5, -0.3, 0.2])
+    metric = quadratic(best)
+
+    def noiseless(correction):
+        return 200.0 if correction is None else metric(correction)
+    hit, trace = records.descend(metric, noiseless, 3, seed=1, iterations=50)
+    assert hit is None and len(trace) == 50

@@ -4,7 +4,17 @@ The only logic of Napix is the frame controller `napix_fsm` (rtl/napix_fsm.sv), 
 
 ## Phases
 
-A frame is 1000 clocks of the 20 MHz clock. EXP[8:0] is sampled when the Reset phase starts and clamped to 11 to 400 clocks.
+A frame is 1000 clocks of the 20 MHz clock (20 kS/s), or 500 clocks (25 us, 40 kS/s) while FAST is high. FAST and EXP[8:0] are sampled together on the clock that starts the Reset phase, and EXP is clamped to the range of the sampled mode. Both can therefore change between any two frames, and a change during a frame takes effect with the next one. Every phase keeps its length in fast frames, so only Idle is shorter.
+
+| Quantity | FAST low | FAST high |
+|---|---|---|
+| Frame | 1000 clocks (50 us) | 500 clocks (25 us) |
+| EXP | 11 to 400 clocks | 11 to 100 clocks |
+| Idle, at least | 242 clocks | 42 clocks |
+| Photodiode reset through SH (Idle and Reset), at least | 272 clocks | 72 clocks |
+| Storage node reset (RST high from Idle into Isolate), at least | 281 clocks | 81 clocks |
+
+The longest conversion of a fast frame takes 30 + 100 + 5 + 64 + 259 clocks, which leaves 42 clocks of Idle.
 
 | Phase | Clocks | RST | SH | AZ | INT | DEINT |
 |---|---|---|---|---|---|---|
@@ -16,11 +26,13 @@ A frame is 1000 clocks of the 20 MHz clock. EXP[8:0] is sampled when the Reset p
 | Open | 1 | 0 | 0 | 0 | 0 | 0 |
 | Integrate | 64 | 0 | 0 | 0 | 1 | 0 |
 | De-integrate | until CMP, at most 259 | 0 | 0 | 0 | 0 | 1 |
-| Idle | rest of the 1000 | 1 | 1 | 1 | 0 | 0 |
+| Idle | rest of the frame | 1 | 1 | 1 | 0 | 0 |
 
 The exposure runs from the SH edge that starts Isolate to the SH edge that starts Hold, so it lasts exactly the clamped EXP. CMP passes two flip-flops, and the comparator's nominal delay adds a third clock, so the code is the count of de-integration clocks less 3, clamped to 0 and 255. A CMP that is already high on the first de-integration clock gives 0, and a count that reaches 259 gives 255. VALID is a one-clock strobe that comes with the clock that ends DEINT, and CODE holds its value until the next strobe.
 
-PDN is synchronised in two flip-flops as well. Two clocks after PDN rises, the next clock sets PDA and drives RST high and SH, AZ, INT, DEINT and READY low, and the FSM returns to Wake. When PDN falls, PDA falls on the third rising edge, and READY rises with the first Reset phase 200 clocks later. RST_N resets every register at once; in reset, PDA, READY and CODE are low and RST is high.
+FAST is a synchronous input like EXP, timed with the same input delay. Should it change inside the setup window of the sampling clock, a fast frame can start with an exposure of up to 400 clocks. That frame then ends on its first Idle clock instead of wrapping its count, and the next frame samples both inputs afresh.
+
+PDN is synchronised in two flip-flops as well. Two clocks after PDN rises, the next clock sets PDA and drives RST high and SH, AZ, INT, DEINT and READY low, and the FSM returns to Wake. When PDN falls, PDA falls on the third rising edge, and READY rises with the first Reset phase 200 clocks later. RST_N resets every register at once; in reset, PDA, READY and CODE are low and RST is high. Power-down and reset act in a fast frame exactly as in a regular one, and the first frame after either samples FAST afresh.
 
 ### Clock gate
 
@@ -30,7 +42,7 @@ In power-down the core clock is stopped by a latch and an AND gate at the root o
 
 `make fsm` builds and runs tb/fsm_bench.sv and tb/fsm_reset.sv in Icarus Verilog (iverilog -g2012). The testbench drives the FSM through a converter model (tb/fsm_converter.sv). The model integrates a summed current while INT is high and de-integrates a fixed current while DEINT is high, both in units of I_DEINT, and resets while AZ is high. CMP rises 36 ns after the integrator crosses zero, within the comparator's 35 to 37 ns on the schematic. A summed current of N/64 therefore crosses exactly N clocks after DEINT rises and must read code N.
 
-A monitor samples every output 1 ns after each rising edge. For every frame it checks the exposure against the clamped EXP, the Reset, Isolate, Hold, Open and Integrate lengths, RST falling one clock before SH rises, AZ falling one clock before INT rises, DEINT following INT, the strobe and the code. On every clock it checks that no output is unknown, that the frame period is 1000 clocks, that READY rises exactly 200 clocks after the wake-up starts together with the first Reset phase, that RST, SH and AZ hold their levels during a conversion, that the power-down levels hold while PDA is high, and that the core clock does not run in power-down. Each failed check adds 1 to the count. The testbench prints `failures = N` only when it has run every case, and stops with an error after 200,000 clocks, so a run that hangs gives no figure and fails.
+A monitor samples every output 1 ns after each rising edge. For every frame it checks the exposure against the clamped EXP, the Reset, Isolate, Hold, Open and Integrate lengths, RST falling one clock before SH rises, AZ falling one clock before INT rises, DEINT following INT, the strobe and the code. The mode of each frame is taken from FAST at the clock edge that starts its Reset phase. On every clock it checks that no output is unknown, that the frame period is 1000 clocks, or 500 clocks for a fast frame, that READY rises exactly 200 clocks after the wake-up starts together with the first Reset phase, that RST, SH and AZ hold their levels during a conversion, that the power-down levels hold while PDA is high, and that the core clock does not run in power-down. It also checks that each frame runs in the mode that its case expects, and at the end that at least 20 periods of each mode were checked. Each failed check adds 1 to the count. The testbench prints `failures = N` only when it has run every case, and stops with an error after 200,000 clocks, so a run that hangs gives no figure and fails.
 
 | Case | Expected | Read |
 |---|---|---|
@@ -42,29 +54,55 @@ A monitor samples every output 1 ns after each rising edge. For every frame it c
 | EXP changed during the exposure | this frame keeps EXP 100, the next one takes 300 | as expected |
 | Power-down in each of the 9 phases, released 10, 30 and 49 ns after a clock edge | safe levels 3 clocks after PDN, no VALID, PDA falls 3 clocks after release, READY 200 clocks later, code 100 in the first frame | as expected |
 | Reset in each of the 9 phases | reset levels at once, READY 200 clocks after release, code 100 in the first frame | as expected |
+| FAST raised between two frames | the next frame lasts 500 clocks | as expected |
+| Codes 0, 1, 128, 253, 254, 255 and no crossing, fast frames | the same codes, and 255 after 259 DEINT clocks | as expected |
+| EXP 0, 5, 11, 100, 101, 400, 511, fast frames | exposures of 11, 11, 11, 100, 100, 100, 100 clocks | as expected |
+| FAST lowered during a fast exposure at EXP 400, and raised during a regular one | the frame keeps its mode and exposure (100 or 400 clocks), the next one takes the other | as expected |
+| FAST changed one clock before the Reset phase, both ways | the new frame takes the new mode | as expected |
+| Power-down and reset in each of the 9 phases of a fast frame | as for a regular frame, and a fast first frame | as expected |
 
-Each power-down and reset case first checks that it was aimed at the intended phase. The run of `signoff sim signoff/napix.toml fsm --corner tt` made 12,733 checks over 61,999 clocks with 0 failures (RTL, Icarus Verilog 13, 3 CPU-seconds).
+Each power-down and reset case first checks that it was aimed at the intended phase. The run of `signoff sim signoff/napix.toml fsm --corner tt` made 25,996 checks over 100,591 clocks with 0 failures (RTL, Icarus Verilog 13, 3.6 CPU-seconds for both benches).
 
-The reset test holds RST_N low while CLK, PDN, CMP and EXP are unknown, first with CLK itself unknown and then for 50 clocks, and then releases reset with known inputs and runs 2500 clocks. It counts every unknown output bit at each of its 2555 samples and prints `reset_unknowns = N`. The same run read 0.
+The reset test holds RST_N low while CLK, PDN, FAST, CMP and EXP are unknown, first with CLK itself unknown and then for 50 clocks, and then releases reset with known inputs and FAST high and runs 2500 clocks, which hold four fast frames. It counts every unknown output bit at each of its 2555 samples and prints `reset_unknowns = N`. The same run read 0.
 
-The planted fault tests/faults/deint_latency.patch drops the latency from the code, so every code reads 3 high. Applied by hand to a copy of the project, the testbench counted 49 failures and `signoff sim` reported the fsm_bench row as missed. `signoff run signoff/napix.toml --only faults` was not used, because it first runs every row without faults, whole-macro benches included.
+The planted fault tests/faults/deint_latency.patch drops the latency from the code, so every code reads 3 high. Applied to a copy of the project, the testbench counted 103 failures and `signoff sim signoff/napix.toml fsm --corner tt` reported the fsm_bench row as missed. `signoff run signoff/napix.toml --only faults` was not used, because it first runs every row without faults, whole-macro benches included.
+
+## Fast frames in the whole macro
+
+The fast bench (`signoff sim signoff/napix.toml fast --corner CORNER`, tb/frames.py) runs the whole macro with FAST high from power-up, at the exposure that the corner's pixel bench puts nearest a 0.6 V focused drop. It makes three runs side by side. Two are single frames of the focus bench's uniform spot (64 nA on all 64 pixels) and focused spot (64 nA on the centre 4). The third runs an over-range frame (every pixel at 20 nA) and then a focused frame, with the light changed to the focused spot when the second Reset phase starts. That is the hardest case for the 42 clocks of Idle, because the over-range frame de-integrates for all 259 clocks, and its photodiodes, isolated from Hold on, discharge fully at 20 nA. The bench prints the codes, the ratio and the recovery, which is the focused code after the over-range frame less the focused code alone. Its own rows are fast_ratio (at least 6) and fast_recovery (-1 to 1 LSB).
+
+| Corner | EXP (clocks) | Focused drop (V) | Uniform | Focused | Ratio | Over-range | Focused after it | Recovery (LSB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 59 | 0.602 | 11 | 141 | 12.8 | 255 | 141 | 0 |
+| slow_cold | 63 | 0.604 | 15 | 196 | 13.1 | 255 | 196 | 0 |
+| fast_hot | 55 | 0.600 | 7 | 96 | 13.7 | 255 | 96 | 0 |
+
+The focused pixel's drop in the frame after the over-range one was within 0.025 mV of its drop alone at every corner. These figures come from one `signoff sim` run a corner, with the tile, the bias block and the integrator extracted and the other blocks as schematics. The second strobe of the two-frame run came exactly 500 clocks after the single focused frame's. Each run took this much ngspice analysis time on one thread, with the bench's three runs side by side:
+
+| Corner | Uniform frame (s) | Focused frame (s) | Over-range and focused frames (s) | Bench CPU (s) |
+|---|---|---|---|---|
+| tt | 139 | 164 | 335 | 702 |
+| slow_cold | 160 | 203 | 337 | 756 |
+| fast_hot | 127 | 149 | 309 | 644 |
+
+The bench CPU is the user time of the whole `signoff sim` command, exposure search and co-simulated logic included.
 
 ## Flow
 
-`make flow` runs flow/napix_flow.py, which takes the FSM through the stock OpenROAD flow for ihp-sg13g2 ($FLOW_HOME) from the RTL, read by Yosys's read_slang. The flow repairs setup and hold at both the slow and fast corners with a hold margin of 0.1 ns. The tracks are put on the cells' grid, and the clock tree is built behind the clock gate only, so no buffer sits on the free-running clock. The SDC (flow/napix_fsm.sdc) sets the 20 MHz clock with 0.2 ns of setup and 0.05 ns of hold uncertainty, 0.1 to 2 ns of input delay on RST_N and EXP, 0 to 2 ns of output delay into 10 fF, and 5% early and late derates on cells and nets. PDN and CMP go straight into synchronisers, so they are bounded at 10 ns without clock latency and have no hold check.
+`make flow` runs flow/napix_flow.py, which takes the FSM through the stock OpenROAD flow for ihp-sg13g2 ($FLOW_HOME) from the RTL, read by Yosys's read_slang. The flow repairs setup and hold at both the slow and fast corners with a hold margin of 0.1 ns. The tracks are put on the cells' grid, and the clock tree is built behind the clock gate only, so no buffer sits on the free-running clock. The SDC (flow/napix_fsm.sdc) sets the 20 MHz clock with 0.2 ns of setup and 0.05 ns of hold uncertainty, 0.1 to 2 ns of input delay on RST_N, FAST and EXP, 0 to 2 ns of output delay into 10 fF, and 5% early and late derates on cells and nets. PDN and CMP go straight into synchronisers, so they are bounded at 10 ns without clock latency and have no hold check.
 
 The script then times the routed database on its own. It extracts parasitics with the platform's OpenRCX rules, scales them by 1.11 for the slow corner (1.08 V, 125 C) and by 0.89 for the fast corner (1.32 V, -40 C), and reads each corner's Liberty. It prints these figures:
 
 | Figure | Limit | Value |
 |---|---|---|
 | flow.violations | at most 0 | 0 |
-| flow.setup_slack_ns | at least 0 | 9.532 (slow, the 10 ns bound on PDN and CMP) |
-| flow.hold_slack_ns | at least 0 | 0.111 (fast) |
-| flow.pd_clock_current_ua | none, at most 5 for the whole macro | 1.074 (slow Liberty) |
+| flow.setup_slack_ns | at least 0 | 9.540 (slow, the 10 ns bound on PDN and CMP) |
+| flow.hold_slack_ns | at least 0 | 0.120 (fast) |
+| flow.pd_clock_current_ua | none, at most 5 for the whole macro | 1.096 (slow Liberty) |
 
-The violations are the detailed router's DRC errors, OpenROAD's antenna check, the slew, capacitance and fanout violations at both corners, and the items of the platform's KLayout DRC deck. The flow inserts the platform's metal fill (USE_FILL), after which the KLayout deck still reports 12 items of its density rules (global density of Activ, GatPoly and Metal1 to Metal5, and the 800 um window coverage of Activ and Metal1 to Metal4), against 15 without the fill (flow bench of the CI runs of commits 197c499 and 1f9e182, and a flow run without the fill on a scratch copy, 2026-12-24). These rules are written for a whole chip and are met by its fill, so they are printed but not counted, and they stand in signoff/pending. The setup figure is set by the 10 ns bound on CMP and PDN. At the slow corner the recovery check of RST_N has 46.2 ns of slack and the clock gate's check 23.8 ns.
+The violations are the detailed router's DRC errors, OpenROAD's antenna check, the slew, capacitance and fanout violations at both corners, and the items of the platform's KLayout DRC deck. The flow inserts the platform's metal fill (USE_FILL), after which the KLayout deck still reports 12 items of its density rules (global density of Activ, GatPoly and Metal1 to Metal5, and the 800 um window coverage of Activ and Metal1 to Metal4), against 15 without the fill (flow bench of the CI runs of commits 197c499 and 1f9e182, and a flow run without the fill on a scratch copy, 2026-12-24). These rules are written for a whole chip and are met by its fill, so they are printed but not counted, and they stand in signoff/pending. The flow with the FAST input still leaves the same 12 items. The setup figure is set by the 10 ns bound on CMP and PDN. At the slow corner the recovery check of RST_N has 46.2 ns of slack and the clock gate's check 23.7 ns.
 
-The routed FSM has 481 cells (58 registers and 31 clock buffers) in a 167 um square. These figures come from `signoff sim signoff/napix.toml flow --corner tt` on the routed and extracted FSM, which took 191 CPU-seconds on 2 threads, 87 of them in detailed routing. The flow's own `make lvs` is not run, because it fails as installed.
+With the FAST input the routed FSM has 513 instances (59 registers and 31 clock buffers) on a die of 29,574 um^2 (a 172 um square). These figures come from `signoff sim signoff/napix.toml flow --corner tt` on the routed and extracted FSM, which took 165 CPU-seconds of its tools on 2 threads. The flow's own `make lvs` is not run, because it fails as installed.
 
 ## Power-down current
 
@@ -72,10 +110,10 @@ The flow simulates the routed netlist (6_final.v with the kit's cell models) in 
 
 | Liberty | Supply (V) | Internal (uW) | Leakage (uW) | Current (uA) |
 |---|---|---|---|---|
-| typ, 25 C | 1.20 | 0.87 | 0.10 | 0.81 |
-| slow, 125 C | 1.08 | 0.69 | 0.47 | 1.07 |
-| fast, -40 C | 1.32 | 1.07 | 0.23 | 0.99 |
+| typ, 25 C | 1.20 | 0.87 | 0.11 | 0.82 |
+| slow, 125 C | 1.08 | 0.69 | 0.50 | 1.10 |
+| fast, -40 C | 1.32 | 1.07 | 0.24 | 1.00 |
 
-The flow bench prints the largest of these as flow.pd_clock_current_ua. The power-down row itself (wakeup.pd_current_ua) is measured by the wakeup bench, in which the co-simulated FSM draws no current. The FSM's figure must therefore be added to it: at tt the wakeup bench read 0.001 uA, so the macro draws about 0.81 uA in power-down, against the 5 uA limit. The Liberty corners do not match the specification's corners (none is fast and hot), so the figure is an estimate from the routed layout and the kit's Liberty, not a transistor simulation.
+The flow bench prints the largest of these as flow.pd_clock_current_ua. The power-down row itself (wakeup.pd_current_ua) is measured by the wakeup bench, in which the co-simulated FSM draws no current. The FSM's figure must therefore be added to it: at tt the wakeup bench read 0.001 uA, so the macro draws about 0.82 uA in power-down, against the 5 uA limit. The Liberty corners do not match the specification's corners (none is fast and hot), so the figure is an estimate from the routed layout and the kit's Liberty, not a transistor simulation.
 
 The clock gate does not change the co-simulated conversions. With the gated RTL, `signoff sim signoff/napix.toml wakeup --corner tt` (schematic, 480 CPU-seconds) read codes 142 and 142, a wake-up error of 0 LSB and 0.00098 uA in power-down, the same codes as before the change.

@@ -156,14 +156,21 @@ At tt the reset noise is 275 uV rms a sampling and the converter term 0.028 LSB.
 
 ### Focusing loop
 
-A Gaussian beam (1/e^2 radius 0.8 of the pupil) through a circular pupil is imaged by an FFT onto the 8 by 8 pixels, with the optical axis on the corner of the four centre pixels and 64 nA in all. The wavefront carries 0.9 rad of defocus and 0.6 and -0.5 rad of the two astigmatisms (Zernike coefficients), and three actuator modes of the same shapes correct it. Each iteration measures the model's metric twice, with the modes perturbed by +-0.1 rad and then by the opposite signs, adds the worst metric noise of the noise record, and moves the modes by 0.02 times the metric difference times the perturbation. Two frames an iteration take 0.1 ms at 20 kS/s.
+A Gaussian beam (1/e^2 radius 0.8 of the pupil) through a circular pupil is imaged by an FFT onto the 8 by 8 pixels, with the optical axis on the corner of the four centre pixels and 64 nA in all. The loop is run twice. In the first case the wavefront carries 0.9 rad of defocus and 0.6 and -0.5 rad of the two astigmatisms (Zernike coefficients, rad rms), and three actuator modes of the same shapes correct it. In the second it carries 0.4 and -0.3 rad of the comas along x and y as well, and five modes correct it. Each iteration measures the model's metric at EXP 55 twice, with the modes perturbed by +-0.1 rad and then by the opposite signs, adds the worst metric noise of the noise record (0.271 LSB rms) to each frame, and moves the modes by 0.02 times the metric difference times the perturbation. The record counts the iterations until the noiseless metric of the corrected spot first reaches 90% of the focused metric, in at most 400 iterations.
 
-| Seed | Iterations to 90% of the focused metric | Time at 20 kS/s (ms) |
-|---|---|---|
-| 1 | 43 | 4.3 |
-| 2 | 40 | 4.0 |
-| 3 | 45 | 4.5 |
-| 4 | 53 | 5.3 |
-| 5 | 38 | 3.8 |
+Two frames an iteration take 0.1 ms at 20 kS/s and 0.05 ms in fast frames at 40 kS/s. A fast frame keeps the exposure, the window and every conversion phase, so the model reads the same metric and the same noise at both rates, and the loop takes the same iterations in half the time. The record runs each case at both rates and checks that EXP 55 lies within the clamp of each (11 to 100 clocks in fast frames). What the model leaves out is anything that depends on the frame rate itself, such as actuator settling or a light level that changes between frames.
 
-The focused metric of this spot is 103 and the aberrated start reads 42.
+| Modes | Seed | Iterations to 90% | Time at 20 kS/s (ms) | Time at 40 kS/s (ms) |
+|---|---|---|---|---|
+| 3 | 1 | 43 | 4.30 | 2.15 |
+| 3 | 2 | 40 | 4.00 | 2.00 |
+| 3 | 3 | 45 | 4.50 | 2.25 |
+| 3 | 4 | 53 | 5.30 | 2.65 |
+| 3 | 5 | 38 | 3.80 | 1.90 |
+| 5 | 1 | 86 | 8.60 | 4.30 |
+| 5 | 2 | 88 | 8.80 | 4.40 |
+| 5 | 3 | 62 | 6.20 | 3.10 |
+| 5 | 4 | 61 | 6.10 | 3.05 |
+| 5 | 5 | 57 | 5.70 | 2.85 |
+
+The focused metric of this spot is 103 in both cases. The aberrated start reads 42 with three modes and 47 with five. Five modes take 1.2 to 2.2 times the iterations of three with the same step and gain, which were not retuned for five modes. The figures come from `python3 model/records.py spgd` on the model fitted to the model bench run at tt of commit 1f9e182 (tile, bias block and integrator extracted, other blocks schematic), with the noise record of the same run.
