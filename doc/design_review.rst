@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and again later from the plan alone. Each finding below names the case that fails, how serious it is, what was changed, and the bench or test that covers it. A second review's cases (S1 to S5) follow the first review's (R1 to R11), the review of the first landing (D1 to D6) follows them, and the review of the specification's landing (E1 to E8) and of the plan beyond the specification (F1 to F4) come last. The figures in the failing cases are the reviewers' hand estimates, not simulations.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and again later from the plan alone. Each finding below names the case that fails, how serious it is, what was changed, and the bench or test that covers it. A second review's cases (S1 to S5) follow the first review's (R1 to R11), the review of the first landing (D1 to D6) follows them, the review of the specification's landing (E1 to E8) and of the plan beyond the specification (F1 to F4) follow, and the review of the 16 by 16 study (G1 to G6), by a reviewer who had only the specification, the study and its decks, comes last. The figures in the failing cases are the reviewers' hand estimates or the study's own figures, not simulations of the reviewers.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - DEINT steering SLA from SUM to the dump kicks every frozen storage node down by about 6 mV, after the window has closed.
      - minor, no fix needed
      - None for the 8 by 8 macro, because the window has closed and no code moves. A windowed array must switch its tiles only outside an integration window.
-     - the 16 by 16 study, when it is written
+     - 16 by 16 study (doc/array16.md, When the window may change)
    * - E8
      - A lit photodiode keeps falling after the freeze and couples about 0.3 LSB into the window at the focused code.
      - minor
@@ -166,7 +166,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The 16 by 16 plan left out the VRST branch for 1024 reference units and a pedestal sink for each window.
      - serious
      - The study is to size both, with the VRST wake-up on the longer line.
-     - the 16 by 16 study, not written yet
+     - 16 by 16 study (doc/array16.md, VRST branch and wake-up, Pedestal sink and dark windows; study decks vrst_wake and window_dark)
    * - F2
      - A clock receiver in every whole-macro frame would raise the CI's CPU by about 1.7 times.
      - medium
@@ -182,3 +182,33 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - medium
      - The bias block is a mirror array and a cascode array of one unit each, every branch whole or in half-width units, the pedestal unit at the centre; the integrator's pair and mirror are fingered alike in schematic and layout.
      - LVS of the napix_bias and napix_integrator configurations; tests/test_bias_map.py checks both maps' symmetry
+   * - G1
+     - In the 16 by 16 study the three mismatch draws spread the dark 16-tile window by about 0.55 LSB rms, so about a third of parts would read outside 0.5 LSB, and the worst draw reads 1.02 LSB at zero drop, which a tighter pedestal cannot mend.
+     - medium
+     - Open. The study now proposes a shared chain of about 16 units in with a cascoded 16 to 16 mirror, or sinks about 6 to 7% low with a dark conversion subtracted at a stated rate, neither run.
+     - study deck window_mismatch; to be settled on 20 or more draws at every corner and at the supply crossings
+   * - G2
+     - The study's over-range window was taken at a 0.7 V drop, while the brightest pixel (20 nA for 20 us) takes its node to the photodiode floor, where 256 pixels could put 2.4 to 4.5 mA on the line, which neither the dump switch nor the window switches can carry.
+     - medium
+     - Open. The study states the hand estimate, and an over-range frame of the whole array must show code 255 and a clean next frame before the switches are sized.
+     - doc/array16.md, Full scale and the specification's spots; no run yet
+   * - G3
+     - The study's CPU estimate of 7 to 8 CPU-minutes a whole-array frame left out the window gating and shifters and the overhead that grows with the nodes, and it gave no figure for the longest run.
+     - minor
+     - The study now gives 8.5 to 10.5 CPU-minutes a frame and 19 to 23 CPU-minutes for a wake-up run of the array at one corner.
+     - doc/array16.md, Simulator cost of a frame; to be measured on one whole-array frame at tt
+   * - G4
+     - The study's 4 uA VRST branch changes the landed bias block's 1 uA branch without saying so.
+     - minor
+     - The study now states it as a change of the bias block that needs its own review before the array is built.
+     - doc/array16.md, VRST branch and wake-up
+   * - G5
+     - The VRST deck of the study held every window deselected with its tile on a 1.98 V source, so each dump switch joined that source to the 1.0 V dump and drew current that no budget used.
+     - minor
+     - Every window in that deck is now selected, so no dump switch conducts; VRST is set by its own branch and was not moved by the slip.
+     - study deck vrst_wake (make study)
+   * - G6
+     - Several study claims rest on decks that do not show them: 20 in place of 30 Reset clocks in the leakage and CPU decks, a dump held by an ideal source although the clamp only sinks, ideal gate drivers, and DC spot ratios in place of frames.
+     - minor
+     - Each gap is now listed in the study's section on what the runs do not show, with the 1-tile window's ratio from frames estimated at about 4.7.
+     - doc/array16.md, What the runs do not show

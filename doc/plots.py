@@ -31,7 +31,8 @@ def spot_codes(text):
     return codes
 
 
-DRAWN = (("napix_tile", "tile"), ("napix_bias", "bias"), ("napix_integrator", "integrator"))
+DRAWN = (("napix_tile", "tile"), ("napix_bias", "bias"), ("napix_integrator", "integrator"),
+         ("napix_comparator", "comparator"))
 
 
 def run_view(text):

@@ -29,22 +29,23 @@ XBIASS vdda 0 irefs pdh pdl vrsts ideints ibints ibcmps nbgqs ncass napix_bias16
 XUNITSS vrsts vrsts vdda vdda sg13_hv_pmos w=0.5u l=2u m=1024
 XCVRSTS vrsts 0 cparasitic c=24p
 VHOLDS hold 0 {0.6*vdd}
-XW0 vdda 0 hold hold dump 0 vdda nbgqs ncass napix_window
-XW1 vdda 0 hold hold dump 0 vdda nbgqs ncass napix_window
-XW2 vdda 0 hold hold dump 0 vdda nbgqs ncass napix_window
-XW3 vdda 0 hold hold dump 0 vdda nbgqs ncass napix_window
-XW4 vdda 0 hold hold dump 0 vdda nbgqs ncass napix_window
-XW5 vdda 0 hold hold dump 0 vdda nbgqs ncass napix_window
-XW6 vdda 0 hold hold dump 0 vdda nbgqs ncass napix_window
-XW7 vdda 0 hold hold dump 0 vdda nbgqs ncass napix_window
-XW8 vdda 0 hold hold dump 0 vdda nbgqs ncass napix_window
-XW9 vdda 0 hold hold dump 0 vdda nbgqs ncass napix_window
-XW10 vdda 0 hold hold dump 0 vdda nbgqs ncass napix_window
-XW11 vdda 0 hold hold dump 0 vdda nbgqs ncass napix_window
-XW12 vdda 0 hold hold dump 0 vdda nbgqs ncass napix_window
-XW13 vdda 0 hold hold dump 0 vdda nbgqs ncass napix_window
-XW14 vdda 0 hold hold dump 0 vdda nbgqs ncass napix_window
-XW15 vdda 0 hold hold dump 0 vdda nbgqs ncass napix_window
+* select every window, so that no dump switch joins the hold source to the dump
+XW0 vdda 0 hold hold dump vdda 0 nbgqs ncass napix_window
+XW1 vdda 0 hold hold dump vdda 0 nbgqs ncass napix_window
+XW2 vdda 0 hold hold dump vdda 0 nbgqs ncass napix_window
+XW3 vdda 0 hold hold dump vdda 0 nbgqs ncass napix_window
+XW4 vdda 0 hold hold dump vdda 0 nbgqs ncass napix_window
+XW5 vdda 0 hold hold dump vdda 0 nbgqs ncass napix_window
+XW6 vdda 0 hold hold dump vdda 0 nbgqs ncass napix_window
+XW7 vdda 0 hold hold dump vdda 0 nbgqs ncass napix_window
+XW8 vdda 0 hold hold dump vdda 0 nbgqs ncass napix_window
+XW9 vdda 0 hold hold dump vdda 0 nbgqs ncass napix_window
+XW10 vdda 0 hold hold dump vdda 0 nbgqs ncass napix_window
+XW11 vdda 0 hold hold dump vdda 0 nbgqs ncass napix_window
+XW12 vdda 0 hold hold dump vdda 0 nbgqs ncass napix_window
+XW13 vdda 0 hold hold dump vdda 0 nbgqs ncass napix_window
+XW14 vdda 0 hold hold dump vdda 0 nbgqs ncass napix_window
+XW15 vdda 0 hold hold dump vdda 0 nbgqs ncass napix_window
 VDUMP dump 0 1.0
 ILOADS vrsts 0 PWL(0 0 {tload} 0 {tload+10n} 5.12u {tload+treset} 5.12u {tload+treset+10n} 0)
 
@@ -64,22 +65,22 @@ CCABLES1 irefs1 0 1p
 XBIASS1 vdda 0 irefs1 pdh pdl vrsts1 ideints1 ibints1 ibcmps1 nbgqs1 ncass1 napix_bias16
 XUNITSS1 vrsts1 vrsts1 vdda vdda sg13_hv_pmos w=0.5u l=2u m=1024
 XCVRSTS1 vrsts1 0 cparasitic c=24p
-XWS1_0 vdda 0 hold hold dump 0 vdda nbgqs1 ncass1 napix_window
-XWS1_1 vdda 0 hold hold dump 0 vdda nbgqs1 ncass1 napix_window
-XWS1_2 vdda 0 hold hold dump 0 vdda nbgqs1 ncass1 napix_window
-XWS1_3 vdda 0 hold hold dump 0 vdda nbgqs1 ncass1 napix_window
-XWS1_4 vdda 0 hold hold dump 0 vdda nbgqs1 ncass1 napix_window
-XWS1_5 vdda 0 hold hold dump 0 vdda nbgqs1 ncass1 napix_window
-XWS1_6 vdda 0 hold hold dump 0 vdda nbgqs1 ncass1 napix_window
-XWS1_7 vdda 0 hold hold dump 0 vdda nbgqs1 ncass1 napix_window
-XWS1_8 vdda 0 hold hold dump 0 vdda nbgqs1 ncass1 napix_window
-XWS1_9 vdda 0 hold hold dump 0 vdda nbgqs1 ncass1 napix_window
-XWS1_10 vdda 0 hold hold dump 0 vdda nbgqs1 ncass1 napix_window
-XWS1_11 vdda 0 hold hold dump 0 vdda nbgqs1 ncass1 napix_window
-XWS1_12 vdda 0 hold hold dump 0 vdda nbgqs1 ncass1 napix_window
-XWS1_13 vdda 0 hold hold dump 0 vdda nbgqs1 ncass1 napix_window
-XWS1_14 vdda 0 hold hold dump 0 vdda nbgqs1 ncass1 napix_window
-XWS1_15 vdda 0 hold hold dump 0 vdda nbgqs1 ncass1 napix_window
+XWS1_0 vdda 0 hold hold dump vdda 0 nbgqs1 ncass1 napix_window
+XWS1_1 vdda 0 hold hold dump vdda 0 nbgqs1 ncass1 napix_window
+XWS1_2 vdda 0 hold hold dump vdda 0 nbgqs1 ncass1 napix_window
+XWS1_3 vdda 0 hold hold dump vdda 0 nbgqs1 ncass1 napix_window
+XWS1_4 vdda 0 hold hold dump vdda 0 nbgqs1 ncass1 napix_window
+XWS1_5 vdda 0 hold hold dump vdda 0 nbgqs1 ncass1 napix_window
+XWS1_6 vdda 0 hold hold dump vdda 0 nbgqs1 ncass1 napix_window
+XWS1_7 vdda 0 hold hold dump vdda 0 nbgqs1 ncass1 napix_window
+XWS1_8 vdda 0 hold hold dump vdda 0 nbgqs1 ncass1 napix_window
+XWS1_9 vdda 0 hold hold dump vdda 0 nbgqs1 ncass1 napix_window
+XWS1_10 vdda 0 hold hold dump vdda 0 nbgqs1 ncass1 napix_window
+XWS1_11 vdda 0 hold hold dump vdda 0 nbgqs1 ncass1 napix_window
+XWS1_12 vdda 0 hold hold dump vdda 0 nbgqs1 ncass1 napix_window
+XWS1_13 vdda 0 hold hold dump vdda 0 nbgqs1 ncass1 napix_window
+XWS1_14 vdda 0 hold hold dump vdda 0 nbgqs1 ncass1 napix_window
+XWS1_15 vdda 0 hold hold dump vdda 0 nbgqs1 ncass1 napix_window
 VIDEINTS1 ideints1 hold 0
 XMBINTS1 ibints1 ibints1 0 0 sg13_hv_nmos w=4u l=2u
 XMBCMPS1 ibcmps1 ibcmps1 0 0 sg13_hv_nmos w=4u l=2u

@@ -50,7 +50,7 @@ The dark window deck was also run at tt on the kit's mismatch sections with thre
 
 ### VRST branch and wake-up
 
-With 1024 reference units on today's 1 uA branch every M4 would rest at 0.98 nA instead of 3.9 nA. The study's branch has 16 units, 4.00 uA, and puts VRST within 0.1 mV of today's level at every corner, so each M4 rests where it does today. After power-down the 24 pF line starts at VDDA. With 47 pF on IREF the cable's charge turns the mirror on hard at release and VRST falls in about 50 ns, undershoots its final level by 130 to 270 mV and recovers through the 1024 diode units within 2.7 to 3.5 us. With only 1 pF on IREF the branch slews the line on its own current, which takes 3.5 to 5.9 us. Both are well inside the 12 us to the end of the first Isolate phase, and VRST is settled to the microvolt there at every corner. Today's 1 uA branch on the same line would need 12.4 to 22.0 us with 1 pF on IREF and be 248 mV off at 12 us at slow_cold, which confirms finding F1 of the design review.
+With 1024 reference units on today's 1 uA branch every M4 would rest at 0.98 nA instead of 3.9 nA. A 4 uA branch is a change of the landed bias block, and it needs the same review as the plan before the array is built. The study's branch has 16 units, 4.00 uA, and puts VRST within 0.1 mV of today's level at every corner, so each M4 rests where it does today. After power-down the 24 pF line starts at VDDA. With 47 pF on IREF the cable's charge turns the mirror on hard at release and VRST falls in about 50 ns, undershoots its final level by 130 to 270 mV and recovers through the 1024 diode units within 2.7 to 3.5 us. With only 1 pF on IREF the branch slews the line on its own current, which takes 3.5 to 5.9 us. Both are well inside the 12 us to the end of the first Isolate phase, and VRST is settled to the microvolt there at every corner. Today's 1 uA branch on the same line would need 12.4 to 22.0 us with 1 pF on IREF and be 248 mV off at 12 us at slow_cold, which confirms finding F1 of the design review.
 
 During Reset the photodiodes of the selected tiles draw their current from VRST through the shutters, as today. A window of 16 tiles at 20 nA a pixel (5.12 uA, modelled as a current on VRST) pulls the line down by 30 to 47 mV, and 10 Isolate clocks later it is still 2.9 to 7.5 mV low. Today's line at 64 pixels and 20 nA gives 2.9 to 7.7 mV, because current, reference units and capacitance have all grown by four. The reset droop that the model carries (Napix behavioural model, Equations) therefore stays as it is.
 
@@ -60,7 +60,7 @@ Each tile's sink must match the reset current of its 16 M4s, 62.5 nA, at every c
 
 In a dark frame every storage node also carries its pedestal, the rise of a dark node between the release of reset and the freeze. The model bench's means are -0.33, -0.94 and 2.09 mV at tt, slow_cold and fast_hot (Napix behavioural model, Parameters and the runs that give them), and the corner files of the study carry them. 256 M4s at 3.9 nA turn 1 mV into about 0.7 LSB, four times the 0.17 LSB of today's 64, so the pedestal sets the dark window of 16 tiles. At the mean pedestal it reads 0.36, 0.91 and -0.85 LSB, and windows of 1 and 4 tiles stay within 0.23 LSB. The three mismatch draws move the dark window of 16 tiles by -0.2 to +0.9 LSB from its nominal 0.13 LSB. Part of that comes from the quarter-density chain, which sets all 16 sinks at once. With a chain one unit wide the first draw read 1.33 LSB (trial run, not kept), and with the chain four units wide it reads 1.02 LSB.
 
-The window of 16 tiles therefore misses the 0.5 LSB aim at slow_cold and fast_hot and in one of three mismatch draws, while windows of 1 and 4 tiles meet it everywhere that was run. A negative window current reads 0, as today, and hides the first code of a dim scene, and a positive one adds up to a code. Neither moves the loop much, because SPGD works on the difference of two frames, but a dim frame must not clamp. The array therefore needs one of two changes before it is built, neither of which was run: a pedestal whose spread over the corners stays under about 0.5 mV, or sinks set a few percent low so that every dark window reads above zero, with a dark conversion of the same window taken and subtracted.
+The window of 16 tiles therefore misses the 0.5 LSB aim at slow_cold and fast_hot and in one of three mismatch draws, while windows of 1 and 4 tiles meet it everywhere that was run. A negative window current reads 0, as today, and hides the first code of a dim scene, and a positive one adds up to a code. Neither moves the loop much, because SPGD works on the difference of two frames, but a dim frame must not clamp. The three draws spread by about 0.55 LSB rms about the nominal, and a hand estimate of the shared chain (about 1.8% of 1 uA from the copy, its PMOS mirror and the 16 diodes) gives the same, so about a third of parts would read the dark 16-tile window outside 0.5 LSB. A tighter pedestal alone cannot mend that, because the worst draw reads 1.02 LSB at zero drop. The array therefore needs a chain of about 16 units in and a cascoded 16 to 16 mirror, checked on 20 or more draws at every corner and at the crossings, or sinks set about 6 to 7% low so that every dark window reads above zero, with a dark conversion of the same window taken and subtracted at a stated rate. Neither was run.
 
 ### Deselected tiles
 
@@ -78,18 +78,22 @@ A dark tile at fast_hot (105 C), reset and then exposed for 400 clocks, moves it
 
 I_DEINT and the 64-clock window are unchanged, so full scale stays at 8.5 uA and the focused spot reads the same code in any window that holds it. In a window of 16 tiles the same 64 nA spread evenly puts only 0.25 nA on each of 256 pixels, where M4 is still linear in its drop, so the uniform code falls only from 9.7 to 7.2 at tt and the ratio rises from 14.4 to 19.3. A window of one tile puts 4 nA on each of its 16 pixels, and the ratio falls to 5.0 to 5.5, below the specification's 6, as the tile's own row already shows (5.19 at tt). The window must therefore be at least 2 by 2 tiles for the specification's spots. These ratios are those of an ideal converter on the DC current of one drawn tile (window_spots), without pedestal, coupling, offset or delay, which is why the 4-tile window reads 14.4 where the focus bench's frames read 12.8.
 
-An over-range window of 16 tiles at a 0.7 V drop puts up to 562 uA on the line, four times today's, and today's dump clamp would hold it at 1.86 V at slow_cold. No over-range frame of the whole array was run, so the over-range code of 255 is not shown for it.
+An over-range window of 16 tiles at a 0.7 V drop puts up to 562 uA on the line, four times today's, and today's dump clamp would hold it at 1.86 V at slow_cold. A 0.7 V drop is not the worst case. The brightest pixel (20 nA for 20 us, 400 fC) takes its storage node down to the photodiode's floor, and with the square law of slow_cold (about 4.35 uA/V^2) each M4 then carries some 10 to 18 uA, so a 256-pixel window could put 2.4 to 4.5 mA on the line (hand estimate, photodiode floor not checked). Neither the dump switch nor the window switches are sized for that. No over-range frame of the whole array was run, so the over-range code of 255 and the next frame's recovery are not shown for it.
 
 ### Simulator cost of a frame
 
-The same 3 us transient of reset, Isolate and the start of an exposure took 12.0 s of analysis for 2428 iterations with 4 tiles and 43.9 s for 2089 iterations with 16 tiles (cpu_tiles4 and cpu_tiles16, tt, three runs side by side). Over four runs of the study an iteration of 16 tiles cost 3.8 to 4.3 times one of 4, against 3.8 times the devices. The whole-array frame was not run. It is estimated from today's frame cost and device count. The extracted macro holds 1079 MOS instances, 624 of them in its four tiles, and the 16 by 16 array adds 12 tiles, 16 window switches with their sinks and about 30 bias units, some 3060 in all, 2.8 times today's. A frame costs about 2.8 CPU-minutes today (Napix, Simulation time), and 83% of a frame's CPU was device evaluation when it was first measured. With the same iterations a frame, one frame of the array would then take about 2.8 x (0.17 + 0.83 x 2.8), some 7 CPU-minutes, and up to about 8 if the cost of a device grows as it did in the short runs. The window register's logic and shifters are not counted.
+The same 3 us transient of reset, Isolate and the start of an exposure took 12.0 s of analysis for 2428 iterations with 4 tiles and 43.9 s for 2089 iterations with 16 tiles (cpu_tiles4 and cpu_tiles16, tt, three runs side by side). Over four runs of the study an iteration of 16 tiles cost 3.8 to 4.3 times one of 4, against 3.8 times the devices. The whole-array frame was not run. It is estimated from today's frame cost and device count. The extracted macro holds 1079 MOS instances, 624 of them in its four tiles, and the 16 by 16 array adds 12 tiles, 16 window switches with their sinks and about 30 bias units, some 3060 in all, 2.8 times today's. A frame costs about 2.8 CPU-minutes today (Napix, Simulation time), and 83% of a frame's CPU was device evaluation when it was first measured. With the same iterations a frame, one frame of the array would then take about 2.8 x (0.17 + 0.83 x 2.8), some 7 CPU-minutes, and up to about 8 if the cost of a device grows as it did in the short runs. The window register's gating and shifters add 350 to 670 MOS, and the overhead outside device evaluation grows with the node count too, so 8.5 to 10.5 CPU-minutes a frame is the safer figure. A wake-up run of the array (10 us of wake-up and two frames) would then cost about 19 to 23 CPU-minutes a corner, which today's CI cannot carry.
 
 ## What the runs do not show
 
 - The 24 pF of the VRST line and the 0.18 pF of extra line wiring are the plan's and the study's assumptions, because no array was drawn.
 - The window register, the gating of RSTL and SHL for each tile and their shifters were not designed, and no whole-array frame was run, so the kick of E7 in a frame and the photodiode recharge of a newly selected tile were not simulated.
 - The dump is held at 1.0 V in the decks. With the tiles' sinks on their own side the dump carries almost no current, so it needs a small bleed to stay on its clamp.
-- Mismatch was run on three draws at tt only, and leakage only at tt and fast_hot.
+- Mismatch was run on three draws at tt only, leakage only at tt and fast_hot, and no dark window at the supply crossings (3.0 and 3.6 V at tt, 3.0 V at fast_hot).
+- Only the VRST deck runs the 40 clocks of Reset and Isolate. The leakage and CPU decks use 20 clocks of Reset and 10 of Isolate.
+- The dump clamp can only sink. If the deselected tiles' net current runs negative, the dump falls towards ground, the switching step approaches 2 V and the kick of E7 grows from about 6 to about 12 mV, which reset absorbs but the bleed that holds the dump was not sized.
+- The dark windows were run with ideal gate drivers and without the deselected tiles' lit photodiodes at their floor.
+- The 1-tile window's ratio from frames would be lower still, about 4.7, if it falls short of the DC figure as the 4-tile window does (12.8 against 14.4).
 - The ratios are those of an ideal converter on a DC sweep of one tile, not of frames.
 
 ## Running the study

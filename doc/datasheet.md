@@ -18,7 +18,7 @@ Each pixel is a CAPIS active pixel. A reset PMOS writes a reference level VRST o
  +--^------+                                                                                | power-down  |
     IREF (10 uA from your reference)                                                        +------^------+
                                                                                                    |
-                                                                                 CLK, RST_N, PDN, EXP[8:0]
+                                                                                 CLK, RST_N, PDN, FAST, EXP[8:0]
 ```
 
 The analog part runs from VDDA on the kit's sg13_hv devices, cap_cmim capacitors and rhigh resistors. The array is four copies of a drawn 4 by 4 tile with a 10 um pixel pitch (below). The photodiodes are not part of the macro.
@@ -27,11 +27,15 @@ The analog part runs from VDDA on the kit's sg13_hv devices, cap_cmim capacitors
 
 The tile plot is made by `make plot` from the klayout.db script that draws the tile.
 
-The bias block and the integrator are drawn too, each by one klayout.db script, and every bench that holds them simulates them from their extracted layout. The bias block (120.0 by 199.7 um) places all its 2/8 um mirror units in one array and its 2/2 um cascode units in another, each inside a ring of dummies and point-symmetric about its one odd unit at the centre; a branch that needs half a unit, such as the de-integration sink's 8.5 units, has a half-width unit. The integrator (188.5 by 130.1 um) has its input pair and its mirror interdigitated with dummies at both ends, and C_INT as two by two 6 pF units on one Metal5 sheet.
+The bias block, the integrator and the comparator are drawn too, each by one klayout.db script, and every bench that holds them simulates them from their extracted layout. The bias block (120.0 by 199.7 um) places all its 2/8 um mirror units in one array and its 2/2 um cascode units in another, each inside a ring of dummies and point-symmetric about its one odd unit at the centre; a branch that needs half a unit, such as the de-integration sink's 8.5 units, has a half-width unit. The integrator (188.5 by 130.1 um) has its input pair and its mirror interdigitated with dummies at both ends, and C_INT as two by two 6 pF units on one Metal5 sheet.
 
 ![Drawn bias block](bias.png)
 
 ![Drawn integrator](integrator.png)
+
+The comparator (94.6 by 88.4 um) is drawn in two wells around three NMOS rows. Its input pair and its latch are each split into equal fingers, placed in common centroid between dummies, with the same fingers in the schematic, and CS (2 pF) and REF (0.2 pF) are cap_cmim beside the amplifier.
+
+![Drawn comparator](comparator.png)
 
 ## Pins
 
@@ -45,6 +49,7 @@ The bias block and the integrator are drawn too, each by one klayout.db script, 
 | CLK | input | VDDD | 20 MHz clock; every register uses its rising edge |
 | RST_N | input | VDDD | FSM reset, active low, asynchronous |
 | PDN | input | VDDD | Power-down request, active high, synchronised by two flip-flops |
+| FAST | input | VDDD | Fast frames of 500 clocks (40 kS/s) while high, sampled with EXP at the start of each frame |
 | EXP0 to EXP8 | input | VDDD | Exposure EXP[8:0] in clocks, sampled at the start of each frame |
 | CODE0 to CODE7 | output | VDDD | Sharpness code CODE[7:0] of the last completed frame |
 | VALID | output | VDDD | One-clock strobe on the clock that updates CODE |
@@ -64,13 +69,14 @@ The digital inputs are CMOS inputs on VDDD, which the benches take at VDDD/2. Th
 | IREF, sunk by the macro | | 10 | | uA |
 | Photocurrent per pixel | 0.2 | | 20 | nA |
 | Photodiode capacitance | | 15 | | fF |
-| EXP | 11 | | 400 | clocks |
+| EXP, FAST low | 11 | | 400 | clocks |
+| EXP, FAST high | 11 | | 100 | clocks |
 
 VDDA and VDDD are independent. The sign-off corners are tt (tt devices, VDDA 3.3 V, VDDD 1.2 V, 27 C), slow_cold (ss, 3.0 V, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 3.6 V, 1.32 V, 105 C, best-case passives). VDDA at 3.6 V with VDDD at 1.08 V was run at the crossings outside the corners (doc/crossings.md), where the level shifters still toggled down to a VDDD of 0.90 V. Only the 20 MHz clock has been simulated. The frame rate, the exposure and the integration window all scale with the clock period.
 
 ## Frame and timing
 
-A frame is exactly 1000 clocks (50 us, 20 kS/s). The first frame starts on the clock edge that raises READY, and each later frame starts 1000 clocks after the one before. The phases are:
+A frame is exactly 1000 clocks (50 us, 20 kS/s), or 500 clocks (25 us, 40 kS/s) while FAST is high. The first frame starts on the clock edge that raises READY, and each later frame starts one frame after the one before. The phases are:
 
 | Phase | Clocks | What happens |
 |---|---|---|
@@ -81,11 +87,11 @@ A frame is exactly 1000 clocks (50 us, 20 kS/s). The first frame starts on the c
 | Open | 1 | Auto-zero ends. |
 | Integrate | 64 | The summing line is steered onto the integrator. |
 | De-integrate | CODE + 3, at most 259 | I_DEINT is steered onto the integrator and the FSM counts clocks until the comparator trips. |
-| Idle | rest of the 1000 | Pixels in reset, integrator in auto-zero. |
+| Idle | rest of the frame | Pixels in reset, integrator in auto-zero. |
 
-The exposure lasts exactly EXP clocks, from the start of Isolate to the end of Exposure (0.55 to 20 us). The FSM samples EXP[8:0] on the clock edge that starts a frame and clamps it to 11 to 400 clocks. Change EXP in the clocks after VALID, so that the new value applies to the next frame and is never sampled while it changes.
+The exposure lasts exactly EXP clocks, from the start of Isolate to the end of Exposure (0.55 to 20 us). The FSM samples FAST and EXP[8:0] together on the clock edge that starts a frame, and clamps EXP to 11 to 400 clocks, or to 11 to 100 clocks in a fast frame. Change FAST and EXP in the clocks after VALID, so that the new values apply to the next frame and are never sampled while they change. Every phase keeps its length in a fast frame, so only Idle is shorter, at least 42 clocks against 242, and the photodiodes are reset for at least 72 clocks before each exposure.
 
-VALID rises EXP + CODE + 102 clocks after the frame starts, for codes 1 to 254. A negative or dark input reads 0, and VALID then rises EXP + 100 to EXP + 102 clocks after the start. An input at or above full scale reads 255 by EXP + 358 clocks, at most 758 clocks at EXP 400. CODE changes on the same edge as VALID rises and holds until the next VALID, so a register on CLK that takes CODE while it sees VALID high gets a settled code. You can also read CODE at any time before the next frame's VALID.
+VALID rises EXP + CODE + 102 clocks after the frame starts, for codes 1 to 254. A negative or dark input reads 0, and VALID then rises EXP + 100 to EXP + 102 clocks after the start. An input at or above full scale reads 255 by EXP + 358 clocks, at most 758 clocks at EXP 400 and 458 clocks in a fast frame. CODE changes on the same edge as VALID rises and holds until the next VALID, so a register on CLK that takes CODE while it sees VALID high gets a settled code. You can also read CODE at any time before the next frame's VALID.
 
 ### The code
 
@@ -93,15 +99,15 @@ The code is
 
 CODE = 64 I_SUM / I_DEINT
 
-where I_DEINT is 2.125 uA (8.5 mirror units of a quarter of IREF, 2.12 uA measured at tt in the linearity bench). Full scale is therefore 4 I_DEINT = 8.5 uA of summed pixel current, and one code is 33.2 nA of I_SUM. The FSM subtracts the comparator's synchroniser latency and nominal delay (3 clocks) from the count and clamps the result to 0 to 255. I_SUM is the sum over the pixels of f(v), the square-law output current at the frozen drop v, less the current at zero drop. The drop of a pixel is its photocurrent times the exposure over the sense-node capacitance, about 78 fF in all with the 15 fF photodiode, the 50 fF storage capacitor and the switches (model bench's sense run at tt, CI run of commit 1f9e182, extracted tile and bias block). 16 nA for EXP 59 (2.95 us) gives a drop of 0.60 V at tt (pixel bench of the same run), at which one pixel carries 1.14 uA above its reset current (model bench's DC sweep of the same run).
+where I_DEINT is 2.125 uA (8.5 mirror units of a quarter of IREF, 2.12 uA measured at tt in the linearity bench). Full scale is therefore 4 I_DEINT = 8.5 uA of summed pixel current, and one code is 33.2 nA of I_SUM. The FSM subtracts the comparator's synchroniser latency and nominal delay (3 clocks) from the count and clamps the result to 0 to 255. I_SUM is the sum over the pixels of f(v), the square-law output current at the frozen drop v, less the current at zero drop. The drop of a pixel is its photocurrent times the exposure over the sense-node capacitance, about 78 fF in all with the 15 fF photodiode, the 50 fF storage capacitor and the switches (model bench's sense run at tt, CI run of commit 2b427b8, extracted tile and bias block). 16 nA for EXP 59 (2.95 us) gives a drop of 0.60 V at tt (pixel bench of the same run), at which one pixel carries 1.14 uA above its reset current (model bench's DC sweep of the same run).
 
 I_DEINT is a copy of IREF, so the code scales inversely with the reference current, and the tolerance of your reference becomes the gain error of the code. The ratio of the codes of two spots does not depend on it.
 
-Choose EXP so that the focused spot stays below full scale at the brightest light you expect. With 64 nA on four pixels at EXP 59 the code is 141 at tt (focus bench, extracted tile, bias block and integrator, CI run below). An over-range spot reads 255, never a wrapped value.
+Choose EXP so that the focused spot stays below full scale at the brightest light you expect. With 64 nA on four pixels at EXP 59 the code is 141 at tt (focus bench, CI run below), in either frame mode (fast bench). An over-range spot reads 255, never a wrapped value.
 
 ![Code against spot size at constant flux](focus_codes.png)
 
-The plot shows the focus bench's codes for 64 nA of total photocurrent on 64, 16 and 4 pixels, for each corner at the exposure searched there for a 0.6 V focused drop (59, 63 and 55 clocks), with the tile, bias block and integrator extracted, drawn from the focus bench of the CI run below. `make plots` redraws it from a sign-off run's focus bench folder, `build/signoff/napix/spec/focus` by default or the folder given as `FOCUS_RESULTS`.
+The plot shows the focus bench's codes for 64 nA of total photocurrent on 64, 16 and 4 pixels, for each corner at the exposure searched there for a 0.6 V focused drop (59, 63 and 55 clocks), with the tile, bias block, integrator and comparator extracted, drawn from the focus bench of the CI run below. `make plots` redraws it from a sign-off run's focus bench folder, `build/signoff/napix/spec/focus` by default or the folder given as `FOCUS_RESULTS`.
 
 ## Model records
 
@@ -115,7 +121,7 @@ The metric noise against illumination is made by `make model-noise` from the mod
 
 ![Model metric noise against illumination](model_noise.png)
 
-A stochastic parallel gradient descent loop that corrects a synthetic defocused spot with the model in the loop is made by `make model-spgd` from the model's gradient-descent record.
+A stochastic parallel gradient descent loop corrects a synthetic aberrated spot with the model in the loop, with three modes (defocus and both astigmatisms) and with five (adding both comas), at 20 and 40 kS/s. It is made by `make model-spgd` from the model's gradient-descent record. With the same metric and noise in both frame modes, the loop takes the same iterations at 40 kS/s in half the time, 1.9 to 2.7 ms with three modes and 2.9 to 4.4 ms with five for five seeds (model, fitted to the tt model bench run of commit 1f9e182).
 
 ![Model gradient-descent record](model_spgd.png)
 
@@ -127,11 +133,11 @@ Lower PDN to wake the macro. CLK must run. After the two synchroniser clocks the
 
 RST_N resets the FSM at once and holds the power-down line low, so the analog part is biased while RST_N is low. Release RST_N away from a rising CLK edge, because it has no synchroniser. After RST_N is released the FSM goes through the same 200-clock wake-up before its first frame. The benches ramp both supplies from zero over 1 us with RST_N low and release it at 2 us.
 
-The macro draws 0.30 mW from VDDA and VDDD at tt while converting (focus bench, CI run of commit 1f9e182), not counting what your reference draws from VDDA to make IREF. In power-down the analog part draws 0.02 uA or less from VDDA and VDDD together, with the current into IREF counted, at the three corners (wake-up bench of the same run). The FSM stops its own clock behind a latch gate in power-down, so with CLK still running at the pin it draws 0.81 uA (typical Liberty) to 1.07 uA (slow Liberty) from VDDD (flow bench, gate-level switching of the routed netlist). The whole macro therefore draws about 1.1 uA at most in power-down.
+The macro draws 0.30 mW from VDDA and VDDD at tt while converting (focus bench, CI run of commit 2b427b8), not counting what your reference draws from VDDA to make IREF. In power-down the analog part draws 0.02 uA or less from VDDA and VDDD together, with the current into IREF counted, at the three corners (wake-up bench of the same run). The FSM stops its own clock behind a latch gate in power-down, so with CLK still running at the pin it draws 0.82 uA (typical Liberty) to 1.10 uA (slow Liberty) from VDDD (flow bench, gate-level switching of the routed netlist). The whole macro therefore draws about 1.1 uA at most in power-down.
 
 ## What you must provide
 
-**Reference.** Source 10 uA into IREF from a current source that cannot rise above VDDA, such as a PMOS mirror on VDDA. The benches use two 10/10 um sg13_hv PMOS devices in a mirror (tb/reference.spice). In power-down the pin takes only leakage, so your source rests at its compliance, which must not exceed VDDA. A source from a higher supply would pull the pin above VDDA. On release your source must bring the pin and its wiring back down to the mirror's gate voltage. The wake-up bench has 47 pF on IREF, and with that load the drawn bias block alone, extracted, had the de-integration current within 0.06% of its final value 5 us after release at the three corners (napix_bias configuration, CI run of commit 1f9e182). A resistor to VDDA is not a suitable reference, because its current depends on the pin voltage.
+**Reference.** Source 10 uA into IREF from a current source that cannot rise above VDDA, such as a PMOS mirror on VDDA. The benches use two 10/10 um sg13_hv PMOS devices in a mirror (tb/reference.spice). In power-down the pin takes only leakage, so your source rests at its compliance, which must not exceed VDDA. A source from a higher supply would pull the pin above VDDA. On release your source must bring the pin and its wiring back down to the mirror's gate voltage. The wake-up bench has 47 pF on IREF, and with that load the drawn bias block alone, extracted, had the de-integration current within 0.06% of its final value 5 us after release at the three corners (napix_bias configuration, CI run of commit 2b427b8). A resistor to VDDA is not a suitable reference, because its current depends on the pin voltage.
 
 **Clock.** Feed CLK with full VDDD swing and edges of at most 2.5 ns from 10 to 90%, the longest transition that the kit's cell library allows at the FSM's first gate. The benches drive CLK with 2.0 ns edges, and the FSM flow times the routed logic with a 2.0 ns transition on CLK and reports no transition violation. A slower source, such as a sine from a crystal oscillator, needs a squaring buffer on VDDD ahead of the pin. The other digital inputs are driven through 1 kOhm.
 
@@ -141,31 +147,33 @@ The macro draws 0.30 mW from VDDA and VDDD at tt while converting (focus bench, 
 
 ## Results
 
-Every figure below comes from the CI run of commit 1f9e182 (`.ci/run` on a clean clone, SIGNOFF PASS for all five sign-off configurations). The tile, the bias block and the integrator are simulated from their drawn layouts with extracted capacitance wherever a bench holds them, the vref divider, comparator, steering switches and level shifters are transistor schematics, and the FSM is its RTL co-simulated in ngspice. Rows marked (own) are the project's own rows beside the specification's. A mismatch row gives its worst sample.
+Every figure below comes from the CI run of commit 2b427b8 (`.ci/run` on a clean clone, SIGNOFF PASS for all six sign-off configurations). The tile, the bias block, the integrator and the comparator are simulated from their drawn layouts with extracted capacitance wherever a bench holds them, the vref divider, steering switches and level shifters are transistor schematics, and the FSM is its RTL co-simulated in ngspice. Rows marked (own) are the project's own rows beside the specification's. A mismatch row gives its worst sample.
 
 | Row | Limit | tt | slow_cold | fast_hot | fast_cold | View |
 |---|---|---|---|---|---|---|
-| Focused-to-uniform code ratio, 64 nA on 4 against 64 pixels | at least 6 (stretch 10) | 12.8 | 13.1 | 12.0 | | extracted tile, bias, integrator |
-| Smallest code step of the focus sweep (LSB) | at least 1 | 17 | 26 | 10 | | extracted tile, bias, integrator |
-| Exposure for a 0.6 V focused drop (clocks) and the frame's drop (V) | | 59, 0.602 | 63, 0.604 | 55, 0.600 | 55, 0.600 | extracted tile, bias, integrator |
-| Linearity error at 10, 50 and 90% of full scale (LSB) | at most 4 | 0.92 | 1.27 | 0.98 | | extracted tile, bias, integrator |
-| Integrator phase margin with the line load (deg) | at least 55 | 85.0 | 94.5 | 76.2 | | extracted integrator |
+| Focused-to-uniform code ratio, 64 nA on 4 against 64 pixels | at least 6 (stretch 10) | 12.8 | 13.1 | 12.0 | | extracted tile, bias, integrator, comparator |
+| Smallest code step of the focus sweep (LSB) | at least 1 | 17 | 26 | 10 | | extracted tile, bias, integrator, comparator |
+| Exposure for a 0.6 V focused drop (clocks) and the frame's drop (V) | | 59, 0.602 | 63, 0.604 | 55, 0.600 | 55, 0.600 | extracted tile, bias, integrator, comparator |
+| Linearity error at 10, 50 and 90% of full scale (LSB) | at most 4 | 0.92 | 1.27 | 0.76 | | extracted tile, bias, integrator, comparator |
+| Integrator phase margin with the line load (deg) | at least 55 | 84.9 | 94.4 | 76.1 | | extracted integrator, comparator |
 | Pixel current sigma/mean at 0.6 V, 30 samples | at most 0.05 | 0.014 | | | | extracted tile, bias |
-| First code after 10 us of wake-up against a settled one (LSB) | at most 2 | 0 | 0 | 0 | | extracted tile, bias, integrator |
-| Active power (mW) | at most 2 | 0.30 | | | | extracted tile, bias, integrator |
-| Power-down current of the analog part (own share, uA) | at most 3 | 0.0019 | 0.0013 | 0.020 | | extracted tile, bias, integrator |
-| Power-down current of the routed FSM, CLK running (own share, uA) | at most 2 | 1.07 | | | | routed FSM, largest of three Liberty corners |
-| Bias start-up settling (us) | at most 10 | 0.23 | 0.57 | 0.15 | | extracted bias, integrator |
-| Model against transistors on the code ratio (%) | at most 10 | 0 | 0.51 | 0 | | model |
-| Model against transistors on the crossing ratio (own, %) | at most 2 | 0.24 | 0.71 | 1.08 | | model |
-| Model INL over 256 codes, stretch (LSB) | at most 1 | 0.73 | 0.84 | 0.59 | | model |
+| First code after 10 us of wake-up against a settled one (LSB) | at most 2 | 0 | 0 | 0 | | extracted tile, bias, integrator, comparator |
+| Active power (mW) | at most 2 | 0.30 | | | | extracted tile, bias, integrator, comparator |
+| Power-down current of the analog part (own share, uA) | at most 3 | 0.0019 | 0.0013 | 0.020 | | extracted tile, bias, integrator, comparator |
+| Power-down current of the routed FSM, CLK running (own share, uA) | at most 2 | 1.10 | | | | routed FSM, largest of three Liberty corners |
+| Bias start-up settling (us) | at most 10 | 0.23 | 0.57 | 0.15 | | extracted bias, integrator, comparator |
+| Model against transistors on the code ratio (%) | at most 10 | 0 | 0 | 0 | | model |
+| Model against transistors on the crossing ratio (own, %) | at most 2 | 0.12 | 0.54 | 0.92 | | model |
+| Model INL over 256 codes, stretch (LSB) | at most 1 | 0.77 | 0.85 | 0.70 | | model |
 | FSM bench failures, reset unknowns | 0 | 0, 0 | | | | RTL |
-| Flow violations; setup and hold slack at slow and fast with 5% derate (ns) | 0; at least 0 | 0; 9.53 and 0.11 | | | | routed FSM |
-| Over-range spot, lower code at EXP 40 and 400 (own) | at least 255 | 255 | 255 | 255 | | extracted tile, bias, integrator |
-| Converter offset, mean less and plus 3 sigma, 30 samples (own, LSB) | -1 to 1 | -0.076 to -0.014 | | | | extracted integrator |
-| Ratio under mismatch, 3 and 2 samples (own) | at least 6 | 12.7 | | | 15.1 | extracted tile, bias, integrator |
-| Focused less uniform code under mismatch (own, LSB) | at least 1 | 129 | | | 198 | extracted tile, bias, integrator |
-| Focused code under mismatch (own) | at most 254 | | | | 212 | extracted tile, bias, integrator |
+| Flow violations; setup and hold slack at slow and fast with 5% derate (ns) | 0; at least 0 | 0; 9.54 and 0.12 | | | | routed FSM |
+| Over-range spot, lower code at EXP 40 and 400 (own) | at least 255 | 255 | 255 | 255 | | extracted tile, bias, integrator, comparator |
+| Fast frames: focused-to-uniform code ratio (own) | at least 6 | 12.8 | 13.1 | 12.0 | | extracted tile, bias, integrator, comparator |
+| Fast frames: focused code after an over-range frame less the focused code alone (own, LSB) | -1 to 1 | 0 | 0 | 0 | | extracted tile, bias, integrator, comparator |
+| Converter offset, mean less and plus 3 sigma, 30 samples (own, LSB) | -1 to 1 | -0.123 to 0.015 | | | | extracted integrator, comparator |
+| Ratio under mismatch, 3 and 2 samples (own) | at least 6 | 12.7 | | | 15.1 | extracted tile, bias, integrator, comparator |
+| Focused less uniform code under mismatch (own, LSB) | at least 1 | 129 | | | 198 | extracted tile, bias, integrator, comparator |
+| Focused code under mismatch (own) | at most 254 | | | | 212 | extracted tile, bias, integrator, comparator |
 | Tile alone: 2 by 2 spot against 16 pixels, summing-line current (own) | at least 4 | 5.19 | 4.82 | 5.47 | | extracted tile |
 | Tile alone: N+ Activ to substrate tie, LU.b (own, um) | at most 20 | 1.59 | | | | drawn tile |
 | Tile alone: DRC errors, LVS | 0, match | 0, match (124 devices, 22 ports) | | | | drawn tile |
@@ -173,5 +181,7 @@ Every figure below comes from the CI run of commit 1f9e182 (`.ci/run` on a clean
 | Bias block alone: DRC errors, LVS | 0, match | 0, match (29 devices, 10 ports) | | | | drawn bias |
 | Integrator alone: phase margin with the line load (own, deg) | at least 55 | 85.0 | 94.5 | 76.2 | | extracted integrator |
 | Integrator alone: DRC errors, LVS; N+ Activ to substrate tie (um) | 0, match; at most 20 | 0, match (31 devices, 10 ports); 9.28 | | | | drawn integrator |
+| Comparator alone: delay from OUT crossing its trip level to CMP on the 4.4 mV a clock ramp (own, ns) | at most 50 | 46.6 | 47.8 | 45.3 | | extracted comparator |
+| Comparator alone: DRC errors, LVS; N+ Activ to substrate tie (um) | 0, match; at most 20 | 0, match (43 devices, 8 ports); 8.14 | | | | drawn comparator |
 
-The fast_cold column is ff devices, VDDA 3.6 V, VDDD 1.32 V, -40 C and best-case passives, where the pixel current and so the focused code are highest. The focus bench read codes 11, 28 and 141 at tt, 15, 41 and 196 at slow_cold, and 8, 18 and 96 at fast_hot, and the linearity bench's dark frame read 0 at every corner. Both stretch goals, a ratio of 10 and a model INL of 1 LSB, are met at every corner. The model's INL had read 1.09 and 1.44 LSB at tt and fast_hot before the de-integration sink's wiring in the bias block was spaced from its neighbours (CI run of commit f8f377c; design notes, Converter).
+The fast_cold column is ff devices, VDDA 3.6 V, VDDD 1.32 V, -40 C and best-case passives, where the pixel current and so the focused code are highest. The focus bench read codes 11, 28 and 141 at tt, 15, 41 and 196 at slow_cold, and 8, 18 and 96 at fast_hot, and the linearity bench's dark frame read 0 at every corner. Both stretch goals, a ratio of 10 and a model INL of 1 LSB, are met at every corner. The model's INL had read 1.09 and 1.44 LSB at tt and fast_hot before the de-integration sink's wiring in the bias block was spaced from its neighbours (CI run of commit f8f377c; design notes, Converter). The fast rows come from the fast bench, which runs the uniform and focused spots in 500-clock frames at each corner's searched exposure and one run of an over-range frame (every pixel at 20 nA) followed by a focused frame, and it read the focus bench's codes.

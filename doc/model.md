@@ -44,7 +44,7 @@ Every model bench run makes these block runs at its corner, through the sign-off
 | latency | 3 clocks, the FSM's LATENCY | rtl/napix_fsm.sv |
 | exposure of the judged frames | the pixel bench at the corner, searched for the clock nearest a 0.6 V focused drop (the search of the focus bench) | tb/pixel.sp |
 
-The converter delay t_D therefore carries everything between the DEINT edge and the FSM input that the ramp does not explain: the comparator's delay on the 4.4 mV a clock ramp, the shifters on both sides, and the charge of the steering switches. It also carries the part of the de-integration charge that the DC current at VCM misses. The bias block's sink removes about 0.7% more charge in de-integration than I_DEINT times the time, because outside De-integrate it flows into OUT and at the DEINT edge SUM takes back the charge of its drawn node, about 0.17 pF, from OUT's level to VCM (design notes, Converter). So t_D falls by about 1.0 clock from 0.2 to 8 uA at tt (63.6 to 15.5 ns), and the model's INL takes that slope; it fell by 1.7 clocks (58.0 to -27.0 ns, CI run of commit f8f377c) before the sink's wiring in the bias block was spaced from its neighbours. An ideal 2.125 uA sink in the same deck read a 4.7 uA conversion 0.5 clocks longer, which is why the deck uses the bias block. The bench fails if the searched exposure equals the sense run's 70 clocks. The pixel mismatch is printed and can be applied as a fixed-seed gain on each pixel (`Napix.gains`), but the comparisons use the nominal model, because the transistor frames are nominal.
+The converter delay t_D therefore carries everything between the DEINT edge and the FSM input that the ramp does not explain: the comparator's delay on the 4.4 mV a clock ramp, the shifters on both sides, and the charge of the steering switches. It also carries the part of the de-integration charge that the DC current at VCM misses. The bias block's sink removes about 0.7% more charge in de-integration than I_DEINT times the time, because outside De-integrate it flows into OUT and at the DEINT edge SUM takes back the charge of its drawn node, about 0.17 pF, from OUT's level to VCM (design notes, Converter). So t_D falls by about 1.0 clock from 0.2 to 8 uA at tt (66.0 to 18.4 ns), and the model's INL takes that slope; it fell by 1.7 clocks (58.0 to -27.0 ns, CI run of commit f8f377c) before the sink's wiring in the bias block was spaced from its neighbours. An ideal 2.125 uA sink in the same deck read a 4.7 uA conversion 0.5 clocks longer, which is why the deck uses the bias block. The bench fails if the searched exposure equals the sense run's 70 clocks. The pixel mismatch is printed and can be applied as a fixed-seed gain on each pixel (`Napix.gains`), but the comparisons use the nominal model, because the transistor frames are nominal.
 
 ## Agreement with the transistors
 
@@ -57,27 +57,27 @@ The model bench runs the uniform spot (64 nA on all 64 pixels) and the focused s
 
 The code ratio can read 0% while the model is a fraction of a clock off, and a transistor crossing close to a code edge can move it by a whole code (12.5% of the ratio when the uniform spot reads 8). The crossing ratio shows how close the model comes. The frames also measure the drop of a focused pixel from Isolate into Hold (focused_drop_v), and the exposure search prints the lit pixel's drop in the pixel bench (search_drop_v).
 
-The figures below come from the model bench and, for the linearity bench's errors, the linearity bench in the CI run of commit 1f9e182, with the tile, the bias block and the integrator extracted and the other blocks as schematics.
+The figures below come from the model bench and, for the linearity bench's errors, the linearity bench in the CI run of commit 2b427b8, with the tile, the bias block, the integrator and the comparator extracted and the other blocks as schematics.
 
 | Corner | EXP (clocks) | Focused drop, frame (V) | Model codes (uniform, focused) | Transistor codes | Model crossings (clocks) | Transistor crossings (clocks) | Code ratio error (%) | Crossing ratio error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 59 | 0.602 | 11, 141 | 11, 141 | 11.313, 141.107 | 11.292, 141.179 | 0 | 0.24 |
-| slow_cold | 63 | 0.605 | 15, 196 | 15, 197 | 15.378, 196.857 | 15.287, 197.089 | 0.51 | 0.71 |
-| fast_hot | 55 | 0.600 | 8, 96 | 8, 96 | 8.076, 96.730 | 7.980, 96.625 | 0 | 1.08 |
+| tt | 59 | 0.602 | 11, 141 | 11, 141 | 11.358, 141.172 | 11.335, 141.056 | 0 | 0.12 |
+| slow_cold | 63 | 0.604 | 15, 196 | 15, 196 | 15.396, 196.888 | 15.300, 196.711 | 0 | 0.54 |
+| fast_hot | 55 | 0.600 | 8, 96 | 8, 96 | 8.192, 96.841 | 8.104, 96.687 | 0 | 0.92 |
 
 | Corner | I_DEINT (uA) | I_RST - I_PED (nA) | V_PED mean, spread (mV) | C0 (fF) | C1 (fF/V) | k | D at 64 nA (mV) | V_OS (LSB) | Pixel sigma/mean |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.120 | 1.98 | -0.33, 1.89 | 77.8 | 1.4 | 0.0025 | 0.39 | -0.047 | 0.0143 |
-| slow_cold | 2.117 | 1.29 | -0.94, 1.59 | 83.0 | 1.2 | 0.0023 | 0.25 | -0.015 | 0.0138 |
-| fast_hot | 2.125 | 3.98 | 2.09, 2.13 | 72.2 | 2.3 | 0.0026 | 0.40 | -0.094 | 0.0148 |
+| tt | 2.120 | 1.98 | -0.33, 1.89 | 77.8 | 1.4 | 0.0025 | 0.39 | -0.052 | 0.0143 |
+| slow_cold | 2.117 | 1.29 | -0.94, 1.59 | 83.0 | 1.2 | 0.0023 | 0.25 | -0.025 | 0.0138 |
+| fast_hot | 2.125 | 3.98 | 2.09, 2.13 | 72.2 | 2.3 | 0.0026 | 0.40 | -0.089 | 0.0148 |
 
 | Corner | t_D at 0.2 uA | 1 uA | 2.5 uA | 4.5 uA | 6.5 uA | 8 uA (ns) |
 |---|---|---|---|---|---|---|
-| tt | 63.62 | 58.27 | 48.86 | 36.42 | 24.72 | 15.49 |
-| slow_cold | 67.54 | 63.11 | 54.53 | 43.44 | 32.82 | 24.52 |
-| fast_hot | 59.06 | 54.09 | 43.83 | 29.29 | 15.48 | 5.16 |
+| tt | 65.98 | 61.37 | 52.08 | 39.97 | 27.05 | 18.39 |
+| slow_cold | 68.99 | 64.49 | 56.43 | 45.75 | 34.89 | 26.63 |
+| fast_hot | 64.67 | 59.07 | 49.00 | 34.85 | 20.88 | 10.11 |
 
-The model's summing-line current of the uniform spot is 334.8 nA at tt and that of the focused spot 4652.2 nA, against 334.0 and 4647.7 nA taken from the transistors' crossings. The uniform crossing is 0.02 clocks late and the focused one 0.07 clocks early at tt.
+The model's summing-line current of the uniform spot is 334.8 nA at tt and that of the focused spot 4652.2 nA, against 334.0 and 4647.7 nA taken from the transistors' crossings. The model's uniform crossing is 0.02 clocks and its focused one 0.12 clocks later than the transistors' at tt.
 
 ### Error at 10, 50 and 90% of full scale
 
@@ -85,9 +85,9 @@ The bench prints the model's code less the ideal 64 I_SUM / I_DEINT at 10, 50 an
 
 | Corner | 10% (LSB) | 50% (LSB) | 90% (LSB) | Model INL (LSB) | Model DNL (LSB) | Linearity bench, 10, 50, 90% (LSB) |
 |---|---|---|---|---|---|---|
-| tt | 0.34 | 0.70 | 0.05 | 0.73 | 0.004 | 0.23, 0.92, 0.30 |
-| slow_cold | 0.30 | 0.51 | -0.29 | 0.84 | 0.004 | 1.27, 0.25, 0.47 |
-| fast_hot | 0.39 | -0.03 | -0.45 | 0.59 | 0.005 | 0.98, 0.62, 0.46 |
+| tt | 0.34 | 0.70 | 0.05 | 0.77 | 0.004 | 0.23, 0.92, -0.03 |
+| slow_cold | 0.30 | 0.51 | -0.29 | 0.85 | 0.004 | 1.27, 0.18, 0.36 |
+| fast_hot | 0.39 | -0.03 | -0.45 | 0.70 | 0.005 | 0.76, 0.40, 0.45 |
 
 ### Earlier calibration
 
@@ -104,13 +104,13 @@ A lit neighbour pulls a dark storage node down by 0.2 to 0.3% of its own signal,
 
 ## CPU
 
-The bench prints the CPU time of its own simulator runs as block_cpu_s and frame_cpu_s. The block runs now include the exposure search and six conversions, and the two whole-macro frames still set the cost. The CPU figures below are those of the CI run of commit 1f9e182, where each bench ran beside others on 8 cores.
+The bench prints the CPU time of its own simulator runs as block_cpu_s and frame_cpu_s. The block runs now include the exposure search and six conversions, and the two whole-macro frames still set the cost. The CPU figures below are those of the CI run of commit 2b427b8, where each bench ran beside others on 8 cores.
 
 | Corner | Block runs (CPU s) | Two frames (CPU s) |
 |---|---|---|
-| tt | 211 | 315 |
-| slow_cold | 218 | 352 |
-| fast_hot | 224 | 295 |
+| tt | 233 | 324 |
+| slow_cold | 238 | 362 |
+| fast_hot | 239 | 299 |
 
 ## Records
 
@@ -124,7 +124,7 @@ make model-linearity model-noise model-spgd model-gaussian
 |---|---|---|
 | model-linearity | doc/model_linearity.csv, .png | INL and DNL of codes 1 to 254 against the summing-line current |
 | model-noise | doc/model_noise.csv, .png | metric noise in LSB rms against illumination, for the uniform and the focused spot |
-| model-spgd | doc/model_spgd.csv, .png | a stochastic parallel gradient descent loop on a defocused and astigmatic spot, five seeds |
+| model-spgd | doc/model_spgd.csv, .png | a stochastic parallel gradient descent loop on an aberrated spot with three and five modes, at 20 and 40 kS/s, five seeds |
 | model-gaussian | doc/model_gaussian.csv | one whole-macro frame of a Gaussian spot against the model, code and crossing |
 
 The records below were made by `make model-linearity model-noise model-spgd model-gaussian` on commit 1f9e182, whose model bench run at tt printed the same figures as the CI run of that commit (tile, bias block and integrator extracted).
