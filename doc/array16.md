@@ -18,7 +18,7 @@ When a tile's line moves between SLA at VCM (1.98 V at tt) and the dump (about 1
 
 ## Budgets
 
-Every figure below comes from `make study` (study/run.sh, 22 decks) on the working tree at commit bf487d0, using the extracted tile, bias block and integrator of the model bench run at tt of commit 1f9e182 (its cells.spice, given to `make study` as MODEL_RUN) and the kit's tt, slow_cold and fast_hot sections as `signoff` writes them. The study's bias block and window switches are schematics. One LSB is I_DEINT / 64, 33.1 nA at tt, taken from the study's own bias block in each deck.
+Every figure below comes from `make study` (study/run.sh, 22 decks) on commit 2efef8c, using the extracted tile, bias block, integrator and comparator of that commit's model bench run at tt (its cells.spice) and the kit's tt, slow_cold and fast_hot sections as `signoff` writes them. The study's bias block and window switches are schematics. One LSB is I_DEINT / 64, 33.1 nA at tt, taken from the study's own bias block in each deck.
 
 | Quantity | Aim | tt | slow_cold | fast_hot | Deck |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ Every figure below comes from `make study` (study/run.sh, 22 decks) on the worki
 | Deselected tiles on VRST with shutters on, 20 nA a pixel, windows of 1 and 4 tiles (LSB) | 0 | 2.28, 7.32 | 2.28, 7.30 | 2.29, 7.35 | window_dark |
 | Line capacitance of a tile on the line, through a selected switch and deselected (fF) | | 29.2, 37.0, 1.0 | 29.4, 37.0, 1.1 | 29.0, 36.8, 1.0 | line_load |
 | Line load with 16 tiles selected (pF, estimate) | | 2.70 | 2.71 | 2.70 | line_load |
-| Integrator phase margin at 2.05, 4.1, 8.2 and 12.3 pF (deg) | at least 55 | 85.0, 74.7, 63.1, 56.6 | 94.5, 83.3, 71.1, 64.4 | 76.2, 66.7, 55.9, 49.7 | integrator_line |
+| Integrator phase margin at 2.05, 4.1, 8.2 and 12.3 pF (deg) | at least 55 | 84.9, 74.6, 63.0, 56.5 | 94.4, 83.2, 71.0, 64.4 | 76.1, 66.5, 55.8, 49.6 | integrator_line |
 | Dark tile over a 20 us exposure, 16 tiles (LSB) | | 0.0007 | | -0.028 | leakage |
 | Open switches, 15 deselected tiles on the line and 16 dump switches (LSB) | | 0.000001, 0.0000003 | | 0.0004, 0.000004 | leakage |
 | Full scale (uA), focused pixels at 0.6 V to reach it | | 8.48, 7.3 | 8.47, 5.2 | 8.50, 10.6 | window_spots |
@@ -68,7 +68,7 @@ If the deselected tiles kept their shutters on and their reset running, their ph
 
 ### Summing line and integrator
 
-A tile puts 29 fF on the line, 37 fF through a selected window switch and 1 fF when deselected. Today's line load of 2.05 pF (integrator bench) less four tiles plus 16 selected tiles and an assumed 0.18 pF of longer wiring gives 2.70 pF. The wiring figure is an estimate, since no array was drawn. At four times today's load the integrator keeps 55.9 deg at fast_hot, just above the 55 deg limit, and at six times it falls to 49.7 deg. The estimated 2.70 pF is only 1.3 times today's load and lies between the 2.05 and 4.1 pF columns, where the margin is at least 66.7 deg.
+A tile puts 29 fF on the line, 37 fF through a selected window switch and 1 fF when deselected. Today's line load of 2.05 pF (integrator bench) less four tiles plus 16 selected tiles and an assumed 0.18 pF of longer wiring gives 2.70 pF. The wiring figure is an estimate, since no array was drawn. At four times today's load the integrator keeps 55.8 deg at fast_hot, just above the 55 deg limit, and at six times it falls to 49.6 deg. The estimated 2.70 pF is only 1.3 times today's load and lies between the 2.05 and 4.1 pF columns, where the margin is at least 66.5 deg.
 
 ### Leakage at 105 C
 
@@ -82,7 +82,7 @@ An over-range window of 16 tiles at a 0.7 V drop puts up to 562 uA on the line, 
 
 ### Simulator cost of a frame
 
-The same 3 us transient of reset, Isolate and the start of an exposure took 12.0 s of analysis for 2428 iterations with 4 tiles and 43.9 s for 2089 iterations with 16 tiles (cpu_tiles4 and cpu_tiles16, tt, three runs side by side). Over four runs of the study an iteration of 16 tiles cost 3.8 to 4.3 times one of 4, against 3.8 times the devices. The whole-array frame was not run. It is estimated from today's frame cost and device count. The extracted macro holds 1079 MOS instances, 624 of them in its four tiles, and the 16 by 16 array adds 12 tiles, 16 window switches with their sinks and about 30 bias units, some 3060 in all, 2.8 times today's. A frame costs about 2.8 CPU-minutes today (Napix, Simulation time), and 83% of a frame's CPU was device evaluation when it was first measured. With the same iterations a frame, one frame of the array would then take about 2.8 x (0.17 + 0.83 x 2.8), some 7 CPU-minutes, and up to about 8 if the cost of a device grows as it did in the short runs. The window register's gating and shifters add 350 to 670 MOS, and the overhead outside device evaluation grows with the node count too, so 8.5 to 10.5 CPU-minutes a frame is the safer figure. A wake-up run of the array (10 us of wake-up and two frames) would then cost about 19 to 23 CPU-minutes a corner, which today's CI cannot carry.
+The same 3 us transient of reset, Isolate and the start of an exposure took 7.8 s of analysis for 2428 iterations with 4 tiles and 31.0 s for 2089 iterations with 16 tiles (cpu_tiles4 and cpu_tiles16, tt, three runs side by side). Over five runs of the study an iteration of 16 tiles cost 3.8 to 4.6 times one of 4, against 3.8 times the devices. The whole-array frame was not run. It is estimated from today's frame cost and device count. The extracted macro holds 1079 MOS instances, 624 of them in its four tiles, and the 16 by 16 array adds 12 tiles, 16 window switches with their sinks and about 30 bias units, some 3060 in all, 2.8 times today's. A frame costs about 2.8 CPU-minutes today (Napix, Simulation time), and 83% of a frame's CPU was device evaluation when it was first measured. With the same iterations a frame, one frame of the array would then take about 2.8 x (0.17 + 0.83 x 2.8), some 7 CPU-minutes, and up to about 8 if the cost of a device grows as it did in the short runs. The window register's gating and shifters add 350 to 670 MOS, and the overhead outside device evaluation grows with the node count too, so 8.5 to 10.5 CPU-minutes a frame is the safer figure. A wake-up run of the array (10 us of wake-up and two frames) would then cost about 19 to 23 CPU-minutes a corner, which today's CI cannot carry.
 
 ## What the runs do not show
 

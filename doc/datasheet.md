@@ -121,7 +121,7 @@ The metric noise against illumination is made by `make model-noise` from the mod
 
 ![Model metric noise against illumination](model_noise.png)
 
-A stochastic parallel gradient descent loop corrects a synthetic aberrated spot with the model in the loop, with three modes (defocus and both astigmatisms) and with five (adding both comas), at 20 and 40 kS/s. It is made by `make model-spgd` from the model's gradient-descent record. With the same metric and noise in both frame modes, the loop takes the same iterations at 40 kS/s in half the time, 1.9 to 2.7 ms with three modes and 2.9 to 4.4 ms with five for five seeds (model, fitted to the tt model bench run of commit 1f9e182).
+A stochastic parallel gradient descent loop corrects a synthetic aberrated spot with the model in the loop, with three modes (defocus and both astigmatisms) and with five (adding both comas), at 20 and 40 kS/s. It is made by `make model-spgd` from the model's gradient-descent record. With the same metric and noise in both frame modes, the loop takes the same iterations at 40 kS/s in half the time, 1.9 to 2.7 ms with three modes and 2.9 to 4.5 ms with five for five seeds (model, fitted to the tt model bench run of commit 2efef8c).
 
 ![Model gradient-descent record](model_spgd.png)
 

@@ -76,7 +76,7 @@ The figures in this section and the next come from runs of each block alone at t
 
 **The planted Miller fault went uncaught once the integrator was drawn.** The fault entered the integrator's Miller capacitor at a tenth in the schematic, but the sign-off configuration simulates the integrator from its extracted layout, so in the CI run of commit fd2eb18 the phase-margin row did not move. The fault now draws the capacitor at a tenth (11.4 um square for 36 um) in the integrator's drawing script and rebuilds the layout; on a patched copy the integrator bench read 7.4 degrees at tt (`signoff sim`, extracted integrator).
 
-**The drawn comparator first missed its delay and moved its trip level.** The first drawing ran every net along full rows to trunks beside them. Its extracted delay from OUT crossing the trip level to CMP was 86 ns at tt, against 44.5 ns on the schematic and the one-clock limit of 50 ns, and its trip level moved by -4.0 mV (0.9 LSB). The shift came from 2.5 fF between AZL and G, which kicks G when auto-zero opens. Removing the capacitance of one node at a time showed that Y, the gain stage's output, set most of the delay, 13 ns for its 13.6 fF of wiring. The latch and its output stage now sit in a well of their own, the input pair faces the gain stage across the upper well's edge with Y on a short Metal3 spine between the pair's middle fingers, each fast net takes the track nearest its devices, and empty tracks separate G from AZL and Z, D, ZB and OUT from each other. Y now carries 5.8 fF and AZL to G 0.1 fF, and the extracted delay is 46.6 ns at tt with the trip level 0.17 mV below the auto-zero level (signoff run of the napix_comparator configuration before commit 2b427b8).
+**The drawn comparator first missed its delay and moved its trip level.** The first drawing ran every net along full rows to trunks beside them. Its extracted delay from OUT crossing the trip level to CMP was 86 ns at tt, against 44.5 ns on the schematic and the one-clock limit of 50 ns, and its trip level moved by -4.0 mV (0.9 LSB). The shift came from 2.5 fF between AZL and G, which kicks G when auto-zero opens. Removing the capacitance of one node at a time showed that Y, the gain stage's output, set most of the delay, 13 ns for its 13.6 fF of wiring. The latch and its output stage now sit in a well of their own, the input pair faces the gain stage across the upper well's edge with Y on a short Metal3 spine between the pair's middle fingers, each fast net takes the track nearest its devices, and empty tracks separate G from AZL and Z, D, ZB and OUT from each other. Y now carries 5.8 fF and AZL to G 0.1 fF, and the extracted delay is 46.6 ns at tt with the trip level 0.17 mV below the auto-zero level (napix_comparator configuration, CI run of commit 2b427b8).
 
 **The study's per-tile pedestal sink first left the dark 16-tile window at -0.45 LSB.** In the 16 by 16 study a single quarter-width unit for each tile's pedestal sank 14 to 18% too little, and four units in series 1.3 to 1.5% too much, so a dark window of 16 tiles read -0.40 to -0.48 LSB. The study now puts one whole unit in each tile on a gate line at a quarter of the unit density, which holds the nominal dark window within 0.28 LSB (study decks window_dark, doc/array16.md). The 16-tile window still reads 0.91 and -0.85 LSB at the slow_cold and fast_hot mean pedestals, and is left open in the study.
 

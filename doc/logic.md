@@ -75,32 +75,30 @@ The fast bench (`signoff sim signoff/napix.toml fast --corner CORNER`, tb/frames
 |---|---|---|---|---|---|---|---|---|
 | tt | 59 | 0.602 | 11 | 141 | 12.8 | 255 | 141 | 0 |
 | slow_cold | 63 | 0.604 | 15 | 196 | 13.1 | 255 | 196 | 0 |
-| fast_hot | 55 | 0.600 | 7 | 96 | 13.7 | 255 | 96 | 0 |
+| fast_hot | 55 | 0.600 | 8 | 96 | 12.0 | 255 | 96 | 0 |
 
-The focused pixel's drop in the frame after the over-range one was within 0.025 mV of its drop alone at every corner. These figures come from one `signoff sim` run a corner, with the tile, the bias block and the integrator extracted and the other blocks as schematics. The second strobe of the two-frame run came exactly 500 clocks after the single focused frame's. Each run took this much ngspice analysis time on one thread, with the bench's three runs side by side:
+The focused pixel's drop in the frame after the over-range one was within 0.025 mV of its drop alone at every corner. These figures come from the fast bench of the CI run of commit 2b427b8, with the tile, the bias block, the integrator and the comparator extracted and the other blocks as schematics. In a `signoff sim` of the bench before that commit, the second strobe of the two-frame run came exactly 500 clocks after the single focused frame's. Each run of the CI took this much ngspice analysis time on one thread, with the bench's three runs side by side and other benches beside them:
 
-| Corner | Uniform frame (s) | Focused frame (s) | Over-range and focused frames (s) | Bench CPU (s) |
-|---|---|---|---|---|
-| tt | 139 | 164 | 335 | 702 |
-| slow_cold | 160 | 203 | 337 | 756 |
-| fast_hot | 127 | 149 | 309 | 644 |
-
-The bench CPU is the user time of the whole `signoff sim` command, exposure search and co-simulated logic included.
+| Corner | Uniform frame (s) | Focused frame (s) | Over-range and focused frames (s) |
+|---|---|---|---|
+| tt | 160 | 178 | 311 |
+| slow_cold | 132 | 153 | 295 |
+| fast_hot | 126 | 133 | 257 |
 
 ## Flow
 
 `make flow` runs flow/napix_flow.py, which takes the FSM through the stock OpenROAD flow for ihp-sg13g2 ($FLOW_HOME) from the RTL, read by Yosys's read_slang. The flow repairs setup and hold at both the slow and fast corners with a hold margin of 0.1 ns. The tracks are put on the cells' grid, and the clock tree is built behind the clock gate only, so no buffer sits on the free-running clock. The SDC (flow/napix_fsm.sdc) sets the 20 MHz clock with 0.2 ns of setup and 0.05 ns of hold uncertainty, 0.1 to 2 ns of input delay on RST_N, FAST and EXP, 0 to 2 ns of output delay into 10 fF, and 5% early and late derates on cells and nets. PDN and CMP go straight into synchronisers, so they are bounded at 10 ns without clock latency and have no hold check.
 
-The script then times the routed database on its own. It extracts parasitics with the platform's OpenRCX rules, scales them by 1.11 for the slow corner (1.08 V, 125 C) and by 0.89 for the fast corner (1.32 V, -40 C), and reads each corner's Liberty. It prints these figures:
+The script then times the routed database on its own. It extracts parasitics with the platform's OpenRCX rules, scales them by 1.11 for the slow corner (1.08 V, 125 C) and by 0.89 for the fast corner (1.32 V, -40 C), and reads each corner's Liberty. It prints these figures, given here from the flow bench of the CI run of commit 2b427b8:
 
 | Figure | Limit | Value |
 |---|---|---|
 | flow.violations | at most 0 | 0 |
 | flow.setup_slack_ns | at least 0 | 9.540 (slow, the 10 ns bound on PDN and CMP) |
 | flow.hold_slack_ns | at least 0 | 0.120 (fast) |
-| flow.pd_clock_current_ua | none, at most 5 for the whole macro | 1.096 (slow Liberty) |
+| flow.pd_clock_current_ua | at most 2 (own row powerdown_current_fsm), with the analog part within the 5 uA of the whole macro | 1.096 (slow Liberty) |
 
-The violations are the detailed router's DRC errors, OpenROAD's antenna check, the slew, capacitance and fanout violations at both corners, and the items of the platform's KLayout DRC deck. The flow inserts the platform's metal fill (USE_FILL), after which the KLayout deck still reports 12 items of its density rules (global density of Activ, GatPoly and Metal1 to Metal5, and the 800 um window coverage of Activ and Metal1 to Metal4), against 15 without the fill (flow bench of the CI runs of commits 197c499 and 1f9e182, and a flow run without the fill on a scratch copy, 2026-12-24). These rules are written for a whole chip and are met by its fill, so they are printed but not counted, and they stand in signoff/pending. The flow with the FAST input still leaves the same 12 items. The setup figure is set by the 10 ns bound on CMP and PDN. At the slow corner the recovery check of RST_N has 46.2 ns of slack and the clock gate's check 23.7 ns.
+The violations are the detailed router's DRC errors, OpenROAD's antenna check, the slew, capacitance and fanout violations at both corners, and the items of the platform's KLayout DRC deck. The flow inserts the platform's metal fill (USE_FILL), after which the KLayout deck still reports 12 items of its density rules (global density of Activ, GatPoly and Metal1 to Metal5, and the 800 um window coverage of Activ and Metal1 to Metal4), against 15 without the fill (flow bench of the CI runs of commits 197c499, 1f9e182 and 2b427b8, and a flow run without the fill on a scratch copy, 2026-12-24). These rules are written for a whole chip and are met by its fill, so they are printed but not counted, and they stand in signoff/pending. The flow with the FAST input still leaves the same 12 items. The setup figure is set by the 10 ns bound on CMP and PDN. At the slow corner the recovery check of RST_N has 46.2 ns of slack and the clock gate's check 23.7 ns.
 
 With the FAST input the routed FSM has 513 instances (59 registers and 31 clock buffers) on a die of 29,574 um^2 (a 172 um square). These figures come from `signoff sim signoff/napix.toml flow --corner tt` on the routed and extracted FSM, which took 165 CPU-seconds of its tools on 2 threads. The flow's own `make lvs` is not run, because it fails as installed.
 

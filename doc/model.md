@@ -127,19 +127,21 @@ make model-linearity model-noise model-spgd model-gaussian
 | model-spgd | doc/model_spgd.csv, .png | a stochastic parallel gradient descent loop on an aberrated spot with three and five modes, at 20 and 40 kS/s, five seeds |
 | model-gaussian | doc/model_gaussian.csv | one whole-macro frame of a Gaussian spot against the model, code and crossing |
 
-The records below were made by `make model-linearity model-noise model-spgd model-gaussian` on commit 1f9e182, whose model bench run at tt printed the same figures as the CI run of that commit (tile, bias block and integrator extracted).
+The records below were made by `make model-linearity model-noise model-spgd model-gaussian` on commit 2efef8c, whose model bench run at tt printed the same figures as the CI run of commit 2b427b8 (tile, bias block, integrator and comparator extracted).
 
 ### Linearity
 
-The model's converter delay falls with the line current, so its INL is no longer one constant shift. It runs from -0.73 LSB at code 1 to 0.24 LSB at code 254 at tt, and the DNL stays below 0.005 LSB. The shift of -0.73 LSB at the bottom is 0.5 - V_OS / V_LSB - t_D / T_CLK with the delay at the lowest currents. The rise of about 1 LSB across the range is the gain error of the de-integration sink's drawn node (Parameters above). Before that node's wiring was spaced from its neighbours the same record ran from -0.61 to 1.09 LSB (commit 3a2685a). The linearity of the transistors at 10, 50 and 90% of full scale is the linearity bench's row, and the model's error at those points is printed by the model bench (table above).
+The model's converter delay falls with the line current, so its INL is no longer one constant shift. It runs from -0.77 LSB at code 1 to 0.18 LSB at code 254 at tt, and the DNL stays below 0.005 LSB. The shift of -0.77 LSB at the bottom is 0.5 - V_OS / V_LSB - t_D / T_CLK with the delay at the lowest currents. The rise of about 1 LSB across the range is the gain error of the de-integration sink's drawn node (Parameters above). Before that node's wiring was spaced from its neighbours the same record ran from -0.61 to 1.09 LSB (commit 3a2685a). The linearity of the transistors at 10, 50 and 90% of full scale is the linearity bench's row, and the model's error at those points is printed by the model bench (table above).
 
 ### Gaussian spot
 
-A Gaussian spot of sigma 1 pixel, centred on the corner of the four centre pixels, puts 64 nA in all on the array, 7.46 nA on each of the four centre pixels and 1.18 nA on each corner of the centre 4 by 4. The model was never fitted to it. The record runs it as one whole-macro frame at the run's searched exposure, with the bench's DEINT and CMP probes, and compares the model (run: the tt run of commit 1f9e182, model; frame: the same header and netlist, tile, bias block and integrator extracted, other blocks schematic, 146 s of analysis).
+A Gaussian spot of sigma 1 pixel, centred on the corner of the four centre pixels, puts 64 nA in all on the array, 7.46 nA on each of the four centre pixels and 1.18 nA on each corner of the centre 4 by 4. The model was never fitted to it. The record runs it as one whole-macro frame at the run's searched exposure, with the bench's DEINT and CMP probes, and compares the model (run: the tt run of commit 2efef8c, model; frame: the same header and netlist, tile, bias block, integrator and comparator extracted, other blocks schematic).
 
 | Spot | EXP (clocks) | Transistor code | Transistor crossing (clocks) | Model code | Model crossing (clocks) | Model I_SUM (nA) | Crossing error (%) |
 |---|---|---|---|---|---|---|---|
-| Gaussian, sigma 1 pixel, 64 nA | 59 | 35 | 35.906 | 35 | 35.925 | 1153.6 | 0.05 |
+| Gaussian, sigma 1 pixel, 64 nA | 59 | 36 | 36.003 | 35 | 35.983 | 1153.6 | -0.06 |
+
+The transistors' crossing falls 0.003 clocks past a code edge and the model's 0.017 clocks before it, so the codes differ by one while the crossings agree within 0.06%. In the same record on commit 1f9e182, before the comparator was drawn, both read 35.
 
 ### Metric noise
 
@@ -162,15 +164,15 @@ Two frames an iteration take 0.1 ms at 20 kS/s and 0.05 ms in fast frames at 40 
 
 | Modes | Seed | Iterations to 90% | Time at 20 kS/s (ms) | Time at 40 kS/s (ms) |
 |---|---|---|---|---|
-| 3 | 1 | 43 | 4.30 | 2.15 |
+| 3 | 1 | 41 | 4.10 | 2.05 |
 | 3 | 2 | 40 | 4.00 | 2.00 |
 | 3 | 3 | 45 | 4.50 | 2.25 |
 | 3 | 4 | 53 | 5.30 | 2.65 |
 | 3 | 5 | 38 | 3.80 | 1.90 |
 | 5 | 1 | 86 | 8.60 | 4.30 |
-| 5 | 2 | 88 | 8.80 | 4.40 |
+| 5 | 2 | 89 | 8.90 | 4.45 |
 | 5 | 3 | 62 | 6.20 | 3.10 |
-| 5 | 4 | 61 | 6.10 | 3.05 |
+| 5 | 4 | 60 | 6.00 | 3.00 |
 | 5 | 5 | 57 | 5.70 | 2.85 |
 
-The focused metric of this spot is 103 in both cases. The aberrated start reads 42 with three modes and 47 with five. Five modes take 1.2 to 2.2 times the iterations of three with the same step and gain, which were not retuned for five modes. The figures come from `python3 model/records.py spgd` on the model fitted to the model bench run at tt of commit 1f9e182 (tile, bias block and integrator extracted, other blocks schematic), with the noise record of the same run.
+The focused metric of this spot is 103 in both cases. The aberrated start reads 42 with three modes and 47 with five. Five modes take 1.1 to 2.2 times the iterations of three with the same step and gain, which were not retuned for five modes. The figures come from `make model-spgd` on commit 2efef8c, with the model fitted to that commit's model bench run at tt (tile, bias block, integrator and comparator extracted, other blocks schematic) and the noise record of the same run.
