@@ -35,17 +35,22 @@ $(COSIM_VVP): $(COSIM_SOURCES)
 # Draw every block on every call; the planted layout faults rely on it.
 layout: layout-tile layout-bias layout-integrator layout-comparator
 
+# The kit's PCell library writes and then deletes a fixed file name in the temporary folder as it
+# loads, so two drawings run at once (planted faults build side by side) remove each other's file.
+# Each drawing therefore gets a temporary folder of its own.
+DRAW = mkdir -p $(BUILD_DIR)/draw/$@ && TMPDIR=$(abspath $(BUILD_DIR)/draw/$@) KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE)
+
 layout-tile:
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/napix_tile.py $(TILE_GDS)
+	$(DRAW) layout/napix_tile.py $(TILE_GDS)
 
 layout-bias:
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/napix_bias.py $(BIAS_GDS)
+	$(DRAW) layout/napix_bias.py $(BIAS_GDS)
 
 layout-integrator:
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/napix_integrator.py $(INTEGRATOR_GDS)
+	$(DRAW) layout/napix_integrator.py $(INTEGRATOR_GDS)
 
 layout-comparator:
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/napix_comparator.py $(COMPARATOR_GDS)
+	$(DRAW) layout/napix_comparator.py $(COMPARATOR_GDS)
 
 # the committed plots of the drawn blocks
 plot: layout
