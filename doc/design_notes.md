@@ -80,7 +80,7 @@ The figures in this section and the next come from runs of each block alone at t
 
 **The study's per-tile pedestal sink first left the dark 16-tile window at -0.45 LSB.** In the 16 by 16 study a single quarter-width unit for each tile's pedestal sank 14 to 18% too little, and four units in series 1.3 to 1.5% too much, so a dark window of 16 tiles read -0.40 to -0.48 LSB. The study now puts one whole unit in each tile on a gate line at a quarter of the unit density, which holds the nominal dark window within 0.28 LSB (study decks window_dark, doc/array16.md). The 16-tile window still reads 0.91 and -0.85 LSB at the slow_cold and fast_hot mean pedestals, and is left open in the study.
 
-**Two planted layout faults failed to build side by side.** In the CI run of commit 8323ad7 the napix configuration's fault check built the Miller-capacitor fault (make layout-integrator) and the comparator's storage-capacitor fault (make layout-comparator) at once, and the first stopped on import with "No such file or directory: '/tmp/via_stack_code_pre.py'", so signoff counted the fault as not caught. The kit's PCell library writes that file under the temporary folder while it loads and deletes it afterwards, so two drawings that start together remove each other's file. Every layout target now runs its script with a temporary folder of its own under build/draw, and three parallel builds of all four drawings (make -j4) gave the same GDS files as a serial build.
+**Two planted layout faults failed to build side by side.** In the CI run of commit 8323ad7 the napix configuration's fault check built the Miller-capacitor fault (make layout-integrator) and the comparator's storage-capacitor fault (make layout-comparator) at once, and the first stopped on import with "No such file or directory: '/tmp/via_stack_code_pre.py'", so signoff counted the fault as not caught. The kit's PCell library writes that file under the temporary folder while it loads and deletes it afterwards, so two drawings that start together remove each other's file. Every layout target now runs its script with a temporary folder of its own under build/draw, and four parallel builds of all four drawings (make -j4) ran without error and drew the same layouts as a serial build (KLayout's layout comparison; the GDS files differ only in their time stamps).
 
 ## Simulation
 
