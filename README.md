@@ -102,5 +102,5 @@ Every whole-macro run caps its step at 5 ns, a tenth of the clock, with reltol 1
 
 A frame: in `signoff sim signoff/napix.toml focus --corner tt` of commit 1f9e182 (tile, bias block and integrator extracted), with the bench's three frames side by side and at most two other ngspice runs on the 8 cores, the focused spot's frame, 545 clocks from power-up to its code, took 167 s of ngspice analysis time on one thread, and the uniform and 16-pixel frames 132 and 148 s. The whole bench, with its exposure search and the co-simulated logic, took 8.5 CPU-minutes (user time, as GNU time gave it) and 3.8 minutes of wall time. A frame therefore costs about 2.8 CPU-minutes against the aim of 2. The same run of commit 3a2685a, before the de-integration sink's track was spaced in the bias block, gave 154, 128 and 132 s.
 
-The whole CI: the run of commit 2b427b8 (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 39.1 minutes of wall time and 253 CPU-minutes (user and system time of the whole run, as `time` gave it). The ngspice analysis time of the whole-macro benches, as each bench prints it, was 507 to 607 s for the focus bench's three frames at a corner, 516 to 648 s for the fast bench's three runs, 505 to 515 s for the over-range bench's two frames, 746 to 777 s for the linearity bench's four, 586 to 625 s for the wake-up bench's one run of two conversions, 299 to 362 s for the model bench's two frames beside 233 to 239 s of its block runs, and 344 to 383 s for each mismatch sample's two frames. The CI run of commit 1f9e182, before the fast bench and the drawn comparator, took 33.4 minutes and 214 CPU-minutes, and that of commit f8f377c 27.4 minutes and 181 CPU-minutes. The whole CI is therefore above both aims, 30 minutes on 8 cores and 100 CPU-minutes, and on a 2-core machine it would need about 127 minutes, beyond the cut-off of 120. Both shortfalls stand in `signoff/pending`.
+The whole CI: the run of commit 2b427b8 (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 39.1 minutes of wall time and 253 CPU-minutes (user and system time of the whole run, as `time` gave it). The ngspice analysis time of the whole-macro benches, as each bench prints it, was 507 to 607 s for the focus bench's three frames at a corner, 516 to 648 s for the fast bench's three runs, 505 to 515 s for the over-range bench's two frames, 746 to 777 s for the linearity bench's four, 586 to 625 s for the wake-up bench's one run of two conversions, 299 to 362 s for the model bench's two frames beside 233 to 239 s of its block runs, and 344 to 383 s for each mismatch sample's two frames. The last CI run of this design, of commit 950cec4 (which changes only how the drawings are built and the documents), gave the same figures in 33.3 minutes and 217 CPU-minutes. The CI run of commit 1f9e182, before the fast bench and the drawn comparator, took 33.4 minutes and 214 CPU-minutes, and that of commit f8f377c 27.4 minutes and 181 CPU-minutes. The whole CI is therefore above both aims, 30 minutes on 8 cores and 100 CPU-minutes, and on a 2-core machine it would need about 110 to 127 minutes, at or beyond the cut-off of 120. Both shortfalls stand in `signoff/pending`.
 
