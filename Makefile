@@ -14,6 +14,9 @@ SMOKE_DIR := $(BUILD_DIR)/smoke
 FSM_SOURCES := rtl/napix_fsm.sv
 COSIM_SOURCES := rtl/napix_fsm_cosim.sv $(FSM_SOURCES)
 COSIM_VVP := $(RTL_DIR)/napix_fsm_cosim.vvp
+# The frame benches start their first frame after a short wake-up count of their own (README, Simulation time).
+EARLY_WAKE_CLOCKS := 40
+EARLY_VVP := $(RTL_DIR)/napix_fsm_cosim_early.vvp
 LAYOUT_DIR := $(BUILD_DIR)/layout
 TILE_GDS := $(LAYOUT_DIR)/napix_tile.gds
 BIAS_GDS := $(LAYOUT_DIR)/napix_bias.gds
@@ -26,11 +29,15 @@ VVP ?= vvp
 
 all: rtl layout
 
-rtl: $(COSIM_VVP)
+rtl: $(COSIM_VVP) $(EARLY_VVP)
 
 $(COSIM_VVP): $(COSIM_SOURCES)
 	mkdir -p $(RTL_DIR)
 	$(IVERILOG) -g2012 -Wall -s napix_fsm_cosim -o $@ $(COSIM_SOURCES)
+
+$(EARLY_VVP): $(COSIM_SOURCES) Makefile
+	mkdir -p $(RTL_DIR)
+	$(IVERILOG) -g2012 -Wall -s napix_fsm_cosim -Pnapix_fsm_cosim.WAKE_CLOCKS=$(EARLY_WAKE_CLOCKS) -o $@ $(COSIM_SOURCES)
 
 # Draw every block on every call; the planted layout faults rely on it.
 layout: layout-tile layout-bias layout-integrator layout-comparator

@@ -405,7 +405,7 @@ def main():
         # run the uniform and focused frames
         print(f"model: two whole-macro frames side by side at EXP {clocks}", file=sys.stderr, flush=True)
         runs = macro_runs(clocks)
-        text = linearity.probed(bench.template("frame.sp", header, netlist))
+        text = linearity.probed(bench.frame_template("frame.sp", header, netlist))
         logs, codes = bench.run_all(frame_decks(text, netlist, runs), folder / "frames")
         transistor = {name: frames.single(codes, name) for name in runs}
         transistor_crossings = frame_crossings(logs)

@@ -438,7 +438,7 @@ def gaussian(napix, source, run):
     clocks = exposure_of(run)
     levels = gaussian_levels()
     header, netlist = str(run / "header.spice"), str(run / "cells.spice")
-    text = bench.linearity.probed(napix_bench.template("frame.sp", header, netlist))
+    text = bench.linearity.probed(napix_bench.frame_template("frame.sp", header, netlist))
     decks = {"gaussian": frames.deck(text, clocks, levels, bench.FRAME_SAVE, bench.FRAME_MEASURES)}
     print(f"records: one whole-macro frame of the Gaussian spot at EXP {clocks}, about 3 CPU-minutes", flush=True)
     logs, codes = napix_bench.run_all(decks, folder)

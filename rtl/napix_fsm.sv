@@ -3,7 +3,8 @@
 `timescale 1ns / 1ps
 
 module napix_fsm #(
-    parameter int LATENCY = 3
+    parameter int LATENCY     = 3,
+    parameter int WAKE_CLOCKS = 200
 ) (
     input  logic       CLK,
     input  logic       RST_N,
@@ -24,7 +25,6 @@ module napix_fsm #(
 
     localparam int FRAME_CLOCKS     = 1000;
     localparam int FAST_CLOCKS      = 500;
-    localparam int WAKE_CLOCKS      = 200;
     localparam int RESET_CLOCKS     = 30;
     localparam int ISOLATE_CLOCKS   = 10;
     localparam int HOLD_CLOCKS      = 4;

@@ -5,8 +5,8 @@ napix one frame of one spot
 .include $ROOT/spice/napix_top.spice
 .include $ROOT/tb/photodiode.spice
 .include $ROOT/tb/reference.spice
-.param tclk=50n trelease=2u
-.param tframe1='trelease+201*tclk' tframe='1000*tclk'
+.param tclk=50n trelease=2u wakeclocks=@WAKECLOCKS@
+.param tframe1='trelease+(wakeclocks+1)*tclk' tframe='1000*tclk'
 .param expclocks=@EXPCLOCKS@
 
 * supplies and reference, ramped from zero so that no operating point is needed; the runner sets a slower

@@ -19,6 +19,8 @@ FOCUSED_TILE = "xtop.xarray.xt0"
 FOCUSED_PLACE = 15
 FAST_FRAME_CLOCKS = 500
 FAST_EXPOSURE_MAX = 100
+# The reset falls one clock before the exposure phase, nine clocks into Isolate (tb/pixel.sp).
+RELEASE_CLOCKS = 9
 OVERRANGE_LEVEL = 20.0
 
 
@@ -120,56 +122,81 @@ def fast_frames(text):
     return once(text, "VFAST fasts 0 0\n", "VFAST fasts 0 {vddd}\n")
 
 
-def switched_spot(first, second):
-    """Photodiode lines for one spot in the first frame and another from the second frame's Reset phase on."""
-    if len(first) != PIXELS or len(second) != PIXELS:
-        raise measure.MeasureError(f"a spot needs {PIXELS} levels, not {len(first)} and {len(second)}")
+def sequence_spot(spots):
+    """Photodiode lines for one spot a frame, each taking over at the start of its frame's Reset phase."""
+    if any(len(levels) != PIXELS for levels in spots):
+        raise measure.MeasureError(f"a spot needs {PIXELS} levels, not {[len(levels) for levels in spots]}")
     sources = {}
     lines = []
-    for pixel, pair in enumerate(zip(first, second)):
-        name = sources.setdefault(pair, f"lev{len(sources)}")
+    for pixel, series in enumerate(zip(*spots)):
+        name = sources.setdefault(series, f"lev{len(sources)}")
         lines.append(f"XPD{pixel} pd{pixel} 0 {name} napix_photodiode")
-    return "\n".join([f"V{name.upper()} {name} 0 PWL(0 {early:g} {{tsecond}} {early:g} {{tsecond+10n}} {late:g})"
-                      for (early, late), name in sources.items()] + lines)
+    sources_lines = []
+    for series, name in sources.items():
+        points = [f"0 {series[0]:g}"]
+        for frame, (early, late) in enumerate(zip(series, series[1:]), 1):
+            points.append(f"{{tframe{frame + 1}}} {early:g} {{tframe{frame + 1}+10n}} {late:g}")
+        sources_lines.append(f"V{name.upper()} {name} 0 PWL({' '.join(points)})")
+    return "\n".join(sources_lines + lines)
 
 
-def second_frame(text, first, second):
-    """A frame deck of the second spot made into two fast frames, the first spot in the first, ending two clocks
-    after the second strobe."""
-    text = once(text, spot(second) + "\n", switched_spot(first, second) + "\n")
-    text = once(text, ".param tframe1='trelease+201*tclk' tframe='1000*tclk'\n",
-                ".param tframe1='trelease+201*tclk' tframe='1000*tclk'\n"
-                f".param tsecond='tframe1+{FAST_FRAME_CLOCKS}*tclk'\n.csparam tsecond={{tsecond}}\n")
-    text = once(text, ".tran 50n {tframe1+(30+", ".tran 50n {tsecond+(30+")
+def fast_sequence(text, spots):
+    """A frame deck of the last spot made into consecutive fast frames, one spot a frame, ending two clocks
+    after the last strobe."""
+    count = len(spots)
+    text = once(text, spot(spots[-1]) + "\n", sequence_spot(spots) + "\n")
+    starts = "".join(f".param tframe{frame}='tframe1+{(frame - 1) * FAST_FRAME_CLOCKS}*tclk'\n"
+                     for frame in range(2, count + 1))
+    text = once(text, ".param tframe1='trelease+(wakeclocks+1)*tclk' tframe='1000*tclk'\n",
+                ".param tframe1='trelease+(wakeclocks+1)*tclk' tframe='1000*tclk'\n"
+                f"{starts}.csparam tlast={{tframe{count}}}\n")
+    text = once(text, ".tran 50n {tframe1+(30+", f".tran 50n {{tframe{count}+(30+")
     return once(text, "* stop two clocks after the strobe rises\nstop when v(valid) > 0.8\nrun\n",
-                "* stop two clocks after the second frame's strobe rises\nstop when time > $&tsecond\nrun\n"
+                "* stop two clocks after the last frame's strobe rises\nstop when time > $&tlast\nrun\n"
                 "delete all\nstop when v(valid) > 0.8\nresume\n")
 
 
-def fast_decks(text, netlist, clocks):
-    """The uniform and the focused spot in one fast frame each, and an over-range fast frame before a focused one."""
-    if not 11 <= clocks <= FAST_EXPOSURE_MAX:
-        raise measure.MeasureError(f"an exposure of {clocks} clocks is outside the fast frames' 11 to {FAST_EXPOSURE_MAX}")
-    runs = macro_runs(clocks)
-    save, measures = drop_probe(netlist, clocks)
-    decks = {name: fast_frames(deck(text, clocks, levels, save, measures)) for name, (clocks, levels) in runs.items()}
-    save, measures = drop_probe(netlist, clocks, FAST_FRAME_CLOCKS)
-    focused = runs["lit4"][1]
-    decks["recovery"] = second_frame(fast_frames(deck(text, clocks, focused, save, measures)),
-                                     [OVERRANGE_LEVEL] * PIXELS, focused)
-    return decks
+def fast_level(clocks, drop):
+    """Photocurrent in nA of a focused pixel for a 0.6 V drop at the fast frames' longest exposure.
+
+    The pixel bench found a drop at 16 nA after clocks of exposure counted from Isolate. The photodiode
+    integrates from the reset's release, RELEASE_CLOCKS into Isolate, and the charge for a given drop does
+    not depend on the rate at which it comes.
+    """
+    if not RELEASE_CLOCKS < clocks <= 400 or not 0.3 < drop < 0.9:
+        raise measure.MeasureError(f"a drop of {drop} V after {clocks} clocks is no exposure search's answer")
+    return 16.0 * exposure.TARGET / drop * (clocks - RELEASE_CLOCKS) / (FAST_EXPOSURE_MAX - RELEASE_CLOCKS)
+
+
+def fast_runs(level):
+    """The focused spot after an over-range frame, and focused, focused, uniform in consecutive fast frames."""
+    focused = lit(CENTRE, level)
+    uniform = [level * len(CENTRE) / PIXELS] * PIXELS
+    return {"recovery": [[OVERRANGE_LEVEL] * PIXELS, focused], "steady": [focused, focused, uniform]}
+
+
+def fast_decks(text, netlist, level):
+    """Fast frames at EXP 100, where Idle is shortest, each run probing the drop of its second frame."""
+    save, measures = drop_probe(netlist, FAST_EXPOSURE_MAX, FAST_FRAME_CLOCKS)
+    return {name: fast_sequence(fast_frames(deck(text, FAST_EXPOSURE_MAX, spots[-1], save, measures)), spots)
+            for name, spots in fast_runs(level).items()}
 
 
 def fast(logs, codes):
-    """Codes, ratio and recovery of the fast frames, with each run's analysis time."""
-    if len(codes["recovery"]) != 2:
-        raise measure.MeasureError(f"the recovery run strobed {len(codes['recovery'])} codes, not two")
-    values = {"uniform_code": str(single(codes, "lit64")), "focused_code": str(single(codes, "lit4")),
+    """Codes, ratio and recovery of the fast frames, with each run's analysis time.
+
+    The ratio takes the steady run's second and third frames, which each follow a fast frame; the
+    recovery compares the focused frame after an over-range frame with the focused frame after a focused one.
+    """
+    for name, count in (("recovery", 2), ("steady", 3)):
+        if len(codes[name]) != count:
+            raise measure.MeasureError(f"the {name} run strobed {len(codes[name])} codes, not {count}")
+    values = {"uniform_code": str(codes["steady"][2]), "focused_code": str(codes["steady"][1]),
               "overrange_code": str(codes["recovery"][0]), "after_overrange_code": str(codes["recovery"][1])}
     result = measure.fast(values)
-    result["focused_drop_v"] = measure.number(measure.figures(logs["lit4"]), "focused_drop_v")
+    result["focused_drop_v"] = measure.number(measure.figures(logs["steady"]), "focused_drop_v")
     result["after_overrange_drop_v"] = measure.number(measure.figures(logs["recovery"]), "focused_drop_v")
-    for name in ("lit64", "lit4", "recovery"):
+    for name in ("recovery", "steady"):
         result[f"{name}_analysis_s"] = bench.analysis_seconds({name: logs[name]})
     return values, result
 
@@ -213,13 +240,14 @@ def measured(bench_name, folder, header, netlist):
     if bench_name == "wakeup":
         return wakeup(folder, header, netlist)
     runs, judge, focused = BENCHES[bench_name]
-    text = bench.template("frame.sp", header, netlist)
+    text = bench.frame_template("frame.sp", header, netlist)
     extra = {}
     if focused:
-        clocks, _ = exposure.focused_exposure(header, netlist, folder / "exposure")
+        clocks, drop = exposure.focused_exposure(header, netlist, folder / "exposure")
         extra["exposure_clocks"] = clocks
         if bench_name == "fast":
-            decks = fast_decks(text, netlist, clocks)
+            extra["fast_level_na"] = fast_level(clocks, drop)
+            decks = fast_decks(text, netlist, extra["fast_level_na"])
         else:
             save, measures = drop_probe(netlist, clocks)
             decks = {name: deck(text, clocks, levels, save, measures) for name, (clocks, levels) in runs(clocks).items()}

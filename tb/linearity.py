@@ -9,7 +9,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import frames  # noqa: E402
 import napix_measure as measure  # noqa: E402
-from napix_bench import analysis_seconds, inline, netlist_cells, run, run_all, storage_node, template  # noqa: E402
+from napix_bench import analysis_seconds, frame_template, inline, netlist_cells, run, run_all, storage_node  # noqa: E402
 
 CLOCK = 50e-9
 DEINT_NOMINAL = 2.125e-6
@@ -263,7 +263,7 @@ def main():
         print(f"exposure_clocks = {clocks}")
         for fraction, level in zip(POINTS, photo):
             print(f"photo{round(fraction * 100)}_na = {level:.4f}")
-        values = uniform_frames(folder, probed(template("frame.sp", header, netlist)), clocks, photo)
+        values = uniform_frames(folder, probed(frame_template("frame.sp", header, netlist)), clocks, photo)
         for name in sorted(values):
             print(f"{name} = {values[name]}")
         for name, value in {**measure.linearity(values), **point_errors(values)}.items():

@@ -14,6 +14,9 @@ import napix_measure as measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build" / "rtl" / "napix_fsm_cosim.vvp"
+# the same FSM with the frame benches' short wake-up count (Makefile, EARLY_WAKE_CLOCKS)
+EARLY = ROOT / "build" / "rtl" / "napix_fsm_cosim_early.vvp"
+EARLY_WAKE_CLOCKS = 40
 LEAF_CELLS = ("napix_tile", "napix_bias", "napix_vref", "napix_integrator", "napix_comparator",
               "napix_steer", "napix_shift_up", "napix_shift_down")
 FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|^error:|simulation\(s\) aborted|Timestep too small|measure .* failed|no such vector")
@@ -114,12 +117,42 @@ def netlist_cells(netlist, cells=LEAF_CELLS):
     return found
 
 
-def template(name, header, netlist, folder="tb"):
-    """A deck with the sign-off header and netlist in, the project's own levels read in."""
+def template(name, header, netlist, folder="tb", logic=COSIM):
+    """A deck with the sign-off header and netlist in, the project's own levels read in.
+
+    logic is the co-simulated FSM that the deck's copy of the top level runs: the product's, or EARLY.
+    """
     skip = set(netlist_cells(netlist))
     text = "\n".join(inline(ROOT / folder / name, ROOT, skip))
-    text = text.replace(str(COSIM), "./napix_fsm_cosim.vvp")
+    if logic not in (COSIM, EARLY):
+        raise measure.MeasureError(f"{logic} is not one of the co-simulated FSM builds")
+    text = text.replace(str(COSIM), f"./{logic.name}")
     return text.replace("@HEADER@", header).replace("@NETLIST@", netlist)
+
+
+def product_wake_clocks(source=ROOT / "rtl" / "napix_fsm.sv"):
+    """The wake-up count of the product's FSM, read from its RTL."""
+    found = re.findall(r"parameter\s+int\s+WAKE_CLOCKS\s*=\s*(\d+)", pathlib.Path(source).read_text())
+    if len(found) != 1:
+        raise measure.MeasureError(f"{source} gives its wake-up count {len(found)} times, not once")
+    return int(found[0])
+
+
+def frame_template(name, header, netlist, logic=None):
+    """A frame deck whose copy of the top level starts its first frame after the short wake-up count.
+
+    NAPIX_FRAME_LOGIC=product runs the same deck on the product's FSM and count, to compare the codes.
+    """
+    if logic is None:
+        choice = os.environ.get("NAPIX_FRAME_LOGIC", "early")
+        if choice not in ("early", "product"):
+            raise measure.MeasureError(f"NAPIX_FRAME_LOGIC is {choice!r}, not early or product")
+        logic = EARLY if choice == "early" else COSIM
+    clocks = EARLY_WAKE_CLOCKS if logic == EARLY else product_wake_clocks()
+    text = template(name, header, netlist, logic=logic)
+    if text.count("@WAKECLOCKS@") != 1:
+        raise measure.MeasureError(f"{name} does not name its wake-up count once")
+    return text.replace("@WAKECLOCKS@", str(clocks))
 
 
 def exposure_bits(clocks):
@@ -195,9 +228,12 @@ def attempt(deck, name, folder):
 def run(deck, name, folder):
     """One ngspice run in a folder of its own; its log text, or an error if it failed."""
     folder.mkdir(parents=True, exist_ok=True)
-    cosim = folder / COSIM.name
-    if not cosim.exists():
-        cosim.symlink_to(COSIM)
+    for logic in (COSIM, EARLY):
+        if not logic.exists():
+            raise measure.MeasureError(f"the co-simulated FSM {logic} is not built")
+        link = folder / logic.name
+        if not link.exists():
+            link.symlink_to(logic)
     log = folder / f"{name}.log"
     text, failed = attempt(deck, name, folder)
     retry = slower_ramp(deck, text) if failed else None

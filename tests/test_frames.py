@@ -269,93 +269,144 @@ def test_frame_deck_runs_normal_frames():
 
 
 def test_fast_decks_raise_fast_in_every_run():
-    decks = frames.fast_decks(frame_template(), CASES / "netlist_tile_flat.spice", 59)
-    assert sorted(decks) == ["lit4", "lit64", "recovery"]
+    decks = frames.fast_decks(frame_template(), CASES / "netlist_tile_flat.spice", 8.8)
+    assert sorted(decks) == ["recovery", "steady"]
     for text in decks.values():
         assert "VFAST fasts 0 {vddd}\n" in text and "VFAST fasts 0 0\n" not in text
         assert not any(mark in text for mark in ("@SPOT@", "@SAVE@", "@MEASURE@", "@EXPBITS@", "@EXPCLOCKS@"))
+        assert ".param expclocks=100\n" in text
 
 
-def test_fast_single_frames_are_the_focus_frames_with_fast_high():
-    netlist = CASES / "netlist_tile_flat.spice"
-    decks = frames.fast_decks(frame_template(), netlist, 59)
-    save, measures = frames.drop_probe(netlist, 59)
-    for name, (clocks, levels) in frames.macro_runs(59).items():
-        plain = frames.deck(frame_template(), clocks, levels, save, measures)
-        assert decks[name] == plain.replace("VFAST fasts 0 0\n", "VFAST fasts 0 {vddd}\n")
-
-
-def test_recovery_deck_switches_the_spot_at_the_second_frame():
-    text = frames.fast_decks(frame_template(), CASES / "netlist_tile_flat.spice", 59)["recovery"]
-    assert ".param tsecond='tframe1+500*tclk'\n.csparam tsecond={tsecond}\n" in text
-    assert "VLEV0 lev0 0 PWL(0 20 {tsecond} 20 {tsecond+10n} 0)" in text
-    assert "VLEV1 lev1 0 PWL(0 20 {tsecond} 20 {tsecond+10n} 16)" in text
+def test_steady_run_holds_three_consecutive_fast_frames():
+    text = frames.fast_decks(frame_template(), CASES / "netlist_tile_flat.spice", 8.8)["steady"]
+    assert ".param tframe2='tframe1+500*tclk'\n.param tframe3='tframe1+1000*tclk'\n.csparam tlast={tframe3}\n" in text
+    assert "VLEV0 lev0 0 PWL(0 0 {tframe2} 0 {tframe2+10n} 0 {tframe3} 0 {tframe3+10n} 0.55)" in text
+    assert "VLEV1 lev1 0 PWL(0 8.8 {tframe2} 8.8 {tframe2+10n} 8.8 {tframe3} 8.8 {tframe3+10n} 0.55)" in text
     lit = [line.split()[3] for line in text.splitlines() if line.startswith("XPD")]
     assert len(lit) == 64 and [pixel for pixel, name in enumerate(lit) if name == "lev1"] == [27, 28, 35, 36]
-    assert ".tran 50n {tsecond+(30+expclocks+5+64+262+2)*tclk} 0 5n uic" in text
-    assert "stop when time > $&tsecond\nrun\ndelete all\nstop when v(valid) > 0.8\nresume\n" in text
-    assert "tstart + 538*tclk" in text and "tstart + 591*tclk" in text
+    assert ".tran 50n {tframe3+(30+expclocks+5+64+262+2)*tclk} 0 5n uic" in text
+    assert "stop when time > $&tlast\nrun\ndelete all\nstop when v(valid) > 0.8\nresume\n" in text
+    # the drop probe reads the second frame, 500 clocks after the first
+    assert "tstart + 538*tclk" in text and "tstart + 632*tclk" in text
 
 
-def test_switched_spot_keeps_one_source_a_pair_of_levels():
-    lines = frames.switched_spot([20.0] * 64, [0.0] * 32 + [1.0] * 32).splitlines()
-    assert lines[:2] == ["VLEV0 lev0 0 PWL(0 20 {tsecond} 20 {tsecond+10n} 0)",
-                         "VLEV1 lev1 0 PWL(0 20 {tsecond} 20 {tsecond+10n} 1)"]
+def test_recovery_run_follows_an_over_range_frame_with_the_focused_spot():
+    text = frames.fast_decks(frame_template(), CASES / "netlist_tile_flat.spice", 8.8)["recovery"]
+    assert ".param tframe2='tframe1+500*tclk'\n.csparam tlast={tframe2}\n" in text and "tframe3" not in text
+    assert "VLEV0 lev0 0 PWL(0 20 {tframe2} 20 {tframe2+10n} 0)" in text
+    assert "VLEV1 lev1 0 PWL(0 20 {tframe2} 20 {tframe2+10n} 8.8)" in text
+
+
+def test_sequence_spot_keeps_one_source_a_series_of_levels():
+    lines = frames.sequence_spot([[20.0] * 64, [0.0] * 32 + [1.0] * 32]).splitlines()
+    assert lines[:2] == ["VLEV0 lev0 0 PWL(0 20 {tframe2} 20 {tframe2+10n} 0)",
+                         "VLEV1 lev1 0 PWL(0 20 {tframe2} 20 {tframe2+10n} 1)"]
     assert lines[2] == "XPD0 pd0 0 lev0 napix_photodiode" and lines[-1] == "XPD63 pd63 0 lev1 napix_photodiode"
 
 
-def test_switched_spot_needs_every_pixel():
+def test_sequence_spot_needs_every_pixel():
     with pytest.raises(measure.MeasureError, match="64 levels"):
-        frames.switched_spot([20.0] * 64, [0.0] * 63)
+        frames.sequence_spot([[20.0] * 64, [0.0] * 63])
 
 
-@pytest.mark.parametrize("clocks", [10, 101, 400])
-def test_fast_exposure_outside_the_clamp_fails(clocks):
-    with pytest.raises(measure.MeasureError, match="outside the fast frames"):
-        frames.fast_decks(frame_template(), CASES / "netlist_tile_flat.spice", clocks)
+def test_fast_level_known_answer():
+    # 16 nA reach 0.6 V 50 clocks after the reset's release at EXP 59, so EXP 100 (91 clocks) needs 16 * 50 / 91
+    assert frames.fast_level(59, 0.6) == pytest.approx(8.7912, abs=1e-4)
+    # a deeper drop at the search's exposure asks for less light
+    assert frames.fast_level(59, 0.612) == pytest.approx(8.7912 * 0.6 / 0.612, abs=1e-4)
+    assert frames.fast_level(63, 0.6) > frames.fast_level(55, 0.6)
 
 
-@pytest.mark.parametrize("old", ["VFAST fasts 0 0\n", "stop when v(valid) > 0.8\n", ".tran 50n {tframe1+(30+"])
+@pytest.mark.parametrize("clocks, drop", [(9, 0.6), (401, 0.6), (59, 0.0), (59, 1.2)])
+def test_fast_level_of_no_search_answer_fails(clocks, drop):
+    with pytest.raises(measure.MeasureError, match="no exposure search"):
+        frames.fast_level(clocks, drop)
+
+
+@pytest.mark.parametrize("old", ["VFAST fasts 0 0\n", "stop when v(valid) > 0.8\n", ".tran 50n {tframe1+(30+",
+                                 ".param tframe1='trelease+(wakeclocks+1)*tclk' tframe='1000*tclk'\n"])
 def test_fast_decks_on_a_changed_template_fail(old):
     text = frame_template().replace(old, "")
     with pytest.raises(measure.MeasureError, match="not once"):
-        frames.fast_decks(text, CASES / "netlist_tile_flat.spice", 59)
+        frames.fast_decks(text, CASES / "netlist_tile_flat.spice", 8.8)
 
 
 def fast_logs(drop="focused_drop_v = 0.598\n", later="focused_drop_v = 0.597\n"):
-    return {"lit64": "Total analysis time (seconds) = 130.5\n",
-            "lit4": f"{drop}Total analysis time (seconds) = 160.0\n",
+    return {"steady": f"{drop}Total analysis time (seconds) = 400.5\n",
             "recovery": f"{later}Total analysis time (seconds) = 320.25\n"}
 
 
+def fast_codes(recovery=(255, 140), steady=(141, 141, 11)):
+    return {"recovery": list(recovery), "steady": list(steady)}
+
+
 def test_fast_known_answer():
-    values, result = frames.fast(fast_logs(), {"lit64": [11], "lit4": [141], "recovery": [255, 140]})
+    values, result = frames.fast(fast_logs(), fast_codes(steady=(142, 141, 11)))
     assert values == {"uniform_code": "11", "focused_code": "141", "overrange_code": "255", "after_overrange_code": "140"}
     assert result["ratio"] == pytest.approx(141 / 11) and result["recovery_lsb"] == -1
     assert result["focused_drop_v"] == pytest.approx(0.598) and result["after_overrange_drop_v"] == pytest.approx(0.597)
-    assert (result["lit64_analysis_s"], result["lit4_analysis_s"], result["recovery_analysis_s"]) == (130.5, 160.0, 320.25)
+    assert (result["steady_analysis_s"], result["recovery_analysis_s"]) == (400.5, 320.25)
 
 
 def test_fast_frames_in_the_recovery_run_keep_their_order():
     # the over-range frame comes first; the other order has no full-scale first frame
     with pytest.raises(measure.MeasureError, match="not full scale"):
-        frames.fast(fast_logs(), {"lit64": [11], "lit4": [141], "recovery": [140, 255]})
+        frames.fast(fast_logs(), fast_codes(recovery=(140, 255)))
 
 
-@pytest.mark.parametrize("strobes", [[255], [255, 140, 141]])
-def test_fast_recovery_run_needs_two_strobes(strobes):
-    with pytest.raises(measure.MeasureError, match="not two"):
-        frames.fast(fast_logs(), {"lit64": [11], "lit4": [141], "recovery": strobes})
+def test_fast_ratio_takes_the_frames_after_a_fast_frame():
+    # the steady run's first focused frame follows the wake-up, not a fast frame, and is not judged
+    _, result = frames.fast(fast_logs(), fast_codes(steady=(120, 141, 11)))
+    assert result["code_focused"] == 141 and result["recovery_lsb"] == -1
+
+
+@pytest.mark.parametrize("recovery, steady", [((255,), (141, 141, 11)), ((255, 140, 141), (141, 141, 11)),
+                                               ((255, 140), (141, 11)), ((255, 140), (141, 141, 11, 12))])
+def test_fast_runs_need_their_strobes(recovery, steady):
+    with pytest.raises(measure.MeasureError, match="strobed"):
+        frames.fast(fast_logs(), fast_codes(recovery, steady))
 
 
 @pytest.mark.parametrize("drop, later", [("", "focused_drop_v = 0.6\n"), ("focused_drop_v = 0.6\n", "focused_drop_v = x\n")])
 def test_fast_missing_or_garbled_drop_fails(drop, later):
     with pytest.raises(measure.MeasureError, match="focused_drop_v"):
-        frames.fast(fast_logs(drop, later), {"lit64": [11], "lit4": [141], "recovery": [255, 140]})
+        frames.fast(fast_logs(drop, later), fast_codes())
 
 
 def test_fast_missing_analysis_time_fails():
     logs = fast_logs()
     logs["recovery"] = "focused_drop_v = 0.597\n"
     with pytest.raises(measure.MeasureError, match="analysis time"):
-        frames.fast(logs, {"lit64": [11], "lit4": [141], "recovery": [255, 140]})
+        frames.fast(logs, fast_codes())
+
+
+# the frame benches' own copy of the top level
+def test_frame_template_runs_the_early_fsm_by_default(monkeypatch):
+    monkeypatch.delenv("NAPIX_FRAME_LOGIC", raising=False)
+    text = napix_bench.frame_template("frame.sp", "header.spice", str(CASES / "netlist_known.spice"))
+    assert 'sim_args=["./napix_fsm_cosim_early.vvp"]' in text and "napix_fsm_cosim.vvp" not in text
+    assert ".param tclk=50n trelease=2u wakeclocks=40\n" in text and "@WAKECLOCKS@" not in text
+
+
+def test_frame_template_runs_the_product_fsm_on_request(monkeypatch):
+    monkeypatch.setenv("NAPIX_FRAME_LOGIC", "product")
+    text = napix_bench.frame_template("frame.sp", "header.spice", str(CASES / "netlist_known.spice"))
+    assert 'sim_args=["./napix_fsm_cosim.vvp"]' in text and "early" not in text
+    assert f"wakeclocks={napix_bench.product_wake_clocks()}\n" in text
+
+
+def test_frame_template_refuses_an_unknown_logic(monkeypatch):
+    monkeypatch.setenv("NAPIX_FRAME_LOGIC", "fast")
+    with pytest.raises(measure.MeasureError, match="not early or product"):
+        napix_bench.frame_template("frame.sp", "header.spice", str(CASES / "netlist_known.spice"))
+
+
+def test_product_wake_count_is_read_from_the_rtl():
+    count = napix_bench.product_wake_clocks()
+    assert 150 <= count <= 200 and count != napix_bench.EARLY_WAKE_CLOCKS
+
+
+@pytest.mark.parametrize("name", ["fsm_wake_twice.sv", "codes_garbled.txt"])
+def test_product_wake_count_given_twice_or_never_fails(name):
+    with pytest.raises(measure.MeasureError, match="wake-up count"):
+        napix_bench.product_wake_clocks(CASES / name)

@@ -216,7 +216,7 @@ def test_wrong_frame_crossing_fails(text):
 
 
 def test_frames_probe_deint_and_cmp():
-    text = napix_bench.template("frame.sp", "header.spice", str(CASES / "netlist_known.spice"))
+    text = napix_bench.frame_template("frame.sp", "header.spice", str(CASES / "netlist_known.spice"))
     deck = frames.deck(text, 58, [1.0] * model.PIXELS, bench.FRAME_SAVE, bench.FRAME_MEASURES)
     assert "v(xtop.deint)" in deck and "v(xtop.cmp)" in deck and "deint_to_cmp_clocks" in deck
     assert "@" not in deck and ".param expclocks=58" in deck
@@ -229,7 +229,7 @@ def test_frame_crossing_starts_after_ready():
 
 
 def test_only_the_focused_frame_probes_the_drop():
-    text = napix_bench.template("frame.sp", "header.spice", str(CASES / "netlist_known.spice"))
+    text = napix_bench.frame_template("frame.sp", "header.spice", str(CASES / "netlist_known.spice"))
     decks = bench.frame_decks(text, str(CASES / "netlist_tile_flat.spice"), bench.macro_runs(61))
     assert sorted(decks) == ["lit4", "lit64"]
     assert "focused_drop_v" in decks["lit4"] and "focused_drop_v" not in decks["lit64"]
@@ -520,7 +520,7 @@ def test_unopened_ends_fails():
 @pytest.mark.parametrize("name", GARBLED)
 def test_template_refuses_garbled_netlist(name):
     with pytest.raises(measure.MeasureError):
-        napix_bench.template("frame.sp", "header.spice", str(CASES / name))
+        napix_bench.frame_template("frame.sp", "header.spice", str(CASES / name))
 
 
 @pytest.mark.parametrize("name", GARBLED)
@@ -572,7 +572,7 @@ def test_rest_clocks_known_answer():
 
 
 def test_frames_probe_the_line_and_the_sink():
-    text = linearity.probed(napix_bench.template("frame.sp", "header.spice", str(CASES / "netlist_known.spice")))
+    text = linearity.probed(napix_bench.frame_template("frame.sp", "header.spice", str(CASES / "netlist_known.spice")))
     deck = frames.deck(text, 58, [1.0] * model.PIXELS, bench.FRAME_SAVE, bench.FRAME_MEASURES)
     assert "VPSLA SLA SLA_PROBE 0" in deck and "VPDEINT IDEINT IDEINT_PROBE 0" in deck
     assert "i(v.xtop.vpsla)" in deck and "window_isum_na" in deck and "deint_ideint_ua" in deck
