@@ -19,10 +19,11 @@ TILE_GDS := $(LAYOUT_DIR)/napix_tile.gds
 BIAS_GDS := $(LAYOUT_DIR)/napix_bias.gds
 INTEGRATOR_GDS := $(LAYOUT_DIR)/napix_integrator.gds
 COMPARATOR_GDS := $(LAYOUT_DIR)/napix_comparator.gds
+STEER_GDS := $(LAYOUT_DIR)/napix_steer.gds
 FSM_DIR := $(BUILD_DIR)/fsm
 VVP ?= vvp
 
-.PHONY: all rtl layout layout-tile layout-bias layout-integrator layout-comparator plot plots lint smoke fsm flow clean
+.PHONY: all rtl layout layout-tile layout-bias layout-integrator layout-comparator layout-steer plot plots lint smoke fsm flow clean
 
 all: rtl layout
 
@@ -33,7 +34,7 @@ $(COSIM_VVP): $(COSIM_SOURCES)
 	$(IVERILOG) -g2012 -Wall -s napix_fsm_cosim -o $@ $(COSIM_SOURCES)
 
 # Draw every block on every call; the planted layout faults rely on it.
-layout: layout-tile layout-bias layout-integrator layout-comparator
+layout: layout-tile layout-bias layout-integrator layout-comparator layout-steer
 
 # The kit's PCell library writes and then deletes a fixed file name in the temporary folder as it
 # loads, so two drawings run at once (planted faults build side by side) remove each other's file.
@@ -52,12 +53,16 @@ layout-integrator:
 layout-comparator:
 	$(DRAW) layout/napix_comparator.py $(COMPARATOR_GDS)
 
+layout-steer:
+	$(DRAW) layout/napix_steer.py $(STEER_GDS)
+
 # the committed plots of the drawn blocks
 plot: layout
 	$(KLAYOUT) -zz -rd gds=$(TILE_GDS) -rd png=doc/tile.png -rd size=700 -r layout/plot.py
 	$(KLAYOUT) -zz -rd gds=$(BIAS_GDS) -rd png=doc/bias.png -rd size=700 -r layout/plot.py
 	$(KLAYOUT) -zz -rd gds=$(INTEGRATOR_GDS) -rd png=doc/integrator.png -rd size=700 -r layout/plot.py
 	$(KLAYOUT) -zz -rd gds=$(COMPARATOR_GDS) -rd png=doc/comparator.png -rd size=700 -r layout/plot.py
+	$(KLAYOUT) -zz -rd gds=$(STEER_GDS) -rd png=doc/steer.png -rd size=500 -r layout/plot.py
 
 # the datasheet's curves, drawn from the focus bench of a sign-off run
 FOCUS_RESULTS ?= $(BUILD_DIR)/signoff/napix/spec/focus
@@ -110,6 +115,7 @@ test: requirements rtl layout
 	signoff run signoff/napix_bias.toml
 	signoff run signoff/napix_integrator.toml
 	signoff run signoff/napix_comparator.toml
+	signoff run signoff/napix_steer.toml
 	signoff run signoff/napix_macro.toml
 	signoff run signoff/napix.toml
 

@@ -60,8 +60,4 @@ XMSE1 IDEINT E SUM VSS sg13_hv_nmos w=1u l=0.45u
 XMSE2 IDEINT EB SUM VDDA sg13_hv_pmos w=1u l=0.4u
 XMSF1 IDEINT F OUT VSS sg13_hv_nmos w=1u l=0.45u
 XMSF2 IDEINT FB OUT VDDA sg13_hv_pmos w=1u l=0.4u
-* estimated wire loads
-XCWS SUM VSS cparasitic c=30f $ SUM strap to the integrator
-XCWO OUT VSS cparasitic c=30f $ OUT strap
-XCWI IDEINT VSS cparasitic c=20f $ sink strap from the bias block
 .ends napix_steer

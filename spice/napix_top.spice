@@ -34,4 +34,6 @@ XARRAY VDDA VSS VRST SLA RSTL SHL
 + PD32 PD33 PD34 PD35 PD36 PD37 PD38 PD39 PD40 PD41 PD42 PD43 PD44 PD45 PD46 PD47
 + PD48 PD49 PD50 PD51 PD52 PD53 PD54 PD55 PD56 PD57 PD58 PD59 PD60 PD61 PD62 PD63 napix_array
 XCONV VDDA VSS VCM SLA IDEINT IBINT IBCMP AZH AZL INTH INTL DEINTH DEINTL PDH PDL CMPA napix_converter
+* estimated wire load between the blocks
+XCWI IDEINT VSS cparasitic c=20f $ sink strap from the bias block to the steering block
 .ends napix_top
