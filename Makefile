@@ -19,10 +19,14 @@ TILE_GDS := $(LAYOUT_DIR)/napix_tile.gds
 BIAS_GDS := $(LAYOUT_DIR)/napix_bias.gds
 INTEGRATOR_GDS := $(LAYOUT_DIR)/napix_integrator.gds
 COMPARATOR_GDS := $(LAYOUT_DIR)/napix_comparator.gds
+VREF_GDS := $(LAYOUT_DIR)/napix_vref.gds
+SHIFT_UP_GDS := $(LAYOUT_DIR)/napix_shift_up.gds
+SHIFT_DOWN_GDS := $(LAYOUT_DIR)/napix_shift_down.gds
 FSM_DIR := $(BUILD_DIR)/fsm
 VVP ?= vvp
 
-.PHONY: all rtl layout layout-tile layout-bias layout-integrator layout-comparator plot plots lint smoke fsm flow clean
+.PHONY: all rtl layout layout-tile layout-bias layout-integrator layout-comparator layout-vref layout-shift-up
+.PHONY: layout-shift-down plot plots lint smoke fsm flow clean
 
 all: rtl layout
 
@@ -33,7 +37,7 @@ $(COSIM_VVP): $(COSIM_SOURCES)
 	$(IVERILOG) -g2012 -Wall -s napix_fsm_cosim -o $@ $(COSIM_SOURCES)
 
 # Draw every block on every call; the planted layout faults rely on it.
-layout: layout-tile layout-bias layout-integrator layout-comparator
+layout: layout-tile layout-bias layout-integrator layout-comparator layout-vref layout-shift-up layout-shift-down
 
 # The kit's PCell library writes and then deletes a fixed file name in the temporary folder as it
 # loads, so two drawings run at once (planted faults build side by side) remove each other's file.
@@ -52,12 +56,24 @@ layout-integrator:
 layout-comparator:
 	$(DRAW) layout/napix_comparator.py $(COMPARATOR_GDS)
 
+layout-vref:
+	$(DRAW) layout/napix_vref.py $(VREF_GDS)
+
+layout-shift-up:
+	$(DRAW) layout/napix_shift_up.py $(SHIFT_UP_GDS)
+
+layout-shift-down:
+	$(DRAW) layout/napix_shift_down.py $(SHIFT_DOWN_GDS)
+
 # the committed plots of the drawn blocks
 plot: layout
 	$(KLAYOUT) -zz -rd gds=$(TILE_GDS) -rd png=doc/tile.png -rd size=700 -r layout/plot.py
 	$(KLAYOUT) -zz -rd gds=$(BIAS_GDS) -rd png=doc/bias.png -rd size=700 -r layout/plot.py
 	$(KLAYOUT) -zz -rd gds=$(INTEGRATOR_GDS) -rd png=doc/integrator.png -rd size=700 -r layout/plot.py
 	$(KLAYOUT) -zz -rd gds=$(COMPARATOR_GDS) -rd png=doc/comparator.png -rd size=700 -r layout/plot.py
+	$(KLAYOUT) -zz -rd gds=$(VREF_GDS) -rd png=doc/vref.png -rd size=500 -r layout/plot.py
+	$(KLAYOUT) -zz -rd gds=$(SHIFT_UP_GDS) -rd png=doc/shift_up.png -rd size=500 -r layout/plot.py
+	$(KLAYOUT) -zz -rd gds=$(SHIFT_DOWN_GDS) -rd png=doc/shift_down.png -rd size=400 -r layout/plot.py
 
 # the datasheet's curves, drawn from the focus bench of a sign-off run
 FOCUS_RESULTS ?= $(BUILD_DIR)/signoff/napix/spec/focus
@@ -110,6 +126,9 @@ test: requirements rtl layout
 	signoff run signoff/napix_bias.toml
 	signoff run signoff/napix_integrator.toml
 	signoff run signoff/napix_comparator.toml
+	signoff run signoff/napix_vref.toml
+	signoff run signoff/napix_shift_up.toml
+	signoff run signoff/napix_shift_down.toml
 	signoff run signoff/napix_macro.toml
 	signoff run signoff/napix.toml
 
