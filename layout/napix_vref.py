@@ -71,10 +71,10 @@ def reach(net, y):
     trunk_span[net] = (min(low, y), max(high, y))
 
 
-def to_trunk(cell, net, x, y, layer="Metal2"):
+def to_trunk(cell, net, x, y):
     """Carry a point on Metal1 to the net's trunk along Metal2."""
     canvas.via(cell, 1, x, y, 0.4)
-    canvas.box(cell, layer, x - 0.2, y - 0.2, TRUNK_X[net] + 0.2, y + 0.2)
+    canvas.box(cell, "Metal2", x - 0.2, y - 0.2, TRUNK_X[net] + 0.2, y + 0.2)
     canvas.via(cell, 2, TRUNK_X[net], y, 0.4)
     reach(net, y)
 
