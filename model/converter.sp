@@ -37,6 +37,8 @@ XREF vdda irefd iref napix_reference
 IREF irefd 0 10u
 XBIAS vdda 0 iref pdh pdl vrst pedl ideint ibint ibcmp napix_bias
 XCVRST vrst 0 cparasitic c=1p
+* sink strap from the bias block to the steering block, as in napix_top
+XCWI ideint 0 cparasitic c=20f
 
 * array line with the summing-line load. The pedestal sink draws from the line as in the macro, where the
 * drawn bias block couples its node to the de-integration sink's; held off the line, it left every conversion
