@@ -19,8 +19,6 @@ FOCUSED_TILE = "xtop.xarray.xt0"
 FOCUSED_PLACE = 15
 FAST_FRAME_CLOCKS = 500
 FAST_EXPOSURE_MAX = 100
-# The reset falls one clock before the exposure phase, nine clocks into Isolate (tb/pixel.sp).
-RELEASE_CLOCKS = 9
 OVERRANGE_LEVEL = 20.0
 
 
@@ -159,13 +157,12 @@ def fast_sequence(text, spots):
 def fast_level(clocks, drop):
     """Photocurrent in nA of a focused pixel for a 0.6 V drop at the fast frames' longest exposure.
 
-    The pixel bench found a drop at 16 nA after clocks of exposure counted from Isolate. The photodiode
-    integrates from the reset's release, RELEASE_CLOCKS into Isolate, and the charge for a given drop does
-    not depend on the rate at which it comes.
+    The pixel bench found a drop at 16 nA after clocks of exposure. The drop grows with the exposure
+    counted from the start of Isolate, as the search counts it, so the level scales with the exposures' ratio.
     """
-    if not RELEASE_CLOCKS < clocks <= 400 or not 0.3 < drop < 0.9:
+    if not 11 <= clocks <= 400 or not 0.3 < drop < 0.9:
         raise measure.MeasureError(f"a drop of {drop} V after {clocks} clocks is no exposure search's answer")
-    return 16.0 * exposure.TARGET / drop * (clocks - RELEASE_CLOCKS) / (FAST_EXPOSURE_MAX - RELEASE_CLOCKS)
+    return 16.0 * exposure.TARGET / drop * clocks / FAST_EXPOSURE_MAX
 
 
 def fast_runs(level):

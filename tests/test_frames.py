@@ -310,14 +310,14 @@ def test_sequence_spot_needs_every_pixel():
 
 
 def test_fast_level_known_answer():
-    # 16 nA reach 0.6 V 50 clocks after the reset's release at EXP 59, so EXP 100 (91 clocks) needs 16 * 50 / 91
-    assert frames.fast_level(59, 0.6) == pytest.approx(8.7912, abs=1e-4)
+    # 16 nA reach 0.6 V at EXP 59, so EXP 100 needs 16 * 59 / 100
+    assert frames.fast_level(59, 0.6) == pytest.approx(9.44, abs=1e-9)
     # a deeper drop at the search's exposure asks for less light
-    assert frames.fast_level(59, 0.612) == pytest.approx(8.7912 * 0.6 / 0.612, abs=1e-4)
+    assert frames.fast_level(59, 0.612) == pytest.approx(9.44 * 0.6 / 0.612, abs=1e-9)
     assert frames.fast_level(63, 0.6) > frames.fast_level(55, 0.6)
 
 
-@pytest.mark.parametrize("clocks, drop", [(9, 0.6), (401, 0.6), (59, 0.0), (59, 1.2)])
+@pytest.mark.parametrize("clocks, drop", [(10, 0.6), (401, 0.6), (59, 0.0), (59, 1.2)])
 def test_fast_level_of_no_search_answer_fails(clocks, drop):
     with pytest.raises(measure.MeasureError, match="no exposure search"):
         frames.fast_level(clocks, drop)
