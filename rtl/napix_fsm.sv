@@ -3,7 +3,11 @@
 `timescale 1ns / 1ps
 
 module napix_fsm #(
-    parameter int LATENCY = 3
+    parameter int LATENCY = 3,
+    // READY must rise within 10 us (200 clocks) of PDN falling at the pin. The synchroniser and the output
+    // register take three of them, and one is left for a PDN edge inside the setup window of the first stage
+    // or of the clock gate's latch.
+    parameter int WAKE_CLOCKS = 196
 ) (
     input  logic       CLK,
     input  logic       RST_N,
@@ -24,7 +28,6 @@ module napix_fsm #(
 
     localparam int FRAME_CLOCKS     = 1000;
     localparam int FAST_CLOCKS      = 500;
-    localparam int WAKE_CLOCKS      = 200;
     localparam int RESET_CLOCKS     = 30;
     localparam int ISOLATE_CLOCKS   = 10;
     localparam int HOLD_CLOCKS      = 4;

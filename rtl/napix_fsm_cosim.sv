@@ -3,12 +3,14 @@
 `timescale 1ns / 1ps
 
 // Keep one input and one output vector because Verilator's wrapper reorders ports.
-module napix_fsm_cosim (
+module napix_fsm_cosim #(
+    parameter int WAKE_CLOCKS = 196
+) (
     input  logic [13:0] inputs,
     output logic [15:0] outputs
 );
 
-    napix_fsm fsm (
+    napix_fsm #(.WAKE_CLOCKS(WAKE_CLOCKS)) fsm (
         .CLK   (inputs[13]),
         .RST_N (inputs[12]),
         .PDN   (inputs[11]),

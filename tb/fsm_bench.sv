@@ -7,7 +7,8 @@ module fsm_bench;
     localparam realtime PERIOD = 50.0;
     localparam int FRAME_CLOCKS = 1000;
     localparam int FAST_CLOCKS = 500;
-    localparam int WAKE_CLOCKS = 200;
+    localparam int WAKE_CLOCKS = 196;
+    localparam int WAKE_LIMIT = 200;
     localparam int RESET_CLOCKS = 30;
     localparam int ISOLATE_CLOCKS = 10;
     localparam int HOLD_CLOCKS = 4;
@@ -69,6 +70,11 @@ module fsm_bench;
     int         valid_count = 0;
     int         ready_at = -1;
     int         release_at = -1;
+    realtime    ready_time = 0.0;
+    realtime    pdn_fall_time = -1.0;
+    realtime    reset_release_time = -1.0;
+    int         pdn_fall_cycle = -1;
+    int         reset_release_cycle = -1;
     int         pda_rise_at = -1;
     int         pda_fall_at = -1;
     logic [7:0] valid_code;
@@ -161,13 +167,21 @@ module fsm_bench;
         if (CODE !== was_code && !(VALID && !was_valid) && RST_N && was_rst_n)
             check(0, "CODE changed without VALID");
 
-        // check READY against the wake-up
+        // check READY against the PDN or RST_N edge at the pin
         if (READY && !was_ready) begin
             ready_at = cycle;
             check(SH && !was_sh && RST, "the first frame did not start with READY");
-            check(ready_at - (release_at > pda_fall_at ? release_at : pda_fall_at) == WAKE_CLOCKS,
-                  $sformatf("READY came %0d clocks after the wake-up started",
-                            ready_at - (release_at > pda_fall_at ? release_at : pda_fall_at)));
+            if (pdn_fall_time > reset_release_time) begin
+                check(ready_at - pdn_fall_cycle == WAKE_CLOCKS + 3,
+                      $sformatf("READY came on clock %0d after PDN fell", ready_at - pdn_fall_cycle));
+                check(ready_time - pdn_fall_time <= WAKE_LIMIT * PERIOD,
+                      $sformatf("READY came %0.1f ns after PDN fell", ready_time - pdn_fall_time));
+            end else begin
+                check(ready_at - reset_release_cycle == WAKE_CLOCKS + 1,
+                      $sformatf("READY came on clock %0d after RST_N rose", ready_at - reset_release_cycle));
+                check(ready_time - reset_release_time <= WAKE_LIMIT * PERIOD,
+                      $sformatf("READY came %0.1f ns after RST_N rose", ready_time - reset_release_time));
+            end
         end
 
         // hold the safe levels in power-down
@@ -190,6 +204,20 @@ module fsm_bench;
         was_valid = VALID;
         was_code = CODE;
     end
+
+    // time the pins' wake-up edges and READY
+    always @(negedge PDN) begin
+        pdn_fall_time = $realtime;
+        pdn_fall_cycle = cycle;
+    end
+
+    always @(posedge RST_N) begin
+        reset_release_time = $realtime;
+        reset_release_cycle = cycle;
+    end
+
+    always @(posedge READY)
+        ready_time = $realtime;
 
     // keep the core clock stopped in power-down
     always @(posedge dut.core_clock)
@@ -221,7 +249,7 @@ module fsm_bench;
         int limit;
 
         count = valid_count;
-        limit = cycle + 2 * FRAME_CLOCKS + WAKE_CLOCKS;
+        limit = cycle + 2 * FRAME_CLOCKS + WAKE_LIMIT;
         while (valid_count == count && cycle < limit)
             @(posedge CLK);
         #5;
@@ -323,8 +351,8 @@ module fsm_bench;
               $sformatf("reset in %s: outputs left their reset levels", phase));
     endtask
 
-    task automatic leave_reset();
-        #10 RST_N = 1'b1;
+    task automatic leave_reset(input realtime delay = 10.0);
+        #(delay) RST_N = 1'b1;
         @(cycle);
         #2;
     endtask
@@ -332,7 +360,7 @@ module fsm_bench;
     int codes[6] = '{0, 1, 128, 253, 254, 255};
     int exposures[6] = '{0, 5, 11, 400, 401, 511};
     int fast_exposures[7] = '{0, 5, 11, 100, 101, 400, 511};
-    realtime releases[3] = '{10.0, 30.0, 49.0};
+    realtime releases[6] = '{1.0, 10.0, 24.0, 26.0, 30.0, 49.0};
     string phases[9] = '{"RESET", "ISOLATE", "EXPOSURE", "HOLD", "OPEN", "INTEGRATE", "DEINTEGRATE",
                          "IDLE", "WAKE"};
 
@@ -350,7 +378,7 @@ module fsm_bench;
             end else begin
                 enter_power_down(phases[i], aim(phases[i]));
             end
-            leave_power_down(phases[i], releases[i % 3]);
+            leave_power_down(phases[i], releases[i % 6]);
             expect_frame(100, 100, $sformatf("first %sframe after power-down in %s", mode, phases[i]), fast);
         end
     endtask
@@ -369,7 +397,7 @@ module fsm_bench;
             end else begin
                 enter_reset(phases[i], aim(phases[i]));
             end
-            leave_reset();
+            leave_reset(releases[(i + 3) % 6]);
             expect_frame(100, 100, $sformatf("first %sframe after reset in %s", mode, phases[i]), fast);
         end
     endtask

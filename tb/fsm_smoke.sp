@@ -7,8 +7,10 @@
 .param vddd=1.2
 .param period=50n
 .param cmp_clocks=100.5
+.param wake_count=196
 .csparam half={vddd/2}
 .csparam period={period}
+.csparam wake_count={wake_count}
 
 * drive the supplies
 VVDDD VDDD 0 {vddd}
@@ -40,8 +42,8 @@ REXP6 exp6_src EXP6 1k
 VEXP7 EXP7 VSS 0
 VEXP8 EXP8 VSS 0
 
-* Raise CMP 100.5 clocks after DEINT rises, which is 399 clocks after the first clock edge.
-VCMP cmp_src VSS PULSE(0 {vddd} {25.5n + (399 + cmp_clocks) * period} 2n 2n 2u {1000 * period})
+* Raise CMP 100.5 clocks after DEINT rises, which is wake_count + 199 clocks after the first clock edge.
+VCMP cmp_src VSS PULSE(0 {vddd} {25.5n + (wake_count + 199 + cmp_clocks) * period} 2n 2n 2u {1000 * period})
 RCMP cmp_src CMP 1k
 
 XLOGIC VDDD VSS CLK RST_N PDN FAST CMP EXP0 EXP1 EXP2 EXP3 EXP4 EXP5 EXP6 EXP7 EXP8
@@ -85,7 +87,7 @@ meas tran sh_fall3 when v(SH)=half fall=3
 
 * convert to clock counts
 let wake_clocks = (ready_rise - clk_rise1) / period
-let output_delay = ready_rise - clk_rise1 - 200 * period
+let output_delay = ready_rise - clk_rise1 - wake_count * period
 let reset_clocks = (sh_fall1 - sh_rise1) / period
 let isolate_clocks = (sh_rise2 - sh_fall1) / period
 let rst_lead_clocks = (sh_rise2 - rst_fall1) / period

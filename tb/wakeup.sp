@@ -5,7 +5,7 @@ napix wake-up from power-down
 .include tb/photodiode.spice
 .include tb/reference.spice
 .param tclk=50n trelease=20u
-.param tframe1='trelease+201*tclk' tframe='1000*tclk'
+.param tframe1='trelease+197*tclk' tframe='1000*tclk'
 .param expclocks=55
 
 * supplies and reference, ramped from zero so that no operating point is needed
