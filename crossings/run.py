@@ -37,6 +37,9 @@ RECORDED = {
     "integrator": ["ugf_az_mhz", "ugf_int_mhz", "offset_mv", "loop_gain_db"],
     "startup": [],
     "shifter": ["rise_ns", "fall_ns", "skew_ns", "down_rise_ns", "down_fall_ns"],
+    "comparator": ["ramp_mv", "ideint_ua", "cint_pf", "trip_mv", "delay_cmpa_ns"],
+    "offset": ["start_mv", "threshold_mv"],
+    "bias_wake": ["ideint_ua", "iref_rest_v"],
 }
 
 # whole-macro benches at the two crossings where OUT comes nearest the sink's compliance
@@ -70,15 +73,33 @@ def markdown_rows(text):
     return rows[1:] if rows else []
 
 
+def includes(data):
+    included = data.get("include", [])
+    return [included] if isinstance(included, str) else included
+
+
 def spec_names(config):
     """Each [[spec]] row's name by its about text, through the configuration's includes."""
     data = tomllib.loads((ROOT / config).read_text())
     names = {}
-    for included in [data.get("include")] if isinstance(data.get("include"), str) else data.get("include", []):
+    for included in includes(data):
         names.update(spec_names(included))
     for spec in data.get("spec", []):
         names[spec.get("about", spec["name"])] = spec["name"]
     return names
+
+
+def drawn_cells(config):
+    """The cells that the configuration simulates from their layouts, through its includes, in their order."""
+    data = tomllib.loads((ROOT / config).read_text())
+    cells = []
+    for included in includes(data):
+        cells += drawn_cells(included)
+    library = data.get("library", {})
+    layouts = {name: library.get("layout", "") for name in library.get("cells", [])}
+    for cell in data.get("cell", []):
+        layouts[cell["name"]] = cell.get("layout", layouts.get(cell["name"], library.get("layout", "")))
+    return cells + [name for name, layout in layouts.items() if layout and name not in cells]
 
 
 def signoff_rows(table_text, values_text, names):
@@ -173,7 +194,11 @@ def commit():
         return "commit unknown"
 
 
-def write_outputs(rows, started, table, results):
+def listed(names):
+    return " and ".join([", ".join(names[:-1]), names[-1]]) if len(names) > 1 else "".join(names) or "no block"
+
+
+def write_outputs(rows, started, table, results, drawn):
     ran = commit()  # before the outputs change the tree
     with results.open("w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=FIELDS, lineterminator="\n")
@@ -182,8 +207,8 @@ def write_outputs(rows, started, table, results):
     lines = [
         "# Napix corner crossings",
         "",
-        f"Run by `make crossings` on {started:%Y-%m-%d} ({ran}), with the tile, the bias block and the integrator"
-        " extracted and the schematic for the rest, one nominal run a bench and corner.",
+        f"Run by `make crossings` on {started:%Y-%m-%d} ({ran}), with {listed(drawn)} extracted"
+        " (capacitance) and the schematic for the rest, one nominal run a bench and corner.",
         "The status of each judged row is signoff's; a row with limit none is only recorded.",
         "",
         "| Corner | Process, supplies, temperature, passives |",
@@ -215,6 +240,7 @@ def main(argv=None):
     benches = arguments.bench or list(RECORDED) + list(MACRO_RECORDED)
     corners = arguments.corner or list(CORNERS)
     started = datetime.datetime.now()
+    drawn = drawn_cells(CONFIG)
     RUNS.mkdir(parents=True, exist_ok=True)
     jobs = jobs_of(benches, corners)
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.parallel) as pool:
@@ -223,7 +249,7 @@ def main(argv=None):
     # Keep the committed table for full runs; a narrowed run writes beside its logs.
     full = benches == list(RECORDED) + list(MACRO_RECORDED) and corners == list(CORNERS)
     table, results = (TABLE, RESULTS) if full else (RUNS / "table.md", RUNS / "results.csv")
-    write_outputs(rows, started, table, results)
+    write_outputs(rows, started, table, results, drawn)
     missed = [row for row in rows if not settled(row)]
     for row in missed:
         print(f"crossings: {row['bench']} at {row['corner']}, {row['figure']}: {row['status']}")

@@ -84,6 +84,36 @@ def test_configuration_names_every_judged_row():
     assert NAMES["Slower edge of napix_shift_up into 0.5 pF, within half a clock"] == "shifter_delay"
 
 
+# which cells a crossing table names as extracted
+
+def test_drawn_cells_of_the_crossings():
+    assert run.drawn_cells(run.CONFIG) == ["napix_tile", "napix_bias", "napix_integrator", "napix_comparator"]
+
+
+def test_drawn_cells_through_an_include_known_answer():
+    assert run.drawn_cells("tests/cases/crossings_cells.toml") == ["beta", "delta"]
+
+
+def test_drawn_cells_from_a_library_layout():
+    assert run.drawn_cells("tests/cases/crossings_cells_library.toml") == ["beta"]
+
+
+def test_drawn_cells_garbled_configuration_fails():
+    with pytest.raises(run.tomllib.TOMLDecodeError):
+        run.drawn_cells("tests/cases/crossings_cells_garbled.toml")
+
+
+def test_drawn_cells_missing_include_fails():
+    with pytest.raises(OSError):
+        run.drawn_cells("tests/cases/crossings_cells_missing_include.toml")
+
+
+def test_drawn_cells_are_listed_in_words():
+    assert run.listed(["napix_tile", "napix_bias", "napix_comparator"]) == "napix_tile, napix_bias and napix_comparator"
+    assert run.listed(["napix_tile"]) == "napix_tile"
+    assert run.listed([]) == "no block"
+
+
 # which runs a crossing table makes
 
 def test_jobs_put_whole_macro_runs_first_at_their_crossings_only():

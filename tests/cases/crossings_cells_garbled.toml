@@ -1,0 +1,3 @@
+# garbled case: the cell table is never closed
+[[cell]
+name = "alpha"
