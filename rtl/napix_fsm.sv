@@ -3,8 +3,11 @@
 `timescale 1ns / 1ps
 
 module napix_fsm #(
-    parameter int LATENCY     = 3,
-    parameter int WAKE_CLOCKS = 200
+    parameter int LATENCY = 3,
+    // READY must rise within 10 us (200 clocks) of PDN falling at the pin. The synchroniser and the output
+    // register take three of them, and one is left for a PDN edge inside the setup window of the first stage
+    // or of the clock gate's latch.
+    parameter int WAKE_CLOCKS = 196
 ) (
     input  logic       CLK,
     input  logic       RST_N,

@@ -4,7 +4,7 @@
 
 // Keep one input and one output vector because Verilator's wrapper reorders ports.
 module napix_fsm_cosim #(
-    parameter int WAKE_CLOCKS = 200
+    parameter int WAKE_CLOCKS = 196
 ) (
     input  logic [13:0] inputs,
     output logic [15:0] outputs
