@@ -87,7 +87,8 @@ def test_configuration_names_every_judged_row():
 # which cells a crossing table names as extracted
 
 def test_drawn_cells_of_the_crossings():
-    assert run.drawn_cells(run.CONFIG) == ["napix_tile", "napix_bias", "napix_integrator", "napix_comparator"]
+    assert run.drawn_cells(run.CONFIG) == ["napix_tile", "napix_bias", "napix_vref", "napix_integrator", "napix_comparator",
+                                         "napix_steer", "napix_shift_up", "napix_shift_down"]
 
 
 def test_drawn_cells_through_an_include_known_answer():
