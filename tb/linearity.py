@@ -9,7 +9,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import frames  # noqa: E402
 import napix_measure as measure  # noqa: E402
-from napix_bench import analysis_seconds, frame_template, inline, netlist_cells, run, run_all, storage_node  # noqa: E402
+from napix_bench import COSIM, analysis_seconds, frame_template, inline, netlist_cells, run, run_all, storage_node  # noqa: E402
 
 CLOCK = 50e-9
 DEINT_NOMINAL = 2.125e-6
@@ -263,7 +263,10 @@ def main():
         print(f"exposure_clocks = {clocks}")
         for fraction, level in zip(POINTS, photo):
             print(f"photo{round(fraction * 100)}_na = {level:.4f}")
-        values = uniform_frames(folder, probed(frame_template("frame.sp", header, netlist)), clocks, photo)
+        # Run on the product's wake-up count: with the short count the 90% frame froze one time step later
+        # and read 3 codes apart (doc/design_notes.md, Simulation).
+        text = probed(frame_template("frame.sp", header, netlist, logic=COSIM))
+        values = uniform_frames(folder, text, clocks, photo)
         for name in sorted(values):
             print(f"{name} = {values[name]}")
         for name, value in {**measure.linearity(values), **point_errors(values)}.items():

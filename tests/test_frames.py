@@ -410,3 +410,12 @@ def test_product_wake_count_is_read_from_the_rtl():
 def test_product_wake_count_given_twice_or_never_fails(name):
     with pytest.raises(measure.MeasureError, match="wake-up count"):
         napix_bench.product_wake_clocks(CASES / name)
+
+
+def test_frame_template_keeps_a_chosen_logic(monkeypatch):
+    # the linearity bench asks for the product's FSM whatever the environment says
+    monkeypatch.setenv("NAPIX_FRAME_LOGIC", "early")
+    text = napix_bench.frame_template("frame.sp", "header.spice", str(CASES / "netlist_known.spice"),
+                                      logic=napix_bench.COSIM)
+    assert 'sim_args=["./napix_fsm_cosim.vvp"]' in text
+    assert f"wakeclocks={napix_bench.product_wake_clocks()}\n" in text

@@ -28,6 +28,8 @@ The figures in this section and the next come from runs of each block alone at t
 
 **The drawn sink node added a gain error of 0.7%.** With the bias block extracted, the converter deck's delay falls by 10.7 ns for each microampere of line current at tt (65.2 ns at 0.2 uA, -20.0 ns at 8 uA, model bench of the CI run of commit fd2eb18), where the schematic's fell by 1.9 ns. Outside De-integrate the sink flows into OUT, so its node follows OUT down through the window, and at the DEINT edge SUM takes back the charge of the node's capacitance, about 0.17 pF, from OUT's level to VCM. That charge is C_node / C_INT = 0.7% of the integrated charge, 1.9 clocks at 8 uA. The linearity row holds (at most 1.17 LSB over the corners in that run), but the model's 256-code INL, which follows the converter delay, rises to 1.44 LSB at fast_hot against the stretch goal of 1 LSB. Most of the node's capacitance was wiring inside the bias block: its extracted netlist gave 136 fF from IDEINT to other nets, 64 fF of it to the PMOS mirror gate PBG, 24 fF to the tail node NT and 21 fF to VRST, whose Metal2 tracks ran beside IDEINT's at 0.3 um in every row of the cascode array. The layout now leaves an empty track on each side of the sink's track and an empty place beside its Metal3 trunk, for 6 um more height, and IDEINT's wiring fell to 59 fF (napix_bias configuration, extracted). With that layout the model's INL read 0.73, 0.84 and 0.59 LSB at tt, slow_cold and fast_hot in the CI run of commit 1f9e182, where it had read 1.09, 0.77 and 1.44 LSB in the CI run of commit f8f377c, and the converter delay now falls by about 1.0 clock from 0.2 to 8 uA at tt. The linearity row moved from 0.66, 1.04 and 1.45 LSB to 0.92, 1.27 and 0.98 LSB in the same two runs; its codes now sit above the line at all three points at every corner, where the 90% point had been below it. Steering the sink outside De-integrate onto a node held at VCM would remove the rest, but needs a second VCM driver and was not tried.
 
+**The comparator delay bench used one ramp at every corner.** A source ramp of 4.427 mV a clock stood for OUT, while the macro's ramp is I_DEINT / C_INT: 4.01 mV a clock at slow_cold with wcs capacitors and 4.91 mV at fast_hot with bcs. The deck now reads the bias block's sink current on a 10 uA reference and the capacitance of four 6 pF cap_cmim units at the corner (op, ac, alterparam and reset), and ramps OUT at their ratio. The delay moved little, from 46.59, 47.76 and 45.28 ns on the fixed ramp to 46.62, 47.72 and 44.86 ns on the corner's own (napix_comparator configuration, extracted comparator), for about 4 s more analysis a corner at the same iterations.
+
 ## References and shifters
 
 **IREF took the host's whole reference in power-down.** The bias block clamped IREF to VSS while PDN was high, so a host reference from VDDA kept delivering its 10 uA through the macro. With the bench reference made a PMOS mirror on VDDA and the current into IREF counted, the power-down current was 10.02 uA at tt and slow_cold against the 5 uA limit (wakeup deck stopped at the end of power-down, old bias, schematic). The old bench fed IREF from an ideal source with 100 Mohm and counted VDDA and VDDD only, so it read 0.008 to 0.023 uA. IREF now enters through a series NMOS switch (XMSI) that opens in power-down, and the mirror gate, the cascode bias and the PMOS gates inside are clamped, so the pin takes only leakage and rests at the host's compliance. On release the host's cable capacitance must discharge into the mirror. The pin therefore drives the mirror gate directly, and the 0.31 V cascode bias comes from a branch of its own (XMK, XMPK, XMPKO, 248 kohm and XMKD) fed by an uncascoded copy, so the bias cannot rest at zero. With 47 pF on IREF, a bias-block run (scratch deck, not kept) had the de-integration current within 0.02, 0.01 and 0.06% of its final value 5 us after release at tt, slow_cold and fast_hot, where 0.5 LSB at full scale is 0.2%. The wakeup bench now reads 0.00098 and 0.00081 uA in power-down and a wake-up error of 1 and 0 LSB at tt and slow_cold (schematic), with the pin at rest within 0.02 V of VDDA before release.
@@ -48,11 +50,19 @@ The figures in this section and the next come from runs of each block alone at t
 
 **The linearity bench read 6.2 LSB at two crossings with the drawn bias block.** `make crossings` on commit e8595e3 (tile, bias block and integrator extracted) gave 6.22 LSB at fast_hot_low and 6.05 LSB at slow_bcs against the limit of 4, and a `signoff sim` of the linearity bench at the locked slow_cold corner read 5.21 LSB, while the codes sat within 0.6 LSB of the line drawn with the dark frame's sink current (228 against 228.6 and 234 against 234.2 at 90%, and at most 1.04 LSB at slow_cold). Each frame's ideal code used the sink's current taken in its own integration window, where the sink flows into OUT, and OUT ramps down there by up to 1 V. The drawn sink node carries about 0.17 pF (wiring, drains and the steering switches), whose displacement current at the ramp gave back 0.3, 1.3 and 2.5% of the current at 10, 50 and 90% (frame window currents 2.117, 2.095 and 2.072 uA against 2.123 uA dark, fast_hot_low), in step with each frame's slope. With the schematic's 20 fF estimate the same measure had read 0.21% low. In de-integration SUM holds the sink at VCM, so that current never reaches the code. The bench now draws every frame's line with the dark frame's sink current, where OUT stays at VCM, and records each frame's window current beside it (tests in tests/test_frames.py). The charge that the node takes from SUM when DEINT moves it from OUT to VCM stays in the codes.
 
+**The steering charge deck measured nothing.** It held .tran in the netlist and run in .control, so ngspice -b ran the transient twice, and the second pass failed every .meas parameter line. The transient and the measures now sit in .control only, and the window starts where DEINT crosses half VDDD.
+
+**The offset row judges nothing in a nominal run.** The converter offset row needs 30 mismatch samples, and a `signoff sim --samples 0` run judges no row, so the crossing table first showed the offset bench as a failed run. The crossing configuration has its own nominal row on the same figure.
+
+**The fast recovery frame first missed its 0.6 V drop.** The fast frames run at EXP 100, and the focused level was first scaled from the exposure search's 16 nA with the exposure counted from the reset's release, nine clocks into Isolate. At tt that gave 8.75 nA and a drop of 0.558 V (fast bench, `signoff sim` at tt). The drop grows with the exposure counted from the start of Isolate, as the search counts it, and the level scaled that way (9.39 nA at tt) gave 0.599 V at every corner.
+
 ## Logic
 
 **The FSM drew 9.7 uA in power-down.** The first clock gate stopped only the core registers, while the PDN synchroniser, the gate's latch and eight clock-tree buffers on the free-running clock kept toggling, 11.7 uW at typical (OpenSTA on a gate-level run of the routed netlist). The synchroniser now sits behind the gate, PDN falling reopens the gate without a clock, and the clock tree is built only behind the gate. The FSM then draws 0.81 uA at typical and 1.07 uA with the slow Liberty (flow bench).
 
 **The clock-tree root drove 16 buffers against a fanout limit of 8.** With a 100 um buffer distance on the 167 um block the tree builder placed no intermediate buffers. A 20 um distance gives 31 buffers and no fanout violation.
+
+**READY came 10.15 us after PDN fell.** The Wake phase counted 200 clocks from the clock that lowers PDA, three register stages after PDN at the pin, so READY rose on the 203rd edge. The count is now 196, a parameter of the FSM, so READY rises on the 199th edge, at most 9.95 us after PDN falls. One clock is left for a PDN edge inside the setup window of the first synchroniser stage or of the clock gate's latch. The FSM testbench times READY from the pins at six release phases; with the count of 200 it counts 74 failures.
 
 ## Model
 
@@ -124,3 +134,8 @@ A pulse source sets a breakpoint at every corner of its edges, and the 50 fF cap
 
 **A focus frame stopped during the supply ramp.** In the CI run of commit fd2eb18 the 16-pixel frame of the focus bench at tt stopped at 0.26 us with "Timestep too small ... trouble with node irefd", while the other two frames ran. The bench's ideal 10 uA sink was ramped with VDDA from zero, so below about 1 V of VDDA it asked the host's PMOS mirror for more than the mirror could carry and drove the mirror's gate node far below ground. The frame bench then held the sink at zero until VDDA was up at 1 us and ramped it to 10 uA by 1.2 us, as a host's reference comes up with its own supply. In the next CI run (commit b0fc5d7) a mismatch frame of the macro bench at fast_cold stopped the same way at 0.24 us, with no current in the sink, so the mirror's gate node itself was too weakly held while VDDA rose. Both decks, rerun on their own, failed again at the same point, and passed the ramp with 1 pF from that node to ground, a host's decoupling of its mirror gate (scratch runs, not kept). The frame bench keeps the late ramp and adds the 1 pF. The CI run after that (commit a3fa443) stopped the dark frame of the linearity bench at tt at 0.49 us, "Timestep too small ... cause unrecorded", with every other row met; that deck, rerun on its own, failed again at the same point and passed with the supplies ramped over 1.5 us in place of 1 us (scratch runs, not kept). A frame in one of about 45 in a CI run stopping in the ramp is the chaos of stepping 2,000 devices on from zero, not a property of the macro, whose start-up the startup and wake-up benches judge. The bench runner therefore runs a deck once more on the 1.5 us ramp when its run stops on a failed step before the reset release at 2 us, so the frame that follows is the same; a failure after the release, a second failure or any other error fails as before (tests in tests/test_frames.py). The first log is kept beside the second as NAME.first_ramp.log.
 
+**The steering block's clamp tie broke M1.a.** The clamp's DUMP column was extended up to meet its well tie and stuck out 0.05 um past the tie's Metal1, a sliver under the 0.16 um width. A narrower extension moved the sliver to the column's foot. The tie is now placed so that its Metal1 edge lines up with the column.
+
+**The down shifter's gate vias first broke V1.a.** In each column the NMOS (L 0.45 um) and the PMOS (L 0.4 um) met their shared gate track at gate centres 25 nm apart, so their two Via1 cuts merged into one shape that is not a via. Each column now centres both gates on one line, and they share one cut.
+
+**The divider's top drop first broke M2.d.** Its Via1 and Via2 pads stood alone on Metal2 at 0.29 um square (0.084 um^2 against the least area of 0.144 um^2). They are now 0.4 um pads.
