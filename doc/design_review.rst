@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and again later from the plan alone. Each finding below names the case that fails, how serious it is, what was changed, and the bench or test that covers it. A second review's cases (S1 to S5) follow the first review's (R1 to R11), the review of the first landing (D1 to D6) follows them, the review of the specification's landing (E1 to E8) and of the plan beyond the specification (F1 to F4) follow, and the review of the 16 by 16 study (G1 to G6), by a reviewer who had only the specification, the study and its decks, comes last. The figures in the failing cases are the reviewers' hand estimates or the study's own figures, not simulations of the reviewers.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and again later from the plan alone. Each finding below names the case that fails, how serious it is, what was changed, and the bench or test that covers it. A second review's cases (S1 to S5) follow the first review's (R1 to R11), the review of the first landing (D1 to D6) follows them, the review of the specification's landing (E1 to E8) and of the plan beyond the specification (F1 to F4) follow, the review of the 16 by 16 study (G1 to G6), by a reviewer who had only the specification, the study and its decks, follows them, and the review of the landing with fast frames and the drawn bias block, integrator and comparator (J1 to J7) and of the plan for the cost of proof and the last drawn blocks (K1 and K5, and its minor findings) come last. The figures in the failing cases are the reviewers' hand estimates or the study's own figures, not simulations of the reviewers.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,48 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - minor
      - Each gap is now listed in the study's section on what the runs do not show, with the 1-tile window's ratio from frames estimated at about 4.7.
      - doc/array16.md, What the runs do not show
+   * - J1
+     - The fast recovery row took both frames at the corner's searched exposure, 55 to 63 clocks, so a fast over-range frame left 79 to 87 clocks of Idle, never the 42 clocks that the datasheet names, which occur only at EXP 100, where the over-range frame also freezes about 1.28 V a pixel and its reset draws about 6.7 pC from VRST.
+     - serious
+     - The fast bench's recovery run now holds an over-range frame (every pixel at 20 nA) and then the four centre pixels at the level that gives a 0.6 V drop at EXP 100 at the corner, both at EXP 100 with FAST high, so Idle is 42 clocks. The level scales the corner's searched exposure and drop to 100 clocks. The recovery is judged against the focused frame that follows a focused frame at the same exposure in the bench's steady run.
+     - fast bench, row fast_recovery, every corner
+   * - J2
+     - The fast ratio row's uniform and focused runs were the focus bench's decks with FAST high, stopped before FAST could act, so they could only repeat the focus ratio.
+     - serious
+     - The two single runs are gone. The steady run holds three consecutive 500-clock frames at EXP 100, focused, focused and uniform, and fast_ratio is the second frame's code over the third's, each following a fast frame.
+     - fast bench, rows fast_ratio and fast_recovery, every corner; doc/logic.md, Fast frames in the whole macro; datasheet, Frame and timing
+   * - J3
+     - The landing's CI took 40.0 minutes and 255 CPU-minutes on 8 cores, and would need at least 128 minutes on 2 cores, past the 120 that CI is given.
+     - serious
+     - The benches other than the wake-up and linearity benches start their first frame after a wake-up count of 40 in their own co-simulated copy of the FSM, adopted once their codes matched the product's count at every corner; the two single fast runs are gone (J2). The CPU and wall time of a clean-clone CI on 8 cores and of one pinned to 2 cores are in the README, and any figure over its aim stands in signoff/pending.
+     - README, Simulation time; doc/design_notes.md, Simulation
+   * - J4
+     - The FSM counted 200 wake-up clocks from the clock that lowers PDA, so READY came 203 clocks, 10.15 us, after PDN fell at the pin.
+     - minor
+     - The wake-up count is 196 (the parameter WAKE_CLOCKS), so READY and the first Reset phase come on the 199th rising edge after PDN falls, at most 9.95 us, with one clock kept for an edge inside a setup window, and on the 197th after RST_N rises.
+     - FSM bench (READY against PDN at the pin after power-down and after RST_N, at six phases of the edge); reset test; flow; wakeup bench at every corner
+   * - J5
+     - The comparator's delay row used a ramp of 4.427 mV a clock at every corner, about 4.0 mV at slow_cold, and its 50 ns bound is not the condition that the FSM's fixed latency of three clocks needs.
+     - minor
+     - The comparator's bench takes the ramp from the corner's I_DEINT and C_INT (4.42, 4.01 and 4.91 mV a clock at tt, slow_cold and fast_hot). The datasheet states that the latency of three clocks is exact while the converter's whole delay is under one clock less the first synchroniser stage's setup, and that near code 0, where the whole converter's delay at 0.2 uA is about 65 to 69 ns, codes read one high.
+     - napix_comparator configuration, row comparator_delay, every corner; datasheet, The code
+   * - J6
+     - The crossing table came from a commit before the drawn comparator, and the comparator's delay, the converter offset and the bias block's wake-up had never run at the crossings.
+     - minor
+     - make crossings was rerun on commit 99177ff with those three benches added, the tile, bias block, integrator and comparator extracted; every judged row was met at every crossing.
+     - crossings/table.md; doc/crossings.md
+   * - J7
+     - The frame cost was stated for a 545-clock run from power-up to the focused code, not for a 1000-clock frame, and the 16 by 16 study's whole-array estimate inherited the factor of about 1.8.
+     - minor
+     - The README states the cost per clock and per run, and the study's estimate of a whole-array frame and of its wake-up run is corrected by the same factor.
+     - README, Simulation time; doc/array16.md, Simulator cost of a frame
+   * - K1
+     - The levers first listed could not bring the CI to its aim; the largest cost, 240 of a 545-clock run's clocks spent in the reset hold and the wake-up, stayed untouched.
+     - serious
+     - The aim is 180 CPU-minutes, 30 minutes on 8 cores and a pinned 2-core run within 100 minutes. The early wake-up count of J3 was measured on the same frames before it was adopted, with its iterations and codes, and judged by iterations, not by seconds.
+     - doc/design_notes.md, Simulation; README, Simulation time
+   * - K5
+     - A coupling to SUM puts in and takes out the same charge as the window opens and closes, so neither the steering block's nor the VCM divider's first proposed rows could move with their drawings.
+     - serious
+     - The steering block's own row is the charge that SUM takes at the DEINT edge with OUT at its full-scale level, with the bias block's sink, on the extracted block. The divider's row, the settling of VCM, says plainly that it repeats the schematic. The shifters' rows are the difference of the two INT edges' delays (up) and the delay of CMP (down) into their real loads. The steering block's estimated loads moved to the converter and top netlists.
+     - napix_steer, napix_vref, napix_shift_up and napix_shift_down configurations, every corner

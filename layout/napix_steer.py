@@ -9,13 +9,7 @@ sys.path[:0] = [str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" /
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-    "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3"]
-VIAS = ["Via1", "Via2"]
+from drawing import Canvas  # noqa: E402
 
 # Gate logic rows from the bottom, as width, length, gate, source, drain: PMOS or not, gates above
 # the active (else below), devices, and the gates' and the diffusions' tracks, nearest the active
@@ -80,19 +74,12 @@ PORTS = ["VDDA", "VSS", "INTH", "INTL", "DEINTH", "DEINTL"]
 
 layout = db.Layout()
 layout.dbu = 0.001
-layers = {name: layout.layer(*number) for name, number in LAYERS.items()}
+canvas = Canvas(layout)
+box, square, via = canvas.box, canvas.square, canvas.via
 variants = {}
 tracks = {}
 trunk_span = {}
 trunk_x = {}
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.shapes(layers[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(cell, layer, x, y, size):
-    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def device(cell, pcell, params, x, y):
@@ -110,12 +97,6 @@ def device(cell, pcell, params, x, y):
     cell.insert(db.DCellInstArray(variants[key], db.DTrans(x, y)))
 
 
-def via(cell, lower, x, y, pad=0.29):
-    square(cell, VIAS[lower - 1], x, y, 0.19)
-    square(cell, METALS[lower - 1], x, y, pad)
-    square(cell, METALS[lower], x, y, pad)
-
-
 def reach(net, y):
     low, high = trunk_span.get(net, (y, y))
     trunk_span[net] = (min(low, y), max(high, y))
@@ -127,11 +108,6 @@ def to_trunk(cell, net, x, y):
     box(cell, "Metal2", x - 0.2, y - 0.2, trunk_x[net] + 0.2, y + 0.2)
     via(cell, 2, trunk_x[net], y, 0.4)
     reach(net, y)
-
-
-def label(cell, net, x, y):
-    cell.shapes(layout.layer(LAYERS["Metal3"][0], 25)).insert(db.DText(net, db.DTrans(x, y)))
-    cell.shapes(layout.layer(LAYERS["Metal3"][0], 2)).insert(db.DBox(x - 0.05, y - 0.05, x + 0.05, y + 0.05))
 
 
 def on_grid(value):
@@ -296,11 +272,11 @@ def switches(cell, bottom):
     via(cell, 2, sla_left, join_y)
     via(cell, 2, sla_right, join_y)
     box(cell, "Metal3", sla_left - 0.15, join_y - 0.15, sla_right + 0.15, join_y + 0.15)
-    label(cell, "SLA", on_grid((sla_left + sla_right) / 2), join_y)
+    canvas.port(cell, "SLA", "Metal3", on_grid((sla_left + sla_right) / 2), join_y)
     pad_y = on_grid(well_bottom + 0.2)
     for net, x in zip(["SUM", "IDEINT", "OUT"], shared[1:]):
         via(cell, 2, x, pad_y, 0.4)
-        label(cell, net, x, pad_y)
+        canvas.port(cell, net, "Metal3", x, pad_y)
 
     # place the clamp left of the dump switch in a well of its own, tied to DUMP above the device
     width, length = CLAMP
@@ -346,7 +322,7 @@ def steer_cell():
     # label the ports on their trunks
     for net in PORTS:
         low, high = trunk_span[net]
-        label(cell, net, trunk_x[net], on_grid((low + high) / 2))
+        canvas.port(cell, net, "Metal3", trunk_x[net], on_grid((low + high) / 2))
     return cell
 
 

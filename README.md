@@ -21,46 +21,52 @@ The analog part runs from VDDA (3.0 to 3.6 V) on sg13_hv devices and cap_cmim. T
 
 ## Results
 
-Every figure below comes from the CI run of commit 2b427b8 (`.ci/run` on a clean clone with an empty HOME, 8 cores), whose six sign-offs ended in SIGNOFF PASS. The pixel tile, the bias block, the integrator and the comparator are simulated from their drawn layouts with extracted capacitance in every bench that holds them; the vref divider, the steering switches and the level shifters are transistor schematics, and the logic is the RTL co-simulated in ngspice. signoff's tables call every transistor figure "schematic", but each run's cells.spice holds the four drawn blocks as extracted by Magic. The limits are the specification's; rows marked (own) are the project's own.
+Every figure below comes from the CI run of commit 8528ad1 (`.ci/run` on a clean clone with an empty HOME, 8 cores), whose ten sign-offs ended in SIGNOFF PASS; the same commit's run pinned to 2 cores read every figure alike. Every leaf block of the analog part, the pixel tile, the bias block, the VCM divider, the steering switches, the integrator, the comparator and both level shifters, is simulated from its drawn layout with extracted capacitance in every bench that holds it, and the logic is the RTL co-simulated in ngspice. signoff's tables call every transistor figure "schematic", but each run's cells.spice holds the eight drawn blocks as extracted by Magic. The View column names the blocks that a bench holds; "all eight extracted" is the whole macro. The limits are the specification's; rows marked (own) are the project's own.
 
 | Row | Limit | tt | slow_cold | fast_hot | View | Bench |
 |---|---|---|---|---|---|---|
-| Focused-to-uniform code ratio | at least 6 (stretch 10) | 12.8 | 13.1 | 12.0 | extracted tile, bias, integrator, comparator | focus |
-| Smallest code step of the focus sweep (LSB) | at least 1 | 17 | 26 | 10 | extracted tile, bias, integrator, comparator | focus |
-| Exposure for a 0.6 V focused drop (clocks), and the frame's drop (V) (own print) | | 59, 0.602 | 63, 0.604 | 55, 0.600 | extracted tile, bias, integrator, comparator | focus |
-| Active power (mW) | at most 2 | 0.30 | | | extracted tile, bias, integrator, comparator | focus |
-| Linearity error at 10, 50, 90% (LSB) | at most 4 | 0.92 | 1.27 | 0.76 | extracted tile, bias, integrator, comparator | linearity |
-| Wake-up error at 10 us (LSB) | at most 2 | 0 | 0 | 0 | extracted tile, bias, integrator, comparator | wakeup |
-| Power-down current, analog (own share of the 5 uA, uA) | at most 3 | 0.0019 | 0.0013 | 0.020 | extracted tile, bias, integrator, comparator | wakeup |
+| Focused-to-uniform code ratio | at least 6 (stretch 10) | 12.8 | 13.1 | 12.0 | all eight extracted | focus |
+| Smallest code step of the focus sweep (LSB) | at least 1 | 17 | 26 | 10 | all eight extracted | focus |
+| Exposure for a 0.6 V focused drop (clocks), and the frame's drop (V) (own print) | | 59, 0.602 | 63, 0.604 | 55, 0.600 | all eight extracted | focus |
+| Active power (mW) | at most 2 | 0.30 | | | all eight extracted | focus |
+| Linearity error at 10, 50, 90% (LSB) | at most 4 | 1.17 | 0.92 | 0.88 | all eight extracted | linearity |
+| Wake-up error at 10 us (LSB) | at most 2 | 0 | 0 | 0 | all eight extracted | wakeup |
+| Power-down current, analog (own share of the 5 uA, uA) | at most 3 | 0.0019 | 0.0013 | 0.020 | all eight extracted | wakeup |
 | Power-down current, routed FSM with CLK running (own share of the 5 uA, uA) | at most 2 | 1.10 | | | routed FSM | flow |
-| Pixel current sigma/mean at 0.6 V, 30 seeds | at most 0.05 | 0.014 | | | extracted tile, bias | pixel |
+| Pixel current sigma/mean at 0.6 V, 30 seeds | at most 0.05 | 0.014 | | | extracted tile, bias, integrator, divider, up shifter | pixel |
 | Integrator phase margin with the line load (deg) | at least 55 | 84.9 | 94.4 | 76.1 | extracted integrator, comparator | integrator |
-| Start-up settling (us) | at most 10 | 0.23 | 0.57 | 0.15 | extracted bias, integrator, comparator | startup |
-| Model against transistors on the code ratio (%) | at most 10 | 0 | 0 | 0 | model and extracted tile, bias, integrator, comparator | model |
-| Model against transistors on the crossing ratio (own, %) | at most 2 | 0.12 | 0.54 | 0.92 | model and extracted tile, bias, integrator, comparator | model |
-| Model INL over 256 codes, stretch (LSB) | at most 1 | 0.77 | 0.85 | 0.70 | model | model |
+| Start-up settling (us) | at most 10 | 0.23 | 0.57 | 0.15 | extracted bias, divider, integrator, comparator | startup |
+| Model against transistors on the code ratio (%) | at most 10 | 0 | 0 | 0 | model and all eight extracted | model |
+| Model against transistors on the crossing ratio (own, %) | at most 2 | 0.005 | 0.28 | 1.33 | model and all eight extracted | model |
+| Model INL over 256 codes, stretch (LSB) | at most 1 | 0.78 | 0.87 | 0.71 | model | model |
 | FSM bench failures | 0 | 0 | | | RTL, Icarus | fsm |
 | Unknown outputs after reset | 0 | 0 | | | RTL, Icarus | fsm |
 | Flow violations (routing, DRC, antenna) | 0 | 0 | | | routed FSM | flow |
 | Setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 9.54 and 0.12 | | | routed FSM | flow |
-| Over-range spot, lower of two codes (own) | at least 255 | 255 | 255 | 255 | extracted tile, bias, integrator, comparator | overrange |
-| Fast frames: focused-to-uniform code ratio (own) | at least 6 | 12.8 | 13.1 | 12.0 | extracted tile, bias, integrator, comparator | fast |
-| Fast frames: focused code after an over-range frame less the focused code alone (own, LSB) | -1 to 1 | 0 | 0 | 0 | extracted tile, bias, integrator, comparator | fast |
-| Converter offset, mean less and plus 3 sigma of 30 seeds (own, LSB) | -1 to 1 | -0.123 to 0.015 | | | extracted integrator, comparator | offset |
+| Over-range spot, lower of two codes (own) | at least 255 | 255 | 255 | 255 | all eight extracted | overrange |
+| Fast frames at EXP 100: focused-to-uniform code ratio, each frame after a fast frame (own) | at least 6 | 12.6 | 12.9 | 13.7 | all eight extracted | fast |
+| Fast frames at EXP 100: focused code after an over-range frame less the focused code after a focused frame (own, LSB) | -1 to 1 | 0 | 0 | 0 | all eight extracted | fast |
+| Converter offset, mean less and plus 3 sigma of 30 seeds (own, LSB) | -1 to 1 | -0.113 to 0.010 | | | extracted integrator, comparator, steering, divider, shifters | offset |
 
-The focus bench read codes 11, 28 and 141 at tt, 15, 41 and 196 at slow_cold, and 8, 18 and 96 at fast_hot for 64 nA on 64, 16 and 4 pixels, each at the exposure that its corner's pixel bench run put nearest a 0.6 V drop. The model bench read the same uniform and focused codes as its transistor frames at every corner. The fast bench read the same codes in 500-clock frames (40 kS/s) as the focus bench in 1000-clock frames, and 255 and then the same focused code when a focused frame followed an over-range frame. The wake-up bench read 105, 129 and 83 for both conversions at tt, slow_cold and fast_hot. The analog part and the routed FSM together draw at most about 1.1 uA in power-down against the specification's 5 uA. Both stretch goals, a ratio of 10 and a model INL of 1 LSB, are met at every corner.
+The focus bench read codes 11, 28 and 141 at tt, 15, 41 and 196 at slow_cold, and 8, 18 and 96 at fast_hot for 64 nA on 64, 16 and 4 pixels, each at the exposure that its corner's pixel bench run put nearest a 0.6 V drop. The linearity bench read 0, 27, 129 and 230 at tt, 0, 27, 131 and 231 at slow_cold and 0, 27, 129 and 229 at fast_hot for its dark frame and the 10, 50 and 90% points. The model bench read the same uniform and focused codes as its transistor frames at every corner. The fast bench ran at EXP 100, where a fast frame's Idle is shortest (42 clocks after an over-range frame), with the four centre pixels at the level that gives a 0.6 V drop there: 139 and 11 at tt, 193 and 15 at slow_cold and 96 and 7 at fast_hot for the focused and uniform frames that each follow a fast frame, and 255 and then the same focused code when a focused frame followed an over-range frame (doc/logic.md, Fast frames in the whole macro). The wake-up bench read 105, 129 and 83 for both conversions at tt, slow_cold and fast_hot. The analog part and the routed FSM together draw at most about 1.1 uA in power-down against the specification's 5 uA. Both stretch goals, a ratio of 10 and a model INL of 1 LSB, are met at every corner.
 
-Five further configurations hold what the locked corners do not, each ended in SIGNOFF PASS in the same CI run.
+With the steering switches, the divider and the shifters drawn, the linearity error at tt is 1.17 LSB against 0.92 LSB in the CI run of commit 2b427b8, where those four blocks were schematics, and the model's crossing error at fast_hot 1.33% against 0.92%; the focus and wake-up codes are those of that run.
 
-- The drawn tile alone (`signoff/napix_tile.toml`, kind analog) passed KLayout DRC, LVS (124 devices, 22 ports) and its extracted re-simulation, with a 2 by 2 spot giving 5.19, 4.82 and 5.47 times the summing-line current of the same charge over 16 pixels at tt, slow_cold and fast_hot (own row, at least 4). The project's own script measures the largest distance from N+ Activ to a substrate tie at 1.59 um (LU.b, at most 20 um) and finds no space under the wide-metal rules.
-- The drawn bias block alone (`signoff/napix_bias.toml`) passed DRC and LVS (29 devices, 10 ports), and on its extracted netlist, with 47 pF on IREF, the de-integration current was within 0.022, 0.010 and 0.060% of its final value 5 us after power-down release at tt, slow_cold and fast_hot (own row deint_wake, at most 0.2%).
-- The drawn integrator alone (`signoff/napix_integrator.toml`) passed DRC and LVS (31 devices, 10 ports), with a phase margin of 85.0, 94.5 and 76.2 degrees on its extracted netlist with the summing-line load (own row, at least 55), 9.28 um from N+ Activ to a substrate tie and no space under the wide-metal rules.
-- The drawn comparator alone (`signoff/napix_comparator.toml`) passed DRC and LVS (43 devices, 8 ports), and on its extracted netlist the delay from OUT crossing its trip level on the 4.4 mV a clock de-integration ramp to CMP was 46.6, 47.8 and 45.3 ns at tt, slow_cold and fast_hot (own row, under one 50 ns clock), with 8.14 um from N+ Activ to a substrate tie and no space under the wide-metal rules.
-- The whole macro under fixed-seed mismatch (`signoff/napix_macro.toml`, tile, bias block, integrator and comparator extracted) read ratios of 12.7 to 14.0 in three samples at tt, and at fast and cold (ff, 3.6 V, -40 C, where the pixel current is highest) a ratio of 15.1 and a focused code of 212 in both samples, below full scale. Each sample's frames ran at the exposure searched at its corner, 55 clocks for a 0.600 V drop at fast and cold.
+Nine further configurations hold what the locked corners do not, each ended in SIGNOFF PASS in the same CI run. Each drawn block passed KLayout DRC with zero errors and LVS, and on every drawn block but the bias block the project's own script measures the largest distance from N+ Activ to a substrate tie (LU.b, at most 20 um) and finds no space under the wide-metal rules.
 
-Seven planted faults are each caught: the integrator's Miller capacitor drawn at a tenth (integrator phase margin, sign-off configuration), the comparator's storage capacitor drawn and entered at a hundredth (converter offset, which also moves the model's fitted offset from -0.06 to -7.6 LSB and its INL from 0.78 to 7.1 LSB in a `signoff sim` of the model bench at tt on a patched copy, before the bias block and integrator were drawn), the de-integration latency left out of the FSM's count (FSM bench), a summing-line bar one column short in the tile's layout (LVS of the tile), the cascode-bias diode units' gates strapped to the mirror gate instead of their own drain in the bias block's layout (LVS of the bias block), one 6 pF unit of C_INT left off SUM in the integrator's layout (LVS of the integrator), and one finger of the comparator's input pair drawn as a finger of the other side in its layout (LVS of the comparator).
+- The drawn tile alone (`signoff/napix_tile.toml`, kind analog): LVS 124 devices, 22 ports; a 2 by 2 spot gives 5.19, 4.82 and 5.47 times the summing-line current of the same charge over 16 pixels at tt, slow_cold and fast_hot (own row, at least 4); 1.59 um to a substrate tie.
+- The drawn bias block (`signoff/napix_bias.toml`): LVS 29 devices, 10 ports; on its extracted netlist, with 47 pF on IREF, the de-integration current was within 0.022, 0.010 and 0.060% of its final value 5 us after power-down release (own row deint_wake, at most 0.2%).
+- The drawn integrator (`signoff/napix_integrator.toml`): LVS 31 devices, 10 ports; a phase margin of 85.0, 94.5 and 76.2 degrees on its extracted netlist with the summing-line load (own row, at least 55); 9.28 um.
+- The drawn comparator (`signoff/napix_comparator.toml`): LVS 43 devices, 8 ports; the delay from OUT crossing its trip level to CMP was 46.6, 47.7 and 44.9 ns on the corner's de-integration ramp, I_DEINT over C_INT, 4.42, 4.01 and 4.91 mV a clock (own row, under one 50 ns clock); 8.14 um.
+- The drawn steering block (`signoff/napix_steer.toml`): LVS 54 devices, 10 ports; with OUT at its full-scale level and the bias block's sink, SUM took 0.125, 0.111 and 0.139 LSB of charge at the DEINT edge on its extracted netlist (own row, within 0.3 LSB); 17.07 um.
+- The drawn VCM divider (`signoff/napix_vref.toml`): LVS 7 devices, 5 ports; VCM settled within 1 mV 1.96, 3.10 and 1.12 us after PDA fell (own row, at most 4.85 us). This row repeats the schematic: tens of fF of wiring move the divider's 0.26 us time constant by well under one clock. The divider has no NMOS, and the rule script reads 0 um.
+- The drawn up shifter (`signoff/napix_shift_up.toml`): LVS 14 devices, 6 ports; the two INT edges that bound the integration window differ in delay by 0.51, 1.15 and 0.32 ns into the INT lines' load (own row, at most 3 ns); 8.07 um.
+- The drawn down shifter (`signoff/napix_shift_down.toml`): LVS 4 devices, 5 ports; CMP's delay from a VDDA edge into the FSM's input was 0.74, 1.58 and 0.50 ns (own row, at most 3.5 ns); 3.88 um.
+- The whole macro under fixed-seed mismatch (`signoff/napix_macro.toml`, all eight blocks extracted) read ratios of 12.6 to 13.8 in three samples at tt, and at fast and cold (ff, 3.6 V, -40 C, where the pixel current is highest) ratios of 14.9 and 14.2 and focused codes of 208 and 213, below full scale. Each sample's frames ran at the exposure searched at its corner, 55 clocks for a 0.600 V drop at fast and cold.
 
-What is not met stands in `signoff/pending`: the frame cost and the CI's CPU and wall time, which stay above their aims (see Simulation time), and 12 density items that the stock flow leaves on the small FSM block even with its metal fill, which only the chip's fill can meet. The datasheet is doc/datasheet.md, the model and its records are described in doc/model.md, and the logic in doc/logic.md.
+Eleven planted faults are each caught: the integrator's Miller capacitor drawn at a tenth (integrator phase margin, sign-off configuration), the comparator's storage capacitor drawn and entered at a hundredth (converter offset, which also moves the model's fitted offset from -0.06 to -7.6 LSB and its INL from 0.78 to 7.1 LSB in a `signoff sim` of the model bench at tt on a patched copy, before the bias block and integrator were drawn), the de-integration latency left out of the FSM's count (FSM bench), and eight slips in the drawings, each caught by LVS of its block: a summing-line bar one column short in the tile, the cascode-bias diode units' gates strapped to the mirror gate instead of their own drain in the bias block, one 6 pF unit of C_INT left off SUM in the integrator, one finger of the comparator's input pair drawn as a finger of the other side, the PMOS half of the steering block's sink switch to SUM driven by the phase of its switch to OUT, a divider unit's foot strapped past its neighbour, the up shifter's latch PMOS gates taken from their own drains, and the down shifter's output PMOS well tied to VDDA instead of VDDD.
+
+What is not met stands in `signoff/pending`: the cost of a frame and the CI's CPU and wall time on 8 and on 2 cores, which stay above their aims (see Simulation time), and 12 density items that the stock flow leaves on the small FSM block even with its metal fill, which only the chip's fill can meet. The datasheet is doc/datasheet.md, the model and its records are described in doc/model.md, and the logic in doc/logic.md.
 
 ## Getting started
 
@@ -72,7 +78,7 @@ Run the main job, the focus sweep of the whole macro at typical, which prints th
 make focus
 ```
 
-Run the tests of the measurement code and then the six sign-offs (the drawn tile, bias block, integrator and comparator, the whole macro under mismatch, and every row at the three corners):
+Run the tests of the measurement code and then the ten sign-offs (the eight drawn blocks, each alone: tile, bias block, integrator, comparator, steering block, VCM divider, up shifter and down shifter; the whole macro under mismatch; and every row at the three corners):
 
 ```
 make test
@@ -85,7 +91,7 @@ Other targets run work that is too long for CI or makes the documents: `make cro
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a file: pixel, tile, array, bias, vref, integrator, comparator, steering, shifters, converter, logic wrapper and top |
-| layout/ | the drawing scripts of the tile, the bias block, the integrator and the comparator, the project's own rule measurements and the plot script |
+| layout/ | the drawing scripts of the eight leaf blocks, their shared module of layers, vias and port labels, the project's own rule measurements and the plot script |
 | rtl/ | the frame controller and its co-simulation wrapper |
 | tb/ | ngspice benches and their runners, the photodiode and host-reference bench models, the measurement module, and the FSM's SystemVerilog benches |
 | model/ | the behavioural model, its bench, its block decks and its records |
@@ -98,9 +104,18 @@ Other targets run work that is too long for CI or makes the documents: `make cro
 
 ## Simulation time
 
-Every whole-macro run caps its step at 5 ns, a tenth of the clock, with reltol 1e-3 (doc/design_notes.md, Simulation). Every whole-macro bench except the wake-up bench runs each spot as a single-frame run from power-up to two clocks after its strobe, side by side, and no more runs at once than the machine has cores.
+Every whole-macro run caps its step at 5 ns, a tenth of the clock, with reltol 1e-3 (doc/design_notes.md, Simulation). Every whole-macro bench except the wake-up bench runs each spot as a run from power-up to two clocks after its strobe, side by side, and no more runs at once than the machine's cores allow the process (its CPU affinity).
 
-A frame: in `signoff sim signoff/napix.toml focus --corner tt` of commit 1f9e182 (tile, bias block and integrator extracted), with the bench's three frames side by side and at most two other ngspice runs on the 8 cores, the focused spot's frame, 545 clocks from power-up to its code, took 167 s of ngspice analysis time on one thread, and the uniform and 16-pixel frames 132 and 148 s. The whole bench, with its exposure search and the co-simulated logic, took 8.5 CPU-minutes (user time, as GNU time gave it) and 3.8 minutes of wall time. A frame therefore costs about 2.8 CPU-minutes against the aim of 2. The same run of commit 3a2685a, before the de-integration sink's track was spaced in the bias block, gave 154, 128 and 132 s.
+### Benches that start early
 
-The whole CI: the run of commit 2b427b8 (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 39.1 minutes of wall time and 253 CPU-minutes (user and system time of the whole run, as `time` gave it). The ngspice analysis time of the whole-macro benches, as each bench prints it, was 507 to 607 s for the focus bench's three frames at a corner, 516 to 648 s for the fast bench's three runs, 505 to 515 s for the over-range bench's two frames, 746 to 777 s for the linearity bench's four, 586 to 625 s for the wake-up bench's one run of two conversions, 299 to 362 s for the model bench's two frames beside 233 to 239 s of its block runs, and 344 to 383 s for each mismatch sample's two frames. The last CI run of this design, of commit 950cec4 (which changes only how the drawings are built and the documents), gave the same figures in 33.3 minutes and 217 CPU-minutes. The CI run of commit 1f9e182, before the fast bench and the drawn comparator, took 33.4 minutes and 214 CPU-minutes, and that of commit f8f377c 27.4 minutes and 181 CPU-minutes. The whole CI is therefore above both aims, 30 minutes on 8 cores and 100 CPU-minutes, and on a 2-core machine it would need about 110 to 127 minutes, at or beyond the cut-off of 120. Both shortfalls stand in `signoff/pending`.
+The product's FSM counts 196 wake-up clocks before READY and its first frame, and the benches ramp the supplies over 1 us and hold RST_N low until 2 us. The focus, over-range, fast and model benches and the mismatch samples of the macro configuration judge frames, not the wake-up, so each co-simulates its own copy of the FSM built from the same RTL with a wake-up count of 40 (the Makefile's EARLY_WAKE_CLOCKS), which the frame runner puts into its copy of the top level; a run from power-up to its first code is then 156 clocks shorter. That copy was adopted after those benches read the same codes with both counts at every corner (doc/design_notes.md, Simulation). The wake-up bench judges the product's wake-up, and the linearity bench read its 90% point 3 codes apart with the short count, so both run the product's count; so do the product's RTL, the FSM bench, the reset test and the flow.
 
+### Cost per clock and per run
+
+The 49 whole-macro runs of the CI run of commit 8528ad1 other than the wake-up bench's (all eight blocks extracted) took 1,066,066 Newton iterations for 24,080 simulated clocks, 44 a clock, and 8,974 s of ngspice analysis time, 0.37 CPU-seconds a clock (8.4 ms an iteration) with eight runs at once. The focus bench's focused run at tt, 385 clocks from power-up to its code, took 17,454 iterations and 177 s in that CI run, and the same deck rerun alone on the quiet machine took the same iterations in 126 s, 0.33 CPU-seconds a clock (7.2 ms an iteration). With the short wake-up count a focus, model or mismatch run from power-up to its code is 248 to 453 clocks and took 88 to 208 s of analysis in that CI run (1.5 to 3.5 CPU-minutes), and an over-range run 481 or 841 clocks; a 1000-clock frame is about 44,000 iterations, 5.5 CPU-minutes on a quiet core and 6.2 in CI; the wake-up bench's run of about 1,760 clocks took 77,196 to 79,133 iterations and 552 to 573 s.
+
+The ngspice analysis time of the whole-macro benches in that CI run, summed over the three corners, was 2,450 s for the linearity bench (four runs a corner), 2,237 s for the fast bench (two runs), 1,678 s for the wake-up bench (one run), 1,230 s for the five mismatch samples of the macro configuration (two runs each), 1,222 s for the over-range bench (two runs), 1,185 s for the focus bench (three runs), and 650 s for the model bench's two frames beside 655 s of its block runs.
+
+### The whole CI
+
+On 8 cores the clean-clone run of commit 8528ad1 (`.ci/run` with an empty HOME, nothing else running) took 35.8 minutes of wall time and 227.7 CPU-minutes (user and system time of the whole run, as GNU time gave it). The same commit's clean-clone run pinned to 2 cores (`taskset -c 0,1`, empty HOME, with single-thread runs of other work on the other cores for part of the time) took 112.2 minutes and 214.5 CPU-minutes and read every figure of the 8-core run. Of its wall time, the eight drawn blocks' configurations took 4 minutes, the mismatch configuration 12, the benches of the main configuration 93 and its planted faults 3. Beside the whole-macro runs, the pixel bench's 30 mismatch samples cost about 23 CPU-minutes, 46 CPU-seconds each, most of it in their two transients of the whole array. The whole CI is therefore above all three aims, 180 CPU-minutes, 30 minutes on 8 cores and 100 minutes on 2 cores, though within the 120 minutes that CI is given on 2 cores, and the shortfall stands in `signoff/pending`. The review of the landing before this one measured 40.0 minutes and 255 CPU-minutes on 8 cores, and the CI run of commit 2b427b8 39.1 minutes and 253 CPU-minutes.

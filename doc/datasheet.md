@@ -37,6 +37,16 @@ The comparator (94.6 by 88.4 um) is drawn in two wells around three NMOS rows. I
 
 ![Drawn comparator](comparator.png)
 
+The steering switches, the VCM divider and both level shifters are drawn as well, so every leaf block of the analog part is simulated from its extracted layout in every whole-macro bench. The steering block (63.5 by 88.5 um) sets its SLA, sink and dump switches in columns, each NMOS under its PMOS half, so that neighbours share their SLA, SUM, IDEINT and OUT diffusions and SUM and IDEINT each need one short strap with no switching line beside it; every gate line stays on the far side of its row, and the gate logic sits in rows of its own. The VCM divider (65.6 by 89.4 um) is one row of 100 kOhm rhigh units with a dummy at each end, beside its supply switch and its 1.9 pF decoupling capacitor. The up shifter (25.5 by 30.4 um) draws its latch pair as two mirror images about one axis, so both latch nodes see the same devices and wiring; the six shifters on RST, SH, AZ, INT, DEINT and the power-down line are copies of it. The down shifter (16.6 by 15.1 um), which takes CMP from VDDA to VDDD, is one cell.
+
+![Drawn steering block](steer.png)
+
+![Drawn VCM divider](vref.png)
+
+![Drawn up shifter](shift_up.png)
+
+![Drawn down shifter](shift_down.png)
+
 ## Pins
 
 | Pin | Direction | Domain | Function |
@@ -99,11 +109,13 @@ The code is
 
 CODE = 64 I_SUM / I_DEINT
 
-where I_DEINT is 2.125 uA (8.5 mirror units of a quarter of IREF, 2.12 uA measured at tt in the linearity bench). Full scale is therefore 4 I_DEINT = 8.5 uA of summed pixel current, and one code is 33.2 nA of I_SUM. The FSM subtracts the comparator's synchroniser latency and nominal delay (3 clocks) from the count and clamps the result to 0 to 255. I_SUM is the sum over the pixels of f(v), the square-law output current at the frozen drop v, less the current at zero drop. The drop of a pixel is its photocurrent times the exposure over the sense-node capacitance, about 78 fF in all with the 15 fF photodiode, the 50 fF storage capacitor and the switches (model bench's sense run at tt, CI run of commit 2b427b8, extracted tile and bias block). 16 nA for EXP 59 (2.95 us) gives a drop of 0.60 V at tt (pixel bench of the same run), at which one pixel carries 1.14 uA above its reset current (model bench's DC sweep of the same run).
+where I_DEINT is 2.125 uA (8.5 mirror units of a quarter of IREF, 2.12 uA measured at tt in the linearity bench). Full scale is therefore 4 I_DEINT = 8.5 uA of summed pixel current, and one code is 33.2 nA of I_SUM. The FSM subtracts the comparator's synchroniser latency and nominal delay (3 clocks) from the count and clamps the result to 0 to 255. I_SUM is the sum over the pixels of f(v), the square-law output current at the frozen drop v, less the current at zero drop. The drop of a pixel is its photocurrent times the exposure over the sense-node capacitance, about 78 fF in all with the 15 fF photodiode, the 50 fF storage capacitor and the switches (model bench's sense run at tt, CI run of commit 8528ad1, all eight blocks extracted). 16 nA for EXP 59 (2.95 us) gives a drop of 0.60 V at tt (pixel bench of the same run), at which one pixel carries 1.14 uA above its reset current (model bench's DC sweep of the same run).
+
+The subtraction of 3 clocks is exact while the converter's own delay, from the moment the integrated charge is back at its start level to CMP at the FSM's first synchroniser stage, is under one clock less that stage's setup, about 49.8 ns; each further clock of delay reads one code higher. The drawn comparator alone takes 46.6, 47.7 and 44.9 ns on its corner's de-integration ramp at tt, slow_cold and fast_hot (napix_comparator configuration, CI run of commit 8528ad1), but the converter's whole delay, which also holds the integrator, both shifters and the charge that SUM takes from the sink's node at the DEINT edge, falls with the summed current: at tt it is 66.7 ns at 0.2 uA, 62.0 ns at 1 uA, 52.6 ns at 2.5 uA, 40.1 ns at 4.5 uA and 18.2 ns at 8 uA, and 69.8 to 24.4 ns at slow_cold and 65.4 to 10.4 ns at fast_hot (the model bench's converter runs, same CI run, all eight blocks extracted). Codes below about 30 to 40% of full scale, by corner, therefore read up to one code above 64 I_SUM / I_DEINT. The model computes each code with that delay, and the step is part of the linearity error below.
 
 I_DEINT is a copy of IREF, so the code scales inversely with the reference current, and the tolerance of your reference becomes the gain error of the code. The ratio of the codes of two spots does not depend on it.
 
-Choose EXP so that the focused spot stays below full scale at the brightest light you expect. With 64 nA on four pixels at EXP 59 the code is 141 at tt (focus bench, CI run below), in either frame mode (fast bench). An over-range spot reads 255, never a wrapped value.
+Choose EXP so that the focused spot stays below full scale at the brightest light you expect. With 64 nA on four pixels at EXP 59 the code is 141 at tt (focus bench, CI run below). In fast frames at EXP 100, with the four pixels at 9.39 nA for the same drop, it is 139 (fast bench, same run). An over-range spot reads 255, never a wrapped value.
 
 ![Code against spot size at constant flux](focus_codes.png)
 
@@ -129,15 +141,15 @@ A stochastic parallel gradient descent loop corrects a synthetic aberrated spot 
 
 Raise PDN to power the macro down. Within three clocks the FSM abandons any frame in progress without a VALID, lowers READY and powers down the analog part. Every bias branch is cut, the IREF input is opened and the mirror gates inside are clamped, the VCM divider is cut, the shutter switches are turned off and VRST is pulled to VDDA so that no output transistor conducts. The FSM then holds every register, so CLK may be stopped after those clocks.
 
-Lower PDN to wake the macro. CLK must run. After the two synchroniser clocks the FSM waits 200 clocks with READY low while the bias, VCM and the amplifiers settle and your reference brings IREF back down, and then starts the first frame as READY rises, about 10.1 us after PDN falls. The first code is within 2 LSB of a settled one (wake-up row below).
+Lower PDN to wake the macro. CLK must run. PDN passes two synchroniser clocks, the analog part is powered up on the third, and the FSM then counts 196 clocks with READY low while the bias, VCM and the amplifiers settle and your reference brings IREF back down. It starts the first frame as READY rises on the 199th rising CLK edge after PDN falls, at most 9.95 us after PDN's edge plus READY's output delay. A PDN edge inside the first synchroniser stage's setup window is seen one clock later and still gives READY within 10 us, so the macro converts within the specification's 10 us whatever the phase of the edge (FSM bench at six phases). The first code is within 2 LSB of a settled one (wake-up row below).
 
-RST_N resets the FSM at once and holds the power-down line low, so the analog part is biased while RST_N is low. Release RST_N away from a rising CLK edge, because it has no synchroniser. After RST_N is released the FSM goes through the same 200-clock wake-up before its first frame. The benches ramp both supplies from zero over 1 us with RST_N low and release it at 2 us.
+RST_N resets the FSM at once and holds the power-down line low, so the analog part is biased while RST_N is low. Release RST_N away from a rising CLK edge, because it has no synchroniser. After RST_N is released the FSM goes through the same 196-clock wake-up, and READY and the first frame come on the 197th rising CLK edge, at most 9.85 us after the release. The benches ramp both supplies from zero over 1 us with RST_N low and release it at 2 us.
 
-The macro draws 0.30 mW from VDDA and VDDD at tt while converting (focus bench, CI run of commit 2b427b8), not counting what your reference draws from VDDA to make IREF. In power-down the analog part draws 0.02 uA or less from VDDA and VDDD together, with the current into IREF counted, at the three corners (wake-up bench of the same run). The FSM stops its own clock behind a latch gate in power-down, so with CLK still running at the pin it draws 0.82 uA (typical Liberty) to 1.10 uA (slow Liberty) from VDDD (flow bench, gate-level switching of the routed netlist). The whole macro therefore draws about 1.1 uA at most in power-down.
+The macro draws 0.30 mW from VDDA and VDDD at tt while converting (focus bench, CI run of commit 8528ad1), not counting what your reference draws from VDDA to make IREF. In power-down the analog part draws 0.02 uA or less from VDDA and VDDD together, with the current into IREF counted, at the three corners (wake-up bench of the same run). The FSM stops its own clock behind a latch gate in power-down, so with CLK still running at the pin it draws 0.82 uA (typical Liberty) to 1.10 uA (slow Liberty) from VDDD (flow bench, gate-level switching of the routed netlist). The whole macro therefore draws about 1.1 uA at most in power-down.
 
 ## What you must provide
 
-**Reference.** Source 10 uA into IREF from a current source that cannot rise above VDDA, such as a PMOS mirror on VDDA. The benches use two 10/10 um sg13_hv PMOS devices in a mirror (tb/reference.spice). In power-down the pin takes only leakage, so your source rests at its compliance, which must not exceed VDDA. A source from a higher supply would pull the pin above VDDA. On release your source must bring the pin and its wiring back down to the mirror's gate voltage. The wake-up bench has 47 pF on IREF, and with that load the drawn bias block alone, extracted, had the de-integration current within 0.06% of its final value 5 us after release at the three corners (napix_bias configuration, CI run of commit 2b427b8). A resistor to VDDA is not a suitable reference, because its current depends on the pin voltage.
+**Reference.** Source 10 uA into IREF from a current source that cannot rise above VDDA, such as a PMOS mirror on VDDA. The benches use two 10/10 um sg13_hv PMOS devices in a mirror (tb/reference.spice). In power-down the pin takes only leakage, so your source rests at its compliance, which must not exceed VDDA. A source from a higher supply would pull the pin above VDDA. On release your source must bring the pin and its wiring back down to the mirror's gate voltage. The wake-up bench has 47 pF on IREF, and with that load the drawn bias block alone, extracted, had the de-integration current within 0.06% of its final value 5 us after release at the three corners (napix_bias configuration, CI run of commit 8528ad1). A resistor to VDDA is not a suitable reference, because its current depends on the pin voltage.
 
 **Clock.** Feed CLK with full VDDD swing and edges of at most 2.5 ns from 10 to 90%, the longest transition that the kit's cell library allows at the FSM's first gate. The benches drive CLK with 2.0 ns edges, and the FSM flow times the routed logic with a 2.0 ns transition on CLK and reports no transition violation. A slower source, such as a sine from a crystal oscillator, needs a squaring buffer on VDDD ahead of the pin. The other digital inputs are driven through 1 kOhm.
 
@@ -147,41 +159,51 @@ The macro draws 0.30 mW from VDDA and VDDD at tt while converting (focus bench, 
 
 ## Results
 
-Every figure below comes from the CI run of commit 2b427b8 (`.ci/run` on a clean clone, SIGNOFF PASS for all six sign-off configurations). The tile, the bias block, the integrator and the comparator are simulated from their drawn layouts with extracted capacitance wherever a bench holds them, the vref divider, steering switches and level shifters are transistor schematics, and the FSM is its RTL co-simulated in ngspice. Rows marked (own) are the project's own rows beside the specification's. A mismatch row gives its worst sample.
+Every figure below comes from the CI run of commit 8528ad1 (`.ci/run` on a clean clone, SIGNOFF PASS for all ten sign-off configurations). Every leaf block of the analog part, the tile, the bias block, the VCM divider, the steering switches, the integrator, the comparator and both level shifters, is simulated from its drawn layout with extracted capacitance wherever a bench holds it, and the FSM is its RTL co-simulated in ngspice; "all eight extracted" is the whole macro. Rows marked (own) are the project's own rows beside the specification's. A mismatch row gives its worst sample.
 
 | Row | Limit | tt | slow_cold | fast_hot | fast_cold | View |
 |---|---|---|---|---|---|---|
-| Focused-to-uniform code ratio, 64 nA on 4 against 64 pixels | at least 6 (stretch 10) | 12.8 | 13.1 | 12.0 | | extracted tile, bias, integrator, comparator |
-| Smallest code step of the focus sweep (LSB) | at least 1 | 17 | 26 | 10 | | extracted tile, bias, integrator, comparator |
-| Exposure for a 0.6 V focused drop (clocks) and the frame's drop (V) | | 59, 0.602 | 63, 0.604 | 55, 0.600 | 55, 0.600 | extracted tile, bias, integrator, comparator |
-| Linearity error at 10, 50 and 90% of full scale (LSB) | at most 4 | 0.92 | 1.27 | 0.76 | | extracted tile, bias, integrator, comparator |
+| Focused-to-uniform code ratio, 64 nA on 4 against 64 pixels | at least 6 (stretch 10) | 12.8 | 13.1 | 12.0 | | all eight extracted |
+| Smallest code step of the focus sweep (LSB) | at least 1 | 17 | 26 | 10 | | all eight extracted |
+| Exposure for a 0.6 V focused drop (clocks) and the frame's drop (V) | | 59, 0.602 | 63, 0.604 | 55, 0.600 | 55, 0.600 | all eight extracted |
+| Linearity error at 10, 50 and 90% of full scale (LSB) | at most 4 | 1.17 | 0.92 | 0.88 | | all eight extracted |
 | Integrator phase margin with the line load (deg) | at least 55 | 84.9 | 94.4 | 76.1 | | extracted integrator, comparator |
-| Pixel current sigma/mean at 0.6 V, 30 samples | at most 0.05 | 0.014 | | | | extracted tile, bias |
-| First code after 10 us of wake-up against a settled one (LSB) | at most 2 | 0 | 0 | 0 | | extracted tile, bias, integrator, comparator |
-| Active power (mW) | at most 2 | 0.30 | | | | extracted tile, bias, integrator, comparator |
-| Power-down current of the analog part (own share, uA) | at most 3 | 0.0019 | 0.0013 | 0.020 | | extracted tile, bias, integrator, comparator |
+| Pixel current sigma/mean at 0.6 V, 30 samples | at most 0.05 | 0.014 | | | | extracted tile, bias, integrator, divider, up shifter |
+| First code after 10 us of wake-up against a settled one (LSB) | at most 2 | 0 | 0 | 0 | | all eight extracted |
+| Active power (mW) | at most 2 | 0.30 | | | | all eight extracted |
+| Power-down current of the analog part (own share, uA) | at most 3 | 0.0019 | 0.0013 | 0.020 | | all eight extracted |
 | Power-down current of the routed FSM, CLK running (own share, uA) | at most 2 | 1.10 | | | | routed FSM, largest of three Liberty corners |
-| Bias start-up settling (us) | at most 10 | 0.23 | 0.57 | 0.15 | | extracted bias, integrator, comparator |
-| Model against transistors on the code ratio (%) | at most 10 | 0 | 0 | 0 | | model |
-| Model against transistors on the crossing ratio (own, %) | at most 2 | 0.12 | 0.54 | 0.92 | | model |
-| Model INL over 256 codes, stretch (LSB) | at most 1 | 0.77 | 0.85 | 0.70 | | model |
+| Bias start-up settling (us) | at most 10 | 0.23 | 0.57 | 0.15 | | extracted bias, divider, integrator, comparator |
+| Model against transistors on the code ratio (%) | at most 10 | 0 | 0 | 0 | | model and all eight extracted |
+| Model against transistors on the crossing ratio (own, %) | at most 2 | 0.005 | 0.28 | 1.33 | | model and all eight extracted |
+| Model INL over 256 codes, stretch (LSB) | at most 1 | 0.78 | 0.87 | 0.71 | | model |
 | FSM bench failures, reset unknowns | 0 | 0, 0 | | | | RTL |
 | Flow violations; setup and hold slack at slow and fast with 5% derate (ns) | 0; at least 0 | 0; 9.54 and 0.12 | | | | routed FSM |
-| Over-range spot, lower code at EXP 40 and 400 (own) | at least 255 | 255 | 255 | 255 | | extracted tile, bias, integrator, comparator |
-| Fast frames: focused-to-uniform code ratio (own) | at least 6 | 12.8 | 13.1 | 12.0 | | extracted tile, bias, integrator, comparator |
-| Fast frames: focused code after an over-range frame less the focused code alone (own, LSB) | -1 to 1 | 0 | 0 | 0 | | extracted tile, bias, integrator, comparator |
-| Converter offset, mean less and plus 3 sigma, 30 samples (own, LSB) | -1 to 1 | -0.123 to 0.015 | | | | extracted integrator, comparator |
-| Ratio under mismatch, 3 and 2 samples (own) | at least 6 | 12.7 | | | 15.1 | extracted tile, bias, integrator, comparator |
-| Focused less uniform code under mismatch (own, LSB) | at least 1 | 129 | | | 198 | extracted tile, bias, integrator, comparator |
-| Focused code under mismatch (own) | at most 254 | | | | 212 | extracted tile, bias, integrator, comparator |
+| Over-range spot, lower code at EXP 40 and 400 (own) | at least 255 | 255 | 255 | 255 | | all eight extracted |
+| Fast frames at EXP 100: focused-to-uniform code ratio, each frame after a fast frame (own) | at least 6 | 12.6 | 12.9 | 13.7 | | all eight extracted |
+| Fast frames at EXP 100: focused code after an over-range frame less that after a focused frame (own, LSB) | -1 to 1 | 0 | 0 | 0 | | all eight extracted |
+| Converter offset, mean less and plus 3 sigma, 30 samples (own, LSB) | -1 to 1 | -0.113 to 0.010 | | | | extracted integrator, comparator, steering, divider, shifters |
+| Ratio under mismatch, 3 and 2 samples (own) | at least 6 | 12.6 | | | 14.2 | all eight extracted |
+| Focused less uniform code under mismatch (own, LSB) | at least 1 | 128 | | | 194 | all eight extracted |
+| Focused code under mismatch (own) | at most 254 | | | | 213 | all eight extracted |
 | Tile alone: 2 by 2 spot against 16 pixels, summing-line current (own) | at least 4 | 5.19 | 4.82 | 5.47 | | extracted tile |
-| Tile alone: N+ Activ to substrate tie, LU.b (own, um) | at most 20 | 1.59 | | | | drawn tile |
-| Tile alone: DRC errors, LVS | 0, match | 0, match (124 devices, 22 ports) | | | | drawn tile |
 | Bias block alone: I_DEINT 5 us after release with 47 pF on IREF, from final (own, %) | at most 0.2 | 0.022 | 0.010 | 0.060 | | extracted bias |
-| Bias block alone: DRC errors, LVS | 0, match | 0, match (29 devices, 10 ports) | | | | drawn bias |
 | Integrator alone: phase margin with the line load (own, deg) | at least 55 | 85.0 | 94.5 | 76.2 | | extracted integrator |
-| Integrator alone: DRC errors, LVS; N+ Activ to substrate tie (um) | 0, match; at most 20 | 0, match (31 devices, 10 ports); 9.28 | | | | drawn integrator |
-| Comparator alone: delay from OUT crossing its trip level to CMP on the 4.4 mV a clock ramp (own, ns) | at most 50 | 46.6 | 47.8 | 45.3 | | extracted comparator |
-| Comparator alone: DRC errors, LVS; N+ Activ to substrate tie (um) | 0, match; at most 20 | 0, match (43 devices, 8 ports); 8.14 | | | | drawn comparator |
+| Comparator alone: delay from OUT crossing its trip level to CMP on the corner's de-integration ramp (own, ns) | at most 50 | 46.6 | 47.7 | 44.9 | | extracted comparator |
+| Steering block alone: charge that SUM takes at the DEINT edge, OUT at full scale, with the bias block's sink (own, LSB) | -0.3 to 0.3 | 0.125 | 0.111 | 0.139 | | extracted steering |
+| VCM divider alone: VCM within 1 mV after PDA falls, 0.1 pF load (own, us; repeats the schematic) | at most 4.85 | 1.96 | 3.10 | 1.12 | | extracted divider |
+| Up shifter alone: difference of the delays of the two INT edges into the INT lines' load (own, ns) | at most 3 | 0.51 | 1.15 | 0.32 | | extracted up shifter |
+| Down shifter alone: delay from a VDDA edge of CMP into the FSM's input (own, ns) | at most 3.5 | 0.74 | 1.58 | 0.50 | | extracted down shifter |
 
-The fast_cold column is ff devices, VDDA 3.6 V, VDDD 1.32 V, -40 C and best-case passives, where the pixel current and so the focused code are highest. The focus bench read codes 11, 28 and 141 at tt, 15, 41 and 196 at slow_cold, and 8, 18 and 96 at fast_hot, and the linearity bench's dark frame read 0 at every corner. Both stretch goals, a ratio of 10 and a model INL of 1 LSB, are met at every corner. The model's INL had read 1.09 and 1.44 LSB at tt and fast_hot before the de-integration sink's wiring in the bias block was spaced from its neighbours (CI run of commit f8f377c; design notes, Converter). The fast rows come from the fast bench, which runs the uniform and focused spots in 500-clock frames at each corner's searched exposure and one run of an over-range frame (every pixel at 20 nA) followed by a focused frame, and it read the focus bench's codes.
+| Drawn block | Size (um) | DRC errors | LVS | N+ Activ to substrate tie, LU.b at most 20 (own, um) |
+|---|---|---|---|---|
+| tile | 45.7 by 49.0 | 0 | match, 124 devices, 22 ports | 1.59 |
+| bias block | 120.0 by 199.7 | 0 | match, 29 devices, 10 ports | not measured by its configuration |
+| integrator | 188.5 by 130.1 | 0 | match, 31 devices, 10 ports | 9.28 |
+| comparator | 94.6 by 88.4 | 0 | match, 43 devices, 8 ports | 8.14 |
+| steering | 63.5 by 88.5 | 0 | match, 54 devices, 10 ports | 17.07 |
+| VCM divider | 65.6 by 89.4 | 0 | match, 7 devices, 5 ports | no NMOS |
+| up shifter | 25.5 by 30.4 | 0 | match, 14 devices, 6 ports | 8.07 |
+| down shifter | 16.6 by 15.1 | 0 | match, 4 devices, 5 ports | 3.88 |
+
+The fast_cold column is ff devices, VDDA 3.6 V, VDDD 1.32 V, -40 C and best-case passives, where the pixel current and so the focused code are highest. The focus bench read codes 11, 28 and 141 at tt, 15, 41 and 196 at slow_cold, and 8, 18 and 96 at fast_hot, and the linearity bench's dark frame read 0 at every corner. Both stretch goals, a ratio of 10 and a model INL of 1 LSB, are met at every corner. The fast rows come from the fast bench, which runs consecutive 500-clock frames at EXP 100, the longest exposure of a fast frame, where Idle is shortest: 42 clocks after an over-range frame (every pixel at 20 nA). Its focused frames hold the four centre pixels at the level that gives a 0.6 V drop in 100 clocks at the corner (9.39, 10.00 and 8.79 nA), and its ratio takes a focused and a uniform frame that each follow a fast frame (Frame controller, Fast frames in the whole macro).

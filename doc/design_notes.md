@@ -139,3 +139,13 @@ A pulse source sets a breakpoint at every corner of its edges, and the 50 fF cap
 **The down shifter's gate vias first broke V1.a.** In each column the NMOS (L 0.45 um) and the PMOS (L 0.4 um) met their shared gate track at gate centres 25 nm apart, so their two Via1 cuts merged into one shape that is not a via. Each column now centres both gates on one line, and they share one cut.
 
 **The divider's top drop first broke M2.d.** Its Via1 and Via2 pads stood alone on Metal2 at 0.29 um square (0.084 um^2 against the least area of 0.144 um^2). They are now 0.4 um pads.
+
+**Two fifths of a whole-macro run were the reset hold and the wake-up.** A run from power-up to the focused code spent the 2 us reset hold and 200 wake-up clocks, 240 of its 545 clocks, before the first Reset phase, about 42 to 45 Newton iterations a clock like every other phase. The benches that judge frames, not the wake-up, now co-simulate their own copy of the FSM built with a wake-up count of 40 (the Makefile's EARLY_WAKE_CLOCKS, build/napix_fsm_cosim_early.vvp), which the frame runner puts into its copy of the top level; the product's RTL, the FSM bench, the reset test, the flow, the wake-up bench and the linearity bench keep the product's count. The frames were compared with both counts before the short count was adopted (`signoff sim` of each bench on a scratch copy, `rusage all`, one thread each):
+
+| Bench, commit, extracted blocks | Corners | Codes, short count | Codes, product count | Iterations, short against product count |
+|---|---|---|---|---|
+| focus, 4c16220, tile, bias, integrator, comparator | tt, slow_cold, fast_hot | 11/28/141, 15/41/196, 8/18/96 | the same | at tt 13,284 against 18,823 (uniform), 13,720 against 19,353 (16 pixels), 17,508 against 23,155 (focused); 359 against 605 s of analysis for the three frames |
+| fast, overrange, model frames, macro samples, da20739, all eight blocks | tt, slow_cold, fast_hot, and the macro's tt and fast_cold | every code | the same | 0.68 to 0.79 of the product count's (model, macro), 0.78 to 0.85 (overrange), 0.87 to 0.91 (fast) |
+| linearity, 4c16220, tile, bias, integrator, comparator | tt | 0/27/129/232, error 1.01 LSB | 0/26/129/229, error 0.92 LSB | |
+
+The focused frame of the focus bench with all eight blocks extracted read the same codes with 12,773, 13,250 and 17,454 iterations at tt, so the four drawn blocks added by this change cost no more iterations than their schematics. The linearity bench's 90% frame read 3 codes apart, and in its two runs the SH edge that freezes the drops was taken one 5 ns time step apart. That breaks the rule that the short count must read within 1 LSB of the product's, so the linearity bench stays on the product's count. A second lever was tried on the pixel bench, whose search run keeps the shutter open to 6.5 us although only the reset level and the time at which the lit node passes its target are read: stopping that run at the crossing (4.45 us at tt) read the same exposure, current and pedestals, but a sample still took 46 CPU-seconds against 46 (one sample of the CI run of commit 8528ad1 at tt, rerun alone), so it was not adopted.

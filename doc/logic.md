@@ -75,21 +75,28 @@ The planted fault tests/faults/deint_latency.patch drops the latency from the co
 
 ## Fast frames in the whole macro
 
-The fast bench (`signoff sim signoff/napix.toml fast --corner CORNER`, tb/frames.py) runs the whole macro with FAST high from power-up, at the exposure that the corner's pixel bench puts nearest a 0.6 V focused drop. It makes three runs side by side. Two are single frames of the focus bench's uniform spot (64 nA on all 64 pixels) and focused spot (64 nA on the centre 4). The third runs an over-range frame (every pixel at 20 nA) and then a focused frame, with the light changed to the focused spot when the second Reset phase starts. That is the hardest case for the 42 clocks of Idle, because the over-range frame de-integrates for all 259 clocks, and its photodiodes, isolated from Hold on, discharge fully at 20 nA. The bench prints the codes, the ratio and the recovery, which is the focused code after the over-range frame less the focused code alone. Its own rows are fast_ratio (at least 6) and fast_recovery (-1 to 1 LSB).
+The fast bench (`signoff sim signoff/napix.toml fast --corner CORNER`, tb/frames.py) runs the whole macro with FAST high from power-up and EXP 100, the longest exposure of a fast frame, where Idle is shortest: 42 clocks after an over-range frame, whose de-integration lasts all 259 clocks. It first searches, with the corner's pixel bench, the exposure nearest a 0.6 V focused drop at 16 nA, and scales that pixel current to the level that gives the same drop in 100 clocks (fast_level_na). It then makes two runs side by side, each of consecutive 500-clock frames with the light changed as each Reset phase starts:
 
-| Corner | EXP (clocks) | Focused drop (V) | Uniform | Focused | Ratio | Over-range | Focused after it | Recovery (LSB) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 59 | 0.602 | 11 | 141 | 12.8 | 255 | 141 | 0 |
-| slow_cold | 63 | 0.604 | 15 | 196 | 13.1 | 255 | 196 | 0 |
-| fast_hot | 55 | 0.600 | 8 | 96 | 12.0 | 255 | 96 | 0 |
+- recovery: an over-range frame (every pixel at 20 nA, which also takes each photodiode, isolated from Hold on, to its floor) and then the four centre pixels at the fast level;
+- steady: the four centre pixels at the fast level in two frames, and then the same flux spread over all 64 pixels.
 
-The focused pixel's drop in the frame after the over-range one was within 0.025 mV of its drop alone at every corner. These figures come from the fast bench of the CI run of commit 2b427b8, with the tile, the bias block, the integrator and the comparator extracted and the other blocks as schematics. In a `signoff sim` of the bench before that commit, the second strobe of the two-frame run came exactly 500 clocks after the single focused frame's. Each run of the CI took this much ngspice analysis time on one thread, with the bench's three runs side by side and other benches beside them:
+fast_ratio (own, at least 6) is the steady run's second code over its third, so both frames follow a fast frame. fast_recovery (own, -1 to 1 LSB) is the focused code after the over-range frame less the steady run's second code, the focused frame after a focused frame at the same exposure. In the CI run of commit 8528ad1 (all eight leaf blocks extracted, the bench's co-simulated FSM with the short wake-up count of 40) it read:
 
-| Corner | Uniform frame (s) | Focused frame (s) | Over-range and focused frames (s) |
-|---|---|---|---|
-| tt | 160 | 178 | 311 |
-| slow_cold | 132 | 153 | 295 |
-| fast_hot | 126 | 133 | 257 |
+| Corner | Searched EXP (clocks) | Fast level (nA) | Focused drop (V) | Focused after focused | Uniform after focused | Ratio | Over-range | Focused after over-range | Its drop (V) | Recovery (LSB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 59 | 9.39 | 0.5991 | 139 | 11 | 12.64 | 255 | 139 | 0.5991 | 0 |
+| slow_cold | 63 | 10.00 | 0.5991 | 193 | 15 | 12.87 | 255 | 193 | 0.5991 | 0 |
+| fast_hot | 55 | 8.79 | 0.5994 | 96 | 7 | 13.71 | 255 | 96 | 0.5994 | 0 |
+
+The focused pixel's drop after the over-range frame was within 0.03 mV of its drop after a focused frame at every corner. The two runs took this much ngspice analysis time and these iterations on one thread, each beside the other benches of the CI run:
+
+| Corner | Recovery: clocks, iterations, analysis (s) | Steady: clocks, iterations, analysis (s) |
+|---|---|---|
+| tt | 924, 39,680, 317 | 1296, 54,692, 432 |
+| slow_cold | 978, 41,607, 348 | 1300, 54,681, 418 |
+| fast_hot | 881, 37,404, 307 | 1292, 54,959, 414 |
+
+Before this bench the fast rows came from single frames at the searched exposure, where Idle was 79 to 87 clocks and every waveform up to the code was the focus bench's (CI run of commit 2b427b8: ratios 12.8, 13.1 and 12.0, recovery 0).
 
 ## Flow
 
