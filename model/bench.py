@@ -93,13 +93,21 @@ def transfer_figures(columns):
     if drops.size < 100 or drops[0] > 0 or drops[-1] < 0.7:
         raise measure.MeasureError("the transfer sweep does not cover the drops from 0 to 0.7 V")
     reset = float(np.interp(0.0, drops, line))
+    vrst = float(np.interp(0.0, drops, columns["vrst"]))
+
+    # Cut the sweep at the photodiode floor, the drop that takes the cathode to 0 V.
+    if drops[-1] < vrst:
+        raise measure.MeasureError(f"the transfer sweep stops at a drop of {drops[-1]:.3f} V, short of the "
+                                   f"photodiode floor at VRST, {vrst:.3f} V")
+    kept = int(np.searchsorted(drops, vrst)) + 1
     return {
-        "drops": drops,
-        "currents": (line - reset) / model.PIXELS,
+        "drops": drops[:kept],
+        "currents": (line[:kept] - reset) / model.PIXELS,
         "array_reset": reset,
         "i_pedestal": float(np.mean(columns["i(vpped)"])),
         "i_deint": float(np.mean(columns["i(vpdeint)"])),
-        "vrst": float(np.interp(0.0, drops, columns["vrst"])),
+        "vrst": vrst,
+        "floor": vrst,
     }
 
 
@@ -297,6 +305,7 @@ def fit(transfer_result, sense_result, offset_lsb, conversions):
         offset_lsb=offset_lsb,
         delay=table[0][1],
         delay_table=table,
+        floor=transfer_result["floor"],
     )
     levels = np.array([SENSE_LEVELS.get(pixel, 0.0) * 1e-9 for pixel in range(model.PIXELS)])
     signals = napix.signal(levels, SENSE_EXPOSURE)
@@ -468,6 +477,8 @@ def main():
         "offset_lsb": napix.offset_lsb,
         **{f"delay_ns_at_{round(line * 1e9)}na": delay * 1e9 for line, delay in table},
         "pixel_ua_at_0v6": float(napix.pixel_current(MISMATCH_DROP)) * 1e6,
+        "floor_v": napix.floor,
+        "pixel_ua_at_floor": float(napix.pixel_current(napix.floor)) * 1e6,
         "pixel_mismatch": napix.mismatch,
         "latency_clocks": napix.latency,
         "block_cpu_s": block_cpu,

@@ -57,6 +57,7 @@ class Napix:
     mismatch: float = 0.0
     latency: int = LATENCY
     delay_table: tuple = ()
+    floor: float = None
 
     def __post_init__(self):
         drops = np.asarray(self.drops, dtype=float)
@@ -71,6 +72,9 @@ class Napix:
             raise ModelError(f"the pedestal needs one figure or {PIXELS}, not {np.size(self.pedestal)}")
         if self.capacitance <= 0 or self.i_deint <= 0:
             raise ModelError("the sense capacitance and the de-integration current must be positive")
+        if self.floor is not None and not 0 < self.floor <= drops[-1]:
+            raise ModelError(f"the photodiode floor at a drop of {self.floor:g} V is not inside the pixel transfer, "
+                             f"which stops at {drops[-1]:.3f} V")
         object.__setattr__(self, "_transfer", PchipInterpolator(drops, currents, extrapolate=False))
         if self.delay_table:
             self._check_delay_table()
@@ -95,12 +99,19 @@ class Napix:
         return self._transfer(drop)
 
     def signal(self, photocurrent, clocks):
-        """Drop of an isolated pixel before its pedestal: q = I EXP T_clk on a node of C0 + C1 v, so q = C0 v + C1 v^2 / 2."""
+        """Drop of an isolated pixel before its pedestal: q = I EXP T_clk on a node of C0 + C1 v, so q = C0 v + C1 v^2 / 2.
+
+        The drop stops at the photodiode floor, where the cathode has reached 0 V.
+        """
         charge = np.asarray(photocurrent, dtype=float) * clocks * CLOCK
         slope, capacitance = self.capacitance_slope, self.capacitance
         if abs(slope) < 1e-18:
-            return charge / capacitance
-        return (np.sqrt(capacitance ** 2 + 2 * slope * charge) - capacitance) / slope
+            return self.floored(charge / capacitance)
+        return self.floored((np.sqrt(capacitance ** 2 + 2 * slope * charge) - capacitance) / slope)
+
+    def floored(self, drop):
+        """A drop held at the photodiode floor, if the model has one."""
+        return drop if self.floor is None else np.minimum(drop, self.floor)
 
     def drop(self, photocurrent, clocks):
         """Frozen drop in V of each pixel, less its pedestal.
@@ -108,13 +119,13 @@ class Napix:
         For a whole spot of 64 photocurrents, each pixel also takes the coupling coefficient times the
         signals of its neighbours in the same tile, and every storage node starts below the settled
         VRST by the reset droop times the spot's total photocurrent. The pedestal is one figure, or one
-        for each pixel.
+        for each pixel. No drop passes the photodiode floor.
         """
         signal = self.signal(photocurrent, clocks)
         if np.ndim(signal) == 1 and signal.size == PIXELS:
             total = float(np.sum(photocurrent))
             signal = signal + self.coupling * NEIGHBOURS @ signal + self.reset_droop * total
-        return signal - np.asarray(self.pedestal, dtype=float)
+        return self.floored(signal - np.asarray(self.pedestal, dtype=float))
 
     def sum_current(self, photocurrents, clocks, gains=None):
         """Summing-line current into the integrator: every pixel above reset, plus the array at reset less the sink."""

@@ -1,6 +1,8 @@
 napix model pixel transfer and bias currents
 * Every storage node of the array is forced to VRST less the drop through the open shutters,
 * with the bias block setting VRST and the sinks, and the lines held at VCM as in Integrate.
+* The sweep runs past VRST at every corner, so that it reaches the photodiode floor, where the
+* cathode is at 0 V; the bench cuts it there.
 .include @HEADER@
 .include @NETLIST@
 .include $ROOT/spice/napix_array.spice
@@ -32,7 +34,7 @@ XARRAY vdda 0 vrst sla vdda 0
 + pd pd pd pd pd pd pd pd pd pd pd pd pd pd pd pd
 + pd pd pd pd pd pd pd pd pd pd pd pd pd pd pd pd napix_array
 
-.dc VDROP -0.03 0.7 0.005
+.dc VDROP -0.03 3.3 0.005
 .control
 set num_threads=1
 run

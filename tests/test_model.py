@@ -293,8 +293,8 @@ def test_converter_deck_runs_past_its_crossing(line, tmp_path, monkeypatch):
 
 # block-run readers
 
-def transfer_table(scale=1e-5, pedestal_sink=2.5e-7):
-    drops = [-0.03 + 0.005 * step for step in range(147)]
+def transfer_table(scale=1e-5, pedestal_sink=2.5e-7, steps=667):
+    drops = [-0.03 + 0.005 * step for step in range(steps)]
     lines = ["v-sweep i(vpsla) i(vpped) i(vpdeint) v(vrst) v(vcm)"]
     lines += [f"{drop:.6e} {2.52e-7 + 64 * scale * drop * abs(drop):.6e} {pedestal_sink} 2.125e-06 2.72 1.98" for drop in drops]
     return measure.table("\n".join(lines))
