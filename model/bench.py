@@ -26,6 +26,7 @@ DEINT_NOMINAL = 2.125e-6
 FULL_SCALE = 4 * DEINT_NOMINAL
 ERROR_POINTS = (0.1, 0.5, 0.9)
 TISOLATE = 1.5e-6
+STEADY_DROP = 0.7
 
 # The sense run uses an exposure and photocurrents that no judged frame uses (those are 1, 4 and 16 nA a
 # pixel at the judged exposure), so the comparison with the frames tests the fit rather than repeats it.
@@ -100,12 +101,16 @@ def transfer_figures(columns):
         raise measure.MeasureError(f"the transfer sweep stops at a drop of {drops[-1]:.3f} V, short of the "
                                    f"photodiode floor at VRST, {vrst:.3f} V")
     kept = int(np.searchsorted(drops, vrst)) + 1
+
+    # Average the sinks over the drops that a frame below full scale reaches. Past about 2 V the array
+    # draws over 1 mA, which moves both sinks by a few parts in a million.
+    steady = drops <= STEADY_DROP
     return {
         "drops": drops[:kept],
         "currents": (line[:kept] - reset) / model.PIXELS,
         "array_reset": reset,
-        "i_pedestal": float(np.mean(columns["i(vpped)"])),
-        "i_deint": float(np.mean(columns["i(vpdeint)"])),
+        "i_pedestal": float(np.mean(np.array(columns["i(vpped)"])[steady])),
+        "i_deint": float(np.mean(np.array(columns["i(vpdeint)"])[steady])),
         "vrst": vrst,
         "floor": vrst,
     }

@@ -72,6 +72,51 @@ def test_drop_outside_the_fit_fails():
         square_law().pixel_current(0.8)
 
 
+# photodiode floor
+
+FLOOR = 2.72
+
+
+def floored(**changes):
+    """The square-law pixel on a transfer that runs on to 3 V, with the storage node's floor at a 2.72 V drop."""
+    drops = np.linspace(-0.05, 3.0, 611)
+    return square_law(drops=tuple(drops), currents=tuple(K * drops * np.abs(drops)), floor=FLOOR, **changes)
+
+
+def test_drop_past_the_floor_is_held_there():
+    # 20 nA for 400 clocks is 400 fC, 8 V on 50 fF, and 135 nA for 20 clocks is 135 fC, 2.70 V
+    napix = floored()
+    assert napix.drop(20e-9, 400) == pytest.approx(FLOOR, rel=1e-12)
+    assert napix.drop(135e-9, EXPOSURE) == pytest.approx(2.70, rel=1e-9)
+    assert napix.drop(20e-9, 400) > napix.drop(135e-9, EXPOSURE)
+
+
+def test_over_range_frame_reads_full_scale_at_the_floor():
+    napix = floored()
+    frame = np.full(model.PIXELS, 20e-9)
+    assert napix.sum_current(frame, 400) == pytest.approx(64 * K * FLOOR ** 2, rel=1e-6)
+    assert napix.frame_code(frame, 400) == 255
+
+
+def test_floor_holds_the_drop_after_the_pedestal_and_the_neighbours():
+    napix = floored(coupling=0.01, pedestal=-0.005)
+    drops = napix.drop(spot((9, 10), 20e-9), 400)
+    assert drops[9] == pytest.approx(FLOOR) and drops[10] == pytest.approx(FLOOR)
+    # pixel 1 takes the share of one neighbour held at the floor, and its pedestal
+    assert drops[1] == pytest.approx(0.01 * FLOOR + 0.005, rel=1e-9)
+
+
+def test_model_without_a_floor_refuses_a_drop_past_its_transfer():
+    with pytest.raises(model.ModelError, match="outside"):
+        square_law().frame_code(np.full(model.PIXELS, 20e-9), 400)
+
+
+@pytest.mark.parametrize("floor", [3.5, 0.0, -2.72])
+def test_floor_outside_the_transfer_fails(floor):
+    with pytest.raises(model.ModelError, match="floor"):
+        model.dataclasses.replace(floored(), floor=floor)
+
+
 def test_falling_transfer_fails():
     drops = np.linspace(0, 0.7, 50)
     with pytest.raises(model.ModelError, match="fall"):
@@ -319,6 +364,38 @@ def test_transfer_short_sweep_fails():
     columns = {name: values[:100] for name, values in transfer_table().items()}
     with pytest.raises(measure.MeasureError, match="0.7 V"):
         bench.transfer_figures(columns)
+
+
+def test_transfer_is_cut_at_the_photodiode_floor():
+    # VRST is 2.72 V, so the sweep keeps its points up to the first at or past a 2.72 V drop
+    result = bench.transfer_figures(transfer_table())
+    assert result["floor"] == pytest.approx(2.72)
+    assert result["drops"][-1] == pytest.approx(2.72, abs=1e-9)
+    assert result["drops"][-2] < 2.72 and len(result["currents"]) == len(result["drops"])
+    assert result["currents"][-1] == pytest.approx(1e-5 * 2.72 ** 2, rel=1e-4)
+
+
+def test_transfer_sinks_are_taken_below_full_scale_drops():
+    # the pedestal sink and I_DEINT move past a 2 V drop, where the array draws over 1 mA
+    columns = transfer_table()
+    columns["i(vpped)"] = [2.5e-7 if drop <= 2.0 else 2.6e-7 for drop in columns["v-sweep"]]
+    columns["i(vpdeint)"] = [2.125e-6 if drop <= 2.0 else 2.2e-6 for drop in columns["v-sweep"]]
+    result = bench.transfer_figures(columns)
+    assert result["i_pedestal"] == pytest.approx(2.5e-7, rel=1e-12)
+    assert result["i_deint"] == pytest.approx(2.125e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("steps", [147, 550])
+def test_transfer_sweep_short_of_the_floor_fails(steps):
+    # 147 points end at 0.7 V and 550 at 2.715 V, both short of VRST at 2.72 V
+    with pytest.raises(measure.MeasureError, match="floor"):
+        bench.transfer_figures(transfer_table(steps=steps))
+
+
+def test_fit_takes_the_floor_of_the_transfer():
+    napix = bench.fit(bench.transfer_figures(transfer_table()), bench.sense_figures(sense_log()), 0.0, CONVERSIONS)
+    assert napix.floor == pytest.approx(2.72)
+    assert napix.drop(20e-9, 400) == pytest.approx(2.72 - 1e-4, rel=1e-6)
 
 
 def test_transfer_cut_table_fails():
