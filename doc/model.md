@@ -8,13 +8,17 @@ A pixel lit by a photocurrent I_PH for an exposure of EXP clocks collects the ch
 
     q = C0 s + C1 s^2 / 2
 
+up to the photodiode floor V_FLOOR. The bench photodiode's current fades out as its cathode nears 0 V (tb/photodiode.spice), so no storage node falls below 0 V, and no drop counted from the settled VRST exceeds V_FLOOR = VRST:
+
+    s = min(V_FLOOR, root of q = C0 s + C1 s^2 / 2)
+
 A storage node is also pulled down by its lit neighbours. Each pixel takes a share k of the signal of every pixel beside it or above or below it in the same tile (the layout of one tile is extracted on its own, so no coupling crosses a tile edge). Every storage node also starts a little below the settled VRST, because the photodiodes draw their current from VRST until Isolate begins and the ten Isolate clocks do not quite let it recover. That droop is taken as D times the spot's total photocurrent. Last, each node loses its pedestal V_PED, the rise of a dark storage node between the release of reset and the freeze:
 
-    drop_i = s_i + k (sum of s_j over the neighbours j of pixel i) + D (sum of I_PH over the spot) - V_PED(place of i)
+    drop_i = min(V_FLOOR, s_i + k (sum of s_j over the neighbours j of pixel i) + D (sum of I_PH over the spot) - V_PED(place of i))
 
 The pedestal depends on the place of the pixel in the tile, because each place has its own coupling to the reset and shutter lines. The drop is counted from the settled VRST of the DC sweep below.
 
-Each pixel's output current above its reset current, I(drop), is interpolated monotonically (PCHIP) from a DC sweep of the drop from -30 mV to 0.7 V. The summing line carries
+Each pixel's output current above its reset current, I(drop), is interpolated monotonically (PCHIP) from a DC sweep of the drop from -30 mV to the photodiode floor. The summing line carries
 
     I_SUM = sum over the 64 pixels of I(drop_i) + I_RST - I_PED
 
@@ -36,7 +40,7 @@ Every model bench run makes these block runs at its corner, through the sign-off
 
 | Parameter | Block run | Deck |
 |---|---|---|
-| I(drop), I_RST, I_PED, I_DEINT | DC sweep of the drop on the whole array (four tiles) with the bias block, VCM and the lines held at VCM | model/transfer.sp |
+| I(drop), I_RST, I_PED, I_DEINT, V_FLOOR | DC sweep of the drop on the whole array (four tiles) with the bias block, VCM and the lines held at VCM, from -30 mV to 3.3 V in 5 mV steps and cut at the first drop at or past VRST | model/transfer.sp |
 | C0, C1, k, D, V_PED | transient of the array with the bias block and the reset and shutter edges through the level shifters, 70 clocks of exposure. Eight pixels with no lit neighbour at 0.3 to 15 nA in tiles 0 and 1 give C0 and C1. Tile 2, lit at 16 levels from 0.5 to 13 nA, gives k. The reset level of every storage node against the DC sweep's VRST gives D, and the dark tile 3 gives V_PED of each place | model/sense.sp |
 | V_OS / V_LSB | the offset bench's own deck (start level against the threshold on a slow ramp) | tb/offset.sp |
 | t_D(I_SUM) | six conversions at 0.2, 1, 2.5, 4.5, 6.5 and 8 uA through the converter, the shifters and the comparator, on the bias block's de-integration sink and amplifier tails, with the pedestal sink drawing from the line as in the macro and its current given back to the line by a current-controlled source. Each gives the time from DEINT at the shifter's input to CMP at the FSM's input, less the ramp at the I_DEINT above and the offset | model/converter.sp |
