@@ -27,10 +27,12 @@ VREF_GDS := $(LAYOUT_DIR)/napix_vref.gds
 SHIFT_UP_GDS := $(LAYOUT_DIR)/napix_shift_up.gds
 SHIFT_DOWN_GDS := $(LAYOUT_DIR)/napix_shift_down.gds
 FSM_DIR := $(BUILD_DIR)/fsm
+VIEW_DIR := $(BUILD_DIR)/view
+VIEW_SOURCES := rtl/napix_view.sv $(FSM_SOURCES)
 VVP ?= vvp
 
 .PHONY: all rtl layout layout-tile layout-bias layout-integrator layout-comparator layout-steer layout-vref layout-shift-up
-.PHONY: layout-shift-down plot plots lint smoke fsm flow clean
+.PHONY: layout-shift-down plot plots lint smoke fsm view flow clean
 
 all: rtl layout
 
@@ -111,12 +113,18 @@ fsm:
 	$(IVERILOG) -g2012 -Wall -s fsm_reset -o $(FSM_DIR)/fsm_reset.vvp tb/fsm_reset.sv $(FSM_SOURCES)
 	$(VVP) -n $(FSM_DIR)/fsm_reset.vvp
 
+# the behavioural view against the model and the transistor codes, rebuilt on every run like the FSM bench
+view:
+	mkdir -p $(VIEW_DIR)
+	$(IVERILOG) -g2012 -Wall -I model -s view_bench -o $(VIEW_DIR)/view_bench.vvp tb/view_bench.sv $(VIEW_SOURCES)
+	$(VVP) -n $(VIEW_DIR)/view_bench.vvp
+
 # the FSM through the stock OpenROAD flow, about 3 CPU-minutes
 flow:
 	python3 flow/napix_flow.py
 
 clean:
-	rm -rf $(RTL_DIR) $(SMOKE_DIR) $(LAYOUT_DIR) $(FSM_DIR) $(BUILD_DIR)/flow $(REQUIREMENTS_STAMP)
+	rm -rf $(RTL_DIR) $(SMOKE_DIR) $(LAYOUT_DIR) $(FSM_DIR) $(VIEW_DIR) $(BUILD_DIR)/flow $(REQUIREMENTS_STAMP)
 
 # the Python packages that the benches, the model and the plots import
 REQUIREMENTS_STAMP := $(BUILD_DIR)/requirements.stamp
@@ -156,7 +164,7 @@ crossings: requirements rtl layout
 	python3 crossings/run.py
 
 # the model's records at typical, outside CI, each fitted to a fresh run of the model bench
-.PHONY: model-run model-linearity model-noise model-spgd model-gaussian
+.PHONY: model-run model-linearity model-noise model-spgd model-gaussian model-view
 MODEL_RUN := build/signoff/napix.sim.model/spec/model/tt
 model-run: requirements rtl layout
 	@echo "model-run: block runs and two whole-macro frames at tt, about 7 CPU-minutes on 2 cores"
@@ -174,6 +182,10 @@ model-spgd: model-noise
 
 model-gaussian: model-run
 	python3 model/records.py gaussian
+
+# the behavioural view's parameters, model/napix_view.svh
+model-view: model-run
+	python3 model/write_view.py
 
 # the 16 by 16 study's decks at three corners on the model run's extracted blocks, outside CI
 .PHONY: study

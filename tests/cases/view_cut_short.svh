@@ -1,0 +1,40 @@
+// behavioural view parameters, cut short inside the tables
+
+// sense node, coupling, droop and floor in F, F/V, V/A and V
+localparam real SENSE_CAPACITANCE = 7.780521956605e-14;
+localparam real SENSE_SLOPE = 1.394080183205e-15;
+localparam real NEIGHBOUR_COUPLING = 2.498232123241e-03;
+localparam real RESET_DROOP = 5.967764513492e+03;
+localparam real FLOOR = 2.723066857600e+00;
+
+// line and converter in A and LSB
+localparam real RESET_CURRENT = 1.977042699116e-09;
+localparam real I_DEINT = 2.119980496875e-06;
+localparam real OFFSET_LSB = -5.263060000000e-02;
+
+localparam int TRANSFER_POINTS = 552;
+localparam int DELAY_POINTS = 6;
+real TRANSFER_DROP [0:TRANSFER_POINTS-1];
+real TRANSFER_CURRENT [0:TRANSFER_POINTS-1];
+real TRANSFER_SLOPE [0:TRANSFER_POINTS-1];
+real PEDESTAL [0:63];
+real DELAY_LINE [0:DELAY_POINTS-1];
+real DELAY_NS [0:DELAY_POINTS-1];
+
+initial begin
+    // pixel transfer: drop in V, current above reset in A, slope in A/V
+    TRANSFER_DROP[0] = -3.000000000000e-02;
+    TRANSFER_DROP[1] = -2.500000000000e-02;
+    TRANSFER_DROP[2] = -2.000000000000e-02;
+    TRANSFER_DROP[3] = -1.500000000000e-02;
+    TRANSFER_DROP[4] = -1.000000000000e-02;
+    TRANSFER_DROP[5] = -5.000000000000e-03;
+    TRANSFER_DROP[6] = 5.204170427900e-18;
+    TRANSFER_DROP[7] = 5.000000000000e-03;
+    TRANSFER_DROP[8] = 1.000000000000e-02;
+    TRANSFER_DROP[9] = 1.500000000000e-02;
+    TRANSFER_DROP[10] = 2.000000000000e-02;
+    TRANSFER_DROP[11] = 2.500000000000e-02;
+    TRANSFER_DROP[12] = 3.000000000000e-02;
+    TRANSFER_DROP[13] = 3.500000000000e-02;
+    TRANSFER_DROP[14] = 4.000000000000e-02;

@@ -78,7 +78,7 @@ Run the tests of the measurement code and then the six sign-offs (the drawn tile
 make test
 ```
 
-Other targets run work that is too long for CI or makes the documents: `make crossings` (each block's shortest bench at the corner crossings, doc/crossings.md), `make model-linearity model-noise model-spgd model-gaussian` (the model's records), `make study` (the short block runs of the 16 by 16 array study, doc/array16.md), `make fsm` and `make flow` (the logic's bench and its OpenROAD flow alone), `make plot` (the pictures of the drawn blocks) and `make plots` (the datasheet's focus plot from a sign-off run).
+Other targets run work that is too long for CI or makes the documents: `make crossings` (each block's shortest bench at the corner crossings, doc/crossings.md), `make model-linearity model-noise model-spgd model-gaussian` (the model's records), `make study` (the short block runs of the 16 by 16 array study, doc/array16.md), `make fsm` and `make flow` (the logic's bench and its OpenROAD flow alone), `make view` (the bench of the behavioural view), `make model-view` (the view's parameters from a fresh model bench run), `make plot` (the pictures of the drawn blocks) and `make plots` (the datasheet's focus plot from a sign-off run).
 
 ## Layout of the repository
 
@@ -86,9 +86,9 @@ Other targets run work that is too long for CI or makes the documents: `make cro
 |---|---|
 | spice/ | one subcircuit a file: pixel, tile, array, bias, vref, integrator, comparator, steering, shifters, converter, logic wrapper and top |
 | layout/ | the drawing scripts of the tile, the bias block, the integrator and the comparator, the project's own rule measurements and the plot script |
-| rtl/ | the frame controller and its co-simulation wrapper |
+| rtl/ | the frame controller, its co-simulation wrapper and the behavioural view of the macro |
 | tb/ | ngspice benches and their runners, the photodiode and host-reference bench models, the measurement module, and the FSM's SystemVerilog benches |
-| model/ | the behavioural model, its bench, its block decks and its records |
+| model/ | the behavioural model, its bench, its block decks, its records and the behavioural view's parameter writer |
 | flow/ | the FSM's OpenROAD flow script and its settings |
 | crossings/ | the corner-crossing runner, its configuration and its committed table |
 | study/ | the decks and runner of the 16 by 16 array study |
