@@ -154,6 +154,10 @@ module view_bench #(
         repeat (3) @(posedge CLK);
         #10 RST_N = 1'b1;
 
+        // The model's codes and crossings are those that model/write_view.py printed for the model bench run
+        // at tt of commit 9ae9a3b. The transistor codes are the focus, over-range and fast benches' at tt in
+        // the CI run of commit 8528ad1, with all eight blocks extracted.
+
         // focus bench spots at EXP 59
         frame("focus_centre4", 1'b0, 59, 141, 141.1557, 141);
         light(UNIFORM, 1.0);
@@ -169,12 +173,12 @@ module view_bench #(
         light(PIXEL27, 5.0);
         frame("pixel27_5na_exp400", 1'b0, 400, 168, 168.9812, NONE);
         light(PIXEL27, 20.0);
-        frame("pixel27_20na_exp400", 1'b0, 400, 255, 640.4498, NONE);
+        frame("pixel27_20na_exp400", 1'b0, 400, 255, 640.4492, NONE);
 
         // over-range bench
         light(UNIFORM, 20.0);
-        frame("overrange_exp40", 1'b0, 40, 255, 1635.4619, 255);
-        frame("overrange_exp400", 1'b0, 400, 255, 40958.3051, 255);
+        frame("overrange_exp40", 1'b0, 40, 255, 1635.4598, 255);
+        frame("overrange_exp400", 1'b0, 400, 255, 40958.2475, 255);
 
         // fast bench at EXP 100
         light(CENTRE4, FAST_LEVEL);
@@ -182,7 +186,7 @@ module view_bench #(
         light(UNIFORM, FAST_LEVEL * 4 / 64);
         frame("fast_uniform", 1'b1, 100, 11, 11.2281, 11);
         light(UNIFORM, 20.0);
-        frame("fast_overrange", 1'b1, 100, 255, 11071.0833, 255);
+        frame("fast_overrange", 1'b1, 100, 255, 11071.0676, 255);
         light(CENTRE4, FAST_LEVEL);
         frame("fast_centre4_after_overrange", 1'b1, 100, 139, 139.4978, 139);
         frame("fast_centre4_exp400_clamped", 1'b1, 400, 139, 139.4978, NONE);
