@@ -145,6 +145,65 @@ The macro draws 0.30 mW from VDDA and VDDD at tt while converting (focus bench, 
 
 **Photodiodes.** One photodiode a pixel, its cathode on PDn and its anode on VSS, with about 15 fF of junction capacitance and 200 pA to 20 nA of photocurrent. The benches model each one as a 15 fF capacitor, a photocurrent source that fades as its node nears 0 V, and a dark current of 1 fA at 27 C that doubles every 8 C. The macro resets each cathode to VRST in every frame, 0.4 to 0.7 V below VDDA over the corners (2.72 V at tt).
 
+## Behavioural view
+
+For simulation in a system on chip, `rtl/napix_view.sv` is a behavioural SystemVerilog view of the macro, not for synthesis. It has the macro's pins, holds the frame controller rtl/napix_fsm.sv unchanged, and computes each frame's code from the 64 photocurrents with the equations of the behavioural model (doc/model.md, Equations) at tt. The buses PD[63:0], EXP[8:0] and CODE[7:0] stand for the pins PD0 to PD63, EXP0 to EXP8 and CODE0 to CODE7. The view does not use VDDA, VDDD, VSS, IREF or the PD pins, so you can connect them as in your netlist or leave them open.
+
+Compile the view with the FSM and give Icarus the folder of its parameter file, model/napix_view.svh:
+
+```
+iverilog -g2012 -I model -o soc.vvp soc_bench.sv rtl/napix_view.sv rtl/napix_fsm.sv
+```
+
+```
+napix_view napix (
+    .VDDA(vdda), .VDDD(vddd), .VSS(vss), .IREF(iref), .PD(pd),
+    .CLK(clk), .RST_N(rst_n), .PDN(pdn), .FAST(fast), .EXP(exposure),
+    .CODE(code), .VALID(valid), .READY(ready)
+);
+```
+
+Give the photocurrents with the view's tasks, called through the instance, for example `napix.set_photocurrent(27, 16.0)`:
+
+| Task | Action |
+|---|---|
+| set_photocurrent(pixel, nanoamps) | Sets the photocurrent of pixel 0 to 63 (pin PDn) in nA. A negative value or another pixel number is refused with an error. |
+| set_dark() | Sets every photocurrent to 0. |
+
+A photocurrent holds until you change it, and you can change it at any time. Each pixel collects the charge of its photocurrent from the start of Isolate to the start of Hold, so a change during an exposure counts for the part that follows it. To give a frame a new spot, change the photocurrents in the clocks after VALID, as you change FAST and EXP.
+
+At the start of Hold the view freezes each pixel's drop with the model's sense equation, neighbour coupling, reset droop, pedestal and photodiode floor, and adds the pixel currents of the model's transfer table into I_SUM. When DEINT rises, the view raises the FSM's CMP input after
+
+    (64 I_SUM / I_DEINT + V_OS / V_LSB) T_CLK + t_D(I_SUM)
+
+where T_CLK is the length of the Integrate phase over 64, and CMP falls again with auto-zero or power-down. The FSM counts the clocks to CMP itself, so the latency, the clamps to 0 and 255, fast frames, power-down and the wake-up count are those of the RTL. A crossing later than 260 clocks is not scheduled, because the FSM has ended the conversion at 255 by then. For your testbench's checks the view keeps the last frame's line current `frame_sum` (A), crossing `frame_crossing` (clocks after DEINT) and drops `frame_drop` (V).
+
+The parameters in model/napix_view.svh are written by model/write_view.py from the model fitted to a model bench run at tt (`make model-view`, which runs the model bench first), and its first line names that run and its commit. The view therefore holds typical conditions only (tt devices, VDDA 3.3 V, 27 C) with IREF at its nominal 10 uA. It leaves out mismatch, noise, the supply and power-down currents, the analog settling after wake-up and any effect of the frame rate. The clock period is measured, but the parameters were fitted at 20 MHz.
+
+`make view` runs the view's Icarus bench (tb/view_bench.sv), which is also the own row view_bench of signoff/napix.toml. It requires every code to equal the model's, every crossing to lie within 0.001 clocks of the model's and every transistor code to be met within 1 LSB, and it counts any unknown output after reset as a failure.
+
+| Frame | Mode and EXP (clocks) | Transistors | Model | View |
+|---|---|---|---|---|
+| 64 nA on all 64 pixels | regular, 59 | 11 | 11 | 11 |
+| 64 nA on the centre 16 | regular, 59 | 28 | 28 | 28 |
+| 64 nA on the centre 4 | regular, 59 | 141 | 141 | 141 |
+| 20 nA on every pixel | regular, 40 | 255 | 255 | 255 |
+| 20 nA on every pixel | regular, 400 | 255 | 255 | 255 |
+| 9.39 nA on each of the centre 4 | fast, 100 | 139 | 139 | 139 |
+| the same 37.57 nA over all 64 pixels | fast, 100 | 11 | 11 | 11 |
+| 20 nA on every pixel | fast, 100 | 255 | 255 | 255 |
+| the centre 4 at 9.39 nA after that frame | fast, 100 | 139 | 139 | 139 |
+| the centre 4 at 9.39 nA with EXP 400 asked | fast, clamped to 100 | | 139 | 139 |
+| Gaussian spot of sigma 1 pixel, 64 nA | regular, 59 | | 35 | 35 |
+| dark | regular, 59 | | 1 | 1 |
+| 5 nA on PD27 | regular, 400 | | 168 | 168 |
+| 20 nA on PD27, at the floor | regular, 400 | | 255 | 255 |
+| the centre 4 at 16 nA, first frame after a power-down in an exposure | regular, 59 | | 141 | 141 |
+
+The transistor codes come from the focus, over-range and fast benches at tt in the CI run of commit 8528ad1, with all eight blocks extracted. The model's codes come from the model fitted to the tt model bench run of commit 9ae9a3b, and the view's from `make view` on the parameter file of that run. The view read every code of the model, printed every crossing with the same four decimals as the model (the bench allows 0.001 clocks), and read every transistor code exactly, with 0 failures in 12,605 checks over 12,554 clocks. The bench took 0.3 CPU-seconds for its build and run together, and 0.8 CPU-seconds as `signoff sim signoff/napix.toml view --corner tt`.
+
+At the bottom of the range the view can read one code above the macro. A dark frame reads 1 in the model and the view, with a crossing of 1.39 clocks on 3.6 nA of line current, where the linearity bench's dark frame read 0 on the transistors with -0.84 nA in its window (EXP 17, same CI run). A crossing close to a code edge can also differ by one code: in the model's Gaussian record the Gaussian spot read 35 against 36 on a transistor frame, with the crossings 0.06% apart (doc/model.md, Gaussian spot).
+
 ## Results
 
 Every figure below comes from the CI run of commit 2b427b8 (`.ci/run` on a clean clone, SIGNOFF PASS for all six sign-off configurations). The tile, the bias block, the integrator and the comparator are simulated from their drawn layouts with extracted capacitance wherever a bench holds them, the vref divider, steering switches and level shifters are transistor schematics, and the FSM is its RTL co-simulated in ngspice. Rows marked (own) are the project's own rows beside the specification's. A mismatch row gives its worst sample.

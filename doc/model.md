@@ -50,6 +50,22 @@ Every model bench run makes these block runs at its corner, through the sign-off
 
 The converter delay t_D therefore carries everything between the DEINT edge and the FSM input that the ramp does not explain: the comparator's delay on the 4.4 mV a clock ramp, the shifters on both sides, and the charge of the steering switches. It also carries the part of the de-integration charge that the DC current at VCM misses. The bias block's sink removes about 0.7% more charge in de-integration than I_DEINT times the time, because outside De-integrate it flows into OUT and at the DEINT edge SUM takes back the charge of its drawn node, about 0.17 pF, from OUT's level to VCM (design notes, Converter). So t_D falls by about 1.0 clock from 0.2 to 8 uA at tt (66.0 to 18.4 ns), and the model's INL takes that slope; it fell by 1.7 clocks (58.0 to -27.0 ns, CI run of commit f8f377c) before the sink's wiring in the bias block was spaced from its neighbours. An ideal 2.125 uA sink in the same deck read a 4.7 uA conversion 0.5 clocks longer, which is why the deck uses the bias block. The bench fails if the searched exposure equals the sense run's 70 clocks. The pixel mismatch is printed and can be applied as a fixed-seed gain on each pixel (`Napix.gains`), but the comparisons use the nominal model, because the transistor frames are nominal.
 
+### Photodiode floor
+
+Up to commit 8528ad1 the sweep stopped at a 0.7 V drop and the sense equation had no floor, so the model gave no code for a pixel past 0.7 V. That left out long exposures (at EXP 400 every pixel above about 2.6 to 2.9 nA), the over-range frames (every pixel at 20 nA) and the focused spot above EXP 64 to 73. The sweep now runs to 3.3 V, which is past VRST at every corner, and the bench cuts it at the first point at or past VRST, where the cathode has reached 0 V. That drop is V_FLOOR, and both the signal and the drop of each pixel stop there. The bench averages I_PED and I_DEINT over the drops up to 0.7 V only, because past about 2 V the array draws more than 1 mA and moves both sinks by a few parts in a million. It prints the floor (floor_v) and one pixel's current there (pixel_ua_at_floor).
+
+The model bench run at tt of commit 9ae9a3b (`make model-run`, with all eight blocks extracted) printed the same judged figures as the model bench of the CI run of commit 8528ad1 to every printed digit. Its floor was 2.723 V, with 21.20 uA in one pixel above reset.
+
+| Row (tt) | CI run of commit 8528ad1, sweep to 0.7 V | Run of commit 9ae9a3b, sweep to the floor |
+|---|---|---|
+| model_agreement, code ratio error (%) | 0 | 0 |
+| model_crossing_agreement, crossing ratio error (%) | 0.0051 | 0.0051 |
+| model_inl (LSB) | 0.781 | 0.781 |
+| Model crossings, uniform and focused (clocks) | 11.354, 141.156 | 11.354, 141.156 |
+| Floor (V), pixel current at the floor (uA) | | 2.723, 21.20 |
+
+One pixel alone passes full scale (4 I_DEINT, 8.48 uA) at a drop of about 1.58 V at tt, so every drop between that and the floor reads 255 and the exact floor changes no code. A probe of the storage node in the same run's transfer deck, made once outside the bench and not kept, showed that the node follows the forced cathode within 1 mV up to a drop of 1.675 V. Past about 1.78 V, however, the shutter (a PMOS with its gate at 0 V) stops conducting, and the node then settles near 0 V on the simulator's node shunts (rshunt). The sweep's currents past that drop, 19.8 to 21.2 uA, are therefore those of a storage node at the floor. In a frame the shutter would probably hold the storage node near 0.95 V instead, but that was not simulated. Either way such a pixel reads full scale.
+
 ## Agreement with the transistors
 
 The model bench runs the uniform spot (64 nA on all 64 pixels) and the focused spot (64 nA on the centre 4) as two whole-macro frames at the searched exposure. It prints two agreement figures:
@@ -106,6 +122,10 @@ Before commit fc6d691 the sense run used the judged exposure of 55 clocks, isola
 
 A lit neighbour pulls a dark storage node down by 0.2 to 0.3% of its own signal, so the pedestals come from a tile with no light at all. The neighbour coupling is now fitted to a tile lit at 16 different levels, with each pixel's own signal and its neighbours' taken from the isolated pixels' fit. That gives k = 0.25% a neighbour at tt, against 0.41% from the evenly lit tile, where k also carried whatever else changes when a whole tile is lit. The reset droop D stands for the storage nodes starting below the settled VRST, because the photodiodes draw their current from VRST until Isolate.
 
+## Behavioural view
+
+The behavioural view of the macro (rtl/napix_view.sv, datasheet section Behavioural view) holds these equations at tt for simulation in a system on chip. model/write_view.py refits the model to the block runs of a model bench run at tt, exactly as the records do, and writes the fitted figures into model/napix_view.svh. These figures are the sense node, coupling, droop, floor, pedestals, I_RST - I_PED, I_DEINT, offset and delay table, and the pixel transfer with the slope of the PCHIP interpolant at each point. With those slopes the view's cubic is the model's own interpolant. `make model-view` runs the model bench and the script. The committed file comes from the tt run of commit 9ae9a3b above, and the script also prints the model's code and crossing for each spot of the view's bench, which the bench holds as its expected values.
+
 ## CPU
 
 The bench prints the CPU time of its own simulator runs as block_cpu_s and frame_cpu_s. The block runs now include the exposure search and six conversions, and the two whole-macro frames still set the cost. The CPU figures below are those of the CI run of commit 2b427b8, where each bench ran beside others on 8 cores.
@@ -115,6 +135,8 @@ The bench prints the CPU time of its own simulator runs as block_cpu_s and frame
 | tt | 233 | 324 |
 | slow_cold | 238 | 362 |
 | fast_hot | 239 | 299 |
+
+The sweep to the floor has 667 points instead of 147, and its analysis took 19.4 s against 4.2 s in the CI run of commit 8528ad1. The tt run of commit 9ae9a3b, which ran its simulator runs one at a time on one core, gave 227 s for the block runs and 217 s for the two frames, against 214 and 199 s in that CI run.
 
 ## Records
 
