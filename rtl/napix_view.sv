@@ -34,6 +34,7 @@ module napix_view (
         .CODE(CODE), .VALID(VALID), .READY(READY)
     );
 
+    // Leave the real arrays at their default of 0, so that a testbench may set photocurrents at time 0.
     // photocurrents in A, and each pixel's charge of the running exposure
     real     photocurrent [0:PIXELS-1];
     real     charge [0:PIXELS-1];
@@ -49,16 +50,6 @@ module napix_view (
     realtime clock_period = 50.0;
     realtime window_start = 0.0;
     int      conversion = 0;
-
-    initial begin
-        for (int pixel = 0; pixel < PIXELS; pixel++) begin
-            photocurrent[pixel] = 0.0;
-            charge[pixel] = 0.0;
-            charge_since[pixel] = 0.0;
-            frame_signal[pixel] = 0.0;
-            frame_drop[pixel] = 0.0;
-        end
-    end
 
     task automatic set_photocurrent(input int pixel, input real nanoamps);
         if (pixel < 0 || pixel >= PIXELS || nanoamps < 0.0) begin

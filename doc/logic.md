@@ -38,7 +38,7 @@ PDN is synchronised in two flip-flops as well. Two clocks after PDN rises, the n
 
 The specification's macro is ready to convert 10 us after power-down release, so READY and the first Reset phase must come within 200 clocks of PDN falling at the pin. The synchroniser's two stages and the output register take three of those clocks. The Wake phase counts 196 rather than 197, because a PDN edge inside the setup window of the first stage or of the clock gate's latch is seen one clock late, and READY's output delay must still fit. READY therefore rises on the 199th rising CLK edge after PDN falls, at most 9.95 us after it plus the output delay. After RST_N rises with PDN low, READY and the first Reset phase come on the 197th rising edge, at most 9.85 us later.
 
-The count is the parameter WAKE_CLOCKS of napix_fsm, and napix_fsm_cosim passes it through with the same default. A bench can build its own co-simulated copy with a shorter count, for example with `iverilog -Pnapix_fsm_cosim.WAKE_CLOCKS=40`. The Makefile's rtl target, the FSM testbench, the reset test, the flow and the wake-up bench keep the default.
+The count is the parameter WAKE_CLOCKS of napix_fsm, and napix_fsm_cosim passes it through with the same default. A bench can build its own co-simulated copy with a shorter count, for example with `iverilog -Pnapix_fsm_cosim.WAKE_CLOCKS=40`. The Makefile's rtl target, the FSM testbench, the reset test, the flow, the wake-up bench and the behavioural view (datasheet, Behavioural view) keep the default.
 
 ### Clock gate
 
