@@ -106,6 +106,29 @@ module view_bench #(
         end
     endtask
 
+    // Light two pixels of the focused spot at 32 nA and move that light to the other two halfway through
+    // the exposure. Each pixel then collects the charge of 16 nA over the whole exposure, and the spot's
+    // total at the start of Isolate is 64 nA as before, so the frame must read the focused spot's code.
+    realtime move_after = 0.0;
+
+    task automatic move_halfway(input int exposure);
+        for (int pixel = 0; pixel < 64; pixel++)
+            view.set_photocurrent(pixel, pixel == 27 || pixel == 28 ? 32.0 : 0.0);
+        move_after = exposure * PERIOD / 2;
+    endtask
+
+    // Move the light from a process of its own, because Icarus never runs a thread forked inside a task.
+    always @(posedge view.exposing) begin
+        if (move_after > 0.0) begin
+            #(move_after);
+            move_after = 0.0;
+            view.set_photocurrent(27, 0.0);
+            view.set_photocurrent(28, 0.0);
+            view.set_photocurrent(35, 32.0);
+            view.set_photocurrent(36, 32.0);
+        end
+    end
+
     // Set the inputs in the clocks after a strobe, so that the next frame takes them, and check its code.
     task automatic frame(input string name, input bit fast_mode, input int exposure, input int model_code,
                          input real model_crossing, input int transistor_code);
@@ -164,6 +187,8 @@ module view_bench #(
         frame("focus_uniform", 1'b0, 59, 11, 11.3544, 11);
         light(CENTRE16, 4.0);
         frame("focus_centre16", 1'b0, 59, 28, 28.1262, 28);
+        move_halfway(59);
+        frame("focus_centre4_moved_halfway", 1'b0, 59, 141, 141.1557, NONE);
         light(GAUSSIAN);
         frame("gaussian", 1'b0, 59, 35, 35.9765, NONE);
         light(DARK);

@@ -187,6 +187,7 @@ The parameters in model/napix_view.svh are written by model/write_view.py from t
 | 64 nA on all 64 pixels | regular, 59 | 11 | 11 | 11 |
 | 64 nA on the centre 16 | regular, 59 | 28 | 28 | 28 |
 | 64 nA on the centre 4 | regular, 59 | 141 | 141 | 141 |
+| 32 nA on PD27 and PD28, moved to PD35 and PD36 halfway through the exposure | regular, 59 | | 141 | 141 |
 | 20 nA on every pixel | regular, 40 | 255 | 255 | 255 |
 | 20 nA on every pixel | regular, 400 | 255 | 255 | 255 |
 | 9.39 nA on each of the centre 4 | fast, 100 | 139 | 139 | 139 |
@@ -200,7 +201,7 @@ The parameters in model/napix_view.svh are written by model/write_view.py from t
 | 20 nA on PD27, at the floor | regular, 400 | | 255 | 255 |
 | the centre 4 at 16 nA, first frame after a power-down in an exposure | regular, 59 | | 141 | 141 |
 
-The transistor codes come from the focus, over-range and fast benches at tt in the CI run of commit 8528ad1, with all eight blocks extracted. The model's codes come from the model fitted to the tt model bench run of commit 9ae9a3b, and the view's from `make view` on the parameter file of that run. The view read every code of the model, printed every crossing with the same four decimals as the model (the bench allows 0.001 clocks), and read every transistor code exactly, with 0 failures in 12,605 checks over 12,554 clocks. The bench took 0.3 CPU-seconds for its build and run together, and 0.8 CPU-seconds as `signoff sim signoff/napix.toml view --corner tt`.
+The transistor codes come from the focus, over-range and fast benches at tt in the CI run of commit 8528ad1, with all eight blocks extracted. The model's codes come from the model fitted to the tt model bench run of commit 9ae9a3b, and the view's from `make view` on the parameter file of that run. The view read every code of the model, printed every crossing with the same four decimals as the model (the bench allows 0.001 clocks), and read every transistor code exactly, with 0 failures in 13,608 checks over 13,554 clocks. The bench took 0.3 CPU-seconds for its build and run together, and 0.8 CPU-seconds as `signoff sim signoff/napix.toml view --corner tt`.
 
 At the bottom of the range the view can read one code above the macro. A dark frame reads 1 in the model and the view, with a crossing of 1.39 clocks on 3.6 nA of line current, where the linearity bench's dark frame read 0 on the transistors with -0.84 nA in its window (EXP 17, same CI run). A crossing close to a code edge can also differ by one code: in the model's Gaussian record the Gaussian spot read 35 against 36 on a transistor frame, with the crossings 0.06% apart (doc/model.md, Gaussian spot).
 
