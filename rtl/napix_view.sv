@@ -35,11 +35,11 @@ module napix_view (
     );
 
     // Leave the real arrays at their default of 0, so that a testbench may set photocurrents at time 0.
-    // photocurrents in A, and each pixel's charge of the running exposure
+    // The spot's photocurrent is the sum at the start of Isolate, which sets the reset droop.
     real     photocurrent [0:PIXELS-1];
     real     charge [0:PIXELS-1];
     realtime charge_since [0:PIXELS-1];
-    real     exposure_total = 0.0;
+    real     spot_photocurrent = 0.0;
     bit      exposing = 1'b0;
 
     // figures of the last frame, for a testbench to read
@@ -139,7 +139,7 @@ module napix_view (
         frame_sum = RESET_CURRENT;
         for (int pixel = 0; pixel < PIXELS; pixel++) begin
             drop = frame_signal[pixel] + NEIGHBOUR_COUPLING * neighbour_sum(pixel)
-                   + RESET_DROOP * exposure_total - PEDESTAL[pixel];
+                   + RESET_DROOP * spot_photocurrent - PEDESTAL[pixel];
             frame_drop[pixel] = drop < FLOOR ? drop : FLOOR;
             frame_sum += pixel_current(frame_drop[pixel]);
         end
@@ -148,11 +148,11 @@ module napix_view (
     // The exposure runs from the SH edge that starts Isolate, with RST still high, to the one that starts Hold.
     always @(negedge SH) begin
         if (RST && !PDA) begin
-            exposure_total = 0.0;
+            spot_photocurrent = 0.0;
             for (int pixel = 0; pixel < PIXELS; pixel++) begin
                 charge[pixel] = 0.0;
                 charge_since[pixel] = $realtime;
-                exposure_total += photocurrent[pixel];
+                spot_photocurrent += photocurrent[pixel];
             end
             exposing = 1'b1;
         end else if (exposing) begin
