@@ -52,9 +52,9 @@ The converter delay t_D therefore carries everything between the DEINT edge and 
 
 ### Photodiode floor
 
-Up to commit 8528ad1 the sweep stopped at a 0.7 V drop and the sense equation had no floor, so the model gave no code for a pixel past 0.7 V. That left out long exposures (at EXP 400 every pixel above about 2.6 to 2.9 nA), the over-range frames (every pixel at 20 nA) and the focused spot above EXP 64 to 73. The sweep now runs to 3.3 V, which is past VRST at every corner, and the bench cuts it at the first point at or past VRST, where the cathode has reached 0 V. That drop is V_FLOOR, and both the signal and the drop of each pixel stop there. The bench averages I_PED and I_DEINT over the drops up to 0.7 V only, because past about 2 V the array draws more than 1 mA and moves both sinks by a few parts in a million. It prints the floor (floor_v) and one pixel's current there (pixel_ua_at_floor).
+Up to commit 8528ad1 the sweep stopped at a 0.7 V drop and the sense equation had no floor, so the model gave no code for a pixel past 0.7 V. That left out long exposures (at EXP 400 every pixel above about 2.6 to 2.9 nA), the over-range frames (every pixel at 20 nA) and the focused spot above EXP 64 to 73. The sweep now runs to 3.3 V, which is past VRST at every corner, and the bench cuts it at the first point at or past VRST, where the cathode has reached 0 V. That drop is V_FLOOR, and both the signal and the drop of each pixel stop there. The bench averages I_PED and I_DEINT over the drops up to 0.7 V only, because past about 2 V the array draws more than 1 mA and moves both sinks by a few parts in a million. The bench prints the floor (floor_v) and one pixel's current there (pixel_ua_at_floor).
 
-The model bench run at tt of commit 9ae9a3b (`make model-run`, with all eight blocks extracted) printed the same judged figures as the model bench of the CI run of commit 8528ad1 to every printed digit. Its floor was 2.723 V, with 21.20 uA in one pixel above reset.
+The model bench run at tt of commit 9ae9a3b (`make model-run`, the model against whole-macro frames with all eight blocks extracted) printed the same judged figures as the model bench of the CI run of commit 8528ad1 to every printed digit. Its floor was 2.723 V, with 21.20 uA in one pixel above reset.
 
 | Row (tt) | CI run of commit 8528ad1, sweep to 0.7 V | Run of commit 9ae9a3b, sweep to the floor |
 |---|---|---|
@@ -64,7 +64,7 @@ The model bench run at tt of commit 9ae9a3b (`make model-run`, with all eight bl
 | Model crossings, uniform and focused (clocks) | 11.354, 141.156 | 11.354, 141.156 |
 | Floor (V), pixel current at the floor (uA) | | 2.723, 21.20 |
 
-One pixel alone passes full scale (4 I_DEINT, 8.48 uA) at a drop of about 1.58 V at tt, so every drop between that and the floor reads 255 and the exact floor changes no code. A probe of the storage node in the same run's transfer deck, made once outside the bench and not kept, showed that the node follows the forced cathode within 1 mV up to a drop of 1.675 V. Past about 1.78 V, however, the shutter (a PMOS with its gate at 0 V) stops conducting, and the node then settles near 0 V on the simulator's node shunts (rshunt). The sweep's currents past that drop, 19.8 to 21.2 uA, are therefore those of a storage node at the floor. In a frame the shutter would probably hold the storage node near 0.95 V instead, but that was not simulated. Either way such a pixel reads full scale.
+One pixel alone passes full scale (4 I_DEINT, 8.48 uA) at a drop of about 1.58 V at tt, so a frame with any pixel between that drop and the floor reads 255, and the exact floor changes no code. A probe of the storage node in the same run's transfer deck, made once outside the bench and not kept, showed that the node follows the forced cathode within 1 mV up to a drop of 1.675 V. Past about 1.78 V, however, the shutter (a PMOS with its gate at 0 V) no longer conducts at the forced cathode voltage, and the DC solution leaves the storage node near 0.02 V, where only leakage and the simulator's node shunts (rshunt) hold it. The sweep's currents past that drop, 19.8 to 21.2 uA, are therefore those of a storage node at the floor. In a frame the shutter would probably stop the storage node near 0.95 V instead, but that was not simulated. Either way such a pixel reads full scale.
 
 ## Agreement with the transistors
 
