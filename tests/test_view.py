@@ -85,12 +85,12 @@ def test_committed_include_names_its_generator():
 
 # bench in Icarus
 
-def bench(tmp_path, include_text, *options):
+def bench(tmp_path, include_text, *options, sources=SOURCES):
     """Build and run the view bench on an include; its exit code and output."""
     (tmp_path / "napix_view.svh").write_text(include_text)
     vvp = tmp_path / "view_bench.vvp"
     built = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(tmp_path), "-s", "view_bench", *options,
-                            "-o", str(vvp), *map(str, SOURCES)], capture_output=True, text=True)
+                            "-o", str(vvp), *map(str, sources)], capture_output=True, text=True)
     if built.returncode != 0:
         return built.returncode, built.stdout + built.stderr
     done = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=120)
@@ -135,3 +135,15 @@ def test_bench_that_runs_out_of_clocks_fails(tmp_path):
     code, output = bench(tmp_path, INCLUDE.read_text(), "-Pview_bench.CLOCK_LIMIT=3000")
     assert code != 0
     assert "no result within 3000 clocks" in output and "view_failures" not in output
+
+
+def test_bench_counts_an_unknown_code_after_reset(tmp_path):
+    # a copy of the FSM that leaves CODE unknown in reset, until the first strobe
+    fsm = (ROOT / "rtl" / "napix_fsm.sv").read_text()
+    assert fsm.count("CODE        <= '0;") == 1
+    unknown = tmp_path / "napix_fsm.sv"
+    unknown.write_text(fsm.replace("CODE        <= '0;", "CODE        <= 'x;"))
+    code, output = bench(tmp_path, INCLUDE.read_text(), sources=[*SOURCES[:2], unknown])
+    assert code == 0
+    assert "unknown output CODE xxxxxxxx" in output
+    assert int(re.findall(r"(?m)^view_failures = (\d+)$", output)[0]) > 0
