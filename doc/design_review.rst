@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and again later from the plan alone. Each finding below names the case that fails, how serious it is, what was changed, and the bench or test that covers it. A second review's cases (S1 to S5) follow the first review's (R1 to R11), the review of the first landing (D1 to D6) follows them, the review of the specification's landing (E1 to E8) and of the plan beyond the specification (F1 to F4) follow, the review of the 16 by 16 study (G1 to G6), by a reviewer who had only the specification, the study and its decks, follows them, and the review of the landing with fast frames and the drawn bias block, integrator and comparator (J1 to J7) and of the plan for the cost of proof and the last drawn blocks (K1 and K5, and its minor findings) come last. The figures in the failing cases are the reviewers' hand estimates or the study's own figures, not simulations of the reviewers.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and again later from the plan alone. Each finding below names the case that fails, how serious it is, what was changed, and the bench or test that covers it. A second review's cases (S1 to S5) follow the first review's (R1 to R11), the review of the first landing (D1 to D6) follows them, the review of the specification's landing (E1 to E8) and of the plan beyond the specification (F1 to F4) follow, the review of the 16 by 16 study (G1 to G6), by a reviewer who had only the specification, the study and its decks, follows them, and the review of the landing with fast frames and the drawn bias block, integrator and comparator (J1 to J7) and of the plan for the cost of proof and the last drawn blocks (K1, K4 and K5, and its minor findings) come last. The figures in the failing cases are the reviewers' hand estimates or the study's own figures, not simulations of the reviewers.
 
 .. list-table::
    :header-rows: 1
@@ -252,6 +252,11 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - serious
      - The aim is 180 CPU-minutes, 30 minutes on 8 cores and a pinned 2-core run within 100 minutes. The early wake-up count of J3 was measured on the same frames before it was adopted, with its iterations and codes, and judged by iterations, not by seconds.
      - doc/design_notes.md, Simulation; README, Simulation time
+   * - K4
+     - The model's transfer sweep stopped at a 0.7 V drop and its sense equation had no photodiode floor, so at EXP 400 every pixel above 2.6 to 2.9 nA, the over-range frames and the focused spot above EXP 64 to 73 were outside it, and a behavioural view built on it could give no code there.
+     - serious
+     - The sweep runs to 3.3 V and is cut at the first drop at or past VRST, where the photodiode's cathode reaches 0 V, and the signal and drop of every pixel stop at that floor. The behavioural view (rtl/napix_view.sv) holds the real FSM and the model's equations at tt, with parameters written by model/write_view.py, and its Icarus bench compares it with the model and with the transistor codes of the focus, over-range and fast benches of the CI run of commit 8528ad1.
+     - model tests (tests/test_model.py); view bench, own row view_bench; doc/model.md, Photodiode floor
    * - K5
      - A coupling to SUM puts in and takes out the same charge as the window opens and closes, so neither the steering block's nor the VCM divider's first proposed rows could move with their drawings.
      - serious

@@ -93,7 +93,7 @@ Other targets run work that is too long for CI or makes the documents: `make cro
 | spice/ | one subcircuit a file: pixel, tile, array, bias, vref, integrator, comparator, steering, shifters, converter, logic wrapper and top |
 | layout/ | the drawing scripts of the eight leaf blocks, their shared module of layers, vias and port labels, the project's own rule measurements and the plot script |
 | rtl/ | the frame controller, its co-simulation wrapper and the behavioural view of the macro |
-| tb/ | ngspice benches and their runners, the photodiode and host-reference bench models, the measurement module, and the FSM's SystemVerilog benches |
+| tb/ | ngspice benches and their runners, the photodiode and host-reference bench models, the measurement module, and the SystemVerilog benches of the FSM and the behavioural view |
 | model/ | the behavioural model, its bench, its block decks, its records and the behavioural view's parameter writer |
 | flow/ | the FSM's OpenROAD flow script and its settings |
 | crossings/ | the corner-crossing runner, its configuration and its committed table |

@@ -48,7 +48,7 @@ Every model bench run makes these block runs at its corner, through the sign-off
 | latency | 3 clocks, the FSM's LATENCY | rtl/napix_fsm.sv |
 | exposure of the judged frames | the pixel bench at the corner, searched for the clock nearest a 0.6 V focused drop (the search of the focus bench) | tb/pixel.sp |
 
-The converter delay t_D therefore carries everything between the DEINT edge and the FSM input that the ramp does not explain: the comparator's delay on the 4.4 mV a clock ramp, the shifters on both sides, and the charge of the steering switches. It also carries the part of the de-integration charge that the DC current at VCM misses. The bias block's sink removes about 0.7% more charge in de-integration than I_DEINT times the time, because outside De-integrate it flows into OUT and at the DEINT edge SUM takes back the charge of its drawn node, about 0.17 pF, from OUT's level to VCM (design notes, Converter). So t_D falls by about 1.0 clock from 0.2 to 8 uA at tt (66.0 to 18.4 ns), and the model's INL takes that slope; it fell by 1.7 clocks (58.0 to -27.0 ns, CI run of commit f8f377c) before the sink's wiring in the bias block was spaced from its neighbours. An ideal 2.125 uA sink in the same deck read a 4.7 uA conversion 0.5 clocks longer, which is why the deck uses the bias block. The bench fails if the searched exposure equals the sense run's 70 clocks. The pixel mismatch is printed and can be applied as a fixed-seed gain on each pixel (`Napix.gains`), but the comparisons use the nominal model, because the transistor frames are nominal.
+The converter delay t_D therefore carries everything between the DEINT edge and the FSM input that the ramp does not explain: the comparator's delay on the 4.4 mV a clock ramp, the shifters on both sides, and the charge of the steering switches. It also carries the part of the de-integration charge that the DC current at VCM misses. The bias block's sink removes about 0.7% more charge in de-integration than I_DEINT times the time, because outside De-integrate it flows into OUT and at the DEINT edge SUM takes back the charge of its drawn node, about 0.17 pF, from OUT's level to VCM (design notes, Converter). So t_D falls by about 1.0 clock from 0.2 to 8 uA at tt (66.7 to 18.2 ns in the CI run of commit 8528ad1), and the model's INL takes that slope; it fell by 1.7 clocks (58.0 to -27.0 ns, CI run of commit f8f377c) before the sink's wiring in the bias block was spaced from its neighbours. An ideal 2.125 uA sink in the same deck read a 4.7 uA conversion 0.5 clocks longer, which is why the deck uses the bias block. The bench fails if the searched exposure equals the sense run's 70 clocks. The pixel mismatch is printed and can be applied as a fixed-seed gain on each pixel (`Napix.gains`), but the comparisons use the nominal model, because the transistor frames are nominal.
 
 ### Photodiode floor
 
@@ -77,27 +77,27 @@ The model bench runs the uniform spot (64 nA on all 64 pixels) and the focused s
 
 The code ratio can read 0% while the model is a fraction of a clock off, and a transistor crossing close to a code edge can move it by a whole code (12.5% of the ratio when the uniform spot reads 8). The crossing ratio shows how close the model comes. The frames also measure the drop of a focused pixel from Isolate into Hold (focused_drop_v), and the exposure search prints the lit pixel's drop in the pixel bench (search_drop_v).
 
-The figures below come from the model bench and, for the linearity bench's errors, the linearity bench in the CI run of commit 2b427b8, with the tile, the bias block, the integrator and the comparator extracted and the other blocks as schematics.
+The figures below come from the model bench and, for the linearity bench's errors, the linearity bench in the CI run of commit 8528ad1, with all eight leaf blocks extracted.
 
 | Corner | EXP (clocks) | Focused drop, frame (V) | Model codes (uniform, focused) | Transistor codes | Model crossings (clocks) | Transistor crossings (clocks) | Code ratio error (%) | Crossing ratio error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 59 | 0.602 | 11, 141 | 11, 141 | 11.358, 141.172 | 11.335, 141.056 | 0 | 0.12 |
-| slow_cold | 63 | 0.604 | 15, 196 | 15, 196 | 15.396, 196.888 | 15.300, 196.711 | 0 | 0.54 |
-| fast_hot | 55 | 0.600 | 8, 96 | 8, 96 | 8.192, 96.841 | 8.104, 96.687 | 0 | 0.92 |
+| tt | 59 | 0.602 | 11, 141 | 11, 141 | 11.354, 141.156 | 11.360, 141.230 | 0 | 0.005 |
+| slow_cold | 63 | 0.604 | 15, 196 | 15, 196 | 15.396, 196.861 | 15.347, 196.775 | 0 | 0.28 |
+| fast_hot | 55 | 0.600 | 8, 96 | 8, 96 | 8.180, 96.811 | 8.076, 96.860 | 0 | 1.33 |
 
 | Corner | I_DEINT (uA) | I_RST - I_PED (nA) | V_PED mean, spread (mV) | C0 (fF) | C1 (fF/V) | k | D at 64 nA (mV) | V_OS (LSB) | Pixel sigma/mean |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.120 | 1.98 | -0.33, 1.89 | 77.8 | 1.4 | 0.0025 | 0.39 | -0.052 | 0.0143 |
-| slow_cold | 2.117 | 1.29 | -0.94, 1.59 | 83.0 | 1.2 | 0.0023 | 0.25 | -0.025 | 0.0138 |
-| fast_hot | 2.125 | 3.98 | 2.09, 2.13 | 72.2 | 2.3 | 0.0026 | 0.40 | -0.089 | 0.0148 |
+| tt | 2.120 | 1.98 | -0.28, 1.89 | 77.8 | 1.4 | 0.0025 | 0.38 | -0.053 | 0.0143 |
+| slow_cold | 2.117 | 1.29 | -0.92, 1.59 | 83.0 | 1.2 | 0.0023 | 0.25 | -0.028 | 0.0138 |
+| fast_hot | 2.125 | 3.98 | 2.16, 2.13 | 72.2 | 2.3 | 0.0026 | 0.39 | -0.097 | 0.0148 |
 
 | Corner | t_D at 0.2 uA | 1 uA | 2.5 uA | 4.5 uA | 6.5 uA | 8 uA (ns) |
 |---|---|---|---|---|---|---|
-| tt | 65.98 | 61.37 | 52.08 | 39.97 | 27.05 | 18.39 |
-| slow_cold | 68.99 | 64.49 | 56.43 | 45.75 | 34.89 | 26.63 |
-| fast_hot | 64.67 | 59.07 | 49.00 | 34.85 | 20.88 | 10.11 |
+| tt | 66.70 | 62.02 | 52.62 | 40.15 | 27.67 | 18.25 |
+| slow_cold | 69.81 | 64.47 | 56.16 | 44.77 | 33.34 | 24.37 |
+| fast_hot | 65.40 | 59.61 | 49.27 | 35.17 | 20.99 | 10.37 |
 
-The model's summing-line current of the uniform spot is 334.8 nA at tt and that of the focused spot 4652.2 nA, against 334.0 and 4647.7 nA taken from the transistors' crossings. The model's uniform crossing is 0.02 clocks and its focused one 0.12 clocks later than the transistors' at tt.
+The model's summing-line current of the uniform spot is 334.2 nA at tt and that of the focused spot 4651.5 nA, against 334.2 and 4650.4 nA taken from the transistors' crossings. The model's uniform crossing is 0.006 clocks and its focused one 0.07 clocks earlier than the transistors' at tt.
 
 ### Error at 10, 50 and 90% of full scale
 
@@ -105,9 +105,9 @@ The bench prints the model's code less the ideal 64 I_SUM / I_DEINT at 10, 50 an
 
 | Corner | 10% (LSB) | 50% (LSB) | 90% (LSB) | Model INL (LSB) | Model DNL (LSB) | Linearity bench, 10, 50, 90% (LSB) |
 |---|---|---|---|---|---|---|
-| tt | 0.34 | 0.70 | 0.05 | 0.77 | 0.004 | 0.23, 0.92, -0.03 |
-| slow_cold | 0.30 | 0.51 | -0.29 | 0.85 | 0.004 | 1.27, 0.18, 0.36 |
-| fast_hot | 0.39 | -0.03 | -0.45 | 0.70 | 0.005 | 0.76, 0.40, 0.45 |
+| tt | 0.34 | 0.70 | 0.05 | 0.78 | 0.004 | 1.17, 0.36, -0.31 |
+| slow_cold | 0.30 | 0.51 | -0.29 | 0.87 | 0.004 | 0.92, 0.55, 0.75 |
+| fast_hot | 0.39 | -0.03 | -0.45 | 0.71 | 0.005 | 0.88, 0.17, 0.23 |
 
 ### Earlier calibration
 
@@ -128,13 +128,13 @@ The behavioural view of the macro (rtl/napix_view.sv, datasheet section Behaviou
 
 ## CPU
 
-The bench prints the CPU time of its own simulator runs as block_cpu_s and frame_cpu_s. The block runs now include the exposure search and six conversions, and the two whole-macro frames still set the cost. The CPU figures below are those of the CI run of commit 2b427b8, where each bench ran beside others on 8 cores.
+The bench prints the CPU time of its own simulator runs as block_cpu_s and frame_cpu_s. The block runs now include the exposure search and six conversions, and the two whole-macro frames still set the cost. The CPU figures below are those of the CI run of commit 8528ad1, where each bench ran beside others on 8 cores.
 
 | Corner | Block runs (CPU s) | Two frames (CPU s) |
 |---|---|---|
-| tt | 233 | 324 |
-| slow_cold | 238 | 362 |
-| fast_hot | 239 | 299 |
+| tt | 214 | 199 |
+| slow_cold | 226 | 253 |
+| fast_hot | 215 | 203 |
 
 The sweep to the floor has 667 points instead of 147, and its analysis took 19.4 s against 4.2 s in the CI run of commit 8528ad1. The tt run of commit 9ae9a3b, which ran its simulator runs one at a time on one core, gave 227 s for the block runs and 217 s for the two frames, against 214 and 199 s in that CI run.
 
