@@ -260,5 +260,5 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - K5
      - A coupling to SUM puts in and takes out the same charge as the window opens and closes, so neither the steering block's nor the VCM divider's first proposed rows could move with their drawings.
      - serious
-     - The steering block's own row is the charge that SUM takes at the DEINT edge with OUT at its full-scale level, with the bias block's sink, on the extracted block. The divider's row, the settling of VCM, says plainly that it repeats the schematic. The shifters' rows are the difference of the two INT edges' delays (up) and the delay of CMP (down) into their real loads. The steering block's estimated loads moved to the converter and top netlists.
+     - The steering block's own row is the charge that SUM gives up at the DEINT edge beyond the sink's settled current, with OUT at its full-scale level and the bias block's sink, on the extracted block. The divider's row, the settling of VCM, says plainly that it repeats the schematic. The shifters' rows are the difference of the two INT edges' delays (up) and the delay of CMP (down) into their real loads. The steering block's estimated loads moved to the converter and top netlists.
      - napix_steer, napix_vref, napix_shift_up and napix_shift_down configurations, every corner

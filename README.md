@@ -21,7 +21,7 @@ The analog part runs from VDDA (3.0 to 3.6 V) on sg13_hv devices and cap_cmim. T
 
 ## Results
 
-Every figure below comes from the CI run of commit 8528ad1 (`.ci/run` on a clean clone with an empty HOME, 8 cores), whose ten sign-offs ended in SIGNOFF PASS; the same commit's run pinned to 2 cores read every figure alike. Every leaf block of the analog part, the pixel tile, the bias block, the VCM divider, the steering switches, the integrator, the comparator and both level shifters, is simulated from its drawn layout with extracted capacitance in every bench that holds it, and the logic is the RTL co-simulated in ngspice. signoff's tables call every transistor figure "schematic", but each run's cells.spice holds the eight drawn blocks as extracted by Magic. The View column names the blocks that a bench holds; "all eight extracted" is the whole macro. The limits are the specification's; rows marked (own) are the project's own.
+Every figure below comes from the CI run of commit 8528ad1 (`.ci/run` on a clean clone with an empty HOME, 8 cores), whose ten sign-offs ended in SIGNOFF PASS; the same commit's run pinned to 2 cores read every figure alike. The behavioural view's row comes from the CI run of commit c46655c, which adds the view and the model's photodiode floor and read every other figure of the table alike (8 cores, ten sign-offs in SIGNOFF PASS). Every leaf block of the analog part, the pixel tile, the bias block, the VCM divider, the steering switches, the integrator, the comparator and both level shifters, is simulated from its drawn layout with extracted capacitance in every bench that holds it, and the logic is the RTL co-simulated in ngspice. signoff's tables call every transistor figure "schematic", but each run's cells.spice holds the eight drawn blocks as extracted by Magic. The View column names the blocks that a bench holds; "all eight extracted" is the whole macro. The limits are the specification's; rows marked (own) are the project's own.
 
 | Row | Limit | tt | slow_cold | fast_hot | View | Bench |
 |---|---|---|---|---|---|---|
@@ -41,6 +41,7 @@ Every figure below comes from the CI run of commit 8528ad1 (`.ci/run` on a clean
 | Model INL over 256 codes, stretch (LSB) | at most 1 | 0.78 | 0.87 | 0.71 | model | model |
 | FSM bench failures | 0 | 0 | | | RTL, Icarus | fsm |
 | Unknown outputs after reset | 0 | 0 | | | RTL, Icarus | fsm |
+| Behavioural view bench failures: codes against the model and the transistor codes, unknowns after reset (own) | 0 | 0 | | | behavioural view and RTL, Icarus | view |
 | Flow violations (routing, DRC, antenna) | 0 | 0 | | | routed FSM | flow |
 | Setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 9.54 and 0.12 | | | routed FSM | flow |
 | Over-range spot, lower of two codes (own) | at least 255 | 255 | 255 | 255 | all eight extracted | overrange |
@@ -58,7 +59,7 @@ Nine further configurations hold what the locked corners do not, each ended in S
 - The drawn bias block (`signoff/napix_bias.toml`): LVS 29 devices, 10 ports; on its extracted netlist, with 47 pF on IREF, the de-integration current was within 0.022, 0.010 and 0.060% of its final value 5 us after power-down release (own row deint_wake, at most 0.2%).
 - The drawn integrator (`signoff/napix_integrator.toml`): LVS 31 devices, 10 ports; a phase margin of 85.0, 94.5 and 76.2 degrees on its extracted netlist with the summing-line load (own row, at least 55); 9.28 um.
 - The drawn comparator (`signoff/napix_comparator.toml`): LVS 43 devices, 8 ports; the delay from OUT crossing its trip level to CMP was 46.6, 47.7 and 44.9 ns on the corner's de-integration ramp, I_DEINT over C_INT, 4.42, 4.01 and 4.91 mV a clock (own row, under one 50 ns clock); 8.14 um.
-- The drawn steering block (`signoff/napix_steer.toml`): LVS 54 devices, 10 ports; with OUT at its full-scale level and the bias block's sink, SUM took 0.125, 0.111 and 0.139 LSB of charge at the DEINT edge on its extracted netlist (own row, within 0.3 LSB); 17.07 um.
+- The drawn steering block (`signoff/napix_steer.toml`): LVS 54 devices, 10 ports; with OUT at its full-scale level and the bias block's sink, SUM gave up 0.125, 0.111 and 0.139 LSB of charge at the DEINT edge beyond the sink's settled current, on its extracted netlist (own row, within 0.3 LSB); 17.07 um.
 - The drawn VCM divider (`signoff/napix_vref.toml`): LVS 7 devices, 5 ports; VCM settled within 1 mV 1.96, 3.10 and 1.12 us after PDA fell (own row, at most 4.85 us). This row repeats the schematic: tens of fF of wiring move the divider's 0.26 us time constant by well under one clock. The divider has no NMOS, and the rule script reads 0 um.
 - The drawn up shifter (`signoff/napix_shift_up.toml`): LVS 14 devices, 6 ports; the two INT edges that bound the integration window differ in delay by 0.51, 1.15 and 0.32 ns into the INT lines' load (own row, at most 3 ns); 8.07 um.
 - The drawn down shifter (`signoff/napix_shift_down.toml`): LVS 4 devices, 5 ports; CMP's delay from a VDDA edge into the FSM's input was 0.74, 1.58 and 0.50 ns (own row, at most 3.5 ns); 3.88 um.
@@ -112,10 +113,10 @@ The product's FSM counts 196 wake-up clocks before READY and its first frame, an
 
 ### Cost per clock and per run
 
-The 49 whole-macro runs of the CI run of commit 8528ad1 other than the wake-up bench's (all eight blocks extracted) took 1,066,066 Newton iterations for 24,080 simulated clocks, 44 a clock, and 8,974 s of ngspice analysis time, 0.37 CPU-seconds a clock (8.4 ms an iteration) with eight runs at once. The focus bench's focused run at tt, 385 clocks from power-up to its code, took 17,454 iterations and 177 s in that CI run, and the same deck rerun alone on the quiet machine took the same iterations in 126 s, 0.33 CPU-seconds a clock (7.2 ms an iteration). With the short wake-up count a focus, model or mismatch run from power-up to its code is 248 to 453 clocks and took 88 to 208 s of analysis in that CI run (1.5 to 3.5 CPU-minutes), and an over-range run 481 or 841 clocks; a 1000-clock frame is about 44,000 iterations, 5.5 CPU-minutes on a quiet core and 6.2 in CI; the wake-up bench's run of about 1,760 clocks took 77,196 to 79,133 iterations and 552 to 573 s.
+The 49 whole-macro runs of the CI run of commit 8528ad1 other than the wake-up bench's (all eight blocks extracted) took 1,066,066 Newton iterations for 24,080 simulated clocks, 44 a clock, and 8,974 s of ngspice analysis time, 0.37 CPU-seconds a clock (8.4 ms an iteration) with eight runs at once. The focus bench's focused run at tt, 385 clocks from power-up to its code, took 17,454 iterations and 177 s in that CI run, and the same deck rerun on the otherwise quiet machine took the same iterations in 126 s and, in a later rerun, 108 s, 0.28 to 0.33 CPU-seconds a clock (6.2 to 7.2 ms an iteration); single-run seconds move this far with the machine's state, which is why the levers were judged by iterations. In that later rerun a copy with the steering block, the divider and both shifters as schematics ran beside it and took 17,532 iterations and 106.3 s against 17,454 and 108.1 s, with code 141 in both, so those four blocks extracted add about 2% to the time of an iteration and no iterations. With the short wake-up count a focus, model or mismatch run from power-up to its code is 248 to 453 clocks and took 88 to 208 s of analysis in that CI run (1.5 to 3.5 CPU-minutes), and an over-range run 481 or 841 clocks; a 1000-clock frame is about 44,000 iterations, 4.6 to 5.5 CPU-minutes on a quiet core and 6.2 in CI; the wake-up bench's run of about 1,760 clocks took 77,196 to 79,133 iterations and 552 to 573 s.
 
 The ngspice analysis time of the whole-macro benches in that CI run, summed over the three corners, was 2,450 s for the linearity bench (four runs a corner), 2,237 s for the fast bench (two runs), 1,678 s for the wake-up bench (one run), 1,230 s for the five mismatch samples of the macro configuration (two runs each), 1,222 s for the over-range bench (two runs), 1,185 s for the focus bench (three runs), and 650 s for the model bench's two frames beside 655 s of its block runs.
 
 ### The whole CI
 
-On 8 cores the clean-clone run of commit 8528ad1 (`.ci/run` with an empty HOME, nothing else running) took 35.8 minutes of wall time and 227.7 CPU-minutes (user and system time of the whole run, as GNU time gave it). The same commit's clean-clone run pinned to 2 cores (`taskset -c 0,1`, empty HOME, with single-thread runs of other work on the other cores for part of the time) took 112.2 minutes and 214.5 CPU-minutes and read every figure of the 8-core run. Of its wall time, the eight drawn blocks' configurations took 4 minutes, the mismatch configuration 12, the benches of the main configuration 93 and its planted faults 3. Beside the whole-macro runs, the pixel bench's 30 mismatch samples cost about 23 CPU-minutes, 46 CPU-seconds each, most of it in their two transients of the whole array. The whole CI is therefore above all three aims, 180 CPU-minutes, 30 minutes on 8 cores and 100 minutes on 2 cores, though within the 120 minutes that CI is given on 2 cores, and the shortfall stands in `signoff/pending`. The review of the landing before this one measured 40.0 minutes and 255 CPU-minutes on 8 cores, and the CI run of commit 2b427b8 39.1 minutes and 253 CPU-minutes.
+On 8 cores the clean-clone run of commit 8528ad1 (`.ci/run` with an empty HOME, nothing else running) took 35.8 minutes of wall time and 227.7 CPU-minutes (user and system time of the whole run, as GNU time gave it). The same commit's clean-clone run pinned to 2 cores (`taskset -c 0,1`, empty HOME, with single-thread runs of other work on the other cores for part of the time) took 112.2 minutes and 214.5 CPU-minutes and read every figure of the 8-core run. Of its wall time, the eight drawn blocks' configurations took 4 minutes, the mismatch configuration 12, the benches of the main configuration 93 and its planted faults 3. Beside the whole-macro runs, the pixel bench's 30 mismatch samples cost about 23 CPU-minutes, 46 CPU-seconds each, most of it in their two transients of the whole array. The whole CI is therefore above all three aims, 180 CPU-minutes, 30 minutes on 8 cores and 100 minutes on 2 cores, though within the 120 minutes that CI is given on 2 cores, and the shortfall stands in `signoff/pending`. The clean-clone run of commit c46655c on 8 cores, which adds the behavioural view's bench and runs the model's transfer sweep to the photodiode floor (about 15 more CPU-seconds a corner), took 35.9 minutes and 226.7 CPU-minutes; it was not run pinned to 2 cores. The review of the landing before this one measured 40.0 minutes and 255 CPU-minutes on 8 cores, and the CI run of commit 2b427b8 39.1 minutes and 253 CPU-minutes.

@@ -82,7 +82,7 @@ An over-range window of 16 tiles at a 0.7 V drop puts up to 562 uA on the line, 
 
 ### Simulator cost of a frame
 
-The same 3 us transient of reset, Isolate and the start of an exposure took 7.8 s of analysis for 2428 iterations with 4 tiles and 31.0 s for 2089 iterations with 16 tiles (cpu_tiles4 and cpu_tiles16, tt, three runs side by side). Over five runs of the study an iteration of 16 tiles cost 3.8 to 4.6 times one of 4, against 3.8 times the devices. The whole-array frame was not run. It is estimated from the macro's cost a clock and its device count. The extracted macro holds 1079 MOS instances, 624 of them in its four tiles, and the 16 by 16 array adds 12 tiles, 16 window switches with their sinks and about 30 bias units, some 3060 in all, 2.8 times the macro's. The macro's whole-macro runs cost about 44 Newton iterations a clock in every phase, 0.33 CPU-seconds a clock on a quiet core and 0.37 in CI with eight runs at once (README, Simulation time; CI run of commit 8528ad1, all eight blocks extracted), so a 1000-clock frame of the macro costs about 5.5 to 6.2 CPU-minutes. An earlier version of this estimate took 2.8 CPU-minutes for a macro frame, which was a 545-clock run from power-up to the focused code, not a 1000-clock frame, and so came out low by a factor of about 1.8. 83% of a run's CPU was device evaluation when it was first measured. With the same iterations a clock, one clock of the array then costs the macro's times 0.17 + 0.83 x 2.8, about 2.5, and up to about 2.9 if the cost of a device grows as it did in the short runs. The window register's gating and shifters add 350 to 670 MOS, and the overhead outside device evaluation grows with the node count too, so 3.0 to 3.75 times the macro's, 0.99 to 1.39 CPU-seconds a clock, is the safer figure: about 17 to 23 CPU-minutes a 1000-clock frame. A wake-up run of the array, about 1760 clocks like the macro's wake-up run (10 us of wake-up and two frames to the second code), would cost about 29 to 41 CPU-minutes a corner, which a CI that must finish on 2 cores cannot carry.
+The same 3 us transient of reset, Isolate and the start of an exposure took 7.8 s of analysis for 2428 iterations with 4 tiles and 31.0 s for 2089 iterations with 16 tiles (cpu_tiles4 and cpu_tiles16, tt, three runs side by side). Over five runs of the study an iteration of 16 tiles cost 3.8 to 4.6 times one of 4, against 3.8 times the devices. The whole-array frame was not run. It is estimated from the macro's cost a clock and its device count. The extracted macro holds 1079 MOS instances, 624 of them in its four tiles, and the 16 by 16 array adds 12 tiles, 16 window switches with their sinks and about 30 bias units, some 3060 in all, 2.8 times the macro's. The macro's whole-macro runs cost about 44 Newton iterations a clock in every phase, 0.28 to 0.33 CPU-seconds a clock on a quiet core and 0.37 in CI with eight runs at once (README, Simulation time; CI run of commit 8528ad1, all eight blocks extracted), so a 1000-clock frame of the macro costs about 4.6 to 6.2 CPU-minutes. An earlier version of this estimate took 2.8 CPU-minutes for a macro frame, which was a 545-clock run from power-up to the focused code, not a 1000-clock frame, and so came out low by a factor of about 1.8. 83% of a run's CPU was device evaluation when it was first measured. With the same iterations a clock, one clock of the array then costs the macro's times 0.17 + 0.83 x 2.8, about 2.5, and up to about 2.9 if the cost of a device grows as it did in the short runs. The window register's gating and shifters add 350 to 670 MOS, and the overhead outside device evaluation grows with the node count too, so 3.0 to 3.75 times the macro's, 0.84 to 1.39 CPU-seconds a clock, is the safer figure: about 14 to 23 CPU-minutes a 1000-clock frame. A wake-up run of the array, about 1760 clocks like the macro's wake-up run (10 us of wake-up and two frames to the second code), would cost about 25 to 41 CPU-minutes a corner, which a CI that must finish on 2 cores cannot carry.
 
 ## What the runs do not show
 

@@ -250,7 +250,7 @@ Every figure below comes from the CI run of commit 8528ad1 (`.ci/run` on a clean
 | Bias block alone: I_DEINT 5 us after release with 47 pF on IREF, from final (own, %) | at most 0.2 | 0.022 | 0.010 | 0.060 | | extracted bias |
 | Integrator alone: phase margin with the line load (own, deg) | at least 55 | 85.0 | 94.5 | 76.2 | | extracted integrator |
 | Comparator alone: delay from OUT crossing its trip level to CMP on the corner's de-integration ramp (own, ns) | at most 50 | 46.6 | 47.7 | 44.9 | | extracted comparator |
-| Steering block alone: charge that SUM takes at the DEINT edge, OUT at full scale, with the bias block's sink (own, LSB) | -0.3 to 0.3 | 0.125 | 0.111 | 0.139 | | extracted steering |
+| Steering block alone: charge that SUM gives up at the DEINT edge beyond the sink's settled current, OUT at full scale, with the bias block's sink (own, LSB) | -0.3 to 0.3 | 0.125 | 0.111 | 0.139 | | extracted steering |
 | VCM divider alone: VCM within 1 mV after PDA falls, 0.1 pF load (own, us; repeats the schematic) | at most 4.85 | 1.96 | 3.10 | 1.12 | | extracted divider |
 | Up shifter alone: difference of the delays of the two INT edges into the INT lines' load (own, ns) | at most 3 | 0.51 | 1.15 | 0.32 | | extracted up shifter |
 | Down shifter alone: delay from a VDDA edge of CMP into the FSM's input (own, ns) | at most 3.5 | 0.74 | 1.58 | 0.50 | | extracted down shifter |

@@ -148,4 +148,4 @@ A pulse source sets a breakpoint at every corner of its edges, and the 50 fF cap
 | fast, overrange, model frames, macro samples, da20739, all eight blocks | tt, slow_cold, fast_hot, and the macro's tt and fast_cold | every code | the same | 0.68 to 0.79 of the product count's (model, macro), 0.78 to 0.85 (overrange), 0.87 to 0.91 (fast) |
 | linearity, 4c16220, tile, bias, integrator, comparator | tt | 0/27/129/232, error 1.01 LSB | 0/26/129/229, error 0.92 LSB | |
 
-The focused frame of the focus bench with all eight blocks extracted read the same codes with 12,773, 13,250 and 17,454 iterations at tt, so the four drawn blocks added by this change cost no more iterations than their schematics. The linearity bench's 90% frame read 3 codes apart, and in its two runs the SH edge that freezes the drops was taken one 5 ns time step apart. That breaks the rule that the short count must read within 1 LSB of the product's, so the linearity bench stays on the product's count. A second lever was tried on the pixel bench, whose search run keeps the shutter open to 6.5 us although only the reset level and the time at which the lit node passes its target are read: stopping that run at the crossing (4.45 us at tt) read the same exposure, current and pedestals, but a sample still took 46 CPU-seconds against 46 (one sample of the CI run of commit 8528ad1 at tt, rerun alone), so it was not adopted.
+The focused frame of the focus bench with all eight blocks extracted read the same codes with 12,773, 13,250 and 17,454 iterations at tt, so the four drawn blocks added by this change cost no more iterations than their schematics. Rerun side by side on two quiet cores from the decks of the CI run of commit 8528ad1, the focused frame took 17,454 iterations and 108.1 s of analysis with all eight blocks extracted, and 17,532 iterations and 106.3 s with the steering block, the divider and both shifters as schematics, code 141 in both, so the four extracted blocks add about 2% to the time of an iteration. The linearity bench's 90% frame read 3 codes apart, and in its two runs the SH edge that freezes the drops was taken one 5 ns time step apart. That breaks the rule that the short count must read within 1 LSB of the product's, so the linearity bench stays on the product's count. A second lever was tried on the pixel bench, whose search run keeps the shutter open to 6.5 us although only the reset level and the time at which the lit node passes its target are read: stopping that run at the crossing (4.45 us at tt) read the same exposure, current and pedestals, but a sample still took 46 CPU-seconds against 46 (one sample of the CI run of commit 8528ad1 at tt, rerun alone), so it was not adopted.
