@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and again later from the plan alone. Each finding below names the case that fails, how serious it is, what was changed, and the bench or test that covers it. A second review's cases (S1 to S5) follow the first review's (R1 to R11), the review of the first landing (D1 to D6) follows them, the review of the specification's landing (E1 to E8) and of the plan beyond the specification (F1 to F4) follow, the review of the 16 by 16 study (G1 to G6), by a reviewer who had only the specification, the study and its decks, follows them, and the review of the landing with fast frames and the drawn bias block, integrator and comparator (J1 to J7) and of the plan for the cost of proof and the last drawn blocks (K1, K4 and K5, and its minor findings) come last. The figures in the failing cases are the reviewers' hand estimates or the study's own figures, not simulations of the reviewers.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and again later from the plan alone. Each finding below names the case that fails, how serious it is, what was changed, and the bench or test that covers it. A second review's cases (S1 to S5) follow the first review's (R1 to R11), the review of the first landing (D1 to D6) follows them, the review of the specification's landing (E1 to E8) and of the plan beyond the specification (F1 to F4) follow, the review of the 16 by 16 study (G1 to G6), by a reviewer who had only the specification, the study and its decks, follows them, and the review of the landing with fast frames and the drawn bias block, integrator and comparator (J1 to J7) and of the plan for the cost of proof and the last drawn blocks (K1 to K5, and its minor findings) come last. The figures in the failing cases are the reviewers' hand estimates or the study's own figures, not simulations of the reviewers.
 
 .. list-table::
    :header-rows: 1
@@ -252,6 +252,16 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - serious
      - The aim is 180 CPU-minutes, 30 minutes on 8 cores and a pinned 2-core run within 100 minutes. The early wake-up count of J3 was measured on the same frames before it was adopted, with its iterations and codes, and judged by iterations, not by seconds.
      - doc/design_notes.md, Simulation; README, Simulation time
+   * - K2
+     - The 16 by 16 array's whole-array frames (the study's estimate, low by a factor of about 1.8) at three corners would cost 108 to 132 CPU-minutes on top of the macro's CI, which a 2-core machine cannot finish.
+     - serious
+     - Open. The study's estimate is corrected (14 to 23 CPU-minutes a 1000-clock frame, 25 to 41 for a wake-up run). One whole-array frame is to be measured at tt before the array is built, with its own rows at tt in CI and its corner runs as a make target.
+     - doc/array16.md, Simulator cost of a frame; no whole-array run yet
+   * - K3
+     - The simulated top holds the co-simulated FSM, its bridges and output resistors, so a drawn top cannot match it in LVS, and an extracted FSM in transistors would make a frame 5 to 11 times dearer.
+     - serious
+     - Open. The drawn top, its LVS source with the flow's gate-level FSM, the LEF and the top's configuration with its power-down row on a short bench are not built yet.
+     - none yet; listed in signoff/pending (macro_top)
    * - K4
      - The model's transfer sweep stopped at a 0.7 V drop and its sense equation had no photodiode floor, so at EXP 400 every pixel above 2.6 to 2.9 nA, the over-range frames and the focused spot above EXP 64 to 73 were outside it, and a behavioural view built on it could give no code there.
      - serious
@@ -262,3 +272,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - serious
      - The steering block's own row is the charge that SUM gives up at the DEINT edge beyond the sink's settled current, with OUT at its full-scale level and the bias block's sink, on the extracted block. The divider's row, the settling of VCM, says plainly that it repeats the schematic. The shifters' rows are the difference of the two INT edges' delays (up) and the delay of CMP (down) into their real loads. The steering block's estimated loads moved to the converter and top netlists.
      - napix_steer, napix_vref, napix_shift_up and napix_shift_down configurations, every corner
+   * - K minor
+     - The top's straps must meet the FSM's pins; the wake-up count must be at most 197 clocks with READY checked against PDN at the pin; the shifter's row must be the difference of the two window edges into the INT lines' load; the steering block's estimated loads are wiring between blocks; the array's switch and sink sizes depend on G1 and G2.
+     - minor
+     - The wake-up count is 196 and the FSM bench checks READY at the pin (J4). The up shifter's own row is the difference of the two INT edges' delays into the INT lines' load. The steering block's estimated loads moved to the converter and top netlists. The FSM's fixed die and pin places wait for the drawn top, and the array's sizes stay open with G1 and G2.
+     - FSM bench; napix_shift_up configuration; spice/napix_top.spice and spice/napix_converter.spice; the rest open (signoff/pending, macro_top)

@@ -67,7 +67,7 @@ Nine further configurations hold what the locked corners do not, each ended in S
 
 Eleven planted faults are each caught: the integrator's Miller capacitor drawn at a tenth (integrator phase margin, sign-off configuration), the comparator's storage capacitor drawn and entered at a hundredth (converter offset, which also moves the model's fitted offset from -0.06 to -7.6 LSB and its INL from 0.78 to 7.1 LSB in a `signoff sim` of the model bench at tt on a patched copy, before the bias block and integrator were drawn), the de-integration latency left out of the FSM's count (FSM bench), and eight slips in the drawings, each caught by LVS of its block: a summing-line bar one column short in the tile, the cascode-bias diode units' gates strapped to the mirror gate instead of their own drain in the bias block, one 6 pF unit of C_INT left off SUM in the integrator, one finger of the comparator's input pair drawn as a finger of the other side, the PMOS half of the steering block's sink switch to SUM driven by the phase of its switch to OUT, a divider unit's foot strapped past its neighbour, the up shifter's latch PMOS gates taken from their own drains, and the down shifter's output PMOS well tied to VDDA instead of VDDD.
 
-What is not met stands in `signoff/pending`: the cost of a frame and the CI's CPU and wall time on 8 and on 2 cores, which stay above their aims (see Simulation time), and 12 density items that the stock flow leaves on the small FSM block even with its metal fill, which only the chip's fill can meet. The datasheet is doc/datasheet.md, the model and its records are described in doc/model.md, and the logic in doc/logic.md.
+What is not met stands in `signoff/pending`: the cost of a frame and the CI's CPU and wall time on 8 and on 2 cores, which stay above their aims (see Simulation time), and 12 density items that the stock flow leaves on the small FSM block even with its metal fill, which only the chip's fill can meet. It also lists the drawn top of the hard macro, with its LEF and its own configuration, which is not built yet. The datasheet is doc/datasheet.md, the model and its records are described in doc/model.md, and the logic in doc/logic.md.
 
 ## Getting started
 
