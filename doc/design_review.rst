@@ -75,8 +75,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - S2
      - With CLK running in power-down, about 45 flip-flops and their clock tree switch more than 190 fF at 20 MHz, so VDDD alone can exceed the 5 uA power-down limit; the co-simulated FSM draws no supply current, so the wakeup bench cannot see it.
      - serious
-     - A latch and an AND gate at the root of the tree stop the FSM's clock one clock after the outputs reach their power-down levels, and PDN reopens them. The routed FSM then draws 0.81 to 1.07 uA in power-down with CLK running (kit Liberty, gate-level switching).
-     - flow bench, flow.pd_clock_current_ua; fsm bench checks that the core clock stops in power-down
+     - A latch and an AND gate at the root of the tree stop the FSM's clock one clock after the outputs reach their power-down levels, and PDN reopens them. The routed FSM then draws 0.81 to 1.07 uA in power-down with CLK running (kit Liberty, gate-level switching). Open at fast_hot, which no Liberty corner holds: the cells' leakage alone exceeds 5 uA there.
+     - flow bench, flow.pd_clock_current_ua; fsm bench checks that the core clock stops in power-down; fast_hot open (signoff/pending, powerdown_fast_hot)
    * - S3
      - A wake-up bench with every pixel at 20 nA after release would compare two clipped codes, so any settling error passes.
      - serious

@@ -32,7 +32,7 @@ Every figure below comes from the CI run of commit 8528ad1 (`.ci/run` on a clean
 | Linearity error at 10, 50, 90% (LSB) | at most 4 | 1.17 | 0.92 | 0.88 | all eight extracted | linearity |
 | Wake-up error at 10 us (LSB) | at most 2 | 0 | 0 | 0 | all eight extracted | wakeup |
 | Power-down current, analog (own share of the 5 uA, uA) | at most 3 | 0.0019 | 0.0013 | 0.020 | all eight extracted | wakeup |
-| Power-down current, routed FSM with CLK running (own share of the 5 uA, uA) | at most 2 | 1.10 | | | routed FSM | flow |
+| Power-down current, routed FSM with CLK running (own share of the 5 uA, uA) | at most 2 | 1.10 | | fails: the leakage alone is above the whole macro's 5 uA (no Liberty corner is fast and hot) | routed FSM | flow |
 | Pixel current sigma/mean at 0.6 V, 30 seeds | at most 0.05 | 0.014 | | | extracted tile, bias, integrator, divider, up shifter | pixel |
 | Integrator phase margin with the line load (deg) | at least 55 | 84.9 | 94.4 | 76.1 | extracted integrator, comparator | integrator |
 | Start-up settling (us) | at most 10 | 0.23 | 0.57 | 0.15 | extracted bias, divider, integrator, comparator | startup |
@@ -49,7 +49,7 @@ Every figure below comes from the CI run of commit 8528ad1 (`.ci/run` on a clean
 | Fast frames at EXP 100: focused code after an over-range frame less the focused code after a focused frame (own, LSB) | -1 to 1 | 0 | 0 | 0 | all eight extracted | fast |
 | Converter offset, mean less and plus 3 sigma of 30 seeds (own, LSB) | -1 to 1 | -0.113 to 0.010 | | | extracted integrator, comparator, steering, divider, shifters | offset |
 
-The focus bench read codes 11, 28 and 141 at tt, 15, 41 and 196 at slow_cold, and 8, 18 and 96 at fast_hot for 64 nA on 64, 16 and 4 pixels, each at the exposure that its corner's pixel bench run put nearest a 0.6 V drop. The linearity bench read 0, 27, 129 and 230 at tt, 0, 27, 131 and 231 at slow_cold and 0, 27, 129 and 229 at fast_hot for its dark frame and the 10, 50 and 90% points. The model bench read the same uniform and focused codes as its transistor frames at every corner. The fast bench ran at EXP 100, where a fast frame's Idle is shortest (42 clocks after an over-range frame), with the four centre pixels at the level that gives a 0.6 V drop there: 139 and 11 at tt, 193 and 15 at slow_cold and 96 and 7 at fast_hot for the focused and uniform frames that each follow a fast frame, and 255 and then the same focused code when a focused frame followed an over-range frame (doc/logic.md, Fast frames in the whole macro). The wake-up bench read 105, 129 and 83 for both conversions at tt, slow_cold and fast_hot. The analog part and the routed FSM together draw at most about 1.1 uA in power-down against the specification's 5 uA. Both stretch goals, a ratio of 10 and a model INL of 1 LSB, are met at every corner.
+The focus bench read codes 11, 28 and 141 at tt, 15, 41 and 196 at slow_cold, and 8, 18 and 96 at fast_hot for 64 nA on 64, 16 and 4 pixels, each at the exposure that its corner's pixel bench run put nearest a 0.6 V drop. The linearity bench read 0, 27, 129 and 230 at tt, 0, 27, 131 and 231 at slow_cold and 0, 27, 129 and 229 at fast_hot for its dark frame and the 10, 50 and 90% points. The model bench read the same uniform and focused codes as its transistor frames at every corner. The fast bench ran at EXP 100, where a fast frame's Idle is shortest (42 clocks after an over-range frame), with the four centre pixels at the level that gives a 0.6 V drop there: 139 and 11 at tt, 193 and 15 at slow_cold and 96 and 7 at fast_hot for the focused and uniform frames that each follow a fast frame, and 255 and then the same focused code when a focused frame followed an over-range frame (doc/logic.md, Fast frames in the whole macro). The wake-up bench read 105, 129 and 83 for both conversions at tt, slow_cold and fast_hot. The routed FSM's power-down figure comes from the kit's typical, slow and fast Liberty, none of them fast and hot. At fast_hot the routed FSM's leakage alone exceeds the specification's 5 uA, so the macro fails its power-down limit there (signoff/pending, powerdown_fast_hot). Both stretch goals, a ratio of 10 and a model INL of 1 LSB, are met at every corner.
 
 With the steering switches, the divider and the shifters drawn, the linearity error at tt is 1.17 LSB against 0.92 LSB in the CI run of commit 2b427b8, where those four blocks were schematics, and the model's crossing error at fast_hot 1.33% against 0.92%; the focus and wake-up codes are those of that run.
 

@@ -145,7 +145,7 @@ Lower PDN to wake the macro. CLK must run. PDN passes two synchroniser clocks, t
 
 RST_N resets the FSM at once and holds the power-down line low, so the analog part is biased while RST_N is low. Release RST_N away from a rising CLK edge, because it has no synchroniser. After RST_N is released the FSM goes through the same 196-clock wake-up, and READY and the first frame come on the 197th rising CLK edge, at most 9.85 us after the release. The benches ramp both supplies from zero over 1 us with RST_N low and release it at 2 us.
 
-The macro draws 0.30 mW from VDDA and VDDD at tt while converting (focus bench, CI run of commit 8528ad1), not counting what your reference draws from VDDA to make IREF. In power-down the analog part draws 0.02 uA or less from VDDA and VDDD together, with the current into IREF counted, at the three corners (wake-up bench of the same run). The FSM stops its own clock behind a latch gate in power-down, so with CLK still running at the pin it draws 0.82 uA (typical Liberty) to 1.10 uA (slow Liberty) from VDDD (flow bench, gate-level switching of the routed netlist). The whole macro therefore draws about 1.1 uA at most in power-down.
+The macro draws 0.30 mW from VDDA and VDDD at tt while converting (focus bench, CI run of commit 8528ad1), not counting what your reference draws from VDDA to make IREF. In power-down the analog part draws 0.02 uA or less from VDDA and VDDD together, with the current into IREF counted, at the three corners (wake-up bench of the same run). The FSM stops its own clock behind a latch gate in power-down, so with CLK still running at the pin it draws 0.82 uA (typical Liberty) to 1.10 uA (slow Liberty) from VDDD (flow bench, gate-level switching of the routed netlist). That figure comes from the kit's typical, slow and fast Liberty, none of them fast and hot. At fast_hot the routed FSM's leakage alone exceeds the specification's 5 uA, with CLK running or stopped, so the macro fails its power-down limit there.
 
 ## What you must provide
 
@@ -232,7 +232,7 @@ Every figure below comes from the CI run of commit 8528ad1 (`.ci/run` on a clean
 | First code after 10 us of wake-up against a settled one (LSB) | at most 2 | 0 | 0 | 0 | | all eight extracted |
 | Active power (mW) | at most 2 | 0.30 | | | | all eight extracted |
 | Power-down current of the analog part (own share, uA) | at most 3 | 0.0019 | 0.0013 | 0.020 | | all eight extracted |
-| Power-down current of the routed FSM, CLK running (own share, uA) | at most 2 | 1.10 | | | | routed FSM, largest of three Liberty corners |
+| Power-down current of the routed FSM, CLK running (own share, uA) | at most 2 | 1.10 | | fails: the leakage alone is above the whole macro's 5 uA | | routed FSM, largest of three Liberty corners, none fast and hot |
 | Bias start-up settling (us) | at most 10 | 0.23 | 0.57 | 0.15 | | extracted bias, divider, integrator, comparator |
 | Model against transistors on the code ratio (%) | at most 10 | 0 | 0 | 0 | | model and all eight extracted |
 | Model against transistors on the crossing ratio (own, %) | at most 2 | 0.005 | 0.28 | 1.33 | | model and all eight extracted |

@@ -125,7 +125,7 @@ The flow simulates the routed netlist (6_final.v with the kit's cell models) in 
 | slow, 125 C | 1.08 | 0.69 | 0.50 | 1.09 |
 | fast, -40 C | 1.32 | 1.07 | 0.24 | 0.99 |
 
-The flow bench prints the largest of these as flow.pd_clock_current_ua. The power-down row itself (wakeup.pd_current_ua) is measured by the wakeup bench, in which the co-simulated FSM draws no current. The FSM's figure must therefore be added to it: at tt the wakeup bench read 0.002 uA (run below), so the macro draws about 0.82 uA in power-down, against the 5 uA limit. The Liberty corners do not match the specification's corners (none is fast and hot), so the figure is an estimate from the routed layout and the kit's Liberty, not a transistor simulation.
+The flow bench prints the largest of these as flow.pd_clock_current_ua. The power-down row itself (wakeup.pd_current_ua) is measured by the wakeup bench, in which the co-simulated FSM draws no current. The FSM's figure must therefore be added to it: at tt the wakeup bench read 0.002 uA (run below), so at tt the macro draws about 0.82 uA in power-down, within the 5 uA limit. The Liberty corners do not match the specification's corners (none is fast and hot), so the figure is an estimate from the routed layout and the kit's Liberty, not a transistor simulation. At fast_hot the routed FSM's leakage alone exceeds the 5 uA, so the macro fails the limit there (signoff/pending, powerdown_fast_hot).
 
 The clock gate does not change the co-simulated conversions. With the gated RTL, `signoff sim signoff/napix.toml wakeup --corner tt` (schematic, 480 CPU-seconds) read codes 142 and 142, a wake-up error of 0 LSB and 0.00098 uA in power-down, the same codes as before the change.
 
