@@ -32,7 +32,7 @@ Every figure below comes from the CI run of commit 8528ad1 (`.ci/run` on a clean
 | Linearity error at 10, 50, 90% (LSB) | at most 4 | 1.17 | 0.92 | 0.88 | all eight extracted | linearity |
 | Wake-up error at 10 us (LSB) | at most 2 | 0 | 0 | 0 | all eight extracted | wakeup |
 | Power-down current, analog (own share of the 5 uA, uA) | at most 3 | 0.0019 | 0.0013 | 0.020 | all eight extracted | wakeup |
-| Power-down current, routed FSM with CLK running (own share of the 5 uA, uA) | at most 2 | 1.10 | | fails: the leakage alone is above the whole macro's 5 uA (no Liberty corner is fast and hot) | routed FSM | flow |
+| Power-down current, routed FSM with CLK running (own share of the 5 uA, uA) | at most 2 | 1.10 | | fails: the leakage alone is above the whole macro's 5 uA | routed FSM | flow |
 | Pixel current sigma/mean at 0.6 V, 30 seeds | at most 0.05 | 0.014 | | | extracted tile, bias, integrator, divider, up shifter | pixel |
 | Integrator phase margin with the line load (deg) | at least 55 | 84.9 | 94.4 | 76.1 | extracted integrator, comparator | integrator |
 | Start-up settling (us) | at most 10 | 0.23 | 0.57 | 0.15 | extracted bias, divider, integrator, comparator | startup |
